@@ -1,0 +1,21 @@
+BUILD := build
+COSIM_TOP := bindr_seq_cosim
+COSIM_RTL := rtl/bindr_seq.sv
+
+.PHONY: all cosim clean
+
+all: cosim
+
+cosim: $(BUILD)/$(COSIM_TOP).so
+
+# vlnggen writes into the current directory and names its output after the
+# first argument that ends in .v, so it runs in build/ on a .v link to the wrapper
+$(BUILD)/$(COSIM_TOP).so: rtl/$(COSIM_TOP).sv $(COSIM_RTL)
+	rm -rf $@ $(BUILD)/$(COSIM_TOP)_obj_dir
+	mkdir -p $(BUILD)
+	ln -sf ../rtl/$(COSIM_TOP).sv $(BUILD)/$(COSIM_TOP).v
+	cd $(BUILD) && ngspice vlnggen -- --top-module $(COSIM_TOP) $(COSIM_TOP).v $(addprefix ../,$(COSIM_RTL))
+	test -f $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,12 @@
+* enables from the core rail through the kit buffer
+.subckt bindr_tb_enables VCORE VSS A_BIAS A_OTA A_REL EN_BIAS EN_OTA RELEASE
+xbuf_bias EN_BIAS A_BIAS VCORE VSS sg13g2_buf_1
+xbuf_ota EN_OTA A_OTA VCORE VSS sg13g2_buf_1
+xbuf_rel RELEASE A_REL VCORE VSS sg13g2_buf_1
+.ends bindr_tb_enables
+
+* load sink, a 1:1 hv nmos mirror fed with the set current at SET
+.subckt bindr_tb_sink OUT SET VSS
+xmset SET SET VSS VSS sg13_hv_nmos w=200u l=1u ng=20
+xmout OUT SET VSS VSS sg13_hv_nmos w=200u l=1u ng=20
+.ends bindr_tb_sink

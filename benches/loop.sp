@@ -1,0 +1,90 @@
+bindr loop, double injection at fb and in the cc branch
+.include $ROOT/cells/bindr.sp
+.include $ROOT/benches/bench_parts.inc
+.param iload=0
+
+vin vin 0 {vdd}
+vcore vcore 0 {vcore}
+vref vref_src 0 0.5
+rref vref_src vref 10k
+ren ena vcore 1k
+xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
+
+* loop opened at fb (fb_div to fb_ota) and at cc (cc_cap to cc_ota)
+xdut vin 0 vout vref vcore en_bias en_ota release fb_div fb_ota cc_cap cc_ota bindr_core
+vfb fb_ota fb_div dc 0 ac 0
+ifb 0 fb_div dc 0 ac 0
+vcc cc_ota cc_cap dc 0 ac 0
+icc 0 cc_cap dc 0 ac 0
+
+iset 0 set dc {iload}
+xsink sink set 0 bindr_tb_sink
+vload vout sink 0
+
+.control
+set num_threads=1
+let loads = vector(4)
+let loads[1] = 0.1m
+let loads[2] = 0.5m
+let loads[3] = 5m
+let step = 0
+while step < 4
+  let il = loads[step]
+  alterparam iload = $&il
+  reset
+  op
+  let iload_ma = i(vload)*1e3
+  print iload_ma
+
+  * gate node drive, diode and driver
+  let gate_g = @n.xdut.xdrv.xmdio.nsg13_hv_pmos[gm] + @n.xdut.xdrv.xmdio.nsg13_hv_pmos[gds] + @n.xdut.xdrv.xmdrv.nsg13_hv_nmos[gds]
+  let r_drive_ohm = 1/gate_g
+  print r_drive_ohm
+
+  alter vfb acmag=1
+  ac dec 40 1k 1g
+  set vinj = $curplot
+  alter vfb acmag=0
+  alter ifb acmag=1
+  ac dec 40 1k 1g
+  set iinj = $curplot
+  alter ifb acmag=0
+  alter vcc acmag=1
+  ac dec 40 1k 1g
+  set vinj2 = $curplot
+  alter vcc acmag=0
+  alter icc acmag=1
+  ac dec 40 1k 1g
+  alter icc acmag=0
+
+  * tian: t = (tv ti - 1)/(tv + ti + 2)
+  let tv = -{$vinj}.v(fb_div)/{$vinj}.v(fb_ota)
+  let ti = (1 + {$iinj}.i(vfb))/(-{$iinj}.i(vfb))
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tv2 = -{$vinj2}.v(cc_cap)/{$vinj2}.v(cc_ota)
+  let ti2 = (1 + i(vcc))/(-i(vcc))
+  let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
+
+  let mag = db(t)
+  let phase = 180/pi*cph(t)
+  let mag2 = db(t2)
+  let phase2 = 180/pi*cph(t2)
+  meas ac dc_gain find mag at=1k
+  meas ac ugf_hz when mag=0 fall=last
+  meas ac phase_ugf find phase when mag=0 fall=last
+  meas ac ugf2_hz when mag2=0 fall=last
+  meas ac phase2_ugf find phase2 when mag2=0 fall=last
+  let ugf = ugf_hz/1e6
+  let phase_margin = 180 + phase_ugf
+  let inner_ugf = ugf2_hz/1e6
+
+  * the cc loop starts at +90 degrees, so its margin is the angle to -1
+  let phase2_wrapped = phase2_ugf - 360*floor((phase2_ugf + 180)/360)
+  let inner_phase_margin = 180 - abs(phase2_wrapped)
+  print ugf phase_margin inner_ugf inner_phase_margin
+  print dc_gain
+  destroy all
+  let step = step + 1
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+.subckt bindr_bias VIN VSS EN IB_OTA IB_DRV IB_SINK
+
+* enable inverter
+xinvp ENB EN VIN VIN sg13_hv_pmos w=1u l=0.4u  ; logic only
+xinvn ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u  ; logic only
+
+* beta multiplier core
+xp1 NB PB VIN VIN sg13_hv_pmos w=8u l=2u ng=2  ; 1:1 pmos mirror, long for supply rejection
+xp2 PB PB VIN VIN sg13_hv_pmos w=8u l=2u ng=2  ; as xp1
+xn1 NB NB VSS VSS sg13_hv_nmos w=8u l=2u ng=4  ; 4 unit fingers of 2u/2u, about 1 ua each
+xn2 PB NB NS VSS sg13_hv_nmos w=32u l=2u ng=16  ; k = 4, about 75 mv across xr
+xr NS VSS VSS rppd w=1e-6 l=75e-6  ; 3.85 ua a branch at tt, centres the outputs between slow and fast
+
+* zero state while disabled
+xoffn NB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u  ; switch only
+xoffp PB EN VIN VIN sg13_hv_pmos w=1u l=0.4u  ; switch only
+
+* start-up injector
+xsup SENSE ENB VIN VIN sg13_hv_pmos w=0.5u l=50u  ; weak pull-up, about 0.15 ua
+xsdn SENSE NB VSS VSS sg13_hv_nmos w=4u l=2u ng=2  ; two unit fingers, beats the pull-up once the core runs
+xsoff SENSE ENB VSS VSS sg13_hv_nmos w=1u l=0.45u  ; holds the injector off while disabled
+xinj PB SENSE VSS VSS sg13_hv_nmos w=1u l=1u  ; pulls the pmos gates down from the zero state
+
+* output sinks
+xota IB_OTA NB VSS VSS sg13_hv_nmos w=8u l=2u ng=4  ; 4 ua, 1:1 with the core
+xdrv IB_DRV NB VSS VSS sg13_hv_nmos w=4u l=2u ng=2  ; 2 ua, half the core
+xsink1 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25  ; 100 ua in four instances of 25 unit fingers, sets the no-load gate pole
+xsink2 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25
+xsink3 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25
+xsink4 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25
+
+.ends bindr_bias

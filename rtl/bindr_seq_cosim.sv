@@ -1,0 +1,16 @@
+module bindr_seq_cosim (
+  input  logic [1:0] inputs,
+  output logic [3:0] outputs
+);
+
+  // inputs = {EN, CLK}, outputs = {PG, RELEASE, EN_OTA, EN_BIAS}, msb first in the d_cosim port lists
+  bindr_seq sequencer (
+    .CLK     (inputs[0]),
+    .EN      (inputs[1]),
+    .EN_BIAS (outputs[0]),
+    .EN_OTA  (outputs[1]),
+    .RELEASE (outputs[2]),
+    .PG      (outputs[3])
+  );
+
+endmodule
