@@ -1,8 +1,9 @@
 BUILD := build
 COSIM_TOP := bindr_seq_cosim
 COSIM_RTL := rtl/bindr_seq.sv
+CONFIG := signoff/bindr.toml
 
-.PHONY: all cosim clean
+.PHONY: all cosim test function signoff gate mismatch300 clean
 
 all: cosim
 
@@ -16,6 +17,22 @@ $(BUILD)/$(COSIM_TOP).so: rtl/$(COSIM_TOP).sv $(COSIM_RTL)
 	ln -sf ../rtl/$(COSIM_TOP).sv $(BUILD)/$(COSIM_TOP).v
 	cd $(BUILD) && ngspice vlnggen -- --top-module $(COSIM_TOP) $(COSIM_TOP).v $(addprefix ../,$(COSIM_RTL))
 	test -f $@
+
+test: cosim
+	python3 -m pytest -q -p no:cacheprovider tests
+
+function: cosim
+	signoff sim $(CONFIG) function --corner tt
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+gate:
+	python3 scripts/gate.py --standalone --corner slow
+
+# 300 mismatch samples of the dc bench at the typical corner, outside ci
+mismatch300:
+	signoff sim $(CONFIG) dc --corner tt --samples 300
 
 clean:
 	rm -rf $(BUILD)

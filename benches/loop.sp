@@ -26,7 +26,7 @@ set num_threads=1
 let loads = vector(4)
 let loads[1] = 0.1m
 let loads[2] = 0.5m
-let loads[3] = 5m
+let loads[3] = 5.02m
 let step = 0
 while step < 4
   let il = loads[step]
@@ -42,19 +42,19 @@ while step < 4
   print r_drive_ohm
 
   alter vfb acmag=1
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   set vinj = $curplot
   alter vfb acmag=0
   alter ifb acmag=1
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   set iinj = $curplot
   alter ifb acmag=0
   alter vcc acmag=1
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   set vinj2 = $curplot
   alter vcc acmag=0
   alter icc acmag=1
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   alter icc acmag=0
 
   * tian: t = (tv ti - 1)/(tv + ti + 2)
@@ -69,7 +69,7 @@ while step < 4
   let phase = 180/pi*cph(t)
   let mag2 = db(t2)
   let phase2 = 180/pi*cph(t2)
-  meas ac dc_gain find mag at=1k
+  meas ac dc_gain find mag at=10
   meas ac ugf_hz when mag=0 fall=last
   meas ac phase_ugf find phase when mag=0 fall=last
   meas ac ugf2_hz when mag2=0 fall=last

@@ -173,7 +173,7 @@ def test_simulated_known_gate(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=1.65\n")
     points = gate.measure(tmp_path, header, CASES / "rc_cell.sp", loads=(0.0, 5e-3))
-    assert [point.current for point in points] == pytest.approx([80e-6, 5.08e-3])
+    assert [point.current for point in points] == pytest.approx([gate.STANDING_CURRENT, 5e-3 + gate.STANDING_CURRENT])
     for point in points:
         assert point.fit.resistance == pytest.approx(3.3, rel=1e-3)
         assert point.fit.capacitance == pytest.approx(4.7e-12, rel=1e-3)

@@ -1,0 +1,57 @@
+bindr power_down, vin current with every enable low
+.include $ROOT/cells/bindr.sp
+.include $ROOT/benches/bench_parts.inc
+
+vin vin 0 {vdd}
+vcore vcore 0 {vcore}
+vref vref_src 0 0.5
+rref vref_src vref 10k
+
+* enables held low with the core rail up
+ren ena 0 1k
+xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
+
+xdut vin 0 vout vref vcore en_bias en_ota release bindr
+
+* sink present, set to nothing
+iset 0 set dc 0
+xsink sink set 0 bindr_tb_sink
+vload vout sink 0
+
+.control
+set num_threads=1
+save vout vin#branch vcore#branch vload#branch
+let stop_time = 0
+tran 10n 20u 0 50n
+
+* an aborted transient leaves short vectors that meas still reads, so its end is checked first
+let stop_time = time[length(time) - 1]
+if stop_time lt 19.98u
+  echo "power_down: the transient stopped at $&stop_time s, no figures"
+else
+  * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
+  let supply = -i(vin)
+  let core = -i(vcore)
+  let supply_avg = -1
+  let core_avg = -1
+  let load_avg = -1
+  let vout_avg = -1
+  meas tran supply_avg avg supply from=15u to=20u
+  meas tran core_avg avg core from=15u to=20u
+  meas tran load_avg avg i(vload) from=15u to=20u
+  meas tran vout_avg avg v(vout) from=15u to=20u
+  if (supply_avg lt -0.5) | (core_avg lt -0.5) | (load_avg lt -0.5) | (vout_avg lt -0.5)
+    echo "power_down: measurement failed, no figures"
+  else
+    let ipd = supply_avg * 1e6
+    let icore_pd_ua = core_avg * 1e6
+    let iload_ma = load_avg * 1e3
+    let vout_pd = vout_avg
+    echo "iload_ma = $&iload_ma"
+    echo "vout_pd = $&vout_pd"
+    echo "icore_pd_ua = $&icore_pd_ua"
+    echo "ipd = $&ipd"
+  end
+end
+.endc
+.end

@@ -1,0 +1,83 @@
+bindr psrr, vin to vout at 5 ma into the transistor sink
+.include $ROOT/cells/bindr.sp
+.include $ROOT/benches/bench_parts.inc
+
+vin vin 0 dc {vdd} ac 1
+vcore vcore 0 {vcore}
+vref vref_src 0 0.5
+rref vref_src vref 10k
+
+* enables held high
+ren ena vcore 1k
+xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
+
+xdut vin 0 vout vref vcore en_bias en_ota release bindr
+
+* a resistor would shunt the pass device's r_o and read up to 10 db high, so the load is the mirror
+iset 0 set dc 5m
+xsink sink set 0 bindr_tb_sink
+vload vout sink 0
+
+.control
+set num_threads=1
+let vout_dc = -1e30
+op
+
+* a failed op leaves no plot, so vout_dc keeps the value it cannot take
+let vout_dc = v(vout)
+if vout_dc lt -1e29
+  echo "psrr: operating point failed, no figures"
+else
+  let iload_ma = i(vload) * 1e3
+  let tail_vsd = v(vin) - v(xdut.xcore.xota.tail)
+  let tail_current_ua = (abs(@n.xdut.xcore.xota.xmpt.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xota.xmpta.nsg13_hv_pmos[ids])) * 1e6
+  let gds_pass = @n.xdut.xcore.xpass.xm1.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm2.nsg13_hv_pmos[gds]
+  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm3.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm4.nsg13_hv_pmos[gds]
+  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm5.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm6.nsg13_hv_pmos[gds]
+  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm7.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm8.nsg13_hv_pmos[gds]
+  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm9.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm10.nsg13_hv_pmos[gds]
+  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm11.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm12.nsg13_hv_pmos[gds]
+  let ro_pass_ohm = 1 / gds_pass
+  let pass_vsd = v(vin) - v(vout)
+  echo "iload_ma = $&iload_ma"
+  echo "vout_dc = $&vout_dc"
+  echo "pass_vsd = $&pass_vsd"
+  echo "ro_pass_ohm = $&ro_pass_ohm"
+  echo "tail_vsd = $&tail_vsd"
+  echo "tail_current_ua = $&tail_current_ua"
+
+  * rejection means nothing at a point that does not regulate
+  if (vout_dc lt 1.164) | (vout_dc gt 1.236)
+    echo "psrr: vout is outside 1.200 v +-3 %, no psrr figures"
+  else
+    save vout
+    ac dec 40 100 100meg
+    let rejection = -vdb(vout)
+
+    * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
+    let rejection_10k = 1e30
+    let rejection_1m = 1e30
+    let rejection_min = 1e30
+    meas ac rejection_10k find rejection at=10k
+    meas ac rejection_1m find rejection at=1meg
+    meas ac rejection_min min rejection from=100 to=100meg
+    if rejection_10k lt 1e29
+      let psrr_10k = rejection_10k
+      echo "psrr_10k = $&psrr_10k"
+    else
+      echo "psrr: 10 khz measurement failed"
+    end
+    if rejection_1m lt 1e29
+      let psrr_1m = rejection_1m
+      echo "psrr_1m = $&psrr_1m"
+    else
+      echo "psrr: 1 mhz measurement failed"
+    end
+    if rejection_min lt 1e29
+      let psrr_worst = rejection_min
+      echo "psrr_worst = $&psrr_worst"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,114 @@
+bindr supply_order, vin up with vcore at 0 v, then vcore up, then vcore lost with the enables high
+.include $ROOT/cells/bindr.sp
+.include $ROOT/benches/bench_parts.inc
+
+* vin up from 1 to 6 us, vcore up from 20 to 25 us, vcore lost from 60 to 65 us
+vin vin 0 pwl(0 0 1u 0 6u {vdd})
+vcore vcore 0 pwl(0 0 20u 0 25u {vcore} 60u {vcore} 65u 0)
+vref vref_src 0 0.5
+rref vref_src vref 10k
+
+* enable inputs tied high to the core rail, so the buffers fall with it
+ren ena vcore 1k
+xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
+
+xdut vin 0 vout vref vcore en_bias en_ota release bindr
+
+* sink present, set to nothing, so nothing holds vout down
+iset 0 set dc 0
+xsink sink set 0 bindr_tb_sink
+vload vout sink 0
+
+* the shutdown that the vcore-low detectors trigger drove the nqs nodes of the rf pmos
+* diode out of range and stopped the run with timestep too small, so the truncation
+* tolerance is tightened to approach it in short steps
+.option method=gear reltol=1e-4 trtol=1
+
+.control
+set num_threads=1
+save vout vin vcore xdut.xcore.rel vin#branch vload#branch
+let stop_time = 0
+tran 1n 130u 0 5n
+
+* an aborted transient leaves short vectors that meas still reads, so its end is checked first
+let stop_time = time[length(time) - 1]
+if stop_time lt 129.87u
+  echo "supply_order: the transient stopped at $&stop_time s, no figures"
+else
+  let supply = -i(vin)
+
+  * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
+  let supply_low = -1
+  let supply_up = -1
+  let supply_lost = -1
+  let vout_low_max = -1e30
+  let vout_up = -1e30
+  let vout_lost_max = -1e30
+  let load_avg = -1
+  let vcore_on = -1
+  let vcore_off = -1
+  meas tran supply_low avg supply from=15u to=20u
+  meas tran vout_low_max max v(vout) from=0 to=20u
+  meas tran supply_up avg supply from=50u to=60u
+  meas tran vout_up avg v(vout) from=50u to=60u
+  meas tran supply_lost avg supply from=110u to=130u
+  meas tran vout_lost_max max v(vout) from=110u to=130u
+  meas tran load_avg avg i(vload) from=50u to=60u
+
+  * core rail at which release reaches and leaves the vin side
+  let rel_half = v(vin)[length(time) - 1] / 2
+  meas tran vcore_on find v(vcore) when v(xdut.xcore.rel)=$&rel_half rise=1
+  meas tran vcore_off find v(vcore) when v(xdut.xcore.rel)=$&rel_half fall=1
+
+  if (supply_low lt -0.5) | (vout_low_max lt -1e29)
+    echo "supply_order: vcore-low measurement failed, no figures for it"
+  else
+    let iin_vcore_low_ua = supply_low * 1e6
+    let vout_max_vcore_off = vout_low_max
+    echo "iin_vcore_low_ua = $&iin_vcore_low_ua"
+    echo "vout_max_vcore_off = $&vout_max_vcore_off"
+  end
+
+  if (supply_up lt -0.5) | (vout_up lt -1e29) | (load_avg lt -0.5)
+    echo "supply_order: vcore-up measurement failed, no figures for it"
+  else
+    let iin_vcore_up_ua = supply_up * 1e6
+    let vout_vcore_up = vout_up
+    let iload_ma = load_avg * 1e3
+    echo "iload_ma = $&iload_ma"
+    echo "iin_vcore_up_ua = $&iin_vcore_up_ua"
+    echo "vout_vcore_up = $&vout_vcore_up"
+  end
+
+  * with no load vout decays through the divider in about 12 us, so it is judged from
+  * 45 us after vcore reaches 0 v
+  if (supply_lost lt -0.5) | (vout_lost_max lt -1e29)
+    echo "supply_order: vcore-lost measurement failed, no figures for it"
+  else
+    let iin_vcore_lost_ua = supply_lost * 1e6
+    let vout_max_vcore_lost = vout_lost_max
+    echo "iin_vcore_lost_ua = $&iin_vcore_lost_ua"
+    echo "vout_max_vcore_lost = $&vout_max_vcore_lost"
+  end
+
+  if (vcore_on lt 0) | (vcore_off lt 0)
+    echo "supply_order: release never crossed half vin, no core-rail thresholds"
+  else
+    let vcore_release_on = vcore_on
+    let vcore_release_off = vcore_off
+    echo "vcore_release_on = $&vcore_release_on"
+    echo "vcore_release_off = $&vcore_release_off"
+  end
+
+  if (vout_low_max lt -1e29) | (vout_lost_max lt -1e29)
+    echo "supply_order: no vout_max_vcore_low"
+  else
+    let vout_max_vcore_low = vout_low_max
+    if vout_lost_max gt vout_low_max
+      let vout_max_vcore_low = vout_lost_max
+    end
+    echo "vout_max_vcore_low = $&vout_max_vcore_low"
+  end
+end
+.endc
+.end

@@ -1,0 +1,112 @@
+# BINDR
+
+BINDR is a low-dropout regulator hard macro on IHP SG13G2. It turns VIN (1.5 to 1.8 V) into a 1.200 V rail for the LNA and VCO of a radio transceiver, for loads from 0 to 5 mA, with 100 pF of on-chip cap_cmim as its only output capacitor. A wake-up sequencer on the 1.2 V core rail enables the bias, then the error amplifier, then releases the pass-gate clamp, and asserts PG after a fixed count.
+
+This is a first cut, simulated as schematic at the typical, slow and fast corners. Nothing is drawn yet, and the open items are listed in signoff/pending.
+
+## Block diagram
+
+```
+ VCORE (1.2 V)                         VIN (1.5 to 1.8 V, sg13_hv only)
+ CLK --+-----------+ EN_BIAS -[buf]-[ls]- bindr_bias --- IB_OTA ----------+
+ EN  --| bindr_seq | EN_OTA  -[buf]-[ls]-------------------+              |
+       |  (RTL)    | RELEASE -[buf]-[ls]--+                 v              v
+ PG <--+-----------+                      |   VREF -(+) bindr_ota -- x -- bindr_driver -- gate -- bindr_pass --+-- VOUT
+                                          |   FB ---(-)   ^  ^            |  sense            ^ IB_DRV        |
+                                          |           CC -+  +--- IADAPT -+                   |               +- IB_SINK (100 uA)
+                                          +-> soft start, x clamp, gate clamp                  |               +- Cc to CC
+                                               FB <---------------- bindr_divider <-------------------------- +- 100 pF cap_cmim
+```
+
+The loop has two inversions (driver, pass device), so FB goes to the OTA's inverting input. The driver's PMOS diode and the pass device form a current mirror of ratio N = 15, so the gate follows VIN at high frequency. A sense PMOS on the same gate returns 1/240 of the pass current to the OTA as its load-adaptive bias. Cc runs from VOUT into the mirror-side folding node of the OTA, which makes an inner loop through x, the driver and the pass device.
+
+## Results
+
+Figures from `signoff run signoff/bindr.toml` on the schematic (no layout is drawn yet), at tt (1.65 V, 27 C), slow (ss, 1.5 V, -40 C) and fast (ff, 1.8 V, 85 C). Each figure is the worst over the loads and points that its bench visits. Rows marked pending are listed in signoff/pending with their reason.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| vout_low, VOUT at 3 sigma (30 samples, 1.5 and 1.8 V) | 1.164 V or more | 0.96 V | 1.005 V | 0.93 V | pending (OTA offset; 29 of 180 runs do not converge) |
+| vout_high, VOUT at 3 sigma | 1.236 V or less | 1.40 V | 1.37 V | 1.43 V | pending (as vout_low) |
+| undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 121.6 mV | 122.7 mV | 121.1 mV | met |
+| undershoot_stretch | 100 mV or less | 121.6 mV | 122.7 mV | 121.1 mV | missed (stretch) |
+| phase_margin, 0 to 5 mA | 45 deg or more | 58.9 | 60.6 | 56.1 | met |
+| inner_loop_margin, Cc loop, 0 to 5 mA | 45 deg or more | 45.4 | 47.4 | 42.7 | pending |
+| psrr_10k at 5 mA | 40 dB or more | 27.9 dB | 20.7 dB | 31.0 dB | pending |
+| psrr_1m at 5 mA | 15 dB or more | 25.1 dB | 19.3 dB | 27.5 dB | met |
+| psrr_1m_stretch | 25 dB or more | 25.1 dB | 19.3 dB | 27.5 dB | missed at slow (stretch) |
+| wake_time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.20 us | 4.20 us | 4.20 us | met |
+| wake_overshoot | 60 mV or less | 0 mV | 0.001 mV | 0 mV | met |
+| iq, no load (tt only) | 220 uA or less | 178.4 uA | | | met |
+| ipd (fast only) | 2 uA or less | | | 0.284 uA | met |
+| gate_pole, gate pole over UGF (slow only) | 1 or more | | 10.1 | | met |
+| function_tt, whole sequence co-simulated (tt only) | 3 % or less | 0.70 % | | | met |
+| function | 3 % or less | 0.70 % | 1.51 % | 1.24 % | met |
+| bias_startup | 1 us or less | 0.12 us | 0.14 us | 0.21 us | met |
+| model_undershoot | 20 mV or less | | | | pending (no model yet) |
+| sequencer_bench, sequencer_reset, flow_violations, setup_slack, hold_slack | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | | | | pending (not built yet) |
+| supply_order_iin_vcore_low (own row) | 2 uA or less | | 0.0003 uA | 0.025 uA | met |
+| supply_order_iin_vcore_lost (own row) | 2 uA or less | | 0.0017 uA | 0.025 uA | met |
+| supply_order_vout (own row) | 0.1 V or less | | 0.051 V | 0.014 V | met |
+
+The quiescent current is 128 uA at slow and 241 uA at fast (not bound there). The gate pole ratio is 10 to 23 at slow over the four loads.
+
+## Required tools
+
+`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with numpy and pytest, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
+
+## Set-up
+
+Run the function bench at the typical corner, with the sequencer co-simulated:
+
+    make function
+
+Run the tests (this also builds the co-simulation library):
+
+    make test
+
+`make signoff` runs the whole sign-off, as CI does after the tests, and `make gate` runs the gate measurement at the slow corner on its own. `make mismatch300` runs the dc bench with 300 mismatch samples at the typical corner, which is too long for CI.
+
+## Operation
+
+| Event | Clock cycles after EN is synchronised | Time at 10 MHz |
+|---|---|---|
+| EN rises, synchronised by two flip-flops | 2 | 0.25 us |
+| EN_BIAS | 0 | 0.25 us |
+| EN_OTA, x held at VSS | 10 | 1.25 us |
+| RELEASE, clamps off, soft start begins | 14 | 1.65 us |
+| PG | 40 | 4.25 us |
+
+EN falling clears every output at once. The gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. While VCORE is below about 0.7 V, a detector in each level shifter holds its enable low.
+
+EN must be held low until VIN and VCORE are both in range, and again after any dip of VCORE. The sequencer's only reset is EN low, so EN held high through a VCORE ramp leaves its flip-flops in any state once the detectors release.
+
+## Ports
+
+| Port | Domain | Function |
+|---|---|---|
+| VIN | 1.5 to 1.8 V | supply of the regulator |
+| VSS | 0 V | ground |
+| VOUT | 1.200 V | regulated output, 0 to 5 mA |
+| VREF | 0.5 V | reference, from a source of about 10 kohm |
+| VCORE | 1.08 to 1.32 V | core rail of the sequencer and level-shifter inputs |
+| EN_BIAS, EN_OTA, RELEASE | VCORE | enables from the sequencer |
+| CLK, EN, PG | VCORE | sequencer clock (10 MHz), enable and power good |
+
+## Cells
+
+| Cell | Function |
+|---|---|
+| bindr_bias | beta-multiplier bias with rppd resistor and start-up, sinks IB_OTA (4 uA), IB_DRV (2 uA, pass gate) and IB_SINK (100 uA, VOUT) |
+| bindr_ota | folded cascode with an hv PMOS input pair in its own well, load-adaptive bias, soft-started reference and x clamp |
+| bindr_driver | hv NMOS common source with 250 ohm degeneration into the N = 15 mirror diode, sense PMOS, gate clamp |
+| bindr_pass | 12 rfpmosHV instances of 20 fingers of 10 um by 0.45 um (2.4 mm) |
+| bindr_divider | 12 rppd units of 10 kohm (1 um wide) and two dummies, 7 over 5 |
+| bindr_ls | level shifter with a VCORE-low detector |
+| bindr | the top: the five blocks, three level shifters, Cc (1.5 pF), C_x (2 pF), estimated wire loads and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
+
+The sequencer is rtl/bindr_seq.sv. In the wake and function benches it is co-simulated through rtl/bindr_seq_cosim.sv, which `make cosim` compiles into build/bindr_seq_cosim.so.
+
+## Gate measurement
+
+scripts/gate.py drives bindr_pass common source with its drain at AC ground in an ngspice .ac run, fits Z_in = R_g + 1/(j w C_gg_eff) as in *Analog Circuit Design: MOST RF Circuits, Sigma-Delta Converters and Translinear Circuits* (Sansen, van de Plassche, Huijsing, eds., 1996), chapter "RF modelling of MOSFETs", section "Common source-bulk configuration", and prints the lumped gate beside a five-section RC ladder of one finger. Under signoff it also runs the loop bench and prints pole_ratio, the gate pole from the driver's output resistance plus R_g against C_gg_eff, over the loop's unity-gain frequency, at 0, 0.1, 0.5 and 5 mA. The fitted series resistance holds the channel and well loss behind C_gg_eff as well as the gate resistance, so it is 3 to 12 times the kit's gate resistor.
