@@ -76,9 +76,11 @@ on the pending list (signoff/pending).
      - Breaks phase_margin, psrr and gate_pole as written
      - Only wake and function co-simulate the sequencer. The other benches
        drive the enables statically through sg13g2_buf_1 and the level
-       shifters. dc is an operating point and a DC sweep.
+       shifters. dc was an operating point and a DC sweep, but the operating
+       point failed in about one mismatch sample in six, so dc is now a 28 us
+       transient with a supply ramp and load plateaus, about 2 s a run at tt.
      - Bench times in the closing note of each change; dc prints the tail
-       VSD, and a bias stuck at zero shows as a tail VSD near VIN.
+       VSD and the bias core current, so a bias stuck at zero shows.
    * - R8
      - At 1.5 V and -40 C the input pair's VSG at 0.5 V common mode leaves
        50 to 120 mV for the tail.

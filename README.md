@@ -26,8 +26,8 @@ Figures from `signoff run signoff/bindr.toml` on the schematic (no layout is dra
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| vout_low, VOUT at 3 sigma (30 samples, 1.5 and 1.8 V) | 1.164 V or more | 0.96 V | 1.005 V | 0.93 V | pending (OTA offset; 29 of 180 runs do not converge) |
-| vout_high, VOUT at 3 sigma | 1.236 V or less | 1.40 V | 1.37 V | 1.43 V | pending (as vout_low) |
+| vout_low, VOUT at 3 sigma (30 samples, 1.5 and 1.8 V) | 1.164 V or more | 0.962 V | 0.996 V | 0.935 V | pending (OTA offset) |
+| vout_high, VOUT at 3 sigma | 1.236 V or less | 1.401 V | 1.367 V | 1.433 V | pending (as vout_low) |
 | undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 121.6 mV | 122.7 mV | 121.1 mV | met |
 | undershoot_stretch | 100 mV or less | 121.6 mV | 122.7 mV | 121.1 mV | missed (stretch) |
 | phase_margin, 0 to 5 mA | 45 deg or more | 58.9 | 60.6 | 56.1 | met |
