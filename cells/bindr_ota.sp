@@ -15,44 +15,46 @@ xmpb IB IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2
 xmpt tail IB VIN VIN sg13_hv_pmos w=10u l=1u ng=2  ; 2 ua tail keeps the outer ugf under the cc loop at no load
 xmpbn nb IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2
 xmpbc nc IB VIN VIN sg13_hv_pmos w=10u l=1u
-xmnb nb nb VSS VSS sg13_hv_nmos w=20u l=3.5u ng=2
-xmnc nc nc VSS VSS sg13_hv_nmos w=1u l=2u  ; long diode sets the cascode gate 0.3 v above the sinks' vdsat
-xmnbp pc nb VSS VSS sg13_hv_nmos w=10u l=3.5u
-xmpc pc pc VIN VIN sg13_hv_pmos w=3u l=1u
+xmnb nb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2  ; long, in strong inversion, so the sinks add little offset
+xmnbb pb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2
+xmpbd pb pb VIN VIN sg13_hv_pmos w=12u l=8u ng=2  ; own diode for the standing bleed
+xmnc nc nc VSS VSS sg13_hv_nmos w=0.5u l=4u
 
 * input pair in its own well
-xmp1 CC refs tail tail sg13_hv_pmos w=80u l=0.45u ng=8  ; 36 um2, weak inversion
-xmp2 fx FB tail tail sg13_hv_pmos w=80u l=0.45u ng=8
+xmp1 CC refs tail tail sg13_hv_pmos w=140u l=0.6u ng=14  ; 36 um2, weak inversion
+xmp2 OUT FB tail tail sg13_hv_pmos w=140u l=0.6u ng=14
 
-* folding sinks
-xmn1 CC nb VSS VSS sg13_hv_nmos w=100u l=3.5u ng=10  ; 20 ua, 19 through the cascode, folding pole above the cc loop
-xmn2 fx nb VSS VSS sg13_hv_nmos w=100u l=3.5u ng=10
+* fixed sinks, 1 ua of tail and 2 ua of mirror current, and 6 ua of bleed on the cc side
+xmn1 CC nb VSS VSS sg13_hv_nmos w=78u l=16u ng=6
+xmn2 OUT nb VSS VSS sg13_hv_nmos w=18u l=16u ng=2
+xmpbs pd pb VIN VIN sg13_hv_pmos w=30u l=8u ng=4  ; standing bleed keeps the folding pole above the cc loop at light load
 
-* cascodes
-xmn3 pd nc CC VSS sg13_hv_nmos w=20u l=0.5u ng=2
-xmn4 OUT nc fx VSS sg13_hv_nmos w=20u l=0.5u ng=2
-xmp3 s3 pd VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4  ; vsd_sat 0.15 v at the 85 ua of full load
-xmp4 s4 pd VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4
-xmp5 pd pc s3 VIN sg13_hv_pmos w=80u l=0.5u ng=8
-xmp6 OUT pc s4 VIN sg13_hv_pmos w=80u l=0.5u ng=8
+* cascode on the cc side only, since x swings down to 0.38 v at fast and no load
+xmn3 pd nc CC VSS sg13_hv_nmos w=80u l=0.5u ng=8  ; wide, so the bleed current buys a fast folding node
+
+* signal mirror, small and uncascoded
+xmp3 pd pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2
+xmp4 OUT pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2
 
 * load-adaptive bias
 xmnad IADAPT IADAPT VSS VSS sg13_hv_nmos w=8u l=0.5u
-xmna1 CC IADAPT VSS VSS sg13_hv_nmos w=40u l=0.5u ng=2  ; 5 times the sense current, a quarter for the tail and the rest for the cascode
-xmna2 fx IADAPT VSS VSS sg13_hv_nmos w=40u l=0.5u ng=2
 xmna3 pa IADAPT VSS VSS sg13_hv_nmos w=8u l=0.5u
-xmpad pa pa VIN VIN sg13_hv_pmos w=20u l=1u ng=2
-xmpta tail pa VIN VIN sg13_hv_pmos w=10u l=1u  ; tail grows by half the sense current, gm1 about 3 times at 5 ma
-xmpac nc pa VIN VIN sg13_hv_pmos w=5u l=1u  ; cascode gates follow the adaptive current
-xmnac pc IADAPT VSS VSS sg13_hv_nmos w=2u l=0.5u
+xmpad pa pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
+xmpta tail pa VIN VIN sg13_hv_pmos w=80u l=1u ng=10  ; tail grows by half the sense current
+xmpac nc pa VIN VIN sg13_hv_pmos w=1u l=8u  ; cascode gate follows the adaptive current
+xmpga ga pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
+xmnga ga ga VSS VSS sg13_hv_nmos w=60u l=8u ng=4  ; own diode for the adaptive sinks
+xmna1 CC ga VSS VSS sg13_hv_nmos w=120u l=8u ng=8  ; bleed plus tail and mirror shares, 1.4 times the sense current
+xmna2 OUT ga VSS VSS sg13_hv_nmos w=120u l=8u ng=8  ; tail and mirror shares, 0.4 times
 
 * off state
 xmoff1 IB EN VIN VIN sg13_hv_pmos w=2u l=0.45u
 xmoff2 pa EN VIN VIN sg13_hv_pmos w=2u l=0.45u
-xmoff3 pc EN VIN VIN sg13_hv_pmos w=2u l=0.45u
 xmoff4 nb enb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xmoff8 pb EN VIN VIN sg13_hv_pmos w=2u l=0.45u
 xmoff5 nc enb VSS VSS sg13_hv_nmos w=2u l=0.45u
 xmoff6 IADAPT enb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xmoff7 ga enb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * x held at VSS until release
 xmxcl OUT relb VSS VSS sg13_hv_nmos w=2u l=0.45u
