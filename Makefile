@@ -2,8 +2,10 @@ BUILD := build
 COSIM_TOP := bindr_seq_cosim
 COSIM_RTL := rtl/bindr_seq.sv
 CONFIG := signoff/bindr.toml
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := bindr_pass
 
-.PHONY: all cosim test function signoff gate mismatch300 clean
+.PHONY: all cosim layout rules test function signoff gate mismatch300 clean
 
 all: cosim
 
@@ -17,6 +19,17 @@ $(BUILD)/$(COSIM_TOP).so: rtl/$(COSIM_TOP).sv $(COSIM_RTL)
 	ln -sf ../rtl/$(COSIM_TOP).sv $(BUILD)/$(COSIM_TOP).v
 	cd $(BUILD) && ngspice vlnggen -- --top-module $(COSIM_TOP) $(COSIM_TOP).v $(addprefix ../,$(COSIM_RTL))
 	test -f $@
+
+# every drawn block, rebuilt on each call so that a patched script always takes effect
+layout:
+	mkdir -p $(BUILD)/gds
+	rm -f $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(DRAWN)))
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_layout.py
+	for cell in $(DRAWN); do test -s $(BUILD)/gds/$$cell.gds || exit 1; done
+
+# LU.b and the wide-metal spacing rules on every drawn block, zero violations
+rules: layout
+	for cell in $(DRAWN); do python3 scripts/rules.py --require-zero $(BUILD)/gds/$$cell.gds $$cell || exit 1; done
 
 test: cosim
 	python3 -m pytest -q -p no:cacheprovider tests
