@@ -5,7 +5,7 @@ CONFIG := signoff/bindr.toml
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := bindr_pass
 
-.PHONY: all cosim layout rules test function signoff gate mismatch300 clean
+.PHONY: all cosim layout rules picture test function signoff gate mismatch300 clean
 
 all: cosim
 
@@ -30,6 +30,10 @@ layout:
 # LU.b and the wide-metal spacing rules on every drawn block, zero violations
 rules: layout
 	for cell in $(DRAWN); do python3 scripts/rules.py --require-zero $(BUILD)/gds/$$cell.gds $$cell || exit 1; done
+
+# the committed picture of each drawn block in doc/
+picture: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_picture.py
 
 test: cosim
 	python3 -m pytest -q -p no:cacheprovider tests

@@ -1,0 +1,17 @@
+import os
+
+import pya
+
+# doc/bindr_pass.png is generated here from the drawn GDS (make picture)
+KIT_LAYERS = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+PICTURES = {"bindr_pass": "doc/bindr_pass.png"}
+SIZE = 480
+
+for cell, picture in PICTURES.items():
+    view = pya.LayoutView()
+    view.load_layout(f"build/gds/{cell}.gds", False)
+    view.load_layer_props(KIT_LAYERS)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(picture, SIZE, SIZE)
+    print(f"{cell}: {picture}")
