@@ -1,0 +1,86 @@
+# Pass device layout
+
+The pass device bindr_pass is drawn by scripts/draw_layout.py from twelve instances of the kit's rfpmosHV PCell with w=200u, l=0.45u and ng=20, the same devices as the schematic in cells/bindr_pass.sp. Each instance has 20 fingers of 10 µm. `make layout` writes build/gds/bindr_pass.gds, which is not committed, and `make picture` renders doc/bindr_pass.png from it.
+
+![bindr_pass, VIN spine on the left, VOUT spine on the right](bindr_pass.png)
+
+The cell measures 67.16 by 61.98 µm.
+
+## Structure
+
+The instances are placed in three rows of four at the PCell's own pitch of 13.54 by 20.66 µm, so their n-wells abut and form one well. Each instance keeps its gate ring, which contacts every poly finger at both ends, and its n+ guard ring, which is the well tie (TIE). The thick-oxide shapes of neighbouring instances lie 0.70 µm apart, under the 0.86 µm of TGO.e, so one ThickGateOx rectangle covers the whole grid.
+
+The PCell draws 21 source and drain strips on Metal1 and Metal2 in each instance, alternately source and drain. Six Metal3 bars, 1 µm wide with 0.65 µm gaps, run over each column through all three rows. They alternate between source and drain, and each bar takes the strips of its own net through two Via2 at every crossing.
+
+The guard rings are joined to the source through Metal2 pads on their vertical sides, Via1 and Via2, and Metal3 tie bars on the column boundaries (1.96 µm wide) and on the two outer edges (0.82 µm wide). The tie bars belong to VIN.
+
+A Metal4 comb collects both nets. Six bands of 9.275 µm, 1 µm apart, alternate between VOUT and VIN from the bottom, and each band has a Via3 array on every Metal3 bar of its own net. The VIN bands end in a 4 µm spine on the left and the VOUT bands in one on the right.
+
+The gate rings are reached through Via1 on their top and bottom sides. Metal2 lines run along every row, 0.5 µm wide at the outer edges and 3.28 µm wide between rows, where two rows share one line. Metal2 spines 1 µm wide join the lines at both ends.
+
+Every via array keeps the 0.29 µm space that Vn.b1 asks of arrays larger than three by three, whatever its size.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| VIN | Metal4 | left spine, 4 by 60.66 µm |
+| VOUT | Metal4 | right spine, 4 by 60.66 µm |
+| GATE | Metal2 | left spine, 1 µm wide (the right spine is the same net) |
+
+Each port is a pin shape on the metal's datatype 2 with its text on datatype 25.
+
+## Latch-up
+
+The only n+ diffusion in the cell is the guard rings, and they lie inside the n-well. The cell has no N+ area outside a well, so LU.b holds without a substrate tie, and the cell adds nothing that a substrate tie at the level above must reach. Every point of each instance's P+ diffusion lies within 6 µm of its own guard ring, the n-well tie.
+
+## Verification
+
+`signoff run signoff/pass.toml` checks the cell alone, with capacitance extracted ("c").
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS | match, with the 240 extracted fingers merged into the schematic's 12 devices |
+| Extraction | 1144 fF in all: VIN to VOUT 587 fF, GATE to VIN 435 fF, GATE to VOUT 104 fF, 19 fF to the substrate |
+| pass_ron row, extracted | met at every corner and both temperature ends (table below) |
+| Own rule rows | not judged by signoff; `make rules` counts no violation (see below) |
+| Planted fault pass_tie_open | caught by LVS |
+
+The verdict is SIGNOFF OPEN, because the own rule rows stand in signoff/pending.
+
+The pass_ron bench (benches/pass_ron.sp) holds the gate at VSS through 10 kΩ, sets 5 mA through a kit hv NMOS mirror sink and prints (VIN − VOUT)/I. The row's limit is 8 Ω, which keeps the full-on drop at 5 mA at 40 mV or less against the 300 mV between the lowest VIN and VOUT. The row runs at −40 C and 85 C at every corner, since the resistance is highest at the slow process with the lowest supply and the highest temperature, a crossing that the locked corners do not visit.
+
+| Corner | −40 C | 85 C |
+|---|---|---|
+| tt, 1.65 V | 3.74 Ω | 4.66 Ω |
+| slow, 1.5 V | 5.04 Ω | 6.08 Ω |
+| fast, 1.8 V | 2.87 Ω | 3.66 Ω |
+
+These are extracted figures. With capacitance only they equal the schematic's. One run with parasitics "rc" at the slow corner and −40 C, outside CI, gave 5.32 Ω against 5.04 Ω, so the metal adds about 0.3 Ω, or 1.5 mV at 5 mA.
+
+## Own rule script
+
+scripts/rules.py measures two of the kit's rules on a GDS and prints the number of violations of each.
+
+| Figure | Rule |
+|---|---|
+| lu_b | every part of an N+ area outside a well lies within 20 µm of a substrate tie |
+| metal1_wide_space | 0.22 µm on Metal1 beside a line wider than 0.3 µm, over a parallel run above 1 µm |
+| metal_wide_space | 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a run above 1 µm |
+| metal_wide10_space | 0.6 µm on Metal1 to Metal5 beside a line wider than 10 µm, over a run above 10 µm |
+| topmetal2_wide_space | 5 µm on TopMetal2 beside a line wider than 5 µm, over a run above 50 µm |
+
+For LU.b, N+ is Activ outside pSD and nSD:block, and a substrate tie is P+ Activ outside the n-well with a contact on it. Each tie is grown by a 256-sided polygon inscribed in a circle of 20 µm, which falls short by 2 nm at most and never reaches too far. Every piece of N+ left outside these areas counts once. For the spacing rules, the parts of a layer wider than the rule's width are found by an opening. Space and notch pairs closer than the rule's space, with a parallel run above its run, count where one side is the edge of such a wide part for more than the run. Each merged marker counts once. The 0.6 µm case is applied to Metal1 as well, as the kit's M1.f does.
+
+A missing, unreadable or empty GDS, or a top cell that is not in it, ends the script with exit status 2 and no figure. With `--require-zero` it exits 1 on any violation, which is how `make rules` checks every drawn block. tests/test_rules.py draws small layouts at test time from tests/cases/rule_cases.py, a clean and a violating case of each rule with the boundary values on both sides, and checks the figures and the failures.
+
+signoff cannot judge these rows in an analog configuration. It drops the figures of a command bench that does not read $SIGNOFF_NETLIST, and `[decks] own` is a setting of kind block only. The rows therefore stand in signoff/pending as tool rows, and `make rules` is the check that runs in their place.
+
+## Planted fault
+
+tests/faults/pass_tie_open.patch removes the Via2 that stack the guard-ring pads onto the tie bars. The guard rings and the well are then joined only to each other, and LVS reports the body of the devices on a net of its own. signoff/pass.toml lists it as a fault that must fail lvs:bindr_pass after `make layout`.
+
+## Adding a block
+
+A block gets a drawing function in scripts/draw_layout.py that returns its top cell, named as the block, and an entry in the script's BLOCKS table. Its name goes into DRAWN in the Makefile, so that `make layout` checks its GDS and `make rules` measures it, and into PICTURES in scripts/draw_picture.py for its picture.
