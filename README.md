@@ -2,7 +2,7 @@
 
 BINDR is a low-dropout regulator hard macro on IHP SG13G2. It turns VIN (1.5 to 1.8 V) into a 1.200 V rail for the LNA and VCO of a radio transceiver, for loads from 0 to 5 mA, with 100 pF of on-chip cap_cmim as its only output capacitor. A wake-up sequencer on the 1.2 V core rail enables the bias, then the error amplifier, then releases the pass-gate clamp, and asserts PG after a fixed count.
 
-This is a first cut, simulated as schematic at the typical, slow and fast corners. Nothing is drawn yet, and the open items are listed in signoff/pending.
+This is a first cut, simulated as schematic at the typical, slow and fast corners. The pass device is drawn and checked alone (doc/layout.md), while the regulator's benches still simulate its schematic. The open items are listed in signoff/pending.
 
 ## Block diagram
 
@@ -53,7 +53,7 @@ The quiescent current is 128 uA at slow and 241 uA at fast (not bound there). Th
 
 ## Required tools
 
-`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with numpy and pytest, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
+`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with numpy, pytest and the klayout module, KLayout with its Python (`klayout -zz`), Magic and Netgen for signoff's extraction, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
 
 ## Set-up
 
@@ -66,6 +66,8 @@ Run the tests (this also builds the co-simulation library):
     make test
 
 `make signoff` runs the whole sign-off, as CI does after the tests, and `make gate` runs the gate measurement at the slow corner on its own. `make mismatch300` runs the dc bench with 300 mismatch samples at the typical corner, which is too long for CI.
+
+`make layout` draws every drawn block into build/gds with the kit's PCells, and `make rules` measures LU.b and the wide-metal spacing rules on them with scripts/rules.py, failing on any violation. `signoff run signoff/pass.toml` checks the drawn pass device alone (DRC, LVS, extraction and its on-resistance row), after `make layout`. `make picture` renders doc/bindr_pass.png again.
 
 ## Operation
 
