@@ -6,7 +6,6 @@ import pya
 KIT_LIBRARY = "SG13_dev"
 OUTPUT = "build/gds"
 
-METAL1 = (8, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
@@ -26,6 +25,7 @@ VIA_MARGIN = 0.06
 PASS_DEVICE = {"w": "200u", "l": "0.45u", "ng": "20"}
 PASS_ROWS = 3
 PASS_COLUMNS = 4
+# spans of the PCell's guard ring and gate ring from its lower left corner
 GUARD = (0.66, 0.98)
 GATE_RING = (1.34, 1.64)
 BAR_WIDTH = 1.0
@@ -102,7 +102,7 @@ def draw_pass(layout):
                     vias(top, VIA2, left, y + strip.bottom, left + BAR_WIDTH, y + strip.top,
                          margin_y=(strip.height() - VIA) / 2)
 
-    # tie: guard rings up to metal3 bars on the column boundaries, which join the source
+    # guard rings (TIE) up to metal3 bars on the column boundaries, which belong to VIN
     for boundary in range(PASS_COLUMNS + 1):
         x0 = boundary * pitch_x
         sides = []
@@ -122,7 +122,7 @@ def draw_pass(layout):
     for left, right in nets["VIN"] + nets["VOUT"]:
         rect(top, METAL3, left, GUARD[0], right, height - GUARD[0])
 
-    # gate: both sides of every gate ring on metal2, joined by spines at both ends
+    # gate rings, top and bottom, onto metal2 lines joined by spines at both ends
     gate_lines = [(GATE_RING[0] - 0.2, GATE_RING[1])]
     gate_lines += [(row * pitch_y - GATE_RING[1], row * pitch_y + GATE_RING[1]) for row in range(1, PASS_ROWS)]
     gate_lines.append((height - GATE_RING[1], height - GATE_RING[0] + 0.2))
