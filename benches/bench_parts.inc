@@ -1,3 +1,16 @@
+* 0.5 v reference behind its source resistance
+.subckt bindr_tb_reference VREF VSS
+vref source VSS 0.5
+rref source VREF 10k
+.ends bindr_tb_reference
+
+* supplies at the corner's levels, and the reference
+.subckt bindr_tb_supplies VIN VCORE VREF VSS vin_ac=0
+vin VIN VSS dc {vdd} ac {vin_ac}
+vcore VCORE VSS {vcore}
+xref VREF VSS bindr_tb_reference
+.ends bindr_tb_supplies
+
 * enables from the core rail through the kit buffer
 .subckt bindr_tb_enables VCORE VSS A_BIAS A_OTA A_REL EN_BIAS EN_OTA RELEASE
 xbuf_bias EN_BIAS A_BIAS VCORE VSS sg13g2_buf_1

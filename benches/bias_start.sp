@@ -4,12 +4,9 @@ bindr bias_start, bias start-up in the top cell from en_bias and from a slow vin
 
 .param ten=2u tramp=10u tslope=100u
 
-vcore vcore 0 {vcore}
-vref vref_src 0 0.5
-rref vref_src vref 10k
+xsupply vin vcore vref 0 bindr_tb_supplies
 
 * en_bias step with vin already up, en_ota and release low
-vin vin 0 {vdd}
 ven en_source 0 pwl(0 0 {ten} 0 {ten+1n} {vcore})
 ren en_source ena 1k
 roff off 0 1k
@@ -33,7 +30,7 @@ vload_ramp vout_ramp sink_ramp 0
 
 .control
 set num_threads=1
-save vin vin_ramp vcore vin#branch vin_ramp#branch vload#branch
+save vin vin_ramp vcore v.xsupply.vin#branch vin_ramp#branch vload#branch
 save @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids] @n.xramp.xcore.xbias.xn1.nsg13_hv_nmos[ids]
 let stop_time = 0
 tran 1n 120u 0 10n
@@ -46,7 +43,7 @@ else
   * core current as the drain current of the diode in the nb branch
   let core = abs(@n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids])
   let core_ramp = abs(@n.xramp.xcore.xbias.xn1.nsg13_hv_nmos[ids])
-  let supply = -i(vin)
+  let supply = -i(v.xsupply.vin)
   let ten = 2u
 
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take

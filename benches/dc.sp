@@ -6,8 +6,7 @@ bindr dc, vout over the load range
 * up failed to converge in about one mismatch sample in six
 vin vin 0 pwl(0 0 2u {vdd})
 vcore vcore 0 pwl(0 0 2u {vcore})
-vref vref_src 0 0.5
-rref vref_src vref 10k
+xref vref 0 bindr_tb_reference
 
 * enables held high
 ren ena vcore 1k

@@ -3,10 +3,7 @@ bindr function, wake, load steps, power-down and a second wake with the sequence
 .include $ROOT/benches/bench_parts.inc
 .include $ROOT/benches/seq_cosim.inc
 
-vin vin 0 {vdd}
-vcore vcore 0 {vcore}
-vref vref_src 0 0.5
-rref vref_src vref 10k
+xsupply vin vcore vref 0 bindr_tb_supplies
 
 * clock, and en up at 1 us, down at 25 us, up again at 28 us
 vclk clk_src 0 pulse(0 {vcore} 0 1n 1n 49n 100n)

@@ -2,10 +2,7 @@ bindr load_step, 0.1 to 5 ma and back with 500 ns edges, then a small kick
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 
-vin vin 0 {vdd}
-vcore vcore 0 {vcore}
-vref vref_src 0 0.5
-rref vref_src vref 10k
+xsupply vin vcore vref 0 bindr_tb_supplies
 
 * enables held high
 ren ena vcore 1k
@@ -20,7 +17,7 @@ vload vout sink 0
 
 .control
 set num_threads=1
-save vout vload#branch vin#branch
+save vout vload#branch v.xsupply.vin#branch
 save @n.xdut.xcore.xpass.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xpass.xm2.nsg13_hv_pmos[ids]
 save @n.xdut.xcore.xpass.xm3.nsg13_hv_pmos[ids] @n.xdut.xcore.xpass.xm4.nsg13_hv_pmos[ids]
 save @n.xdut.xcore.xpass.xm5.nsg13_hv_pmos[ids] @n.xdut.xcore.xpass.xm6.nsg13_hv_pmos[ids]

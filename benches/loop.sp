@@ -3,10 +3,7 @@ bindr loop, double injection at fb and in the cc branch
 .include $ROOT/benches/bench_parts.inc
 .param iload=0
 
-vin vin 0 {vdd}
-vcore vcore 0 {vcore}
-vref vref_src 0 0.5
-rref vref_src vref 10k
+xsupply vin vcore vref 0 bindr_tb_supplies
 ren ena vcore 1k
 xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
 

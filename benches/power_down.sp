@@ -2,10 +2,7 @@ bindr power_down, vin current with every enable low
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 
-vin vin 0 {vdd}
-vcore vcore 0 {vcore}
-vref vref_src 0 0.5
-rref vref_src vref 10k
+xsupply vin vcore vref 0 bindr_tb_supplies
 
 * enables held low with the core rail up
 ren ena 0 1k
@@ -20,7 +17,7 @@ vload vout sink 0
 
 .control
 set num_threads=1
-save vout vin#branch vcore#branch vload#branch
+save vout v.xsupply.vin#branch v.xsupply.vcore#branch vload#branch
 let stop_time = 0
 tran 10n 20u 0 50n
 
@@ -30,8 +27,8 @@ if stop_time lt 19.98u
   echo "power_down: the transient stopped at $&stop_time s, no figures"
 else
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
-  let supply = -i(vin)
-  let core = -i(vcore)
+  let supply = -i(v.xsupply.vin)
+  let core = -i(v.xsupply.vcore)
   let supply_avg = -1
   let core_avg = -1
   let load_avg = -1

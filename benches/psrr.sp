@@ -2,10 +2,7 @@ bindr psrr, vin to vout at 5 ma into the transistor sink
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 
-vin vin 0 dc {vdd} ac 1
-vcore vcore 0 {vcore}
-vref vref_src 0 0.5
-rref vref_src vref 10k
+xsupply vin vcore vref 0 bindr_tb_supplies vin_ac=1
 
 * enables held high
 ren ena vcore 1k

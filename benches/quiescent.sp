@@ -2,10 +2,7 @@ bindr quiescent, vin current at no load
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 
-vin vin 0 {vdd}
-vcore vcore 0 {vcore}
-vref vref_src 0 0.5
-rref vref_src vref 10k
+xsupply vin vcore vref 0 bindr_tb_supplies
 
 * enables held high
 ren ena vcore 1k
@@ -23,7 +20,7 @@ vload vout sink 0
 
 .control
 set num_threads=1
-save vout vin#branch vload#branch @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]
+save vout v.xsupply.vin#branch vload#branch @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]
 let stop_time = 0
 tran 10n 20u 0 50n
 
@@ -33,7 +30,7 @@ if stop_time lt 19.98u
   echo "quiescent: the transient stopped at $&stop_time s, no figures"
 else
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
-  let supply = -i(vin)
+  let supply = -i(v.xsupply.vin)
   let core = abs(@n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids])
   let supply_avg = -1
   let load_avg = -1

@@ -5,8 +5,7 @@ bindr supply_order, vin up with vcore at 0 v, then vcore up, then vcore lost wit
 * vin up from 1 to 6 us, vcore up from 20 to 25 us, vcore lost from 60 to 65 us
 vin vin 0 pwl(0 0 1u 0 6u {vdd})
 vcore vcore 0 pwl(0 0 20u 0 25u {vcore} 60u {vcore} 65u 0)
-vref vref_src 0 0.5
-rref vref_src vref 10k
+xref vref 0 bindr_tb_reference
 
 * enable inputs tied high to the core rail, so the buffers fall with it
 ren ena vcore 1k
