@@ -2,6 +2,7 @@ BUILD := build
 COSIM_TOP := bindr_seq_cosim
 COSIM_RTL := rtl/bindr_seq.sv
 CONFIG := signoff/bindr.toml
+VENV := $(BUILD)/venv
 
 .PHONY: all cosim test function signoff gate mismatch300 clean
 
@@ -18,8 +19,16 @@ $(BUILD)/$(COSIM_TOP).so: rtl/$(COSIM_TOP).sv $(COSIM_RTL)
 	cd $(BUILD) && ngspice vlnggen -- --top-module $(COSIM_TOP) $(COSIM_TOP).v $(addprefix ../,$(COSIM_RTL))
 	test -f $@
 
-test: cosim
-	python3 -m pytest -q -p no:cacheprovider tests
+# the venv sees the system's packages, so pip installs only what is missing.
+# pip keeps no cache, because ci may run with an empty or unwritable home.
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy
+	touch $@
+
+test: cosim $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 function: cosim
 	signoff sim $(CONFIG) function --corner tt

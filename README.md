@@ -53,7 +53,7 @@ The quiescent current is 128 uA at slow and 241 uA at fast (not bound there). Th
 
 ## Required tools
 
-`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with numpy and pytest, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
+`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with its venv module, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
 
 ## Set-up
 
@@ -64,6 +64,8 @@ Run the function bench at the typical corner, with the sequencer co-simulated:
 Run the tests (this also builds the co-simulation library):
 
     make test
+
+The test target makes a virtual environment in build/venv that sees the system's packages, and installs pytest and numpy there from PyPI when the system lacks them. pip keeps no cache, so the target works with an empty or unwritable home folder. The gate command, which signoff runs, still takes numpy from the system's python3.
 
 `make signoff` runs the whole sign-off, as CI does after the tests, and `make gate` runs the gate measurement at the slow corner on its own. `make mismatch300` runs the dc bench with 300 mismatch samples at the typical corner, which is too long for CI.
 
