@@ -18,12 +18,6 @@ vload vout sink 0
 .control
 set num_threads=1
 save vout vload#branch v.xsupply.vin#branch
-save @n.xdut.xcore.xpass.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xpass.xm2.nsg13_hv_pmos[ids]
-save @n.xdut.xcore.xpass.xm3.nsg13_hv_pmos[ids] @n.xdut.xcore.xpass.xm4.nsg13_hv_pmos[ids]
-save @n.xdut.xcore.xpass.xm5.nsg13_hv_pmos[ids] @n.xdut.xcore.xpass.xm6.nsg13_hv_pmos[ids]
-save @n.xdut.xcore.xpass.xm7.nsg13_hv_pmos[ids] @n.xdut.xcore.xpass.xm8.nsg13_hv_pmos[ids]
-save @n.xdut.xcore.xpass.xm9.nsg13_hv_pmos[ids] @n.xdut.xcore.xpass.xm10.nsg13_hv_pmos[ids]
-save @n.xdut.xcore.xpass.xm11.nsg13_hv_pmos[ids] @n.xdut.xcore.xpass.xm12.nsg13_hv_pmos[ids]
 let stop_time = 0
 tran 1n 20u 0 2n
 
@@ -33,8 +27,7 @@ if stop_time lt 19.98u
   echo "load_step: the transient stopped at $&stop_time s, no figures"
 else
   let iload = i(vload)
-  let ipass = abs(@n.xdut.xcore.xpass.xm1.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm2.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm3.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm4.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm5.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm6.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm7.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm8.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm9.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm10.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm11.nsg13_hv_pmos[ids] + @n.xdut.xcore.xpass.xm12.nsg13_hv_pmos[ids])
-  let excess = ipass - iload
+  let supply = -i(v.xsupply.vin)
 
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
   let vout_light = -1e30
@@ -43,10 +36,8 @@ else
   let vout_release_max = -1e30
   let iload_light = -1
   let iload_heavy = -1
-  let excess_light = -1
   meas tran vout_light avg v(vout) from=2.5u to=3u
   meas tran iload_light avg iload from=2.5u to=3u
-  meas tran excess_light avg excess from=2.5u to=3u
   meas tran vout_step_min min v(vout) from=3u to=8.5u
   meas tran vout_heavy avg v(vout) from=8u to=8.5u
   meas tran iload_heavy avg iload from=8u to=8.5u
@@ -54,17 +45,25 @@ else
   let step_failed = (vout_light lt -1e29) + (iload_light lt -0.5) + (vout_step_min lt -1e29) + (vout_heavy lt -1e29)
   let step_failed = step_failed + (iload_heavy lt -0.5) + (vout_release_max lt -1e29)
 
-  * the pass device also carries the divider and the minimum-current sink, taken as their 0.1 ma excess
-  let deficit = iload - ipass + excess_light
+  * pass current from the vin current above its light-load level. The driver's diode and the
+  * adaptive bias draw from vin in proportion to the pass current, so that rise is scaled by the
+  * settled load step over the settled supply step.
+  let supply_light = -1
+  let supply_heavy = -1
   let lag_start = -1
   let pass_meet = -1
   let deficit_max = -1
-  meas tran deficit_max max deficit from=3u to=8.5u
-  meas tran lag_start when deficit=10u rise=1 from=3u to=8.5u
-  if lag_start gt 0
-    meas tran pass_meet when deficit=0 fall=1 from=$&lag_start to=8.5u
+  meas tran supply_light avg supply from=2.5u to=3u
+  meas tran supply_heavy avg supply from=8u to=8.5u
+  if (step_failed eq 0) & (supply_light gt 0) & (supply_heavy gt supply_light)
+    let deficit = iload - iload_light - (supply - supply_light) * (iload_heavy - iload_light) / (supply_heavy - supply_light)
+    meas tran deficit_max max deficit from=3u to=8.5u
+    meas tran lag_start when deficit=10u rise=1 from=3u to=8.5u
+    if lag_start gt 0
+      meas tran pass_meet when deficit=0 fall=1 from=$&lag_start to=8.5u
+    end
   end
-  let delay_failed = (excess_light lt -0.5) + (deficit_max lt -0.5) + (pass_meet lt 0)
+  let delay_failed = (deficit_max lt -0.5) + (pass_meet lt 0)
 
   * kick
   let vout_prekick = -1e30

@@ -15,6 +15,9 @@ iset 0 set dc 5m
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0
 
+* ac test current drawn from vout, for the pass device's output resistance
+iout vout 0 dc 0 ac 0
+
 .control
 set num_threads=1
 let vout_dc = -1e30
@@ -28,18 +31,10 @@ else
   let iload_ma = i(vload) * 1e3
   let tail_vsd = v(vin) - v(xdut.xcore.xota.tail)
   let tail_current_ua = (abs(@n.xdut.xcore.xota.xmpt.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xota.xmpta.nsg13_hv_pmos[ids])) * 1e6
-  let gds_pass = @n.xdut.xcore.xpass.xm1.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm2.nsg13_hv_pmos[gds]
-  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm3.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm4.nsg13_hv_pmos[gds]
-  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm5.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm6.nsg13_hv_pmos[gds]
-  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm7.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm8.nsg13_hv_pmos[gds]
-  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm9.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm10.nsg13_hv_pmos[gds]
-  let gds_pass = gds_pass + @n.xdut.xcore.xpass.xm11.nsg13_hv_pmos[gds] + @n.xdut.xcore.xpass.xm12.nsg13_hv_pmos[gds]
-  let ro_pass_ohm = 1 / gds_pass
   let pass_vsd = v(vin) - v(vout)
   echo "iload_ma = $&iload_ma"
   echo "vout_dc = $&vout_dc"
   echo "pass_vsd = $&pass_vsd"
-  echo "ro_pass_ohm = $&ro_pass_ohm"
   echo "tail_vsd = $&tail_vsd"
   echo "tail_current_ua = $&tail_current_ua"
 
@@ -47,7 +42,7 @@ else
   if (vout_dc lt 1.164) | (vout_dc gt 1.236)
     echo "psrr: vout is outside 1.200 v +-3 %, no psrr figures"
   else
-    save vout
+    save vout xdut.xcore.vin_pass xdut.xcore.gate xdut.xcore.vout_pass
     ac dec 40 100 100meg
     let rejection = -vdb(vout)
 
@@ -74,6 +69,21 @@ else
       let psrr_worst = rejection_min
       echo "psrr_worst = $&psrr_worst"
     end
+
+    * pass device output resistance at 100 hz from its ports, with no device probe. Each
+    * injection moves the pass current by gm vsg + vsd / ro, by nothing for the vin one and
+    * by the 1 a drawn from vout for the other, which gives ro.
+    let vsg_supply = real(v(xdut.xcore.vin_pass)[0] - v(xdut.xcore.gate)[0])
+    let vsd_supply = real(v(xdut.xcore.vin_pass)[0] - v(xdut.xcore.vout_pass)[0])
+    set vsg_supply = "$&vsg_supply"
+    set vsd_supply = "$&vsd_supply"
+    alter @v.xsupply.vin[acmag] = 0
+    alter iout acmag=1
+    ac lin 1 100 100
+    let vsg_load = real(v(xdut.xcore.vin_pass) - v(xdut.xcore.gate))
+    let vsd_load = real(v(xdut.xcore.vin_pass) - v(xdut.xcore.vout_pass))
+    let ro_pass_ohm = vsd_load - $vsd_supply * vsg_load / $vsg_supply
+    echo "ro_pass_ohm = $&ro_pass_ohm"
   end
 end
 .endc
