@@ -60,8 +60,9 @@ on the pending list (signoff/pending).
      - x is held at VSS and the gate at VIN while RELEASE is low. The reference
        reaches the OTA through a 100 kohm and 3 pF soft start that is held at
        VSS until RELEASE. Bench loads are transistor sinks.
-     - wake at every corner printing x_at_release and vout_peak. The 30-sample
-       wake at the fast corner is not built yet (pending).
+     - wake at every corner printing x_at_release and vout_peak, and over 30
+       mismatch samples at the fast corner (wake_mismatch_fast and
+       wake_mismatch_fast_overshoot).
    * - R6
      - With VCORE at 0 V a level-shifter latch settles by mismatch, or holds 1
        when VCORE is lost with EN high.

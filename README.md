@@ -48,6 +48,8 @@ Figures from `signoff run signoff/bindr.toml` on the schematic (no layout is dra
 | supply_order_iin_vcore_low (own row) | 2 uA or less | | 0.0003 uA | 0.025 uA | met |
 | supply_order_iin_vcore_lost (own row) | 2 uA or less | | 0.0017 uA | 0.025 uA | met |
 | supply_order_vout (own row) | 0.1 V or less | | 0.051 V | 0.014 V | met |
+| wake_mismatch_fast (own row), wake_time over 30 samples | 5 us or less | | | 4.20 us in 10 samples, no figure in 20 | pending (OTA offset) |
+| wake_mismatch_fast_overshoot (own row), over 30 samples | 60 mV or less | | | 0 mV in 10 samples, no figure in 20 | pending (as wake_mismatch_fast) |
 
 The quiescent current is 128 uA at slow and 241 uA at fast (not bound there). The gate pole ratio is 10 to 23 at slow over the four loads.
 
