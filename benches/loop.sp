@@ -18,6 +18,10 @@ iset 0 set dc {iload}
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0
 
+* with the default reltol the operating point at 0.1 ma failed to converge at ss
+* with bcs passives, -40 c and 1.5 v
+.option reltol=1e-4
+
 .control
 set num_threads=1
 let loads = vector(4)

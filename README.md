@@ -30,7 +30,7 @@ Figures from `signoff run signoff/bindr.toml` on the schematic (no layout is dra
 | vout_high, VOUT at 3 sigma | 1.236 V or less | 1.401 V | 1.367 V | 1.433 V | pending (as vout_low) |
 | undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 121.6 mV | 122.7 mV | 121.1 mV | met |
 | undershoot_stretch | 100 mV or less | 121.6 mV | 122.7 mV | 121.1 mV | missed (stretch) |
-| phase_margin, 0 to 5 mA | 45 deg or more | 58.9 | 60.6 | 56.1 | met |
+| phase_margin, 0 to 5 mA | 45 deg or more | 58.9 | 60.5 | 56.1 | met |
 | inner_loop_margin, Cc loop, 0 to 5 mA | 45 deg or more | 45.4 | 47.4 | 42.7 | pending |
 | psrr_10k at 5 mA | 40 dB or more | 27.9 dB | 20.7 dB | 31.0 dB | pending |
 | psrr_1m at 5 mA | 15 dB or more | 25.1 dB | 19.3 dB | 27.5 dB | met |
