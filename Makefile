@@ -2,9 +2,12 @@ BUILD := build
 COSIM_TOP := bindr_seq_cosim
 COSIM_RTL := rtl/bindr_seq.sv
 CONFIG := signoff/bindr.toml
+CROSSINGS := ss_bcs,ff_wcs,ff_hot_1v5,ss_cold_1v8
+CROSSING_BENCHES := psrr loop wake bias_start gate
+JOBS ?= 3
 VENV := $(BUILD)/venv
 
-.PHONY: all cosim test function signoff gate mismatch300 clean
+.PHONY: all cosim test function signoff gate mismatch300 crossings clean
 
 all: cosim
 
@@ -42,6 +45,21 @@ gate:
 # 300 mismatch samples of the dc bench at the typical corner, outside ci
 mismatch300:
 	signoff sim $(CONFIG) dc --corner tt --samples 300
+
+# shortest bench of each block at the crossings of the ranges, outside ci. dc
+# runs with 3 mismatch samples and the others without, and every table is
+# printed even when a row misses, and make then fails.
+crossings: cosim
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out $(BUILD)/signoff/crossings; \
+	nominal=$$?; \
+	signoff sim signoff/crossings.toml dc --corner $(CROSSINGS) --samples 3 -j $(JOBS) \
+		--out $(BUILD)/signoff/crossings_dc; \
+	sampled=$$?; \
+	for run in crossings crossings_dc; do \
+		cat $(BUILD)/signoff/$$run/spec/table.md $(BUILD)/signoff/$$run/spec/values.csv; \
+	done; \
+	test $$nominal -eq 0 -a $$sampled -eq 0
 
 clean:
 	rm -rf $(BUILD)

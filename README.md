@@ -71,6 +71,19 @@ The test target makes a virtual environment in build/venv that sees the system's
 
 `make signoff` runs the whole sign-off, as CI does after the tests, and `make gate` runs the gate measurement at the slow corner on its own. `make mismatch300` runs the dc bench with 300 mismatch samples at the typical corner, which is too long for CI.
 
+## Corner crossings
+
+signoff/crossings.toml adds the crossings of the specification's ranges to the sign-off configuration as corners of their own. VCORE is low where VIN is low, as in the locked corners.
+
+| Corner | Devices | Passives (res, cap, hbt) | VIN | VCORE | Temperature |
+|---|---|---|---|---|---|
+| ss_bcs | ss | bcs | 1.5 V | 1.08 V | -40 C |
+| ff_wcs | ff | wcs | 1.8 V | 1.32 V | 85 C |
+| ff_hot_1v5 | ff | bcs | 1.5 V | 1.08 V | 85 C |
+| ss_cold_1v8 | ss | wcs | 1.8 V | 1.32 V | -40 C |
+
+`make crossings` runs the shortest bench of each block (psrr, loop, dc, wake, bias_start and gate) at these corners and prints signoff's tables, each followed by the figure of every corner. Only dc runs with mismatch, over 3 samples, and it keeps its own sweep of VIN over 1.5 and 1.8 V. CI does not run this target.
+
 ## Operation
 
 | Event | Clock cycles after EN is synchronised | Time at 10 MHz |
