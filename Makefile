@@ -4,8 +4,12 @@ COSIM_RTL := rtl/bindr_seq.sv
 CONFIG := signoff/bindr.toml
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := bindr_pass
+CROSSINGS := ss_bcs,ff_wcs,ff_hot_1v5,ss_cold_1v8
+CROSSING_BENCHES := psrr loop wake bias_start gate
+JOBS ?= 3
+VENV := $(BUILD)/venv
 
-.PHONY: all cosim layout rules picture test function signoff gate mismatch300 clean
+.PHONY: all cosim layout rules picture test function signoff gate mismatch300 crossings clean
 
 all: cosim
 
@@ -35,8 +39,16 @@ rules: layout
 picture: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_picture.py
 
-test: cosim
-	python3 -m pytest -q -p no:cacheprovider tests
+# the venv sees the system's packages, so pip installs only what is missing.
+# pip keeps no cache, because ci may run with an empty or unwritable home.
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy
+	touch $@
+
+test: cosim $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 function: cosim
 	signoff sim $(CONFIG) function --corner tt
@@ -50,6 +62,21 @@ gate:
 # 300 mismatch samples of the dc bench at the typical corner, outside ci
 mismatch300:
 	signoff sim $(CONFIG) dc --corner tt --samples 300
+
+# shortest bench of each block at the crossings of the ranges, outside ci. dc
+# runs with 3 mismatch samples and the others without, and every table is
+# printed even when a row misses, and make then fails.
+crossings: cosim
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out $(BUILD)/signoff/crossings; \
+	nominal=$$?; \
+	signoff sim signoff/crossings.toml dc --corner $(CROSSINGS) --samples 3 -j $(JOBS) \
+		--out $(BUILD)/signoff/crossings_dc; \
+	sampled=$$?; \
+	for run in crossings crossings_dc; do \
+		cat $(BUILD)/signoff/$$run/spec/table.md $(BUILD)/signoff/$$run/spec/values.csv; \
+	done; \
+	test $$nominal -eq 0 -a $$sampled -eq 0
 
 clean:
 	rm -rf $(BUILD)

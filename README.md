@@ -30,7 +30,7 @@ Figures from `signoff run signoff/bindr.toml` on the schematic (no layout is dra
 | vout_high, VOUT at 3 sigma | 1.236 V or less | 1.401 V | 1.367 V | 1.433 V | pending (as vout_low) |
 | undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 121.6 mV | 122.7 mV | 121.1 mV | met |
 | undershoot_stretch | 100 mV or less | 121.6 mV | 122.7 mV | 121.1 mV | missed (stretch) |
-| phase_margin, 0 to 5 mA | 45 deg or more | 58.9 | 60.6 | 56.1 | met |
+| phase_margin, 0 to 5 mA | 45 deg or more | 58.9 | 60.5 | 56.1 | met |
 | inner_loop_margin, Cc loop, 0 to 5 mA | 45 deg or more | 45.4 | 47.4 | 42.7 | pending |
 | psrr_10k at 5 mA | 40 dB or more | 27.9 dB | 20.7 dB | 31.0 dB | pending |
 | psrr_1m at 5 mA | 15 dB or more | 25.1 dB | 19.3 dB | 27.5 dB | met |
@@ -48,12 +48,14 @@ Figures from `signoff run signoff/bindr.toml` on the schematic (no layout is dra
 | supply_order_iin_vcore_low (own row) | 2 uA or less | | 0.0003 uA | 0.025 uA | met |
 | supply_order_iin_vcore_lost (own row) | 2 uA or less | | 0.0017 uA | 0.025 uA | met |
 | supply_order_vout (own row) | 0.1 V or less | | 0.051 V | 0.014 V | met |
+| wake_mismatch_fast (own row), wake_time over 30 samples | 5 us or less | | | 4.20 us in 10 samples, no figure in 20 | pending (OTA offset) |
+| wake_mismatch_fast_overshoot (own row), over 30 samples | 60 mV or less | | | 0 mV in 10 samples, no figure in 20 | pending (as wake_mismatch_fast) |
 
 The quiescent current is 128 uA at slow and 241 uA at fast (not bound there). The gate pole ratio is 10 to 23 at slow over the four loads.
 
 ## Required tools
 
-`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with numpy, pytest and the klayout module, KLayout with its Python (`klayout -zz`), Magic and Netgen for signoff's extraction, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
+`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with its venv module and the klayout module, KLayout with its Python (`klayout -zz`), Magic and Netgen for signoff's extraction, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
 
 ## Set-up
 
@@ -65,9 +67,24 @@ Run the tests (this also builds the co-simulation library):
 
     make test
 
+The test target makes a virtual environment in build/venv that sees the system's packages, and installs pytest and numpy there from PyPI when the system lacks them. pip keeps no cache, so the target works with an empty or unwritable home folder. The gate command, which signoff runs, still takes numpy from the system's python3.
+
 `make signoff` runs the whole sign-off, as CI does after the tests, and `make gate` runs the gate measurement at the slow corner on its own. `make mismatch300` runs the dc bench with 300 mismatch samples at the typical corner, which is too long for CI.
 
 `make layout` draws every drawn block into build/gds with the kit's PCells, and `make rules` measures LU.b and the wide-metal spacing rules on them with scripts/rules.py, failing on any violation. `signoff run signoff/pass.toml` checks the drawn pass device alone (DRC, LVS, extraction and its on-resistance row), after `make layout`. `make picture` renders doc/bindr_pass.png again.
+
+## Corner crossings
+
+signoff/crossings.toml adds the crossings of the specification's ranges to the sign-off configuration as corners of their own. VCORE is low where VIN is low, as in the locked corners.
+
+| Corner | Devices | Passives (res, cap, hbt) | VIN | VCORE | Temperature |
+|---|---|---|---|---|---|
+| ss_bcs | ss | bcs | 1.5 V | 1.08 V | -40 C |
+| ff_wcs | ff | wcs | 1.8 V | 1.32 V | 85 C |
+| ff_hot_1v5 | ff | bcs | 1.5 V | 1.08 V | 85 C |
+| ss_cold_1v8 | ss | wcs | 1.8 V | 1.32 V | -40 C |
+
+`make crossings` runs the shortest bench of each block (psrr, loop, dc, wake, bias_start and gate) at these corners and prints signoff's tables, each followed by the figure of every corner. Only dc runs with mismatch, over 3 samples, and it keeps its own sweep of VIN over 1.5 and 1.8 V. CI does not run this target.
 
 ## Operation
 
