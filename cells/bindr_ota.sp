@@ -18,7 +18,7 @@ xmpbc nc IB VIN VIN sg13_hv_pmos w=10u l=1u
 xmnb nb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2  ; long, in strong inversion, so the sinks add little offset
 xmnbb pb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2
 xmpbd pb pb VIN VIN sg13_hv_pmos w=12u l=8u ng=2  ; own diode for the standing bleed
-xmnc nc nc VSS VSS sg13_hv_nmos w=0.5u l=4u
+xmnc nc nc VSS VSS sg13_hv_nmos w=0.7u l=4u
 
 * input pair in its own well
 xmp1 CC refs tail tail sg13_hv_pmos w=140u l=0.6u ng=14  ; 36 um2, weak inversion
@@ -37,10 +37,13 @@ xmp3 pd pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2
 xmp4 OUT pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2
 
 * load-adaptive bias
-xmnad IADAPT IADAPT VSS VSS sg13_hv_nmos w=8u l=0.5u
-xmna3 pa IADAPT VSS VSS sg13_hv_nmos w=8u l=0.5u
+xmlim iad IB IADAPT VIN sg13_hv_pmos w=200u l=1u ng=20  ; caps the sense current near ten times IB, so the adaptive bias cannot run away at release
+xmnad iad iad VSS VSS sg13_hv_nmos w=8u l=0.5u
+xmna3 pa iad VSS VSS sg13_hv_nmos w=8u l=0.5u
 xmpad pa pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
-xmpta tail pa VIN VIN sg13_hv_pmos w=80u l=1u ng=10  ; tail grows by half the sense current
+xmngt pt ga VSS VSS sg13_hv_nmos w=30u l=8u ng=2
+xmptd pt pt VIN VIN sg13_hv_pmos w=32u l=1u ng=4
+xmpta tail pt VIN VIN sg13_hv_pmos w=80u l=1u ng=10  ; tail follows the sinks' gate, so x is never pulled up ahead of its pull-down
 xmpac nc pa VIN VIN sg13_hv_pmos w=1u l=8u  ; cascode gate follows the adaptive current
 xmpga ga pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
 xmnga ga ga VSS VSS sg13_hv_nmos w=60u l=8u ng=4  ; own diode for the adaptive sinks
@@ -50,10 +53,11 @@ xmna2 OUT ga VSS VSS sg13_hv_nmos w=120u l=8u ng=8  ; tail and mirror shares, 0.
 * off state
 xmoff1 IB EN VIN VIN sg13_hv_pmos w=2u l=0.45u
 xmoff2 pa EN VIN VIN sg13_hv_pmos w=2u l=0.45u
+xmoff9 pt EN VIN VIN sg13_hv_pmos w=2u l=0.45u
 xmoff4 nb enb VSS VSS sg13_hv_nmos w=2u l=0.45u
 xmoff8 pb EN VIN VIN sg13_hv_pmos w=2u l=0.45u
 xmoff5 nc enb VSS VSS sg13_hv_nmos w=2u l=0.45u
-xmoff6 IADAPT enb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xmoff6 iad enb VSS VSS sg13_hv_nmos w=2u l=0.45u
 xmoff7 ga enb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * x held at VSS until release
