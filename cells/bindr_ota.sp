@@ -18,23 +18,23 @@ xmpbc nc IB VIN VIN sg13_hv_pmos w=10u l=1u
 xmnb nb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2  ; long, in strong inversion, so the sinks add little offset
 xmnbb pb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2
 xmpbd pb pb VIN VIN sg13_hv_pmos w=12u l=8u ng=2  ; own diode for the standing bleed
-xmnc nc nc VSS VSS sg13_hv_nmos w=0.7u l=4u
+xmnc nc nc VSS VSS sg13_hv_nmos w=0.7u l=4u  ; holds cc below the tail at start-up, where fb is still near 0 v
 
 * input pair in its own well
-xmp1 CC refs tail tail sg13_hv_pmos w=140u l=0.6u ng=14  ; 36 um2, weak inversion
+xmp1 CC refs tail tail sg13_hv_pmos w=140u l=0.6u ng=14  ; 84 um2 in weak inversion, vsg low enough to leave the tail source 0.25 v at slow
 xmp2 OUT FB tail tail sg13_hv_pmos w=140u l=0.6u ng=14
 
-* fixed sinks, 1 ua of tail and 2 ua of mirror current, and 6 ua of bleed on the cc side
-xmn1 CC nb VSS VSS sg13_hv_nmos w=78u l=16u ng=6
-xmn2 OUT nb VSS VSS sg13_hv_nmos w=18u l=16u ng=2
+* fixed sinks, long and in strong inversion so that their gm stays under the pair's
+xmn1 CC nb VSS VSS sg13_hv_nmos w=78u l=16u ng=6  ; half tail, standing mirror current and the bleed
+xmn2 OUT nb VSS VSS sg13_hv_nmos w=18u l=16u ng=2  ; half tail and standing mirror current
 xmpbs pd pb VIN VIN sg13_hv_pmos w=30u l=8u ng=4  ; standing bleed keeps the folding pole above the cc loop at light load
 
 * cascode on the cc side only, since x swings down to 0.38 v at fast and no load
 xmn3 pd nc CC VSS sg13_hv_nmos w=80u l=0.5u ng=8  ; wide, so the bleed current buys a fast folding node
 
 * signal mirror, small and uncascoded
-xmp3 pd pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2
-xmp4 OUT pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2
+xmp3 pd pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2  ; 32 um2 against the mirror pole, vsg leaves the cascode 0.1 v at slow
+xmp4 OUT pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2  ; its r_o alone loads x from VIN, 3.7 mohm at slow and 5 ma
 
 * load-adaptive bias
 xmlim iad IB IADAPT VIN sg13_hv_pmos w=200u l=1u ng=20  ; caps the sense current near ten times IB, so the adaptive bias cannot run away at release
@@ -44,11 +44,11 @@ xmpad pa pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
 xmngt pt ga VSS VSS sg13_hv_nmos w=30u l=8u ng=2
 xmptd pt pt VIN VIN sg13_hv_pmos w=32u l=1u ng=4
 xmpta tail pt VIN VIN sg13_hv_pmos w=80u l=1u ng=10  ; tail follows the sinks' gate, so x is never pulled up ahead of its pull-down
-xmpac nc pa VIN VIN sg13_hv_pmos w=1u l=8u  ; cascode gate follows the adaptive current
+xmpac nc pa VIN VIN sg13_hv_pmos w=1u l=8u  ; small lift of the cascode gate with load
 xmpga ga pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
 xmnga ga ga VSS VSS sg13_hv_nmos w=60u l=8u ng=4  ; own diode for the adaptive sinks
-xmna1 CC ga VSS VSS sg13_hv_nmos w=120u l=8u ng=8  ; bleed plus tail and mirror shares, 1.4 times the sense current
-xmna2 OUT ga VSS VSS sg13_hv_nmos w=120u l=8u ng=8  ; tail and mirror shares, 0.4 times
+xmna1 CC ga VSS VSS sg13_hv_nmos w=120u l=8u ng=8  ; half the adaptive tail and the adaptive mirror share, both sides alike
+xmna2 OUT ga VSS VSS sg13_hv_nmos w=120u l=8u ng=8
 
 * off state
 xmoff1 IB EN VIN VIN sg13_hv_pmos w=2u l=0.45u
