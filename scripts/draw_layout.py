@@ -6,6 +6,11 @@ import pya
 KIT_LIBRARY = "SG13_dev"
 OUTPUT = "build/gds"
 
+ACTIVE = (1, 0)
+POLY = (5, 0)
+CONTACT = (6, 0)
+METAL1 = (8, 0)
+NWELL = (31, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
@@ -156,9 +161,194 @@ def draw_pass(layout):
         port(top, METAL4, net, x1, GUARD[0], x2, height - GUARD[0])
     return top
 
+def place(top, kind, params, x, y):
+    device = top.layout().create_cell(kind, KIT_LIBRARY, params)
+    top.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    return device
+
+
+def boxes(device, layer):
+    layout = device.layout()
+    region = pya.Region(device.begin_shapes_rec(layout.layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()),
+                  key=lambda box: (box.left, box.bottom))
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
+    """Place an nmosHV or pmosHV with vertical fingers and strap it onto Metal2.
+
+    Returns the Metal2 bars of source, drain and gate in the top cell's
+    coordinates. The source bar takes the lower or upper half of the fingers,
+    the drain bar the other half, and the gate bar lies just past the fingers'
+    top or bottom ends, where a poly bar joins them."""
+    device = place(top, kind, params, x, y)
+    height = microns(params["w"]) / int(params.get("ng", "1"))
+    strips = [box for box in boxes(device, METAL1) if box.height() > height / 2]
+    fingers = [box for box in boxes(device, POLY)]
+    left, right = x + fingers[0].left, x + fingers[-1].right
+
+    # widened strips carry one via column each
+    centers = [x + snap(box.center().x) for box in strips]
+    for center in centers:
+        rect(top, METAL1, center - 0.145, y, center + 0.145, y + height)
+
+    half = snap(height / 2)
+    lower, upper = (y + 0.3, y + half - 0.3), (y + half + 0.3, y + height - 0.3)
+    drain_span, source_span = (upper, lower) if drain == "top" else (lower, upper)
+    bars = {}
+    for net, (y1, y2), parity in (("S", source_span, 0), ("D", drain_span, 1)):
+        for center in centers[parity::2]:
+            vias(top, VIA1, center - 0.145, y1, center + 0.145, y2, margin_x=0.05)
+        bars[net] = (centers[0] - 0.2, y1, centers[-1] + 0.2, y2)
+        rect(top, METAL2, *bars[net])
+
+    # poly bar over the finger ends, a contact on each finger
+    sign, edge = (1, y + height) if gate == "top" else (-1, y)
+    poly = sorted((edge + sign * 0.1, edge + sign * 0.58))
+    metal = sorted((edge + sign * 0.19, edge + sign * 0.59))
+    rect(top, POLY, left, *poly[:1], right, poly[1])
+    for finger in fingers:
+        middle = x + snap(finger.center().x)
+        rect(top, CONTACT, middle - 0.08, edge + sign * 0.34 - 0.08, middle + 0.08, edge + sign * 0.34 + 0.08)
+    rect(top, METAL1, left, metal[0], right, metal[1])
+    vias(top, VIA1, left, metal[0], right, metal[1], margin_y=0.105)
+    bars["G"] = (left, metal[0], right, metal[1])
+    rect(top, METAL2, *bars["G"])
+    return bars
+
+
+def stack_vias(cell, x1, y1, x2, y2, lowest, highest):
+    """Via arrays and metal pads from metal `lowest` up to metal `highest`."""
+    cuts = {1: VIA1, 2: VIA2, 3: VIA3}
+    metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}
+    for level in range(lowest, highest):
+        vias(cell, cuts[level], x1, y1, x2, y2)
+    for level in range(lowest, highest + 1):
+        rect(cell, metals[level], x1, y1, x2, y2)
+
+
+def draw_driver(layout):
+    top = layout.create_cell("bindr_driver")
+
+    # nmos row: common source, degeneration resistor, release switch
+    drive = finger_mos(top, "nmosHV", {"w": "480u", "l": "0.45u", "ng": "48"}, 0, 0)
+    place(top, "rppd", {"w": "8u", "l": "6u", "b": "0"}, 42, 2)
+    release = finger_mos(top, "nmosHV", {"w": "160u", "l": "0.45u", "ng": "16"}, 52, 0)
+    for x1, x2 in ((-0.6, 40.8), (51.4, 66.2)):
+        rect(top, THICK_OXIDE, x1, -0.6, x2, 11.2)
+
+    # degeneration: drive source to the lower head, upper head to the switch drain
+    rect(top, METAL2, drive["S"][0], drive["S"][1], 50, drive["S"][3])
+    vias(top, VIA1, 42.02, 1.57, 49.98, 1.87, margin_y=0.055)
+    rect(top, METAL2, 42, release["D"][1], release["D"][2], release["D"][3])
+    vias(top, VIA1, 42.02, 8.13, 49.98, 8.43, margin_y=0.055)
+
+    # substrate tie along the row, the switch source onto it
+    place(top, "ptap1", {"w": "69u", "l": "1u"}, -1, -3)
+    rect(top, METAL2, -0.77, -2.97, 67.77, -2.03)
+    vias(top, VIA1, -0.77, -2.97, 67.77, -2.03)
+    rect(top, METAL2, release["S"][0], release["S"][1], 67.5, release["S"][3])
+    rect(top, METAL2, 66.5, -2.97, 67.5, release["S"][3])
+    port(top, METAL2, "VSS", -0.77, -2.97, 67.77, -2.03)
+    port(top, METAL2, "IN", *drive["G"])
+
+    # pmos column in one well: sense device below the mirror diode, clamp beside
+    base = 14.0
+    sense = place(top, "rfpmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}, 0, base)
+    diode = place(top, "rfpmosHV", {"w": "300u", "l": "0.45u", "ng": "30"}, 0, base + sense.dbbox().height())
+    clamp = finger_mos(top, "pmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}, 14.16, base + 0.62)
+    column = [(base, sense), (base + sense.dbbox().height(), diode)]
+    width = diode.dbbox().width()
+    summit = column[-1][0] + diode.dbbox().height()
+    rect(top, THICK_OXIDE, 0.35, base + 0.35, 15.91, summit - 0.35)
+
+    # gate lines on both sides of each gate ring
+    gate_lines = []
+    for y, device in column:
+        for y1 in (y + GATE_RING[0], y + device.dbbox().height() - GATE_RING[1]):
+            y2 = y1 + GATE_RING[1] - GATE_RING[0]
+            rect(top, METAL2, GATE_RING[0], y1, width - GATE_RING[0], y2)
+            vias(top, VIA1, GATE_RING[0], y1, width - GATE_RING[0], y2, margin_y=0.055)
+            gate_lines.append((y1, y2))
+
+    # guard rings onto metal3 tie bars, except the sense row's left side where SENSE leaves
+    band = (summit + 0.5, summit + 2.5)
+    for y, device in column:
+        y1, y2 = y + GATE_RING[1] + 0.3, y + device.dbbox().height() - GATE_RING[1] - 0.3
+        for left, right in ((GUARD[0], GUARD[1]), (width - GUARD[1], width - GUARD[0])):
+            if device is sense and left < width / 2:
+                continue
+            rect(top, METAL2, left, y1, right, y2)
+            vias(top, VIA1, left, y1, right, y2, margin_x=(right - left - VIA) / 2)
+            vias(top, VIA2, left, y1, right, y2, margin_x=(right - left - VIA) / 2)
+    for left, right in ((GUARD[0] - 0.5, GUARD[1]), (width - GUARD[1], width - GUARD[0] + 0.5)):
+        rect(top, METAL3, left, base + GUARD[0], right, band[1])
+        vias(top, VIA3, left, band[0], right, band[1])
+
+    # source and drain bars, VIN and GATE in turn
+    sense_strips = source_drain_strips(sense)
+    diode_strips = source_drain_strips(diode)
+    strip_left, strip_right = diode_strips[0][0].left, diode_strips[0][0].right
+    gap = (strip_right - strip_left - BARS * BAR_WIDTH) / BARS
+    for bar in range(BARS):
+        left = snap(strip_left + gap / 2 + bar * (BAR_WIDTH + gap))
+        right = left + BAR_WIDTH
+        if bar % 2 == 0:
+            targets = [(column[0][0], sense_strips[0]), (column[1][0], diode_strips[0])]
+            rect(top, METAL3, left, base + sense_strips[0][0].bottom, right, band[1])
+            vias(top, VIA3, left, band[0], right, band[1])
+        else:
+            targets = [(column[1][0], diode_strips[1])]
+            rect(top, METAL3, left, drive["D"][1], right, gate_lines[-1][1])
+            vias(top, VIA2, left, drive["D"][1], right, drive["D"][3])
+            for y1, y2 in gate_lines:
+                vias(top, VIA2, left, y1, right, y2, margin_y=0.055)
+        for y, strips in targets:
+            for strip in strips:
+                vias(top, VIA2, left, y + strip.bottom, right, y + strip.top,
+                     margin_y=(strip.height() - VIA) / 2)
+
+    # SENSE leaves on metal2 to the left
+    strip = sense_strips[1][0]
+    rect(top, METAL2, -3, base + strip.bottom, strip.left, base + strip.top)
+    rect(top, METAL2, -3, base + strip.bottom - 0.5, -2, base + strip.top + 0.5)
+    port(top, METAL2, "SENSE", -3, base + strip.bottom - 0.5, -2, base + strip.top + 0.5)
+
+    # clamp: drain to the GATE rail, source to the VIN rail, gate to the REL rail
+    rails = {"GATE": (16.2, 17.2), "VIN": (18.0, 19.0), "REL": (19.8, 20.8)}
+    rect(top, METAL2, clamp["D"][0], clamp["D"][1], rails["GATE"][1], clamp["D"][3])
+    rect(top, METAL2, clamp["S"][0], clamp["S"][1], rails["VIN"][1], clamp["S"][3])
+    rect(top, METAL2, clamp["G"][0], clamp["G"][1], rails["REL"][1], clamp["G"][3])
+    rect(top, METAL3, rails["GATE"][0], drive["D"][1], rails["GATE"][1], clamp["D"][3])
+    vias(top, VIA2, rails["GATE"][0], drive["D"][1], rails["GATE"][1], drive["D"][3])
+    vias(top, VIA2, rails["GATE"][0], clamp["D"][1], rails["GATE"][1], clamp["D"][3])
+    port(top, METAL3, "GATE", rails["GATE"][0], drive["D"][1], rails["GATE"][1], clamp["D"][3])
+    rect(top, METAL3, rails["VIN"][0], clamp["S"][1], rails["VIN"][1], band[1])
+    vias(top, VIA2, rails["VIN"][0], clamp["S"][1], rails["VIN"][1], clamp["S"][3])
+    vias(top, VIA3, rails["VIN"][0], band[0], rails["VIN"][1], band[1])
+    rect(top, METAL4, GUARD[0] - 0.5, band[0], rails["VIN"][1], band[1])
+    port(top, METAL4, "VIN", GUARD[0] - 0.5, band[0], rails["VIN"][1], band[1])
+
+    # REL on metal4 from the clamp's rail over to the switch gate
+    rel = (11.6, 12.6)
+    stub = (58.0, 59.0)
+    rect(top, METAL3, rails["REL"][0], rel[0], rails["REL"][1], clamp["G"][3])
+    vias(top, VIA2, rails["REL"][0], clamp["G"][1], rails["REL"][1], clamp["G"][3], margin_y=0.105)
+    vias(top, VIA3, rails["REL"][0], rel[0], rails["REL"][1], rel[1])
+    rect(top, METAL3, stub[0], release["G"][1], stub[1], rel[1])
+    vias(top, VIA2, stub[0], release["G"][1], stub[1], release["G"][3], margin_y=0.105)
+    vias(top, VIA3, stub[0], rel[0], stub[1], rel[1])
+    rect(top, METAL4, rails["REL"][0], rel[0], stub[1], rel[1])
+    port(top, METAL4, "REL", rails["REL"][0], rel[0], stub[1], rel[1])
+    return top
+
 
 # one entry a drawn block
-BLOCKS = {"bindr_pass": draw_pass}
+BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver}
 
 
 def main():
