@@ -17,6 +17,10 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOP_VIA1 = (125, 0)
+TOP_METAL1 = (126, 0)
 THICK_OXIDE = (44, 0)
 PIN = 2
 LABEL = 25
@@ -196,11 +200,17 @@ def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
     for center in centers:
         rect(top, METAL1, center - 0.145, y, center + 0.145, y + height)
 
+    # a short single finger gets no bars, its strips are the landings
     half = snap(height / 2)
     lower, upper = (y + 0.3, y + half - 0.3), (y + half + 0.3, y + height - 0.3)
     drain_span, source_span = (upper, lower) if drain == "top" else (lower, upper)
     bars = {}
-    for net, (y1, y2), parity in (("S", source_span, 0), ("D", drain_span, 1)):
+    spans = (("S", source_span, 0), ("D", drain_span, 1))
+    if len(fingers) == 1 and height < 3.2:
+        bars = {"S": (centers[0] - 0.2, y, centers[0] + 0.2, y + height),
+                "D": (centers[1] - 0.2, y, centers[1] + 0.2, y + height)}
+        spans = ()
+    for net, (y1, y2), parity in spans:
         for center in centers[parity::2]:
             vias(top, VIA1, center - 0.145, y1, center + 0.145, y2, margin_x=0.05)
         bars[net] = (centers[0] - 0.2, y1, centers[-1] + 0.2, y2)
@@ -209,22 +219,24 @@ def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
     # poly bar over the finger ends, a contact on each finger
     sign, edge = (1, y + height) if gate == "top" else (-1, y)
     poly = sorted((edge + sign * 0.1, edge + sign * 0.58))
-    metal = sorted((edge + sign * 0.19, edge + sign * 0.59))
+    metal = sorted((edge + sign * 0.19, edge + sign * 0.64))
     rect(top, POLY, left, *poly[:1], right, poly[1])
     for finger in fingers:
         middle = x + snap(finger.center().x)
         rect(top, CONTACT, middle - 0.08, edge + sign * 0.34 - 0.08, middle + 0.08, edge + sign * 0.34 + 0.08)
     rect(top, METAL1, left, metal[0], right, metal[1])
-    vias(top, VIA1, left, metal[0], right, metal[1], margin_y=0.105)
-    bars["G"] = (left, metal[0], right, metal[1])
+    # the Metal2 bar keeps 0.24 from strips that end at the fingers
+    landing = sorted((edge + sign * 0.24, edge + sign * 0.64))
+    vias(top, VIA1, left, landing[0], right, landing[1], margin_y=0.105)
+    bars["G"] = (left, landing[0], right, landing[1])
     rect(top, METAL2, *bars["G"])
     return bars
 
 
 def stack_vias(cell, x1, y1, x2, y2, lowest, highest):
     """Via arrays and metal pads from metal `lowest` up to metal `highest`."""
-    cuts = {1: VIA1, 2: VIA2, 3: VIA3}
-    metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}
+    cuts = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+    metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
     for level in range(lowest, highest):
         vias(cell, cuts[level], x1, y1, x2, y2)
     for level in range(lowest, highest + 1):
@@ -346,9 +358,220 @@ def draw_driver(layout):
     port(top, METAL4, "REL", rails["REL"][0], rel[0], stub[1], rel[1])
     return top
 
+# ota devices as (kind, w, l, ng, drain, gate, source), left to right in each row;
+# a name with a dot is one unit of a device split for matching, "dummy" a shorted one
+OTA_NMOS = [
+    ("xmenn", 1, 0.45, 1, "enb", "EN", "VSS"),
+    ("xmrln", 1, 0.45, 1, "relb", "REL", "VSS"),
+    ("xmss", 2, 0.45, 1, "refs", "relb", "VSS"),
+    ("xmxcl", 2, 0.45, 1, "OUT", "relb", "VSS"),
+    ("xmoff4", 2, 0.45, 1, "nb", "enb", "VSS"),
+    ("xmoff5", 2, 0.45, 1, "nc", "enb", "VSS"),
+    ("xmoff6", 2, 0.45, 1, "iad", "enb", "VSS"),
+    ("xmoff7", 2, 0.45, 1, "ga", "enb", "VSS"),
+    ("xmnc", 0.7, 4, 1, "nc", "nc", "VSS"),
+    ("xmnad", 8, 0.5, 1, "iad", "iad", "VSS"),
+    ("xmna3", 8, 0.5, 1, "pa", "iad", "VSS"),
+    ("xmn3", 80, 0.5, 8, "pd", "nc", "CC"),
+    ("xmnb", 24, 16, 2, "nb", "nb", "VSS"),
+    ("xmnbb", 24, 16, 2, "pb", "nb", "VSS"),
+    ("dummy", 13, 16, 1, "VSS", "VSS", "VSS"),
+    ("xmn1.1", 13, 16, 1, "CC", "nb", "VSS"),
+    ("xmn1.2", 13, 16, 1, "CC", "nb", "VSS"),
+    ("xmn1.3", 13, 16, 1, "CC", "nb", "VSS"),
+    ("xmn2.1", 9, 16, 1, "OUT", "nb", "VSS"),
+    ("xmn2.2", 9, 16, 1, "OUT", "nb", "VSS"),
+    ("xmn1.4", 13, 16, 1, "CC", "nb", "VSS"),
+    ("xmn1.5", 13, 16, 1, "CC", "nb", "VSS"),
+    ("xmn1.6", 13, 16, 1, "CC", "nb", "VSS"),
+    ("dummy", 13, 16, 1, "VSS", "VSS", "VSS"),
+    ("xmngt", 30, 8, 2, "pt", "ga", "VSS"),
+    ("xmnga", 60, 8, 4, "ga", "ga", "VSS"),
+    ("dummy", 30, 8, 2, "VSS", "VSS", "VSS"),
+    ("xmna1.1", 30, 8, 2, "CC", "ga", "VSS"),
+    ("xmna2.1", 30, 8, 2, "OUT", "ga", "VSS"),
+    ("xmna2.2", 30, 8, 2, "OUT", "ga", "VSS"),
+    ("xmna1.2", 30, 8, 2, "CC", "ga", "VSS"),
+    ("xmna1.3", 30, 8, 2, "CC", "ga", "VSS"),
+    ("xmna2.3", 30, 8, 2, "OUT", "ga", "VSS"),
+    ("xmna2.4", 30, 8, 2, "OUT", "ga", "VSS"),
+    ("xmna1.4", 30, 8, 2, "CC", "ga", "VSS"),
+    ("dummy", 30, 8, 2, "VSS", "VSS", "VSS"),
+]
+OTA_PMOS = [
+    ("xmenp", 1, 0.45, 1, "enb", "EN", "VIN"),
+    ("xmrlp", 1, 0.45, 1, "relb", "REL", "VIN"),
+    ("xmoff1", 2, 0.45, 1, "IB", "EN", "VIN"),
+    ("xmoff2", 2, 0.45, 1, "pa", "EN", "VIN"),
+    ("xmoff9", 2, 0.45, 1, "pt", "EN", "VIN"),
+    ("xmoff8", 2, 0.45, 1, "pb", "EN", "VIN"),
+    ("xmpb", 20, 1, 2, "IB", "IB", "VIN"),
+    ("xmpt", 10, 1, 2, "tail", "IB", "VIN"),
+    ("xmpbn", 20, 1, 2, "nb", "IB", "VIN"),
+    ("xmpbc", 10, 1, 1, "nc", "IB", "VIN"),
+    ("xmpbd", 12, 8, 2, "pb", "pb", "VIN"),
+    ("xmpbs", 30, 8, 4, "pd", "pb", "VIN"),
+    ("dummy", 16, 1, 1, "VIN", "VIN", "VIN"),
+    ("xmp3.1", 16, 1, 1, "pd", "pd", "VIN"),
+    ("xmp4.1", 16, 1, 1, "OUT", "pd", "VIN"),
+    ("xmp4.2", 16, 1, 1, "OUT", "pd", "VIN"),
+    ("xmp3.2", 16, 1, 1, "pd", "pd", "VIN"),
+    ("dummy", 16, 1, 1, "VIN", "VIN", "VIN"),
+    ("xmlim", 200, 1, 20, "iad", "IB", "IADAPT"),
+    ("xmpad", 64, 1, 8, "pa", "pa", "VIN"),
+    ("xmptd", 32, 1, 4, "pt", "pt", "VIN"),
+    ("xmpta", 80, 1, 10, "tail", "pt", "VIN"),
+    ("xmpac", 1, 8, 1, "nc", "pa", "VIN"),
+    ("xmpga", 64, 1, 8, "ga", "pa", "VIN"),
+]
+# input pair, common centroid in its own well, which is the tail
+OTA_PAIR = [
+    ("dummy", 70, 0.6, 7, "tail", "tail", "tail"),
+    ("xmp1.1", 70, 0.6, 7, "CC", "refs", "tail"),
+    ("xmp2.1", 70, 0.6, 7, "OUT", "FB", "tail"),
+    ("xmp2.2", 70, 0.6, 7, "OUT", "FB", "tail"),
+    ("xmp1.2", 70, 0.6, 7, "CC", "refs", "tail"),
+    ("dummy", 70, 0.6, 7, "tail", "tail", "tail"),
+]
+OTA_NETS = ["VSS", "VIN", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL",
+            "enb", "relb", "refs", "tail", "nb", "nc", "pb", "pd", "iad", "pa", "pt", "ga"]
+OTA_PORTS = ["VIN", "VSS", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL"]
+STUB = 0.4
+STUB_PITCH = 1.3
+TRACK = 0.6
+TRACK_PITCH = 1.2
+SLOT_GAP = 1.2
+
+
+def device_terminals(top, kind, width, length, fingers, x, y, gate):
+    """Place one device and give the Metal2 landing of each terminal as
+    (stub x, y1, y2). Devices of one short finger land on their strips."""
+    params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
+    drain = "bottom" if gate == "top" else "top"
+    bars = finger_mos(top, kind, params, x, y, gate=gate, drain=drain)
+    height = width / fingers
+    if fingers == 1 and height < 3.2:
+        source_x, drain_x = (bars["S"][0] + 0.2, bars["D"][0] + 0.2)
+        for center in (source_x, drain_x):
+            rect(top, METAL2, center - 0.145, y, center + 0.145, y + height)
+            vias(top, VIA1, center - 0.145, y, center + 0.145, y + height, margin_x=0.05)
+        gate_x = drain_x + STUB_PITCH
+        rect(top, METAL2, bars["G"][0], bars["G"][1], gate_x + STUB / 2, bars["G"][3])
+        landings = {"S": (source_x, y, y + height), "D": (drain_x, y, y + height),
+                    "G": (gate_x, bars["G"][1], bars["G"][3])}
+        return landings, max(bars["G"][2], gate_x + STUB / 2 + 0.1)
+    landings = {}
+    for index, terminal in enumerate("GSD"):
+        x_stub = snap(x + 0.3 + index * STUB_PITCH)
+        x1, y1, x2, y2 = bars[terminal]
+        rect(top, METAL2, min(x1, x_stub - STUB / 2 - 0.1), y1, max(x2, x_stub + STUB / 2 + 0.1), y2)
+        landings[terminal] = (x_stub, y1, y2)
+    right = max(bars["S"][2], x + 0.3 + 2 * STUB_PITCH + STUB / 2 + 0.1)
+    return landings, right
+
+
+def draw_ota(layout):
+    top = layout.create_cell("bindr_ota")
+    tracks = {net: 17.0 + index * TRACK_PITCH for index, net in enumerate(OTA_NETS)}
+    bus_top = 17.0 + len(OTA_NETS) * TRACK_PITCH
+    row_b = bus_top + 1.6
+    landings = []
+
+    # nmos row under the bus, gates up
+    x = 2.0
+    for name, width, length, fingers, drain, gate, source in OTA_NMOS:
+        terminals, right = device_terminals(top, "nmosHV", width, length, fingers, x, 0.0, "top")
+        for terminal, net in zip("DGS", (drain, gate, source)):
+            landings.append(("below", net, terminals[terminal]))
+        x = snap(right + SLOT_GAP)
+    nmos_right = x
+    rect(top, THICK_OXIDE, 1.4, -0.7, nmos_right - 0.6, 16.2)
+
+    # substrate tie under the row, onto VSS at the left
+    place(top, "ptap1", {"w": f"{snap(nmos_right + 1)}u", "l": "1u"}, -1.0, -3.0)
+    rect(top, METAL2, -0.77, -2.97, nmos_right - 0.23, -2.03)
+    vias(top, VIA1, -0.77, -2.97, nmos_right - 0.23, -2.03)
+    landings.append(("below", "VSS", (0.4, -2.97, -2.03)))
+
+    # soft-start resistor in twelve series segments beyond the row
+    segments = 12
+    resistor_x = nmos_right + 2.0
+    resistor = place(top, "rppd", {"w": "0.5u", "l": f"{snap(190.0 / segments)}u", "b": "0",
+                                   "NumberOfSegments": segments, "SegmentConnection": "Serial"},
+                     resistor_x, 1.0)
+    heads = [box for box in boxes(resistor, METAL1) if box.width() < 1.0]
+    for head, net in zip(sorted(heads, key=lambda box: box.left), ("REF", "refs")):
+        x1, y1, x2, y2 = resistor_x + head.left, 1.0 + head.bottom, resistor_x + head.right, 1.0 + head.top
+        vias(top, VIA1, x1, y1, x2, y2, margin_y=0.055)
+        rect(top, METAL2, x1, y1 - 0.3, x2, y2)
+        landings.append(("below", net, (snap((x1 + x2) / 2), y1 - 0.3, y2)))
+
+    # pmos rows over the bus, gates down, each group in one well with a tie along its top
+    x = 2.0
+    wells = []
+    for group, well in ((OTA_PMOS, "VIN"), (OTA_PAIR, "tail")):
+        start = x
+        x += 1.6
+        tallest = 0
+        for name, width, length, fingers, drain, gate, source in group:
+            terminals, right = device_terminals(top, "pmosHV", width, length, fingers, x, row_b + 0.7, "bottom")
+            for terminal, net in zip("DGS", (drain, gate, source)):
+                landings.append(("above", net, terminals[terminal]))
+            tallest = max(tallest, width / fingers)
+            x = snap(right + SLOT_GAP)
+        wells.append((well, start, x))
+        x += 5.0
+    pmos_right = x
+    summit = row_b + 0.7 + max(width / fingers for _, width, _, fingers, *_ in OTA_PMOS + OTA_PAIR) + 1.5
+    for well, left, right in wells:
+        rect(top, NWELL, left - 0.7, row_b - 0.3, right, summit + 1.7)
+        rect(top, THICK_OXIDE, left - 0.7, row_b - 0.3, right, summit + 1.7)
+        place(top, "ntap1", {"w": f"{snap(right - left - 0.8)}u", "l": "1u"}, left, summit)
+        rect(top, METAL2, left + 0.3, summit + 0.18, right - 1.1, summit + 0.82)
+        vias(top, VIA1, left + 0.3, summit + 0.18, right - 1.1, summit + 0.82)
+        landings.append(("above", well, (left + 0.6, summit + 0.18, summit + 0.82)))
+
+    # soft-start capacitor beyond the pmos rows, top plate on refs
+    cap_x, cap_y = max(pmos_right, resistor_x + 30.0) + 2.0, row_b
+    place(top, "cmim", {"w": "45u", "l": "45u"}, cap_x, cap_y)
+    rect(top, METAL5, cap_x + 2.0, tracks["VSS"], cap_x + 4.0, cap_y)
+    vias(top, VIA4, cap_x + 2.0, tracks["VSS"], cap_x + 4.0, tracks["VSS"] + TRACK)
+    island = (cap_x + 47.0, cap_y + 20.0, cap_x + 51.0, cap_y + 25.0)
+    rect(top, TOP_METAL1, cap_x + 40.0, island[1], island[2], island[3])
+    rect(top, METAL5, *island)
+    for column in range(3):
+        for row in range(4):
+            left, bottom = island[0] + 0.52 + column * 1.1, island[1] + 0.52 + row * 1.1
+            rect(top, TOP_VIA1, left, bottom, left + 0.42, bottom + 0.42)
+    rect(top, METAL5, cap_x + 48.0, tracks["refs"], cap_x + 50.0, island[1])
+    vias(top, VIA4, cap_x + 48.0, tracks["refs"], cap_x + 50.0, tracks["refs"] + TRACK)
+    block_right = cap_x + 52.0
+
+    # bus, one Metal4 track a net, ports labelled at the left end
+    for net, y in tracks.items():
+        rect(top, METAL4, -1.0, y, block_right, y + TRACK)
+        if net in OTA_PORTS:
+            port(top, METAL4, net, -1.0, y, 1.0, y + TRACK)
+
+    # stubs: Metal3 up from the nmos row, Metal5 down from the pmos rows
+    for side, net, (x_stub, y1, y2) in landings:
+        x1, x2 = x_stub - STUB / 2, x_stub + STUB / 2
+        track = tracks[net]
+        if side == "below":
+            rect(top, METAL3, x1, y1, x2, track + TRACK)
+            vias(top, VIA2, x1, y1, x2, y2, margin_x=0.105)
+            vias(top, VIA3, x1, track, x2, track + TRACK, margin_x=0.105)
+        else:
+            for metal, cut in ((METAL3, VIA2), (METAL4, VIA3)):
+                rect(top, metal, x1, y1, x2, y2)
+                vias(top, cut, x1, y1, x2, y2, margin_x=0.105)
+            vias(top, VIA4, x1, y1, x2, y2, margin_x=0.105)
+            rect(top, METAL5, x1, track, x2, y2)
+            vias(top, VIA4, x1, track, x2, track + TRACK, margin_x=0.105)
+    return top
 
 # one entry a drawn block
-BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver}
+BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver, "bindr_ota": draw_ota}
 
 
 def main():
