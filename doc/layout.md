@@ -81,6 +81,62 @@ signoff cannot judge these rows in an analog configuration. It drops the figures
 
 tests/faults/pass_tie_open.patch removes the Via2 that stack the guard-ring pads onto the tie bars. The guard rings and the well are then joined only to each other, and LVS reports the body of the devices on a net of its own. signoff/pass.toml lists it as a fault that must fail lvs:bindr_pass after `make layout`.
 
+# Driver layout
+
+The driver bindr_driver is drawn by the same script from the kit's nmosHV, pmosHV, rfpmosHV, rppd and ptap1 PCells, with the sizes of cells/bindr_driver.sp. It measures 71.03 by 53.38 µm (3792 µm²).
+
+![bindr_driver, NMOS row at the bottom, PMOS column in one well above](bindr_driver.png)
+
+The NMOS row holds the 48-finger common-source device, the rppd degeneration resistor and the 16-finger release switch. Each NMOS has its fingers joined by a poly bar on top, its Metal1 strips widened to take one Via1 column, and Metal2 bars for source and drain over the lower and upper halves of the fingers. A ptap1 strip runs under the whole row and carries VSS, so every N+ area lies within 14 µm of a substrate tie.
+
+The mirror diode (30 fingers) and the sense device (one finger) are rfpmosHV cells abutted in one column, so their wells merge. The clamp is a pmosHV beside them whose well overlaps theirs. One ThickGateOx rectangle covers the PMOS group. Six Metal3 bars run over the column, alternately VIN and GATE, as in the pass device. The GATE bars run down to the drain bar of the common-source device, and the guard rings reach VIN through Metal3 tie bars.
+
+| Port | Layer | Place |
+|---|---|---|
+| VIN | Metal4 | band over the PMOS column |
+| VSS | Metal2 | strip over the substrate tie |
+| IN | Metal2 | gate bar of the common-source device |
+| GATE | Metal3 | rail beside the clamp |
+| SENSE | Metal2 | pad left of the sense device |
+| REL | Metal4 | line from the clamp's gate rail to the switch gate |
+
+# OTA layout
+
+The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 628.39 by 93.63 µm (58836 µm²).
+
+![bindr_ota, NMOS row at the bottom, bus in the middle, PMOS rows and the soft-start capacitor above](bindr_ota.png)
+
+Every NMOS stands in one row under a bus of 22 Metal4 tracks, one for each net, and every PMOS in a row above it. Each device lands its source, drain and gate on Metal2, and a stub to its net's track rises on Metal3 from the NMOS row and descends on Metal5 from the PMOS row. Single short fingers land on their widened strips instead of bars. One ThickGateOx rectangle covers the NMOS row, and a ptap1 strip under it carries VSS.
+
+Matched devices are split into units and placed in a symmetric order with a shorted dummy at each end. Dummies have drain, gate and source on the well or substrate net, so LVS drops them.
+
+| Group | Units, left to right | Unit |
+|---|---|---|
+| input pair xmp1/xmp2 | D A B B A D | 70 µm, 7 fingers, l = 0.6 µm |
+| fixed sinks xmn1/xmn2 | D A A A B B A A A D | 13 µm (A) and 9 µm (B), one finger, l = 16 µm |
+| adaptive sinks xmna1/xmna2 | D A B B A A B B A D | 30 µm, 2 fingers, l = 8 µm |
+| mirror xmp3/xmp4 | D A B B A D | 16 µm, one finger, l = 1 µm |
+
+The input pair has its own n-well, tied to tail by an ntap1 strip along its top. Every other PMOS shares one n-well tied to VIN in the same way. The soft-start resistor is drawn as twelve series rppd segments of 15.835 µm beside the NMOS row. The 3 pF cap_cmim stands right of the PMOS rows, with its Metal5 bottom plate on VSS and its top plate reaching the refs track through TopVia1.
+
+The ports (VIN, VSS, REF, FB, OUT, CC, IB, IADAPT, EN, REL) are labelled on their Metal4 tracks at the left edge.
+
+# Driver and OTA verification
+
+signoff/driver.toml and signoff/ota.toml check each block alone, with capacitance extracted ("c"). Both pass DRC and LVS. The LU.b and wide-metal rows stand in signoff/pending for the reason given for the pass device, and `make rules` counts no violation on either block.
+
+The driver_g2 bench (benches/driver_g2.sp) drives IN through 4 kΩ, loads GATE with twelve pass-device instances whose drain is held at 1.2 V and sweeps IN. It prints G2, the slope of the pass current against the IN voltage, where that current crosses 5 mA. The row asks for 15 to 30 mS.
+
+The ota_gain bench (benches/ota_gain.sp) loads OUT with the zero resistor and C_x of the top, a 480 µm NMOS gate standing in for the driver, and 1.5 pF on CC. It feeds IB with 4 µA and IADAPT with the sense current at 5 mA, closes the loop at DC through a large inductor so that OUT rests at 0.8 V, and prints the gain from FB to OUT at 1 Hz. The row asks for at least 30 dB.
+
+| Corner | G2, extracted | OTA gain, extracted |
+|---|---|---|
+| tt, 1.65 V, 27 C | 20.3 mS | 41.8 dB |
+| slow, 1.5 V, −40 C | 19.1 mS | 43.4 dB |
+| fast, 1.8 V, 85 C | 21.1 mS | 35.1 dB |
+
+The OTA's gain at the fast corner equals the schematic's to the shown digits.
+
 ## Adding a block
 
 A block gets a drawing function in scripts/draw_layout.py that returns its top cell, named as the block, and an entry in the script's BLOCKS table. Its name goes into DRAWN in the Makefile, so that `make layout` checks its GDS and `make rules` measures it, and into PICTURES in scripts/draw_picture.py for its picture.
