@@ -8,4 +8,4 @@ The gate stub of a wider device sat left of the first poly finger, past the end 
 
 The n-well enclosed the ntap1 strips by 0.5 to 0.6 µm, under the 0.62 µm of NW.e1. The well now extends 0.7 µm beyond the tie.
 
-The second run gave 87 violations. The two devices of one long finger (xmnc, 0.7 by 4 µm, and xmpac, 1 by 8 µm) overlapped their right-hand neighbours, because their slots were sized from the source strip alone (Gat.f, Cnt.j, CntB rules). Their slots now end past their gate stubs. The Metal2 gate bar lay 0.19 µm from the ends of the Metal2 strips, under the 0.21 µm of M2.b, so the Metal2 bar now starts 0.24 µm from the fingers while the Metal1 gate bar keeps its 0.19 µm. The Via1 row on the ntap1 strips ran past their Metal1 (V1.c1) and now stops 0.3 µm inside it.
+The second run gave 88 violations. The two devices of one long finger (xmnc, 0.7 by 4 µm, and xmpac, 1 by 8 µm) overlapped their right-hand neighbours, because their slots were sized from the source strip alone (Gat.f, Cnt.j, CntB rules). Their slots now end past their gate stubs. The Metal2 gate bar lay 0.19 µm from the ends of the Metal2 strips, under the 0.21 µm of M2.b, so the Metal2 bar now starts 0.24 µm from the fingers while the Metal1 gate bar keeps its 0.19 µm. The Via1 row on the ntap1 strips ran past their Metal1 (V1.c1) and now stops 0.3 µm inside it.
