@@ -183,12 +183,6 @@ def microns(value):
 
 
 def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
-    """Place an nmosHV or pmosHV with vertical fingers and strap it onto Metal2.
-
-    Returns the Metal2 bars of source, drain and gate in the top cell's
-    coordinates. The source bar takes the lower or upper half of the fingers,
-    the drain bar the other half, and the gate bar lies just past the fingers'
-    top or bottom ends, where a poly bar joins them."""
     device = place(top, kind, params, x, y)
     height = microns(params["w"]) / int(params.get("ng", "1"))
     strips = [box for box in boxes(device, METAL1) if box.height() > height / 2]
@@ -231,16 +225,6 @@ def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
     bars["G"] = (left, landing[0], right, landing[1])
     rect(top, METAL2, *bars["G"])
     return bars
-
-
-def stack_vias(cell, x1, y1, x2, y2, lowest, highest):
-    """Via arrays and metal pads from metal `lowest` up to metal `highest`."""
-    cuts = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
-    metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
-    for level in range(lowest, highest):
-        vias(cell, cuts[level], x1, y1, x2, y2)
-    for level in range(lowest, highest + 1):
-        rect(cell, metals[level], x1, y1, x2, y2)
 
 
 def draw_driver(layout):
@@ -444,8 +428,6 @@ SLOT_GAP = 1.2
 
 
 def device_terminals(top, kind, width, length, fingers, x, y, gate):
-    """Place one device and give the Metal2 landing of each terminal as
-    (stub x, y1, y2). Devices of one short finger land on their strips."""
     params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
     drain = "bottom" if gate == "top" else "top"
     bars = finger_mos(top, kind, params, x, y, gate=gate, drain=drain)
