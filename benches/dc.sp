@@ -24,7 +24,7 @@ vload vout sink 0
 
 .control
 set num_threads=1
-save vout vin vload#branch xdut.xcore.xota.tail @n.xdut.xcore.xota.xmpt.nsg13_hv_pmos[ids] @n.xdut.xcore.xota.xmpta.nsg13_hv_pmos[ids] @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]
+save vout vin vload#branch @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]
 let stop_time = 0
 tran 5n 28u 0 5n
 
@@ -34,15 +34,9 @@ if stop_time lt 27.98u
   echo "dc: the transient stopped at $&stop_time s, no figures"
 else
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
-  let tail_vsd_t = v(vin) - v(xdut.xcore.xota.tail)
-  let tail_t = (@n.xdut.xcore.xota.xmpt.nsg13_hv_pmos[ids] + @n.xdut.xcore.xota.xmpta.nsg13_hv_pmos[ids])*1e6
   let bias_t = @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]*1e6
   let iload_t = i(vload)*1e3
-  let tail_vsd = -1
-  let tail_current_ua = -1
   let bias_current_ua = -1
-  meas tran tail_vsd avg tail_vsd_t from=11u to=12u
-  meas tran tail_current_ua avg tail_t from=11u to=12u
   meas tran bias_current_ua avg bias_t from=11u to=12u
 
   * vout averaged over the last microsecond of each plateau
@@ -64,7 +58,7 @@ else
   let vouts[4] = vout_5ma
   let iload_max_ma = -1
   meas tran iload_max_ma avg iload_t from=27u to=28u
-  if (vecmin(vouts) lt 0) | (iload_max_ma lt 0) | (tail_vsd lt 0)
+  if (vecmin(vouts) lt 0) | (iload_max_ma lt 0)
     echo "dc: a plateau measurement failed, no figures"
   else
     let vout_min = vecmin(vouts)

@@ -37,11 +37,6 @@ while step < 4
   let iload_ma = i(vload)*1e3
   print iload_ma
 
-  * gate node drive, diode and driver
-  let gate_g = @n.xdut.xdrv.xmdio.nsg13_hv_pmos[gm] + @n.xdut.xdrv.xmdio.nsg13_hv_pmos[gds] + @n.xdut.xdrv.xmdrv.nsg13_hv_nmos[gds]
-  let r_drive_ohm = 1/gate_g
-  print r_drive_ohm
-
   alter vfb acmag=1
   ac dec 40 10 1g
   set vinj = $curplot

@@ -29,20 +29,20 @@ if vout_dc lt -1e29
   echo "psrr: operating point failed, no figures"
 else
   let iload_ma = i(vload) * 1e3
-  let tail_vsd = v(vin) - v(xdut.xcore.xota.tail)
-  let tail_current_ua = (abs(@n.xdut.xcore.xota.xmpt.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xota.xmpta.nsg13_hv_pmos[ids])) * 1e6
+  let x_dc = v(xdut.xcore.x)
+  let x_headroom = v(vin) - v(xdut.xcore.x)
   let pass_vsd = v(vin) - v(vout)
   echo "iload_ma = $&iload_ma"
   echo "vout_dc = $&vout_dc"
   echo "pass_vsd = $&pass_vsd"
-  echo "tail_vsd = $&tail_vsd"
-  echo "tail_current_ua = $&tail_current_ua"
+  echo "x_dc = $&x_dc"
+  echo "x_headroom = $&x_headroom"
 
   * rejection means nothing at a point that does not regulate
   if (vout_dc lt 1.164) | (vout_dc gt 1.236)
     echo "psrr: vout is outside 1.200 v +-3 %, no psrr figures"
   else
-    save vout xdut.xcore.vin_pass xdut.xcore.gate xdut.xcore.vout_pass
+    save vout vin xdut.xcore.gate vout
     ac dec 40 100 100meg
     let rejection = -vdb(vout)
 
@@ -73,15 +73,15 @@ else
     * pass device output resistance at 100 hz from its ports, with no device probe. Each
     * injection moves the pass current by gm vsg + vsd / ro, by nothing for the vin one and
     * by the 1 a drawn from vout for the other, which gives ro.
-    let vsg_supply = real(v(xdut.xcore.vin_pass)[0] - v(xdut.xcore.gate)[0])
-    let vsd_supply = real(v(xdut.xcore.vin_pass)[0] - v(xdut.xcore.vout_pass)[0])
+    let vsg_supply = real(v(vin)[0] - v(xdut.xcore.gate)[0])
+    let vsd_supply = real(v(vin)[0] - v(vout)[0])
     set vsg_supply = "$&vsg_supply"
     set vsd_supply = "$&vsd_supply"
     alter @v.xsupply.vin[acmag] = 0
     alter iout acmag=1
     ac lin 1 100 100
-    let vsg_load = real(v(xdut.xcore.vin_pass) - v(xdut.xcore.gate))
-    let vsd_load = real(v(xdut.xcore.vin_pass) - v(xdut.xcore.vout_pass))
+    let vsg_load = real(v(vin) - v(xdut.xcore.gate))
+    let vsd_load = real(v(vin) - v(vout))
     let ro_pass_ohm = vsd_load - $vsd_supply * vsg_load / $vsg_supply
     echo "ro_pass_ohm = $&ro_pass_ohm"
   end

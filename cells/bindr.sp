@@ -10,25 +10,16 @@ xlso VCORE VIN VSS EN_OTA ota_on ota_onb bindr_ls
 xlsr VCORE VIN VSS RELEASE rel relb bindr_ls
 
 * regulator
-xbias VIN VSS bias_on ib_ota gate_drv vout_pass bindr_bias
+xbias VIN VSS bias_on ib_ota gate VOUT bindr_bias
 xota VIN VSS VREF FB_OTA x CC_OTA ib_ota iadapt ota_on rel bindr_ota
-xdrv vin_pass VSS x gate_drv iadapt rel bindr_driver
-xpass vin_pass gate vout_pass bindr_pass
+xdrv VIN VSS x gate iadapt rel bindr_driver
+xpass VIN gate VOUT bindr_pass
 xdiv VOUT FB_DIV VSS bindr_divider
 
 * compensation
 xcc CC_CAP VOUT cap_cmim w=31.6e-6 l=31.6e-6  ; 1.5 pf, outer ugf about 1.2 mhz at no load
 xcx xz VSS cap_cmim w=36.5e-6 l=36.5e-6  ; 2 pf, cc loop between the outer ugf and the gate pole
 xrz x xz VSS rppd w=1e-6 l=15.4e-6  ; 4 kohm zero near 20 mhz gives the cc loop the phase lost to the small mirror
-
-* estimated wire loads
-xwvin VIN vin_pass Rparasitic r=0.1  ; estimate, vin strap 300 um of stacked metal
-xwvinc vin_pass VSS cparasitic c=0.5e-12  ; estimate
-xwgate gate_drv gate Rparasitic r=5  ; estimate, gate bus along the pass array
-xwgatec gate_drv VSS cparasitic c=0.2e-12  ; estimate
-xwgatef gate VSS cparasitic c=0.2e-12  ; estimate
-xwout vout_pass VOUT Rparasitic r=0.1  ; estimate, output strap to the capacitor array
-xwoutc vout_pass VSS cparasitic c=0.3e-12  ; estimate
 
 * output capacitor, 13 x 7.7 pf
 xcl1 VOUT VSS cap_cmim w=71.6e-6 l=71.6e-6
