@@ -4,9 +4,15 @@ Design review
 The plan was read before any design work by reviewers that had only the
 specification, the locked limits, the plan and the tool notes. Findings R1 to
 R10 come from that reading. C1 and C2 come from a second reading of the plan
-and the specification, in which nothing was simulated. Each row names the bench
-or run that now covers the case. Where the fix is not built yet, the case stays
-on the pending list (signoff/pending).
+and the specification, in which nothing was simulated. F1 to F7 come from runs
+of the first cut and a reading of the revised plan. N1 to N4 come from a
+reviewer that had no part in the OTA and driver redesign, read the
+specification, the plan and the change, and reported only what it could show
+with a run. That review was run on the redesigned schematic, after the
+simulation trials recorded in doc/notes/ota-driver-redesign.md and before the
+OTA and driver were drawn into the top's sign-off. Each row names the bench or
+run that now covers the case. Where the fix is not built yet, the case stays on
+the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -86,13 +92,18 @@ on the pending list (signoff/pending).
      - At 1.5 V and -40 C the input pair's VSG at 0.5 V common mode leaves
        50 to 120 mV for the tail.
      - Risks psrr and vout_low at slow
-     - Pair in its own well tied to the tail, 80 um by 0.45 um in weak
-       inversion, single tail device.
-     - dc and psrr print tail_vsd and the tail current.
+     - Pair in its own well tied to the tail, 140 um by 0.6 um in weak
+       inversion. The adaptive tail source is 80 um by 1 um, so it keeps
+       0.28 V at slow and 5 mA.
+     - psrr prints x and VIN minus x; the tail VSD (0.28 V at slow and 5 mA)
+       was read from the schematic's operating point, since the extracted
+       OTA has no tail net to probe.
    * - R9
      - A loop gain of 50 dB at 5 mA gives 25 to 50 mV of load regulation.
      - Breaks vout_low at 5 mA
-     - Folded cascode with cascoded PMOS load.
+     - First cut: folded cascode with cascoded PMOS load. After the redesign
+       the x side is uncascoded and the DC loop gain is 60 to 65 dB at fast
+       (finding N3).
      - dc prints VOUT at 0 and 5 mA; loop prints dc_gain at 10 Hz.
    * - R10
      - 0.5 um divider units give 8.2 mV at 3 sigma against 5 mV budgeted.
@@ -105,10 +116,13 @@ on the pending list (signoff/pending).
        device contacted at one end, or an OTA layout with a swapped net, would
        still pass every schematic row.
      - Lets a broken layout be released
-     - Planned: a configuration of kind analog for each drawn block (pass
-       device, driver, OTA) with DRC, LVS and one extracted row, and the top's
-       benches run on their extracted netlists. Not built yet.
-     - Pending rows layout_pass, layout_driver, layout_ota and extracted_rows.
+     - signoff/pass.toml, driver.toml and ota.toml, each of kind analog with
+       DRC, LVS and one extracted row of its own (pass_ron, driver_g2,
+       ota_gain). signoff/bindr.toml simulates the extracted netlists of all
+       three in every transistor row.
+     - The three analog sign-offs and the whole bindr sign-off in CI; the
+       planted layout fault (guard ring of the pass device left open) caught
+       by LVS.
    * - C2
      - EN held high while VCORE rises leaves the sequencer's flops in any
        state once the detectors release at about 0.7 V, because EN low is
@@ -119,3 +133,95 @@ on the pending list (signoff/pending).
        operation). The co-simulation starts every flop at 0, so no bench can
        show the case yet.
      - Pending row sequencer_por.
+   * - F1
+     - At slow and 5 mA the driver (60 um over 250 ohm) needed x at 1.07 V
+       with VIN at 1.5 V. The x-side PMOS source and cascode reached the edge
+       of saturation and the DC loop gain fell to 41 dB.
+     - Breaks psrr_10k, risks vout_low
+     - Driver of 480 um over 195 ohm with N = 8, and an uncascoded x side.
+       x is 1.00 V at slow and 5 mA, 0.50 V below VIN. The smallest margin of
+       the x-side devices is 0.10 V (pair, fast, 5 mA) on the schematic.
+     - psrr prints x_dc and x_headroom at every corner; the device margins
+       are in doc/notes/ota-driver-redesign.md.
+   * - F2
+     - The adaptive sinks and the PMOS sources set the offset, VOUT sigma 46
+       to 82 mV.
+     - Breaks vout_low and vout_high
+     - Standing folding current in a static bleed, sinks 8 and 16 um long in
+       strong inversion, adaptive sinks on their own diode, signal mirror
+       32 um by 1 um. VOUT sigma is 4.6 to 6.7 mV over 30 samples on the
+       schematic.
+     - dc with 30 samples at three corners and both VIN ends.
+   * - F3
+     - The operating point converges only through gmin stepping or the
+       transient fallback.
+     - Blocks design changes
+     - Not mended. At slow the loop, psrr, load_step and function benches
+       still use the transient fallback, so the global options stay
+       (finding N2). Nodesets fixed the first loop point only.
+     - Pending operating_point_fallback.
+   * - F4
+     - A driver in weak inversion without degeneration puts G2 near
+       150 mS and the inner margin at 29 deg.
+     - Breaks inner_loop_margin
+     - The source resistance stays: G2 is 25.7 mS at slow and 5 mA on the
+       schematic, and a 4 kohm resistor in series with C_x puts a zero near
+       20 MHz into the Cc loop.
+     - loop at every corner and load (inner margin 48.8 deg or more), and
+       driver_g2 on the extracted driver alone.
+   * - F5
+     - PSRR at 10 kHz is about beta gm1 r_op, with r_op 0.2 Mohm at slow.
+     - Breaks psrr_10k
+     - The x side is loaded from VIN only by the mirror output, 3.7 Mohm at
+       slow and 5 mA, and the adaptive tail raises gm1.
+     - psrr at every corner (44.5 dB or more at 10 kHz).
+   * - F6
+     - Large offset devices on the mirror gate or IADAPT would put poles in
+       the inner loop.
+     - Breaks inner_loop_margin, risks undershoot
+     - The mirror is 32 um by 1 um and carries the adaptive mirror share, the
+       large adaptive sinks sit on their own diode, and the adaptive tail
+       follows that diode so x is never pulled up before its pull-down.
+     - loop at every corner and load; load_step and wake at every corner.
+   * - F7
+     - After the 5 to 0.1 mA step VOUT peaked at 1.32 V at slow.
+     - No row binds it
+     - No slew boost is built. x is pulled down by the adaptive sinks, which
+       follow the load with their diode's delay.
+     - load_step prints overshoot_release; the figure goes into the
+       datasheet.
+   * - N1
+     - Wake with no load or 0.1 mA: at fast VOUT peaks at 1.80 V and at tt
+       at 1.37 V (wake bench with iset changed). At light load x slews only
+       at the tail current through the soft start, and Cc can take away only
+       the mirror's standing 2 uA.
+     - VIN on the radio rail during wake
+     - Not mended. Three attempts are in doc/notes/wake-light-load.md. The
+       best, an x pull-down gated by the CC node, reached 53 to 242 mV on the
+       schematic and needs the OTA redrawn.
+     - Own row wake_light_overshoot (wake at 0 and 0.1 mA, every corner),
+       pending.
+   * - N2
+     - At slow the transient fallback starts in psrr (3 times), loop (20 of
+       20 points) and load_step, and the loop bench's printed figures change
+       with the order of print lines (dc_gain 54.9 against 65.2 dB at
+       4.99 mA).
+     - Figures at slow depend on the fallback's state
+     - Not mended, as F3.
+     - Pending operating_point_fallback.
+   * - N3
+     - DC loop gain 60 to 65 dB at fast, and nominal VOUT from 1.2111 V (fast,
+       no load) to 1.1893 V (slow, 5 mA), because the uncascoded x-side
+       devices see a VDS that moves with x.
+     - Beyond the plan's 10 mV budget; vout_low and vout_high are met
+     - Not mended.
+     - dc and loop; pending load_regulation.
+   * - N4
+     - The sense-current cap (xmlim) sits near 3 IB at slow, not 10 IB: the
+       sense device is in triode at 5 mA, with 8.3 uA where 22 uA was
+       expected, so above about 2 mA the adaptive bias stops following the
+       load at slow.
+     - No row fails
+     - The cap is kept, since every row at slow is met with it. The redesign
+       note states the real cap.
+     - psrr, loop and load_step at slow.

@@ -9,7 +9,7 @@ The first cut ran the whole folding current of the OTA through its PMOS mirror a
 | Folding current | through the mirror | standing bleed (static gate) into the mirror input | the CC-side cascode keeps its current for the folding pole while the mirror carries only the signal current |
 | Sinks | 3.5 um and 0.5 um long | 16 um and 8 um long, strong inversion | gm of each sink well under the pair's gm |
 | Adaptive sinks | gate on the sense diode | own diode (ga), the tail follows ga too | the adaptive currents enter both sides together, and x is never pulled up ahead of its pull-down during wake |
-| Sense current | unbounded | capped near ten times IB | the adaptive bias cannot run away while the pass device starts |
+| Sense current | unbounded | capped by a PMOS on IB's gate | the adaptive bias cannot run away while the pass device starts; at slow the cap is about 8 uA (3 IB), reached near 2 mA of load |
 | C_x | 2 pF | 2 pF through 4 kohm | a zero near 20 MHz returns the phase that the smaller mirror costs in the Cc loop |
 
 ## Budgets and the operating point
@@ -32,4 +32,4 @@ The offset budget counts each device's threshold sigma (7 mV um for hv NMOS, 4.5
 
 The inner loop margin was the hard part. A small mirror (8 um by 1 um) and a bleed driven from the adaptive bias left the Cc loop with 0 to 8 degrees at 0.5 and 5 mA, because the bleed and the adaptive sinks answered the load at different speeds and the mirror pole fell to about 30 MHz. Moving the adaptive bleed out, raising the mirror current with load, a zero resistor of 4 kohm in series with C_x and the N = 8 driver brought the Cc loop to 46 to 68 degrees over the corners.
 
-Without the x-side cascode the pair's drain sits on x. During wake FB is still near 0 V, the tail sits only 0.5 V up at the fast corner, and with the CC node at 0.6 V the Cc current of the rising VOUT flowed back through the pair into x, so VOUT peaked at 1.74 V. A narrower-swing cascode gate (CC at 0.46 to 0.50 V at fast, 0.27 to 0.29 V at slow) and an adaptive tail that follows the sinks' gate removed the overshoot at every corner.
+Without the x-side cascode the pair's drain sits on x. During wake FB is still near 0 V, the tail sits only 0.5 V up at the fast corner, and with the CC node at 0.6 V the Cc current of the rising VOUT flowed back through the pair into x, so VOUT peaked at 1.74 V. A narrower-swing cascode gate (CC at 0.46 to 0.50 V at fast, 0.27 to 0.29 V at slow) and an adaptive tail that follows the sinks' gate removed the overshoot at every corner at 5 mA. With no load the overshoot remains (doc/notes/wake-light-load.md).
