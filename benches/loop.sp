@@ -31,11 +31,26 @@ let loads[3] = 5.02m
 let step = 0
 while step < 4
   let il = loads[step]
+
+  * gate drive from a second point 10 % and 10 ua heavier. the diode carries
+  * one eighth of the pass current, so r_drive is 8 dvgate/dipass; it leaves
+  * out the diode's and driver's gds, a few percent
+  let il_up = il*1.1 + 10u
+  alterparam iload = $&il_up
+  reset
+  op
+  let gate_up = v(xdut.gate)
+  let load_up = i(vload)
+  set gate_up_value = "$&gate_up"
+  set load_up_value = "$&load_up"
+
   alterparam iload = $&il
   reset
   op
   let iload_ma = i(vload)*1e3
   print iload_ma
+  let r_drive_ohm = 8*(v(xdut.gate) - $gate_up_value)/($load_up_value - i(vload))
+  print r_drive_ohm
 
   alter vfb acmag=1
   ac dec 40 10 1g
