@@ -9,7 +9,7 @@ CROSSING_BENCHES := psrr loop wake bias_start gate
 JOBS ?= 3
 VENV := $(BUILD)/venv
 
-.PHONY: all cosim layout rules picture test function signoff gate mismatch300 crossings clean
+.PHONY: all cosim layout extracted rules picture test function signoff gate mismatch300 crossings clean
 
 all: cosim
 
@@ -30,6 +30,16 @@ layout:
 	rm -f $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(DRAWN)))
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_layout.py
 	for cell in $(DRAWN); do test -s $(BUILD)/gds/$$cell.gds || exit 1; done
+
+# Magic's netlist of each drawn block with the fingers of each device merged,
+# which the top's sign-off simulates
+extracted: layout
+	for cell in $(DRAWN); do \
+		signoff extract signoff/$${cell#bindr_}.toml $$cell || exit 1; \
+	done
+	for cell in $(DRAWN); do \
+		python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 # LU.b and the wide-metal spacing rules on every drawn block, zero violations
 rules: layout

@@ -2,7 +2,7 @@
 
 BINDR is a low-dropout regulator hard macro on IHP SG13G2. It turns VIN (1.5 to 1.8 V) into a 1.200 V rail for the LNA and VCO of a radio transceiver, for loads from 0 to 5 mA, with 100 pF of on-chip cap_cmim as its only output capacitor. A wake-up sequencer on the 1.2 V core rail enables the bias, then the error amplifier, then releases the pass-gate clamp, and asserts PG after a fixed count.
 
-This is a first cut, simulated as schematic at the typical, slow and fast corners. The pass device is drawn and checked alone (doc/layout.md), while the regulator's benches still simulate its schematic. The open items are listed in signoff/pending.
+The pass device, the driver and the OTA are drawn with the kit's PCells (doc/layout.md). Each passes DRC and LVS in a configuration of its own, and every transistor row of the regulator simulates their extracted netlists (capacitance only) at the typical, slow and fast corners. The bias, divider, level shifters and the top's capacitors are simulated as schematic, and no top-level layout is drawn. The open items are listed in signoff/pending.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ This is a first cut, simulated as schematic at the typical, slow and fast corner
                                                FB <---------------- bindr_divider <-------------------------- +- 100 pF cap_cmim
 ```
 
-The loop has two inversions (driver, pass device), so FB goes to the OTA's inverting input. The driver's PMOS diode and the pass device form a current mirror of ratio N = 15, so the gate follows VIN at high frequency. A sense PMOS on the same gate returns 1/240 of the pass current to the OTA as its load-adaptive bias. Cc runs from VOUT into the mirror-side folding node of the OTA, which makes an inner loop through x, the driver and the pass device.
+The loop has two inversions (driver, pass device), so FB goes to the OTA's inverting input. The driver's PMOS diode and the pass device form a current mirror of ratio N = 8, so the gate follows VIN at high frequency. A sense PMOS on the same gate returns 1/240 of the pass current to the OTA as its load-adaptive bias. Cc runs from VOUT into the cascoded mirror-side node (CC) of the OTA, which makes an inner loop through the mirror, x, the driver and the pass device. C_x (2 pF) sits behind 4 kohm, which puts a zero near 20 MHz into that inner loop. The OTA's x side is not cascoded, because x swings from 0.38 V (fast, no load) to 1.00 V (slow, 5 mA). doc/notes/ota-driver-redesign.md gives the budgets behind the sizes.
 
 ## Results
 
@@ -117,12 +117,12 @@ EN must be held low until VIN and VCORE are both in range, and again after any d
 | Cell | Function |
 |---|---|
 | bindr_bias | beta-multiplier bias with rppd resistor and start-up, sinks IB_OTA (4 uA), IB_DRV (2 uA, pass gate) and IB_SINK (100 uA, VOUT) |
-| bindr_ota | folded cascode with an hv PMOS input pair in its own well, load-adaptive bias, soft-started reference and x clamp |
-| bindr_driver | hv NMOS common source with 250 ohm degeneration into the N = 15 mirror diode, sense PMOS, gate clamp |
+| bindr_ota | hv PMOS input pair in its own well, long sinks in strong inversion, a standing bleed past the signal mirror, a cascode on the CC side only, load-adaptive bias from its own diode with a capped sense current, soft-started reference and x clamp |
+| bindr_driver | 480 um hv NMOS common source over 195 ohm into the N = 8 mirror diode (30 pass fingers), sense PMOS (one finger), gate clamp |
 | bindr_pass | 12 rfpmosHV instances of 20 fingers of 10 um by 0.45 um (2.4 mm) |
 | bindr_divider | 12 rppd units of 10 kohm (1 um wide) and two dummies, 7 over 5 |
 | bindr_ls | level shifter with a VCORE-low detector |
-| bindr | the top: the five blocks, three level shifters, Cc (1.5 pF), C_x (2 pF), estimated wire loads and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
+| bindr | the top: the five blocks, three level shifters, Cc (1.5 pF), C_x (2 pF behind 4 kohm) and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
 
 The sequencer is rtl/bindr_seq.sv. In the wake and function benches it is co-simulated through rtl/bindr_seq_cosim.sv, which `make cosim` compiles into build/bindr_seq_cosim.so.
 
