@@ -345,7 +345,9 @@ def write_deck(path, header, netlist, currents):
 
     # each servo sets its gate for the drain current and is bounded to 0..vdd, since an unbounded one
     # let newton settle with a gate at hundreds of volts; the 1e9 H choke and 1 F capacitor hold the
-    # bias at ac ground across the sweep
+    # bias at ac ground across the sweep. the nodeset starts newton near the pass device's threshold,
+    # because from 0 V the extracted device (one instance of 240 fingers) fell to the transient
+    # fallback and settled with the servo saturated
     for index, current in enumerate(currents, start=1):
         lines += ["",
                   f"* {1e3 * current:g} mA",
@@ -355,7 +357,8 @@ def write_deck(path, header, netlist, currents):
                   f"lchoke{index} servo{index} bias{index} 1e9",
                   f"cbias{index} bias{index} 0 1",
                   f"vdrive{index} drive{index} bias{index} dc 0 ac 1",
-                  f"vsense{index} drive{index} gate{index} dc 0"]
+                  f"vsense{index} drive{index} gate{index} dc 0",
+                  f".nodeset v(bias{index})={{vdd-0.8}} v(servo{index})={{vdd-0.8}}"]
 
     probes = " ".join(f"v(gate{index}) i(vdrain{index})" for index in range(1, len(currents) + 1))
     lines += ["",
