@@ -38,7 +38,7 @@ the pending list (signoff/pending).
        mirror side the Cc path is an inner loop, which an injection at FB
        alone cannot see.
      - Breaks phase_margin and function
-     - Cc into the mirror-side folding node. C_x of 2 pF puts the inner loop
+     - Cc into the mirror-side folding node. C_x (1.5 pF behind 4 kohm) puts the inner loop
        between the outer UGF and the gate and folding poles. The locked
        inner_loop_margin row judges it.
      - loop, second Tian injection in the Cc branch at 0, 0.1, 0.5 and 5 mA;
@@ -166,7 +166,7 @@ the pending list (signoff/pending).
      - Breaks inner_loop_margin
      - The source resistance stays: G2 is 25.7 mS at slow and 5 mA on the
        schematic, and a 4 kohm resistor in series with C_x puts a zero near
-       20 MHz into the Cc loop.
+       26 MHz into the Cc loop.
      - loop at every corner and load (inner margin 48.8 deg or more), and
        driver_g2 on the extracted driver alone.
    * - F5

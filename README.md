@@ -18,7 +18,7 @@ The pass device, the driver and the OTA are drawn with the kit's PCells (doc/lay
                                                FB <---------------- bindr_divider <-------------------------- +- 100 pF cap_cmim
 ```
 
-The loop has two inversions (driver, pass device), so FB goes to the OTA's inverting input. The driver's PMOS diode and the pass device form a current mirror of ratio N = 8, so the gate follows VIN at high frequency. A sense PMOS on the same gate returns 1/240 of the pass current to the OTA as its load-adaptive bias. Cc runs from VOUT into the cascoded mirror-side node (CC) of the OTA, which makes an inner loop through the mirror, x, the driver and the pass device. C_x (2 pF) sits behind 4 kohm, which puts a zero near 20 MHz into that inner loop. The OTA's x side is not cascoded, because x swings from 0.38 V (fast, no load) to 1.00 V (slow, 5 mA). doc/notes/ota-driver-redesign.md gives the budgets behind the sizes.
+The loop has two inversions (driver, pass device), so FB goes to the OTA's inverting input. The driver's PMOS diode and the pass device form a current mirror of ratio N = 8, so the gate follows VIN at high frequency. A sense PMOS on the same gate returns 1/240 of the pass current to the OTA as its load-adaptive bias. Cc runs from VOUT into the cascoded mirror-side node (CC) of the OTA, which makes an inner loop through the mirror, x, the driver and the pass device. C_x (1.5 pF) sits behind 4 kohm, which puts a zero near 26 MHz into that inner loop. The OTA's x side is not cascoded, because x swings from 0.38 V (fast, no load) to 1.00 V (slow, 5 mA). doc/notes/ota-driver-redesign.md gives the budgets behind the sizes.
 
 ## Results
 
@@ -122,7 +122,7 @@ EN must be held low until VIN and VCORE are both in range, and again after any d
 | bindr_pass | 12 rfpmosHV instances of 20 fingers of 10 um by 0.45 um (2.4 mm) |
 | bindr_divider | 12 rppd units of 10 kohm (1 um wide) and two dummies, 7 over 5 |
 | bindr_ls | level shifter with a VCORE-low detector |
-| bindr | the top: the five blocks, three level shifters, Cc (1.5 pF), C_x (2 pF behind 4 kohm) and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
+| bindr | the top: the five blocks, three level shifters, Cc (1.5 pF), C_x (1.5 pF behind 4 kohm) and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
 
 The sequencer is rtl/bindr_seq.sv. In the wake and function benches it is co-simulated through rtl/bindr_seq_cosim.sv, which `make cosim` compiles into build/bindr_seq_cosim.so.
 

@@ -10,7 +10,7 @@ The first cut ran the whole folding current of the OTA through its PMOS mirror a
 | Sinks | 3.5 um and 0.5 um long | 16 um and 8 um long, strong inversion | gm of each sink well under the pair's gm |
 | Adaptive sinks | gate on the sense diode | own diode (ga), the tail follows ga too | the adaptive currents enter both sides together, and x is never pulled up ahead of its pull-down during wake |
 | Sense current | unbounded | capped by a PMOS on IB's gate | the adaptive bias cannot run away while the pass device starts; at slow the cap is about 8 uA (3 IB), reached near 2 mA of load |
-| C_x | 2 pF | 2 pF through 4 kohm | a zero near 20 MHz returns the phase that the smaller mirror costs in the Cc loop |
+| C_x | 2 pF | 1.5 pF through 4 kohm | a zero near 26 MHz returns the phase that the smaller mirror costs in the Cc loop, and the smaller C_x gives back the undershoot that the drawn blocks' wiring on x took (171 mV at slow with 2 pF, 138 mV with 1.5 pF) |
 
 ## Budgets and the operating point
 
