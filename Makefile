@@ -38,7 +38,7 @@ extracted: layout
 		signoff extract signoff/$${cell#bindr_}.toml $$cell || exit 1; \
 	done
 	for cell in $(DRAWN); do \
-		python3 scripts/merge_fingers.py --substrate VIN build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+		python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
 # LU.b and the wide-metal spacing rules on every drawn block, zero violations

@@ -10,12 +10,7 @@ fingers at most as in the schematic; one instance of 240 rf fingers sent the
 gate measurement's servo to the transient fallback. Capacitors, resistors and
 every other line pass through unchanged.
 
-A block with no substrate tie of its own (the pass device sits wholly in its
-n-well) comes out with its substrate capacitance on a net called
-untied_substrate that has no DC path, which stops Newton at every operating
-point. --substrate NET returns that capacitance to one of the block's ports.
-
-usage: merge_fingers.py [--substrate NET] EXTRACTED.spice MERGED.spice
+usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 """
 import re
 import sys
@@ -91,16 +86,11 @@ def merge(lines):
 
 def main():
     args = sys.argv[1:]
-    substrate = None
-    if args[:1] == ["--substrate"]:
-        substrate, args = args[1], args[2:]
     if len(args) != 2:
         sys.exit(__doc__)
     source, target = args
     with open(source) as handle:
         lines = handle.read().splitlines()
-    if substrate:
-        lines = [re.sub(r"\buntied_substrate\b", substrate, line) for line in lines]
     if not any(line.lower().startswith(".subckt") for line in lines):
         sys.exit(f"{source}: no .subckt, not an extracted netlist")
     merged = merge(lines)
