@@ -7,7 +7,7 @@ xmrln relb REL VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * soft-start reference
 xrss REF refs VSS rppd w=0.5e-6 l=190e-6  ; 100 kohm
-xcss refs VSS cap_cmim w=45e-6 l=45e-6  ; 3 pf, 300 ns with the resistor
+xcss refs VSS cap_cmim w=51.3e-6 l=51.3e-6  ; 3.9 pf, 390 ns with the resistor: at least 300 ns at ss devices with bcs passives against overshoot, at most 580 ns at slow to settle before pg
 xmss refs relb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * fixed bias from IB

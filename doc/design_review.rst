@@ -64,7 +64,7 @@ the pending list (signoff/pending).
        and VOUT reaches VIN within a few ns.
      - Breaks wake_overshoot and function
      - x is held at VSS and the gate at VIN while RELEASE is low. The reference
-       reaches the OTA through a 100 kohm and 3 pF soft start that is held at
+       reaches the OTA through a 100 kohm and 3.9 pF soft start that is held at
        VSS until RELEASE. Bench loads are transistor sinks.
      - wake at every corner printing x_at_release and vout_peak, and over 30
        mismatch samples at the fast corner (wake_mismatch_fast and

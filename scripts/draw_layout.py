@@ -423,6 +423,8 @@ OTA_PORTS = ["VIN", "VSS", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL"
 STUB = 0.4
 STUB_PITCH = 1.3
 TRACK = 0.6
+# side of the soft-start cap_cmim in um (3.9 pF), as xcss in cells/bindr_ota.sp
+SOFT_START_CAP_SIDE = 51.3
 TRACK_PITCH = 1.2
 SLOT_GAP = 1.2
 
@@ -513,21 +515,23 @@ def draw_ota(layout):
         vias(top, VIA1, left + 0.3, summit + 0.18, right - 1.1, summit + 0.82)
         landings.append(("above", well, (left + 0.6, summit + 0.18, summit + 0.82)))
 
-    # soft-start capacitor beyond the pmos rows, top plate on refs
+    # soft-start capacitor beyond the pmos rows, top plate on refs; its side
+    # follows xcss in cells/bindr_ota.sp
+    side = SOFT_START_CAP_SIDE
     cap_x, cap_y = max(pmos_right, resistor_x + 30.0) + 2.0, row_b
-    place(top, "cmim", {"w": "45u", "l": "45u"}, cap_x, cap_y)
+    place(top, "cmim", {"w": f"{side}u", "l": f"{side}u"}, cap_x, cap_y)
     rect(top, METAL5, cap_x + 2.0, tracks["VSS"], cap_x + 4.0, cap_y)
     vias(top, VIA4, cap_x + 2.0, tracks["VSS"], cap_x + 4.0, tracks["VSS"] + TRACK)
-    island = (cap_x + 47.0, cap_y + 20.0, cap_x + 51.0, cap_y + 25.0)
-    rect(top, TOP_METAL1, cap_x + 40.0, island[1], island[2], island[3])
+    island = (cap_x + side + 2.0, cap_y + 20.0, cap_x + side + 6.0, cap_y + 25.0)
+    rect(top, TOP_METAL1, cap_x + side - 5.0, island[1], island[2], island[3])
     rect(top, METAL5, *island)
     for column in range(3):
         for row in range(4):
             left, bottom = island[0] + 0.52 + column * 1.1, island[1] + 0.52 + row * 1.1
             rect(top, TOP_VIA1, left, bottom, left + 0.42, bottom + 0.42)
-    rect(top, METAL5, cap_x + 48.0, tracks["refs"], cap_x + 50.0, island[1])
-    vias(top, VIA4, cap_x + 48.0, tracks["refs"], cap_x + 50.0, tracks["refs"] + TRACK)
-    block_right = cap_x + 52.0
+    rect(top, METAL5, cap_x + side + 3.0, tracks["refs"], cap_x + side + 5.0, island[1])
+    vias(top, VIA4, cap_x + side + 3.0, tracks["refs"], cap_x + side + 5.0, tracks["refs"] + TRACK)
+    block_right = cap_x + side + 7.0
 
     # bus, one Metal4 track a net, ports labelled at the left end
     for net, y in tracks.items():

@@ -102,7 +102,7 @@ The mirror diode (30 fingers) and the sense device (one finger) are rfpmosHV cel
 
 # OTA layout
 
-The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 628.39 by 93.63 µm (58836 µm²).
+The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 634.69 by 99.93 µm (63425 µm², `make layout` of this commit).
 
 ![bindr_ota, NMOS row at the bottom, bus in the middle, PMOS rows and the soft-start capacitor above](bindr_ota.png)
 
@@ -117,7 +117,7 @@ Matched devices are split into units and placed in a symmetric order with a shor
 | adaptive sinks xmna1/xmna2 | D A B B A A B B A D | 30 µm, 2 fingers, l = 8 µm |
 | mirror xmp3/xmp4 | D A B B A D | 16 µm, one finger, l = 1 µm |
 
-The input pair has its own n-well, tied to tail by an ntap1 strip along its top. Every other PMOS shares one n-well tied to VIN in the same way. The soft-start resistor is drawn as twelve series rppd segments of 15.835 µm beside the NMOS row. The 3 pF cap_cmim stands right of the PMOS rows, with its Metal5 bottom plate on VSS and its top plate reaching the refs track through TopVia1.
+The input pair has its own n-well, tied to tail by an ntap1 strip along its top. Every other PMOS shares one n-well tied to VIN in the same way. The soft-start resistor is drawn as twelve series rppd segments of 15.835 µm beside the NMOS row. The 3.9 pF cap_cmim (51.3 µm square) stands right of the PMOS rows, with its Metal5 bottom plate on VSS and its top plate reaching the refs track through TopVia1.
 
 The ports (VIN, VSS, REF, FB, OUT, CC, IB, IADAPT, EN, REL) are labelled on their Metal4 tracks at the left edge.
 
