@@ -74,13 +74,14 @@ mismatch300:
 	signoff sim $(CONFIG) dc --corner tt --samples 300
 
 # shortest bench of each block at the crossings of the ranges, outside ci. dc
-# runs with 3 mismatch samples and the others without, and every table is
-# printed even when a row misses, and make then fails.
+# runs with 30 mismatch samples, as at the locked corners, since 3 samples gave
+# a 3 sigma 20 mV above the locked fast corner's for the same case; the others
+# run without. every table is printed even when a row misses, and make then fails.
 crossings: cosim
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out $(BUILD)/signoff/crossings; \
 	nominal=$$?; \
-	signoff sim signoff/crossings.toml dc --corner $(CROSSINGS) --samples 3 -j $(JOBS) \
+	signoff sim signoff/crossings.toml dc --corner $(CROSSINGS) --samples 30 -j $(JOBS) \
 		--out $(BUILD)/signoff/crossings_dc; \
 	sampled=$$?; \
 	for run in crossings crossings_dc; do \

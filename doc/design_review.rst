@@ -156,9 +156,10 @@ the pending list (signoff/pending).
      - The operating point converges only through gmin stepping or the
        transient fallback.
      - Blocks design changes
-     - Not mended. At slow the loop, psrr, load_step and function benches
-       still use the transient fallback, so the global options stay
-       (finding N2). Nodesets fixed the first loop point only.
+     - Not mended. At slow the loop, load_step and bias_start benches still
+       use the transient fallback, so the global options stay (finding N2).
+       Nodesets fixed the first loop point only, and Newton fails at slow even
+       from the solution itself (doc/notes/operating-point-fallback.md).
      - Pending operating_point_fallback.
    * - F4
      - A driver in weak inversion without degeneration puts G2 near
