@@ -423,10 +423,10 @@ OTA_PORTS = ["VIN", "VSS", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL"
 STUB = 0.4
 STUB_PITCH = 1.3
 TRACK = 0.6
-# side of the soft-start cap_cmim in um (3.9 pF), as xcss in cells/bindr_ota.sp
-SOFT_START_CAP_SIDE = 51.3
 TRACK_PITCH = 1.2
 SLOT_GAP = 1.2
+# side of the soft-start cap_cmim in um (3.9 pF), as xcss in cells/bindr_ota.sp
+SOFT_START_CAP_SIDE = 51.3
 
 
 def device_terminals(top, kind, width, length, fingers, x, y, gate):
