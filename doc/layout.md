@@ -102,7 +102,7 @@ The mirror diode (30 fingers) and the sense device (one finger) are rfpmosHV cel
 
 # OTA layout
 
-The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 634.69 by 99.93 µm (63425 µm², `make layout` of this commit).
+The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 634.69 by 99.93 µm (63425 µm², `make layout` at commit 327ac8c).
 
 ![bindr_ota, NMOS row at the bottom, bus in the middle, PMOS rows and the soft-start capacitor above](bindr_ota.png)
 
