@@ -32,7 +32,8 @@ layout:
 	for cell in $(DRAWN); do test -s $(BUILD)/gds/$$cell.gds || exit 1; done
 
 # Magic's netlist of each drawn block with the fingers of each device merged,
-# which the top's sign-off simulates
+# which the top's sign-off simulates, so every target that simulates the top
+# depends on it
 extracted: layout
 	for cell in $(DRAWN); do \
 		signoff extract signoff/$${cell#bindr_}.toml $$cell || exit 1; \
@@ -60,24 +61,24 @@ $(VENV)/ready:
 test: cosim $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
-function: cosim
+function: cosim extracted
 	signoff sim $(CONFIG) function --corner tt
 
-signoff: cosim
+signoff: cosim extracted
 	signoff run $(CONFIG)
 
 gate:
 	python3 scripts/gate.py --standalone --corner slow
 
 # 300 mismatch samples of the dc bench at the typical corner, outside ci
-mismatch300:
+mismatch300: extracted
 	signoff sim $(CONFIG) dc --corner tt --samples 300
 
 # shortest bench of each block at the crossings of the ranges, outside ci. dc
 # runs with 30 mismatch samples, as at the locked corners, since 3 samples gave
 # a 3 sigma 20 mV above the locked fast corner's for the same case; the others
 # run without. every table is printed even when a row misses, and make then fails.
-crossings: cosim
+crossings: cosim extracted
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out $(BUILD)/signoff/crossings; \
 	nominal=$$?; \

@@ -70,7 +70,7 @@ Their layout-rule rows (LU.b and the wide-metal spacing) stay open with a 'tool:
 
 ## Set-up
 
-Run the function bench at the typical corner, with the sequencer co-simulated:
+Run the function bench at the typical corner, with the sequencer co-simulated (this first draws and extracts the pass device, the driver and the OTA, whose extracted netlists the top simulates, as `make signoff`, `make mismatch300` and `make crossings` do too):
 
     make function
 
