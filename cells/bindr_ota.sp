@@ -17,17 +17,17 @@ xmpbn nb IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2
 xmpbc nc IB VIN VIN sg13_hv_pmos w=10u l=1u
 xmnb nb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2  ; long, in strong inversion, so the sinks add little offset
 xmnbb pb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2
-xmpbd pb pb VIN VIN sg13_hv_pmos w=12u l=8u ng=2  ; own diode for the standing bleed
+xmpbd pb pb VIN VIN sg13_hv_pmos w=24u l=8u ng=4  ; own diode for the standing bleed, wide enough that pb and the bleed's drain sit near their mirrors' vds, narrow enough that pb settles early in the soft start at slow
 xmnc nc nc VSS VSS sg13_hv_nmos w=0.7u l=4u  ; holds cc below the tail at start-up, where fb is still near 0 v
 
 * input pair in its own well
-xmp1 CC refs tail tail sg13_hv_pmos w=140u l=0.6u ng=14  ; 84 um2 in weak inversion, vsg low enough to leave the tail source 0.25 v at slow
-xmp2 OUT FB tail tail sg13_hv_pmos w=140u l=0.6u ng=14
+xmp1 CC refs tail tail sg13_hv_pmos w=140u l=1u ng=14  ; 140 um2 in weak inversion, vsg low enough to leave the tail source 0.25 v at slow
+xmp2 OUT FB tail tail sg13_hv_pmos w=140u l=1u ng=14  ; 1 um long, since at 5 ma x leaves it 0.2 v of vsd and its gds set the gain
 
 * fixed sinks, long and in strong inversion so that their gm stays under the pair's
 xmn1 CC nb VSS VSS sg13_hv_nmos w=78u l=16u ng=6  ; half tail, standing mirror current and the bleed
 xmn2 OUT nb VSS VSS sg13_hv_nmos w=18u l=16u ng=2  ; half tail and standing mirror current
-xmpbs pd pb VIN VIN sg13_hv_pmos w=30u l=8u ng=4  ; standing bleed keeps the folding pole above the cc loop at light load
+xmpbs pd pb VIN VIN sg13_hv_pmos w=60u l=8u ng=8  ; standing bleed keeps the folding pole above the cc loop at light load; 1 % of it is 3.6 mv at the input at fast
 
 * cascode on the cc side only, since x swings down to 0.38 v at fast and no load
 xmn3 pd nc CC VSS sg13_hv_nmos w=80u l=0.5u ng=8  ; wide, so the bleed current buys a fast folding node

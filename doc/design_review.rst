@@ -193,15 +193,16 @@ the pending list (signoff/pending).
        datasheet.
    * - N1
      - Wake with no load or 0.1 mA: at fast VOUT peaks at 1.80 V and at tt
-       at 1.37 V (wake bench with iset changed). At light load x slews only
-       at the tail current through the soft start, and Cc can take away only
-       the mirror's standing 2 uA.
+       at 1.37 V (wake bench with iset changed). The OTA's bias chain (nb,
+       then pb and the standing bleed) was still starting at RELEASE, four
+       clock cycles after EN_OTA, and without the bleed the loop regulates
+       far above 1.2 V; at 5 mA the load pulls VOUT back.
      - VIN on the radio rail during wake
-     - Not mended. Three attempts are in doc/notes/wake-light-load.md. The
-       best, an x pull-down gated by the CC node, reached 53 to 242 mV on the
-       schematic and needs the OTA redrawn.
-     - Own row wake_light_overshoot (wake at 0 and 0.1 mA, every corner),
-       pending.
+     - EN_OTA two cycles after EN_BIAS instead of ten, 1.2 us before
+       RELEASE. Three earlier attempts on a wrong cause, and the waveforms
+       that found this one, are in doc/notes/wake-light-load.md.
+     - Own row wake_light_overshoot (wake at 0 and 0.1 mA, every corner);
+       make crossings.
    * - N2
      - At slow the transient fallback starts in psrr (3 times), loop (20 of
        20 points) and load_step, and the loop bench's printed figures change
@@ -211,12 +212,15 @@ the pending list (signoff/pending).
      - Not mended, as F3.
      - Pending operating_point_fallback.
    * - N3
-     - DC loop gain 60 to 65 dB at fast, and nominal VOUT from 1.2111 V (fast,
-       no load) to 1.1893 V (slow, 5 mA), because the uncascoded x-side
-       devices see a VDS that moves with x.
+     - DC loop gain 60 to 65 dB at fast, and nominal VOUT from 1.2125 V (fast,
+       1.5 V, no load) to 1.1892 V (slow, 1.5 V, 5 mA): a static offset of
+       the bleed's two mirrors (their outputs far from their diodes' VDS,
+       +5.2 mV at the input at fast) and xmp2 near the edge of saturation at
+       5 mA (0.2 V of VSD, 73 % of the conductance at x at fast).
      - Beyond the plan's 10 mV budget; vout_low and vout_high are met
-     - Not mended.
-     - dc and loop; pending load_regulation.
+     - Bleed diode and source twice as wide, the pair 1 um long
+       (doc/notes/load-regulation.md): 1.1914 to 1.2094 V.
+     - dc with --samples 0 at both VIN ends; loop prints dc_gain.
    * - N4
      - The sense-current cap (xmlim) sits near 3 IB at slow, not 10 IB: the
        sense device is in triode at 5 mA, with 8.3 uA where 22 uA was

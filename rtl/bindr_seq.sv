@@ -7,7 +7,7 @@ module bindr_seq (
   output logic PG
 );
 
-  localparam int OTA_COUNT     = 10;
+  localparam int OTA_COUNT     = 2;
   localparam int RELEASE_COUNT = 14;
   localparam int PG_COUNT      = 40;
   localparam int WIDTH         = $clog2(PG_COUNT + 1);

@@ -393,8 +393,8 @@ OTA_PMOS = [
     ("xmpt", 10, 1, 2, "tail", "IB", "VIN"),
     ("xmpbn", 20, 1, 2, "nb", "IB", "VIN"),
     ("xmpbc", 10, 1, 1, "nc", "IB", "VIN"),
-    ("xmpbd", 12, 8, 2, "pb", "pb", "VIN"),
-    ("xmpbs", 30, 8, 4, "pd", "pb", "VIN"),
+    ("xmpbd", 24, 8, 4, "pb", "pb", "VIN"),
+    ("xmpbs", 60, 8, 8, "pd", "pb", "VIN"),
     ("dummy", 16, 1, 1, "VIN", "VIN", "VIN"),
     ("xmp3.1", 16, 1, 1, "pd", "pd", "VIN"),
     ("xmp4.1", 16, 1, 1, "OUT", "pd", "VIN"),
@@ -410,12 +410,12 @@ OTA_PMOS = [
 ]
 # input pair, common centroid in its own well, which is the tail
 OTA_PAIR = [
-    ("dummy", 70, 0.6, 7, "tail", "tail", "tail"),
-    ("xmp1.1", 70, 0.6, 7, "CC", "refs", "tail"),
-    ("xmp2.1", 70, 0.6, 7, "OUT", "FB", "tail"),
-    ("xmp2.2", 70, 0.6, 7, "OUT", "FB", "tail"),
-    ("xmp1.2", 70, 0.6, 7, "CC", "refs", "tail"),
-    ("dummy", 70, 0.6, 7, "tail", "tail", "tail"),
+    ("dummy", 70, 1, 7, "tail", "tail", "tail"),
+    ("xmp1.1", 70, 1, 7, "CC", "refs", "tail"),
+    ("xmp2.1", 70, 1, 7, "OUT", "FB", "tail"),
+    ("xmp2.2", 70, 1, 7, "OUT", "FB", "tail"),
+    ("xmp1.2", 70, 1, 7, "CC", "refs", "tail"),
+    ("dummy", 70, 1, 7, "tail", "tail", "tail"),
 ]
 OTA_NETS = ["VSS", "VIN", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL",
             "enb", "relb", "refs", "tail", "nb", "nc", "pb", "pd", "iad", "pa", "pt", "ga"]
