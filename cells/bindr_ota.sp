@@ -21,7 +21,7 @@ xmpbd pb pb VIN VIN sg13_hv_pmos w=24u l=8u ng=4  ; own diode for the standing b
 xmnc nc nc VSS VSS sg13_hv_nmos w=0.7u l=4u  ; holds cc below the tail at start-up, where fb is still near 0 v
 
 * input pair in its own well
-xmp1 CC refs tail tail sg13_hv_pmos w=140u l=1u ng=14  ; 140 um2 in weak inversion, vsg low enough to leave the tail source 0.25 v at slow
+xmp1 CC refs tail tail sg13_hv_pmos w=140u l=1u ng=14  ; 140 um2 in weak inversion, vsg low enough to leave the tail source 0.24 v at slow and 5 ma
 xmp2 OUT FB tail tail sg13_hv_pmos w=140u l=1u ng=14  ; 1 um long, since at 5 ma x leaves it 0.2 v of vsd and its gds set the gain
 
 * fixed sinks, long and in strong inversion so that their gm stays under the pair's

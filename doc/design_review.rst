@@ -92,10 +92,11 @@ the pending list (signoff/pending).
      - At 1.5 V and -40 C the input pair's VSG at 0.5 V common mode leaves
        50 to 120 mV for the tail.
      - Risks psrr and vout_low at slow
-     - Pair in its own well tied to the tail, 140 um by 0.6 um in weak
-       inversion. The adaptive tail source is 80 um by 1 um, so it keeps
-       0.28 V at slow and 5 mA.
-     - psrr prints x and VIN minus x; the tail VSD (0.28 V at slow and 5 mA)
+     - Pair in its own well tied to the tail, 140 um in weak inversion, 1 um
+       long since commit 5c6b310 (0.6 um before). The adaptive tail source
+       is 80 um by 1 um, so it keeps 0.24 V at slow and 5 mA (0.28 V with the
+       0.6 um pair).
+     - psrr prints x and VIN minus x; the tail VSD (0.24 V at slow and 5 mA)
        was read from the schematic's operating point, since the extracted
        OTA has no tail net to probe.
    * - R9

@@ -22,45 +22,45 @@ The loop has two inversions (driver, pass device), so FB goes to the OTA's inver
 
 ## Results
 
-Figures from `signoff run signoff/bindr.toml` at commit 327ac8c, the last commit that changes a circuit, a bench or the layout, at tt (1.65 V, 27 C), slow (ss, 1.5 V, -40 C) and fast (ff, 1.8 V, 85 C). Each figure is the worst over the loads and points that its bench visits. In every row the pass device, the driver and the OTA are simulated from Magic's extraction of their drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), and the bias, divider, level shifters, Cc, C_x and the output capacitors from their schematic, so the netlist column reads "extracted blocks". signoff itself words every row "on the schematic", because the top is a schematic. Rows marked pending are listed in signoff/pending with their reason.
+Figures from `signoff run signoff/bindr.toml` at commit 5c6b310, the last commit that changes a circuit, a bench, the logic or the layout, at tt (1.65 V, 27 C), slow (ss, 1.5 V, -40 C) and fast (ff, 1.8 V, 85 C). Each figure is the worst over the loads and points that its bench visits. In every row the pass device, the driver and the OTA are simulated from Magic's extraction of their drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), and the bias, divider, level shifters, Cc, C_x and the output capacitors from their schematic, so the netlist column reads "extracted blocks". signoff itself words every row "on the schematic", because the top is a schematic. Rows marked pending are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| vout_low, VOUT at 3 sigma (30 samples, 1.5 and 1.8 V) | 1.164 V or more | 1.1779 V | 1.1756 V | 1.1808 V | extracted blocks | met |
-| vout_high, VOUT at 3 sigma (30 samples) | 1.236 V or less | 1.2257 V | 1.2214 V | 1.2326 V | extracted blocks | met |
-| undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 135.3 mV | 138.2 mV | 136.4 mV | extracted blocks | met |
-| undershoot_stretch | 100 mV or less | 135.3 mV | 138.2 mV | 136.4 mV | extracted blocks | missed (stretch) |
-| phase_margin, 0 to 5 mA | 45 deg or more | 52.5 | 56.7 | 48.2 | extracted blocks | met |
-| inner_loop_margin, Cc loop, 0 to 5 mA | 45 deg or more | 53.7 | 54.2 | 52.3 | extracted blocks | met |
-| psrr_10k at 5 mA | 40 dB or more | 46.9 dB | 44.6 dB | 47.5 dB | extracted blocks | met |
-| psrr_1m at 5 mA | 15 dB or more | 27.4 dB | 23.9 dB | 29.1 dB | extracted blocks | met |
-| psrr_1m_stretch | 25 dB or more | 27.4 dB | 23.9 dB | 29.1 dB | extracted blocks | missed at slow (stretch) |
+| vout_low, VOUT at 3 sigma (30 samples, 1.5 and 1.8 V) | 1.164 V or more | 1.1787 V | 1.1768 V | 1.1813 V | extracted blocks | met |
+| vout_high, VOUT at 3 sigma (30 samples) | 1.236 V or less | 1.2226 V | 1.2187 V | 1.2273 V | extracted blocks | met |
+| undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 140.4 mV | 143.1 mV | 141.2 mV | extracted blocks | met |
+| undershoot_stretch | 100 mV or less | 140.4 mV | 143.1 mV | 141.2 mV | extracted blocks | missed (stretch) |
+| phase_margin, 0 to 5 mA | 45 deg or more | 52.4 | 56.4 | 48.4 | extracted blocks | met |
+| inner_loop_margin, Cc loop, 0 to 5 mA | 45 deg or more | 53.7 | 54.1 | 52.3 | extracted blocks | met |
+| psrr_10k at 5 mA | 40 dB or more | 47.2 dB | 44.6 dB | 48.1 dB | extracted blocks | met |
+| psrr_1m at 5 mA | 15 dB or more | 25.9 dB | 22.7 dB | 27.4 dB | extracted blocks | met |
+| psrr_1m_stretch | 25 dB or more | 25.9 dB | 22.7 dB | 27.4 dB | extracted blocks | missed at slow (stretch) |
 | wake_time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.20 us | 4.20 us | 4.20 us | extracted blocks | met |
-| wake_overshoot, 5 mA | 60 mV or less | 0.004 mV | 0.018 mV | 0.001 mV | extracted blocks | met |
+| wake_overshoot, 5 mA | 60 mV or less | 0.005 mV | 0.024 mV | 0.001 mV | extracted blocks | met |
 | iq, no load (tt only) | 220 uA or less | 164.1 uA | | | extracted blocks | met |
 | ipd (fast only) | 2 uA or less | | | 0.285 uA | extracted blocks | met |
-| gate_pole, gate pole over UGF (slow only) | 1 or more | | 19.3 | | extracted pass device | met |
-| function_tt, whole sequence co-simulated (tt only) | 3 % or less | 0.60 % | | | extracted blocks | met |
-| function | 3 % or less | 0.60 % | 0.90 % | 0.78 % | extracted blocks | met |
+| gate_pole, gate pole over UGF (slow only) | 1 or more | | 20.1 | | extracted pass device | met |
+| function_tt, whole sequence co-simulated (tt only) | 3 % or less | 0.44 % | | | extracted blocks | met |
+| function | 3 % or less | 0.44 % | 0.76 % | 0.63 % | extracted blocks | met |
 | bias_startup | 1 us or less | 0.12 us | 0.14 us | 0.21 us | extracted blocks | met |
 | model_undershoot | 20 mV or less | | | | | pending (no model yet) |
 | sequencer_bench, sequencer_reset, flow_violations, setup_slack, hold_slack | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | | | | | pending (not built yet) |
-| supply_order_iin_vcore_low (own row) | 2 uA or less | | 0.0014 uA | 0.027 uA | extracted blocks | met |
+| supply_order_iin_vcore_low (own row) | 2 uA or less | | 0.0012 uA | 0.027 uA | extracted blocks | met |
 | supply_order_iin_vcore_lost (own row) | 2 uA or less | | 0.0053 uA | 0.030 uA | extracted blocks | met |
 | supply_order_vout (own row) | 0.1 V or less | | 0.051 V | 0.020 V | extracted blocks | met |
 | wake_mismatch_fast (own row), wake_time over 30 samples | 5 us or less | | | 4.20 us | extracted blocks | met |
 | wake_mismatch_fast_overshoot (own row), over 30 samples | 60 mV or less | | | 0.001 mV | extracted blocks | met |
-| wake_light_overshoot (own row), wake at 0 and 0.1 mA | 60 mV or less | 298 to 334 mV | 51 to 64 mV | 587 mV | extracted blocks | pending (review finding N1) |
+| wake_light_overshoot (own row), wake at 0 and 0.1 mA | 60 mV or less | 1.58 mV | 1.18 mV | 1.43 mV | extracted blocks | met |
 
-In the gate row, scripts/gate.py fits the extracted pass device alone and takes the loop's unity-gain frequency from the loop bench on the extracted blocks. The quiescent current is 120.0 uA at slow and 220.0 uA at fast, where the specification does not bound it (`signoff sim signoff/bindr.toml quiescent --corner slow,fast` at commit 327ac8c). At slow the loop, load_step and bias_start benches reach their operating point only through ngspice's transient fallback (review finding F3, doc/notes/operating-point-fallback.md).
+In the gate row, scripts/gate.py fits the extracted pass device alone and takes the loop's unity-gain frequency from the loop bench on the extracted blocks. The quiescent current is 120.0 uA at slow and 220.0 uA at fast, where the specification does not bound it (`signoff sim signoff/bindr.toml quiescent --corner tt,slow,fast --samples 0` at commit 5c6b310). At slow the loop, load_step, psrr and bias_start benches reach their operating point only through ngspice's transient fallback (review finding F3, doc/notes/operating-point-fallback.md).
 
-Each drawn block also has a configuration of kind analog with DRC, LVS and one row on its extracted netlist alone (`signoff run signoff/NAME.toml` of each at commit 327ac8c; the pass configuration also runs its planted guard-ring fault, which LVS catches):
+Each drawn block also has a configuration of kind analog with DRC, LVS and one row on its extracted netlist alone (`signoff run signoff/NAME.toml` of each at commit 327ac8c, and of signoff/ota.toml again at 5c6b310; the pass configuration also runs its planted guard-ring fault, which LVS catches):
 
 | Configuration | Row | Limit | Worst | DRC, LVS |
 |---|---|---|---|---|
 | signoff/pass.toml | pass_ron, on-resistance at 5 mA | 8 ohm or less | 6.08 ohm (slow, 85 C) | pass |
 | signoff/driver.toml | driver_g2, output conductance at 5 mA | 15 to 30 mS | 19.06 mS (slow) | pass |
-| signoff/ota.toml | ota_gain, open-loop gain on its own load | 30 dB or more | 35.1 dB (fast) | pass |
+| signoff/ota.toml | ota_gain, open-loop gain on its own load | 30 dB or more | 41.0 dB (fast) | pass |
 
 Their layout-rule rows (LU.b and the wide-metal spacing) stay open with a 'tool:' reason in signoff/pending; `make rules` measures them on the drawn GDS and counts no violation.
 
@@ -97,23 +97,23 @@ signoff/crossings.toml adds the crossings of the specification's ranges to the s
 
 `make crossings` runs the shortest bench of each block (psrr, loop, dc, wake, bias_start and gate) at these corners and prints signoff's tables, each followed by the figure of every corner. Only dc runs with mismatch, over 30 samples as at the locked corners, and it keeps its own sweep of VIN over 1.5 and 1.8 V. CI does not run this target.
 
-Figures of `make crossings JOBS=2` at commit 327ac8c, on the extracted blocks as in the results above. Its dc step ran there with 3 samples, which put vout_high 20 mV above the locked fast corner for the same case (ff_hot_1v5 at 1.5 V is the fast corner at 1.5 V), so the dc rows come from the same step run again with 30 samples (`signoff sim signoff/crossings.toml dc --corner ss_bcs,ff_wcs,ff_hot_1v5,ss_cold_1v8 --samples 30`), which the target now runs.
+Figures of `make crossings JOBS=8` at commit 5c6b310, on the extracted blocks as in the results above (dc with 30 samples, the other benches without mismatch).
 
 | Row | Limit | ss_bcs | ff_wcs | ff_hot_1v5 | ss_cold_1v8 | Status |
 |---|---|---|---|---|---|---|
-| vout_low, 3 sigma of 30 samples | 1.164 V or more | 1.1775 V | 1.1774 V | 1.1808 V | 1.1756 V | met |
-| vout_high, 3 sigma of 30 samples | 1.236 V or less | 1.2211 V | 1.2309 V | 1.2326 V | 1.2204 V | met |
-| phase_margin, 0 to 5 mA | 45 deg or more | 51.9 | 52.9 | 49.7 | 54.8 | met |
-| inner_loop_margin, 0 to 5 mA | 45 deg or more | 49.2 | 57.5 | 52.9 | 54.8 | met |
-| psrr_10k at 5 mA | 40 dB or more | 46.9 dB | 45.7 dB | 42.9 dB | 48.9 dB | met |
-| psrr_1m at 5 mA | 15 dB or more | 25.9 dB | 27.4 dB | 24.3 dB | 28.3 dB | met (stretch of 25 dB missed at ff_hot_1v5) |
+| vout_low, 3 sigma of 30 samples | 1.164 V or more | 1.1784 V | 1.1793 V | 1.1813 V | 1.1768 V | met |
+| vout_high, 3 sigma of 30 samples | 1.236 V or less | 1.2191 V | 1.2266 V | 1.2273 V | 1.2187 V | met |
+| phase_margin, 0 to 5 mA | 45 deg or more | 52.0 | 52.6 | 49.7 | 54.6 | met |
+| inner_loop_margin, 0 to 5 mA | 45 deg or more | 49.3 | 57.3 | 52.8 | 54.8 | met |
+| psrr_10k at 5 mA | 40 dB or more | 45.6 dB | 47.3 dB | 43.2 dB | 49.0 dB | met |
+| psrr_1m at 5 mA | 15 dB or more | 24.5 dB | 26.0 dB | 22.8 dB | 26.9 dB | met (stretch of 25 dB missed at ss_bcs and ff_hot_1v5) |
 | wake_time, 5 mA | 5 us or less | 4.20 us | 4.20 us | 4.20 us | 4.20 us | met |
-| wake_overshoot, 5 mA | 60 mV or less | 49.0 mV | 0.032 mV | 0.001 mV | 0.021 mV | met |
-| wake_light_overshoot, 0 and 0.1 mA | 60 mV or less | 223 mV | 590 mV | 286 mV | 56 mV | pending (review finding N1) |
-| gate_pole, 0 to 5 mA | 1 or more | 15.2 | 18.3 | 15.3 | 18.3 | met |
-| bias_startup | 1 us or less | 0.23 us | 0.09 us | 0.36 us | 0.25 us | met |
+| wake_overshoot, 5 mA | 60 mV or less | 0 mV | 0.030 mV | 0 mV | 0.025 mV | met |
+| wake_light_overshoot, 0 and 0.1 mA | 60 mV or less | 2.53 mV | 0.029 mV | 1.99 mV | 1.59 mV | met |
+| gate_pole, 0 to 5 mA | 1 or more | 16.0 | 19.1 | 16.0 | 19.1 | met |
+| bias_startup | 1 us or less | 0.24 us | 0.09 us | 0.36 us | 0.25 us | met |
 
-The first crossings run on the extracted blocks (commit ea3449a) missed wake_overshoot at ss_bcs with 63.7 mV: the soft start is an RC of the kit's passives, fastest with bcs passives, while ss devices slew x slowest. The soft-start capacitor grew from 3 to 3.9 pF (doc/notes/soft-start-crossing.md). In that run the psrr operating point at ss_bcs also failed, and at 327ac8c it converged through ngspice's transient fallback (doc/notes/operating-point-fallback.md).
+The first crossings run on the extracted blocks (commit ea3449a) missed wake_overshoot at ss_bcs with 63.7 mV: the soft start is an RC of the kit's passives, fastest with bcs passives, while ss devices slew x slowest. The soft-start capacitor grew from 3 to 3.9 pF (doc/notes/soft-start-crossing.md), which brought it to 49.0 mV at 327ac8c; with the OTA's bias settled before RELEASE (commit 5c6b310, doc/notes/wake-light-load.md) it is 0 mV. In that run the psrr operating point at ss_bcs also failed, and at 327ac8c it converged through ngspice's transient fallback (doc/notes/operating-point-fallback.md).
 
 ## Operation
 
@@ -121,7 +121,7 @@ The first crossings run on the extracted blocks (commit ea3449a) missed wake_ove
 |---|---|---|
 | EN rises, synchronised by two flip-flops | 2 | 0.25 us |
 | EN_BIAS | 0 | 0.25 us |
-| EN_OTA, x held at VSS | 10 | 1.25 us |
+| EN_OTA, x held at VSS | 2 | 0.45 us |
 | RELEASE, clamps off, soft start begins | 14 | 1.65 us |
 | PG | 40 | 4.25 us |
 

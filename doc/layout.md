@@ -102,7 +102,7 @@ The mirror diode (30 fingers) and the sense device (one finger) are rfpmosHV cel
 
 # OTA layout
 
-The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 634.69 by 99.93 µm (63425 µm², `make layout` at commit 327ac8c).
+The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 634.69 by 99.93 µm (63425 µm², `make layout` at commits 327ac8c and 5c6b310; the wider bleed devices and the longer pair fit within the span that the soft-start capacitor sets).
 
 ![bindr_ota, NMOS row at the bottom, bus in the middle, PMOS rows and the soft-start capacitor above](bindr_ota.png)
 
@@ -112,7 +112,7 @@ Matched devices are split into units and placed in a symmetric order with a shor
 
 | Group | Units, left to right | Unit |
 |---|---|---|
-| input pair xmp1/xmp2 | D A B B A D | 70 µm, 7 fingers, l = 0.6 µm |
+| input pair xmp1/xmp2 | D A B B A D | 70 µm, 7 fingers, l = 1 µm |
 | fixed sinks xmn1/xmn2 | D A A A B B A A A D | 13 µm (A) and 9 µm (B), one finger, l = 16 µm |
 | adaptive sinks xmna1/xmna2 | D A B B A A B B A D | 30 µm, 2 fingers, l = 8 µm |
 | mirror xmp3/xmp4 | D A B B A D | 16 µm, one finger, l = 1 µm |
@@ -131,11 +131,11 @@ The ota_gain bench (benches/ota_gain.sp) loads OUT with the zero resistor and C_
 
 | Corner | G2, extracted | OTA gain, extracted |
 |---|---|---|
-| tt, 1.65 V, 27 C | 20.3 mS | 41.8 dB |
-| slow, 1.5 V, −40 C | 19.1 mS | 43.4 dB |
-| fast, 1.8 V, 85 C | 21.1 mS | 35.1 dB |
+| tt, 1.65 V, 27 C | 20.3 mS | 44.2 dB |
+| slow, 1.5 V, −40 C | 19.1 mS | 45.2 dB |
+| fast, 1.8 V, 85 C | 21.1 mS | 41.0 dB |
 
-The OTA's gain at the fast corner equals the schematic's to the shown digits.
+G2 from `signoff run signoff/driver.toml` at commit 327ac8c; the OTA's gain from `signoff run signoff/ota.toml` at commit 5c6b310, after the input pair grew from 0.6 to 1 µm in length (doc/notes/load-regulation.md).
 
 ## Adding a block
 

@@ -38,6 +38,6 @@ Waveforms of the wake bench at slow and no load showed the same mechanism in the
 
 ## Built
 
-t5 with EN_OTA at count 2: xmpbd 24u/8u, xmpbs 60u/8u, the pair 140u/1u, and OTA_COUNT = 2 in rtl/bindr_seq.sv. The drawn OTA keeps its area (63425 um2, set by the soft-start capacitor) and passes DRC and LVS (`signoff run signoff/ota.toml`, this change); ota_gain rose from 35.1 to 41.0 dB.
+t5 with EN_OTA at count 2: xmpbd 24u/8u, xmpbs 60u/8u, the pair 140u/1u, and OTA_COUNT = 2 in rtl/bindr_seq.sv. The drawn OTA keeps its area (63425 um2, set by the soft-start capacitor) and passes DRC and LVS (`signoff run signoff/ota.toml`, this change); ota_gain rose from 35.1 to 41.0 dB. The longer pair needs more VSG: at slow and 5 mA the tail sits at 1.257 V, which leaves the tail source 0.24 V (schematic op), 7 mV under the 0.25 V of the budget above; xmp2 keeps 0.26 V of VSD there and its gds fell from 0.72 to 0.25 uS. psrr_10k at slow is 44.6 dB, as before.
 
 Nominal VOUT on the extracted blocks (`signoff sim signoff/bindr.toml dc --samples 0 --at vdd=1.5,1.8`, this change): 1.1914 V (slow, 1.5 V, 5 mA) to 1.2094 V (fast, 1.5 V, no load), 9.4 mV from 1.200 V at worst, inside the 10 mV budget with 0.6 mV to spare.
