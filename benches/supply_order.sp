@@ -1,16 +1,21 @@
-bindr supply_order, vin up with vcore at 0 v, then vcore up, then vcore lost with the enables high
+bindr supply_order, vin up with vcore at 0 v, then vcore up with en held high, then vcore lost and back
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
+.include $ROOT/benches/seq_cosim.inc
 
-* vin up from 1 to 6 us, vcore up from 20 to 25 us, vcore lost from 60 to 65 us
+* vin up from 1 to 6 us, vcore up from 20 to 25 us, lost from 60 to 65 us, back from 130 to 135 us
 vin vin 0 pwl(0 0 1u 0 6u {vdd})
-vcore vcore 0 pwl(0 0 20u 0 25u {vcore} 60u {vcore} 65u 0)
+vcore vcore 0 pwl(0 0 20u 0 25u {vcore} 60u {vcore} 65u 0 130u 0 135u {vcore})
 xref vref 0 bindr_tb_reference
 
-* enable inputs tied high to the core rail, so the buffers fall with it
-ren ena vcore 1k
-xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
+* clock and enable from their own sources, en held high throughout
+vclk clk_src 0 pulse(0 {vcore} 0 1n 1n 49n 100n)
+rclk clk_src clk 1k
+ven en_src 0 dc {vcore}
+ren en_src en 1k
 
+xpor vcore 0 por_n bindr_por
+xseq clk en por_n vcore 0 en_bias en_ota release pg bindr_seq_tb
 xdut vin 0 vout vref vcore en_bias en_ota release bindr
 
 * sink present, set to nothing, so nothing holds vout down
@@ -25,16 +30,17 @@ vload vout sink 0
 
 .control
 set num_threads=1
-save vout vin vcore xdut.xcore.rel vin#branch vload#branch
+save vout vin vcore pg xdut.xcore.rel vin#branch vload#branch
 let stop_time = 0
-tran 1n 130u 0 5n
+tran 1n 145u 0 5n
 
 * an aborted transient leaves short vectors that meas still reads, so its end is checked first
 let stop_time = time[length(time) - 1]
-if stop_time lt 129.87u
+if stop_time lt 144.85u
   echo "supply_order: the transient stopped at $&stop_time s, no figures"
 else
   let supply = -i(vin)
+  let half = v(vcore)[length(time) - 1] / 2
 
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
   let supply_low = -1
@@ -44,8 +50,11 @@ else
   let vout_up = -1e30
   let vout_lost_max = -1e30
   let load_avg = -1
-  let vcore_on = -1
   let vcore_off = -1
+  let vcore_first = -1
+  let vcore_second = -1
+  let pg_first = -1
+  let pg_second = -1
   meas tran supply_low avg supply from=15u to=20u
   meas tran vout_low_max max v(vout) from=0 to=20u
   meas tran supply_up avg supply from=50u to=60u
@@ -54,10 +63,16 @@ else
   meas tran vout_lost_max max v(vout) from=110u to=130u
   meas tran load_avg avg i(vload) from=50u to=60u
 
-  * core rail at which release reaches and leaves the vin side
+  * core rail at which release leaves the vin side
   let rel_half = v(vin)[length(time) - 1] / 2
-  meas tran vcore_on find v(vcore) when v(xdut.xcore.rel)=$&rel_half rise=1
   meas tran vcore_off find v(vcore) when v(xdut.xcore.rel)=$&rel_half fall=1
+
+  * with en held high the count must start from zero each time vcore comes up, so pg
+  * rises no sooner than the full count of 40 clock periods after vcore crosses half its level
+  meas tran vcore_first when v(vcore)=$&half rise=1
+  meas tran vcore_second when v(vcore)=$&half rise=2
+  meas tran pg_first when v(pg)=$&half rise=1 td=$&vcore_first
+  meas tran pg_second when v(pg)=$&half rise=1 td=$&vcore_second
 
   if (supply_low lt -0.5) | (vout_low_max lt -1e29)
     echo "supply_order: vcore-low measurement failed, no figures for it"
@@ -90,12 +105,10 @@ else
     echo "vout_max_vcore_lost = $&vout_max_vcore_lost"
   end
 
-  if (vcore_on lt 0) | (vcore_off lt 0)
-    echo "supply_order: release never crossed half vin, no core-rail thresholds"
+  if vcore_off lt 0
+    echo "supply_order: release never fell below half vin, no core-rail threshold"
   else
-    let vcore_release_on = vcore_on
     let vcore_release_off = vcore_off
-    echo "vcore_release_on = $&vcore_release_on"
     echo "vcore_release_off = $&vcore_release_off"
   end
 
@@ -107,6 +120,21 @@ else
       let vout_max_vcore_low = vout_lost_max
     end
     echo "vout_max_vcore_low = $&vout_max_vcore_low"
+  end
+
+  * the earlier of the two starts is the worse
+  if (vcore_first lt 0) | (vcore_second lt 0) | (pg_first lt 0) | (pg_second lt 0)
+    echo "supply_order: pg or vcore never crossed half the core rail, no start figure"
+  else
+    let pg_start_first = (pg_first - vcore_first) * 1e6
+    let pg_start_second = (pg_second - vcore_second) * 1e6
+    let pg_start = pg_start_first
+    if pg_start_second lt pg_start_first
+      let pg_start = pg_start_second
+    end
+    echo "pg_start_first = $&pg_start_first"
+    echo "pg_start_second = $&pg_start_second"
+    echo "pg_start = $&pg_start"
   end
 end
 .endc

@@ -1,6 +1,7 @@
 module bindr_seq (
   input  logic CLK,
   input  logic EN,
+  input  logic POR_N,
   output logic EN_BIAS,
   output logic EN_OTA,
   output logic RELEASE,
@@ -14,10 +15,14 @@ module bindr_seq (
 
   logic [1:0]       en_sync;
   logic [WIDTH-1:0] count;
+  logic             clear_n;
 
-  // every flop clears at once while EN is low
-  always_ff @(posedge CLK or negedge EN) begin
-    if (!EN) begin
+  // the power-on reset clears the flops whatever EN does, since EN may be tied high
+  assign clear_n = EN & POR_N;
+
+  // every flop clears at once while EN or POR_N is low
+  always_ff @(posedge CLK or negedge clear_n) begin
+    if (!clear_n) begin
       en_sync <= '0;
       count   <= '0;
       EN_BIAS <= 1'b0;

@@ -1,0 +1,40 @@
+`timescale 1ns / 1ps
+
+module bindr_seq_reset_tb;
+
+  logic clk = 1'b0;
+  logic en;
+  logic por_n = 1'b0;
+  logic en_bias, en_ota, release_out, pg;
+
+  bindr_seq dut (
+    .CLK     (clk),
+    .EN      (en),
+    .POR_N   (por_n),
+    .EN_BIAS (en_bias),
+    .EN_OTA  (en_ota),
+    .RELEASE (release_out),
+    .PG      (pg)
+  );
+
+  // 10 mhz, as from the bench
+  always #50 clk = ~clk;
+
+  task automatic sample(input string phase);
+    $display("sample %s EN_BIAS=%b EN_OTA=%b RELEASE=%b PG=%b", phase, en_bias, en_ota, release_out, pg);
+  endtask
+
+  // en as at power-up, tied low or high by +en=0 or +en=1
+  initial begin
+    if (!$value$plusargs("en=%b", en)) begin
+      $display("error no +en given");
+      $finish;
+    end
+    #440 sample("reset");
+    #60 por_n = 1'b1;
+    #540 sample("released");
+    $display("end");
+    $finish;
+  end
+
+endmodule
