@@ -38,10 +38,12 @@ else
   if (t_on lt 0) | (t_off lt 0) | (t_step lt 0) | (t_dip_low lt 0) | (t_dip_high lt 0)
     echo "por: por_n missed a crossing, no figures"
   else
-    let vcore_on = v(vcore)[0]
-    let vcore_off = v(vcore)[0]
-    meas tran vcore_on find v(vcore) at=$&t_on
-    meas tran vcore_off find v(vcore) at=$&t_off
+    let level_on = -1
+    let level_off = -1
+    meas tran level_on find v(vcore) at=$&t_on
+    meas tran level_off find v(vcore) at=$&t_off
+    let vcore_on = level_on
+    let vcore_off = level_off
     let delay = (t_step - 25.05u) * 1e6
     let dip_reset = (t_dip_high - t_dip_low) * 1e6
     echo "vcore_on = $&vcore_on"

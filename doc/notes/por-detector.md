@@ -4,7 +4,7 @@ The first cut of bindr_por compared VCORE against the detector node DET with a t
 
 The pull-down is now a thick-oxide sg13_hv_nmos (0.3 µm by 2 µm) with its gate on VCORE against a thin-oxide pull-up of 0.15 µm by 10 µm. The thin-oxide PMOS holds DET up from about 0.4 V, and the thick-oxide NMOS takes over near its own threshold. Without hysteresis the DC sweep put the trip at 0.555, 0.67 and 0.785 V at the fast, typical and slow corners. A second thick-oxide NMOS, switched in by POR_N, adds hysteresis.
 
-The por bench prints the VCORE at which POR_N rises on a 5 µs ramp (0.76, 0.85 and 0.93 V at fast, typical and slow), the VCORE at which it falls on a 10 µs ramp down (0.47, 0.60 and 0.73 V), and the time that POR_N stays low after a 100 ns step of VCORE (0.19, 0.23 and 0.29 µs). These figures are from ngspice runs of the deck with the kit's corner libraries loaded by hand, at VCORE of 1.32, 1.2 and 1.08 V.
+The por bench, run with `signoff sim signoff/bindr.toml por --corner tt,slow,fast`, prints the VCORE at which POR_N rises on a 5 µs ramp (0.76, 0.85 and 0.93 V at fast, typical and slow), the VCORE at which it falls on a 10 µs ramp down (0.47, 0.60 and 0.73 V), and the time that POR_N stays low after a 100 ns step of VCORE (0.19, 0.23 and 0.29 µs).
 
 ## Dip to 0.3 V
 
