@@ -9,7 +9,7 @@ CROSSING_BENCHES := psrr loop wake bias_start gate
 JOBS ?= 3
 VENV := $(BUILD)/venv
 
-.PHONY: all cosim layout extracted rules picture test function signoff gate mismatch300 crossings clean
+.PHONY: all cosim layout extracted rules picture plots test function signoff gate mismatch300 crossings clean
 
 all: cosim
 
@@ -49,6 +49,15 @@ rules: layout
 # the committed picture of each drawn block in doc/
 picture: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_picture.py
+
+# the datasheet's curves in doc/plot_*.png, from the benches at tt (psrr also
+# at slow and fast), outside ci
+plots: cosim extracted $(VENV)/plots-ready
+	$(VENV)/bin/python scripts/plots.py
+
+$(VENV)/plots-ready: $(VENV)/ready
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
+	touch $@
 
 # the venv sees the system's packages, so pip installs only what is missing.
 # pip keeps no cache, because ci may run with an empty or unwritable home.
