@@ -9,7 +9,7 @@ CROSSING_BENCHES := psrr loop wake bias_start gate
 JOBS ?= 3
 VENV := $(BUILD)/venv
 
-.PHONY: all cosim layout extracted rules picture test function signoff gate mismatch300 crossings clean
+.PHONY: all cosim layout extracted rules picture test function signoff gate flow mismatch300 crossings clean
 
 all: cosim
 
@@ -69,6 +69,11 @@ signoff: cosim extracted
 
 gate:
 	python3 scripts/gate.py --standalone --corner slow
+
+# the sequencer through the stock ORFS flow, its work folders in build/flow;
+# prints the routing violations and the worst slack at slow and fast
+flow:
+	scripts/seq_flow.sh $(BUILD)/flow
 
 # 300 mismatch samples of the dc bench at the typical corner, outside ci
 mismatch300: extracted
