@@ -21,7 +21,7 @@ The platform has one set of extraction rules, so both corners are timed on the s
 
 ## What was run, and the figures
 
-`scripts/seq_flow.sh` on two cores, and the bench alone with `signoff sim signoff/bindr.toml sequencer_flow --corner tt`. The stock flow ran in 58 to 61 s, the whole bench in 68 s.
+`scripts/seq_flow.sh` on two cores, and the bench alone with `signoff sim signoff/bindr.toml sequencer_flow --corner tt`. The stock flow ran in 58 to 61 s, the whole bench in 59 to 68 s (two runs).
 
 | Figure | Value | Where |
 |---|---|---|
