@@ -8,7 +8,7 @@ xhysts HYST POR_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; switch only, far strong
 
 * delay, dly rises slowly through a starved pull-up and is emptied while det is high
 xdlyp DLY DET VCORE VCORE sg13_lv_pmos w=0.15u l=10u  ; starved, sets the delay with xcdly
-xdlyn DLY DET VSS VSS sg13_lv_nmos w=2u l=0.13u  ; empties xcdly in a few ns once vcore is above its threshold
+xdlyn DLY DET VSS VSS sg13_lv_nmos w=2u l=0.13u  ; empties xcdly in a few ns while det is high, that is with vcore below the trip
 xcdly DLY VSS cap_cmim w=10e-6 l=10e-6  ; 150 ff
 
 * output inverters

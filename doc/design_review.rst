@@ -129,11 +129,13 @@ the pending list (signoff/pending).
        state once the detectors release at about 0.7 V, because EN low is
        their only reset. PG can be high with VOUT at 0 V.
      - Breaks the wake sequence for a user that ties EN high
-     - Until a VCORE power-on reset is added, EN must be held low until VIN
-       and VCORE are in range and again after any VCORE dip (README,
-       operation). The co-simulation starts every flop at 0, so no bench can
-       show the case yet.
-     - Pending row sequencer_por.
+     - A VCORE power-on reset (cells/bindr_por.sp) feeds the sequencer's
+       asynchronous clear (POR_N) beside EN, so the count starts at zero
+       whatever EN does (doc/notes/por-detector.md).
+     - Own rows supply_order_pg_start (EN held high from its own source while
+       VCORE ramps and dips, slow and fast; 0 us with POR_N tied high, on a
+       scratch copy), por_vcore_on, por_delay and por_dip_reset (por bench),
+       the POR wake-ups of the sequencer bench, and sequencer_reset.
    * - F1
      - At slow and 5 mA the driver (60 um over 250 ohm) needed x at 1.07 V
        with VIN at 1.5 V. The x-side PMOS source and cascode reached the edge
