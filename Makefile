@@ -9,7 +9,9 @@ CROSSING_BENCHES := psrr loop wake bias_start gate
 JOBS ?= 3
 VENV := $(BUILD)/venv
 
-.PHONY: all cosim layout extracted rules picture test function signoff gate mismatch300 crossings clean
+MODEL := $(BUILD)/bindr_model.osdi
+
+.PHONY: all cosim model layout extracted rules picture test function signoff gate mismatch300 crossings clean
 
 all: cosim
 
@@ -22,6 +24,14 @@ $(BUILD)/$(COSIM_TOP).so: rtl/$(COSIM_TOP).sv $(COSIM_RTL)
 	mkdir -p $(BUILD)
 	ln -sf ../rtl/$(COSIM_TOP).sv $(BUILD)/$(COSIM_TOP).v
 	cd $(BUILD) && ngspice vlnggen -- --top-module $(COSIM_TOP) $(COSIM_TOP).v $(addprefix ../,$(COSIM_RTL))
+	test -f $@
+
+# the regulator's Verilog-A model, which the model bench fits at each corner
+model: $(MODEL)
+
+$(MODEL): model/bindr.va
+	mkdir -p $(BUILD)
+	openvaf $< -o $@
 	test -f $@
 
 # every drawn block, rebuilt on each call so that a patched script always takes effect
@@ -58,7 +68,7 @@ $(VENV)/ready:
 	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy
 	touch $@
 
-test: cosim $(VENV)/ready
+test: cosim model $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 function: cosim extracted
