@@ -55,7 +55,8 @@ STEP = (3e-6, 8.5e-6)
 VOUT_WINDOW = (1.164, 1.236)
 
 DIVIDER_OHM = 120e3  # 12 units of 10 kohm in cells/bindr_divider.sp
-SINK_FINGERS = ("xsink1", "xsink2", "xsink3", "xsink4")
+BIAS_CELL = "bindr_bias"
+SINK_PORT = "IB_SINK"
 
 
 class SimulationError(RuntimeError):
@@ -107,6 +108,31 @@ def read_values(text, names):
     return values
 
 
+# netlist
+
+def sink_devices(text, cell=BIAS_CELL, port=SINK_PORT):
+    """Instances in the bias cell whose drain is its minimum-current sink port, for @n...[ids] probes."""
+    inside, ports, names = False, None, []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell:
+            inside, ports = True, [token.lower() for token in tokens[2:]]
+        elif inside and tokens[0].lower() == ".ends":
+            break
+        elif inside and tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[1].lower() == port.lower():
+            if not tokens[5].lower().endswith("nmos"):
+                raise SimulationError(f"{cell}: {tokens[0]} on {port} is no nmos")
+            names.append((tokens[0].lower(), tokens[5].lower()))
+    if ports is None:
+        raise SimulationError(f"no subcircuit {cell} in the netlist")
+    if port.lower() not in ports:
+        raise SimulationError(f"{cell} has no port {port}")
+    return names
+
+
 # decks
 
 def deck_head(title, header, netlist, pdk_root):
@@ -134,7 +160,7 @@ def regulator(index, load, vin_ac=0, dut="bindr", dut_kind="x"):
             f"vload{n} vout{n} sink{n} 0"]
 
 
-def write_ac_deck(path, header, netlist, pdk_root):
+def write_ac_deck(path, header, netlist, pdk_root, sinks):
     lines = deck_head("bindr model fit: output impedance, supply rejection and pass on-resistance",
                       header, netlist, pdk_root)
     lines.append(f".include {ROOT / 'cells/bindr.sp'}")
@@ -150,9 +176,10 @@ def write_ac_deck(path, header, netlist, pdk_root):
               "xsinkr sinkr setr 0 bindr_tb_sink",
               "vloadr voutr sinkr 0"]
 
-    sinks = []
+    # the minimum-current sink's drain currents, or none when the cell has no sink
+    probes = []
     for index in range(1, len(LOADS) + 1):
-        sinks.append(" + ".join(f"@n.xdut{index}.xcore.xbias.{name}.nsg13_hv_nmos[ids]" for name in SINK_FINGERS))
+        probes.append(" + ".join(f"abs(@n.xdut{index}.xcore.xbias.{name}.n{model}[ids])" for name, model in sinks) or "0")
     lines += ["",
               ".control",
               "set num_threads=1",
@@ -164,7 +191,7 @@ def write_ac_deck(path, header, netlist, pdk_root):
         lines += [f"let vout{index}_op = v(vout{index})",
                   f"let vref{index}_op = v(vref{index})",
                   f"let iload{index}_op = i(vload{index})",
-                  f"let isink{index}_op = abs({sinks[index - 1]})",
+                  f"let isink{index}_op = {probes[index - 1]}",
                   f"echo \"vout{index}_op = $&vout{index}_op\"",
                   f"echo \"vref{index}_op = $&vref{index}_op\"",
                   f"echo \"iload{index}_op = $&iload{index}_op\"",
@@ -324,7 +351,7 @@ def main():
         for stale in ("model_zout.dat", "model_psrr.dat", "model_step.dat", "model_fit.dat"):
             (folder / stale).unlink(missing_ok=True)
 
-        write_ac_deck(folder / "model_ac.sp", header, netlist, pdk_root)
+        write_ac_deck(folder / "model_ac.sp", header, netlist, pdk_root, sink_devices(netlist.read_text()))
         write_step_deck(folder / "model_step.sp", header, netlist, pdk_root)
         # the two transistor runs are independent, so they run side by side
         runs = [run_ngspice(folder / "model_ac.sp", pdk_root), run_ngspice(folder / "model_step.sp", pdk_root)]
