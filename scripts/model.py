@@ -39,6 +39,7 @@ FIT_START = 1e3
 FIT_STOP = 3e8
 POINTS_PER_DECADE = 20
 RON_LOAD = 5e-3
+PSRR_POINTS = (("10k", 1e4), ("1m", 1e6))
 
 # worst errors that a fit may leave over its band, a little above those of the first runs
 # at tt (7.5 and 16 % for the impedance at 0.1 and 5 mA), so that a response that has
@@ -308,10 +309,17 @@ def fit_corner(folder, op, step, vdd):
               "wz_lo": fits[0].wz, "wz_hi": fits[1].wz, "ron": ron, "vin_fit": vdd,
               "g_ps": supply.g_ps, "p_ps": supply.p_ps, "c_ps": supply.c_ps,
               "iq": ground.iq, "k_gnd": ground.k_gnd}
-    return params, fits, supply, k
+    # rejection at 5 mA, of the transistors and of the fitted equations that the model holds
+    model_rejection = model_fit.output_impedance(h_f, fits[1].c_out, fits[1].g, fits[1].p1, fits[1].p2, fits[1].wz)
+    model_rejection = model_rejection * model_fit.supply_admittance(h_f, supply.g_ps, supply.p_ps, supply.c_ps)
+    rejection = {}
+    for name, frequency in PSRR_POINTS:
+        rejection[f"psrr_{name}_db"] = model_fit.rejection_db(h_f, rejections[1], frequency)
+        rejection[f"psrr_{name}_model_db"] = model_fit.rejection_db(h_f, model_rejection, frequency)
+    return params, fits, supply, k, rejection
 
 
-def print_fit(params, fits, supply, k):
+def print_fit(params, fits, supply, k, rejection):
     figure("ron_ohm", params["ron"])
     # VIN current of the model at no load: the standing current through the pass device and the ground current
     standing = params["i_sink"] + params["gain"] * 0.5 / params["r_div"]
@@ -331,6 +339,8 @@ def print_fit(params, fits, supply, k):
     figure("p_ps_mhz", supply.p_ps / 1e6)
     figure("c_ps_pf", 1e12 * supply.c_ps)
     figure("psrr_fit_error_pct", 100 * supply.error)
+    for name, value in rejection.items():
+        figure(name, value)
     figure("v_offset_mv", 1e3 * params["v_offset"])
 
 
@@ -368,8 +378,8 @@ def main():
         names = [f"{name}{index}_op" for index in (1, 2) for name in ("vout", "vref", "iload", "isink")]
         op = read_values(texts[0], names + ["ron_load", "ron_drop"])
         step = read_step(folder / "model_step.dat")
-        params, fits, supply, k = fit_corner(folder, op, step, vdd)
-        print_fit(params, fits, supply, k)
+        params, fits, supply, k, rejection = fit_corner(folder, op, step, vdd)
+        print_fit(params, fits, supply, k, rejection)
 
         write_step_deck(folder / "model_fit.sp", header, netlist, pdk_root, model=params)
         wait_ngspice(*run_ngspice(folder / "model_fit.sp", pdk_root, [MODEL_OSDI]))

@@ -123,6 +123,15 @@ def worst_error(model, measured):
     return float(np.max(np.abs(model / measured - 1)))
 
 
+def rejection_db(frequency, response, at):
+    """-20 log10 |VOUT/VIN| at a frequency inside the band, interpolated in log f."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise FitError(f"{at:.3g} Hz is outside the run's {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    level = -20 * np.log10(np.abs(np.asarray(response)))
+    return float(np.interp(math.log10(at), np.log10(frequency), level))
+
+
 # least squares
 
 def levenberg_marquardt(residual, start, steps=LM_STEPS):

@@ -122,6 +122,21 @@ def test_ground_current_falling_with_load_fails():
         model_fit.ground_current((0.2e-3, 5.1e-3), (60e-6, 40e-6))
 
 
+def test_rejection_db_known_slope():
+    # a rejection falling 20 db a decade through 0 db at 1 mhz
+    frequency = np.logspace(3, 8, 51)
+    response = 1j * frequency / 1e6
+    assert model_fit.rejection_db(frequency, response, 1e6) == pytest.approx(0.0, abs=1e-9)
+    assert model_fit.rejection_db(frequency, response, 1e4) == pytest.approx(40.0, abs=1e-9)
+    assert model_fit.rejection_db(frequency, response, 3e4) == pytest.approx(-20 * math.log10(0.03), abs=1e-6)
+
+
+def test_rejection_outside_the_band_fails():
+    frequency = np.logspace(3, 8, 51)
+    with pytest.raises(FitError, match="outside"):
+        model_fit.rejection_db(frequency, np.full(frequency.shape, 0.01), 1e9)
+
+
 # the load step
 
 def two_dips(first, second):
@@ -215,6 +230,7 @@ def run_model(tmp_path, load, vin=1.65, analysis="ac"):
         "ndut vin 0 vout vref vcore vcore vcore vcore fit",
         f"iload vout 0 dc {load} ac 1",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "op",
         "print v(vout) i(vin)",

@@ -1,0 +1,84 @@
+# The regulator's Verilog-A model and its fit
+
+`model/bindr.va` holds `bindr_model`, a behavioural model with the ports of the transistor top, in the same order (`VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE`), so that a bench can put one in place of the other. `make model` compiles it with OpenVAF into `build/bindr_model.osdi`. It is continuous-time: `ddt` and smooth functions, no events.
+
+The `model` command bench (`scripts/model.py`, fits in `scripts/model_fit.py`) fits it to the transistors at the corner that it is given, then runs the load step of `benches/load_step.sp` on both and prints `undershoot_error`, the model's undershoot less the transistors', in mV (row model_undershoot, at most 20 mV).
+
+## Equations
+
+Enable, the three enables against VCORE/2 and VCORE against the level shifters' detector:
+
+    en = prod over EN_BIAS, EN_OTA, RELEASE of (1 + tanh((V_k - VCORE/2)/en_width))/2 * (1 + tanh((VCORE - vcore_on)/en_width))/2
+
+Soft start, the set point through REF's filter:
+
+    t_ss d(target)/dt + target = en (gain VREF + v_offset),   gain = 2.4
+
+Loop, the error e = target - VOUT through two poles and a zero:
+
+    x1 + dx1/dt / (2 pi p1) = e
+    x2 + dx2/dt / (2 pi p2) = x1
+    u  = x2 + dx2/dt / (2 pi wz)
+
+Pass current, a static law whose slope is the loop's transconductance, a power law in the pass current I between the two fitted currents:
+
+    G(I) = g_lo (I/i_lo)^k,   k = ln(g_hi/g_lo) / ln(i_hi/i_lo)
+    F(u) = (u (1 - k) g_lo i_lo^-k)^(1/(1 - k)),   so dF/du = G(F)
+
+p1, p2 and wz follow the same power law between their two fitted values, evaluated at F(x2) so that no parameter depends on itself. Dropout and the supply path:
+
+    I_pass = en * max(smooth_min(F(u) + g_ps xps, (VIN - VOUT)/ron), 0)
+    xps + dxps/dt / (2 pi p_ps) = VIN - vin_fit
+    c_ps from VIN to VOUT
+
+Output node and ground current:
+
+    c_out dVOUT/dt + VOUT/r_div + en i_sink = I_pass + c_ps d(VIN - VOUT)/dt - I_load
+    I(VIN to VSS) = en (iq + k_gnd I_pass)
+
+Small-signal, at one load, this is the closed-loop output impedance and supply rejection that the fit uses:
+
+    Z(s) = 1 / (s C + G (1 + s/wz) / ((1 + s/p1) (1 + s/p2))),   C = c_out + c_ps, G = G(I) + 1/r_div
+    VOUT/VIN = Z(s) (g_ps / (1 + s/p_ps) + s c_ps)
+
+## Which run sets each parameter
+
+| Parameter | Run (deck the bench writes) | How |
+|---|---|---|
+| g_lo, p1_lo, p2_lo, wz_lo | model_ac.sp, .ac at 0.1 mA, a 1 A test current drawn from VOUT | Levenberg-Marquardt on log Z from 1 kHz to 300 MHz |
+| g_hi, p1_hi, p2_hi, wz_hi, c_out | the same at 5 mA | as above; c_out is C less c_ps |
+| i_lo, i_hi, i_sink | model_ac.sp, operating point | the load, the minimum-current sink's drain currents (devices on IB_SINK in bindr_bias) and VOUT/120 kohm |
+| v_offset | model_ac.sp, operating point at 0.1 mA | the transistors' VOUT less gain VREF plus the model's error u at i_lo |
+| g_ps, p_ps, c_ps | model_ac.sp, .ac of VOUT/VIN at 5 mA | fit of Z_fit Y_ps to the measured rejection |
+| ron | model_ac.sp, the pass device alone, gate to VSS through 10 kohm, 5 mA (as benches/pass_ron.sp) | (VIN - VOUT)/I |
+| iq, k_gnd | model_step.sp, the transistors' load step, VIN current on the 0.1 and 5 mA plateaus | VIN current less the pass current, a line through both |
+| t_ss, en_width, vcore_on, gain, r_div | not fitted | the design's values: REF's filter of about 300 ns, the detector near 0.7 V, the divider's 7 over 5 units of 10 kohm |
+
+`iq_ua` is the model's VIN current at no load: the sink and divider current through the pass device plus iq + k_gnd times that current. Each fit fails, and the bench exits with 1, when its worst error over the band exceeds its limit (25 % for Z, 100 % for the supply rejection), when the transconductance does not grow as a power of the current between 0 and 1, when the ground current falls with the load, or when a run's data are missing or garbled.
+
+## Figures
+
+Runs made: `signoff sim signoff/bindr.toml model --corner tt`, `--corner slow` and `--corner fast`, on the extracted pass device, driver and OTA and the schematic of the rest, at commit 0e125f7 (slow and fast) and with the sink read from the netlist (tt, same figures). Each corner took about 30 s of wall time, the two transistor runs side by side on two cores.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| ron_ohm | 4.22 | 5.04 | 3.66 |
+| iq_ua | 165.9 | 121.9 | 221.6 |
+| c_out_pf | 98.1 | 108.1 | 88.6 |
+| i_pass_lo_ma / i_pass_hi_ma | 0.216 / 5.09 | 0.187 / 5.05 | 0.251 / 5.13 |
+| rdc_lo_ohm / rdc_hi_ohm | 9.30 / 0.904 | 10.97 / 0.875 | 9.21 / 0.980 |
+| p1_lo_khz / p1_hi_khz | 38.6 / 61.6 | 42.8 / 49.9 | 44.0 / 77.0 |
+| p2_lo_mhz / p2_hi_mhz | 13.9 / 66.9 | 12.7 / 62.1 | 15.4 / 70.4 |
+| wz_lo_mhz / wz_hi_mhz | 1.80 / 6.40 | 1.48 / 4.96 | 2.29 / 7.90 |
+| zout_fit_error_lo_pct / hi | 7.5 / 16.1 | 6.7 / 14.5 | 8.8 / 19.3 |
+| g_exponent | 0.737 | 0.768 | 0.743 |
+| psrr_fit_error_pct | 58 | 58 | 56 |
+| undershoot_transistors_mv | 140.4 | 143.1 | 141.2 |
+| undershoot_model_mv | 146.6 | 128.8 | 154.4 |
+| undershoot_error | 6.2 | 14.3 | 13.3 |
+
+The transistors' undershoot equals the load_step bench's (140.4 mV at tt). The model is weakest at 5 mA, where two poles and a zero leave 15 to 19 % of Z's shape, and in the supply rejection, whose fit keeps the level and the poles but misses the detail near 1 MHz by up to 58 %.
+
+## The planted fault
+
+`tests/faults/no_minimum_sink.patch` leaves the bias cell's minimum-current sink out. Run on a patched copy with `signoff sim signoff/bindr.toml model` at each corner: the pass current at the light fitted load fell from 0.22 to 0.12 mA, the transistors' undershoot rose to 171 mV at tt, 164 at slow and 197 at fast, and undershoot_error was 43.7 mV at tt, 2.4 at slow and 56.8 at fast, so the row fails at tt and fast. Removing 2, 4 or 6 of the 13 output capacitors was tried first and is no fault for this row: with 2 and 4 removed the fit followed the smaller capacitor (82 and 67 pF) and the error stayed at 4.8 and 3.2 mV at tt, and with 6 removed the impedance fit's error reached 25.8 % and the bench exited with 1, which is a failed run and no catch.
