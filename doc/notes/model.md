@@ -58,7 +58,7 @@ Small-signal, at one load, this is the closed-loop output impedance and supply r
 
 ## Figures
 
-Runs made: `signoff sim signoff/bindr.toml model --corner tt`, `--corner slow` and `--corner fast`, on the extracted pass device, driver and OTA and the schematic of the rest, at commit 0e125f7 (slow and fast) and with the sink read from the netlist (tt, same figures). Each corner took about 30 s of wall time, the two transistor runs side by side on two cores.
+Runs made: `signoff sim signoff/bindr.toml model --corner tt`, `--corner slow` and `--corner fast`, one after the other, on the extracted pass device, driver and OTA and the schematic of the rest, with the code as committed here. They took 33 s (tt), 47 s (slow) and 21 s (fast) of wall time, the two transistor runs side by side on two cores.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -73,12 +73,14 @@ Runs made: `signoff sim signoff/bindr.toml model --corner tt`, `--corner slow` a
 | zout_fit_error_lo_pct / hi | 7.5 / 16.1 | 6.7 / 14.5 | 8.8 / 19.3 |
 | g_exponent | 0.737 | 0.768 | 0.743 |
 | psrr_fit_error_pct | 58 | 58 | 56 |
+| psrr_10k_db, transistors / model | 47.2 / 46.4 | 44.6 / 44.8 | 48.1 / 46.5 |
+| psrr_1m_db, transistors / model | 25.9 / 22.3 | 22.7 / 19.0 | 27.4 / 24.2 |
 | undershoot_transistors_mv | 140.4 | 143.1 | 141.2 |
 | undershoot_model_mv | 146.6 | 128.8 | 154.4 |
 | undershoot_error | 6.2 | 14.3 | 13.3 |
 
-The transistors' undershoot equals the load_step bench's (140.4 mV at tt). The model is weakest at 5 mA, where two poles and a zero leave 15 to 19 % of Z's shape, and in the supply rejection, whose fit keeps the level and the poles but misses the detail near 1 MHz by up to 58 %.
+The transistors' undershoot and rejection equal those of the load_step and psrr benches (140.4 mV, 47.2 and 25.9 dB at tt). The model is weakest at 5 mA, where two poles and a zero leave 15 to 19 % of Z's shape, and in the supply rejection near 1 MHz, which it puts 3.2 to 3.7 dB worse than the transistors; the worst error of that fit, 56 to 58 %, lay at 8 to 33 MHz at tt, near the peak of Z. psrr_*_model_db are read from the fitted equations, which tests/test_model_fit.py shows the compiled model to follow within 1 %; the model itself is run only through the load step here.
 
 ## The planted fault
 
-`tests/faults/no_minimum_sink.patch` leaves the bias cell's minimum-current sink out. Run on a patched copy with `signoff sim signoff/bindr.toml model` at each corner: the pass current at the light fitted load fell from 0.22 to 0.12 mA, the transistors' undershoot rose to 171 mV at tt, 164 at slow and 197 at fast, and undershoot_error was 43.7 mV at tt, 2.4 at slow and 56.8 at fast, so the row fails at tt and fast. Removing 2, 4 or 6 of the 13 output capacitors was tried first and is no fault for this row: with 2 and 4 removed the fit followed the smaller capacitor (82 and 67 pF) and the error stayed at 4.8 and 3.2 mV at tt, and with 6 removed the impedance fit's error reached 25.8 % and the bench exited with 1, which is a failed run and no catch.
+`tests/faults/no_minimum_sink.patch` leaves the bias cell's minimum-current sink out. `signoff run signoff/bindr.toml --only faults -j 2`, in a scratch copy whose configuration held the model bench and this fault alone, reported it caught by spec:model_undershoot (56.75 mV at fast, 2 of 3 corners outside), in 102 s for the clean and the patched runs. Run on a patched copy with `signoff sim signoff/bindr.toml model` at each corner: the pass current at the light fitted load fell from 0.22 to 0.12 mA, the transistors' undershoot rose to 171 mV at tt, 164 at slow and 197 at fast, and undershoot_error was 43.7 mV at tt, 2.4 at slow and 56.8 at fast, so the row fails at tt and fast. Removing 2, 4 or 6 of the 13 output capacitors was tried first and is no fault for this row: with 2 and 4 removed the fit followed the smaller capacitor (82 and 67 pF) and the error stayed at 4.8 and 3.2 mV at tt, and with 6 removed the impedance fit's error reached 25.8 % and the bench exited with 1, which is a failed run and no catch.
