@@ -281,3 +281,48 @@ def test_model_in_dropout_follows_ron(tmp_path):
     # sits I ron below VIN
     _, values = run_model(tmp_path, 5e-3, vin=1.1, analysis="op")
     assert 1.1 - values["v(vout)"] == pytest.approx(5e-3 * 4.0, rel=0.01)
+
+
+def test_model_wakes_and_powers_down(tmp_path):
+    # enables up at 1 us and down at 6 us, 240 ohm load: VOUT is held at 0 V while disabled, rises
+    # through the soft start to its level, and falls back with VIN's current gone
+    assert MODEL_OSDI.is_file(), "make model builds the model first"
+    params, card = model_card()
+    deck = tmp_path / "wake.sp"
+    deck.write_text("\n".join([
+        "bindr_model wake and power-down",
+        card,
+        "vin vin 0 1.65",
+        "vcore vcore 0 1.2",
+        "vref vref 0 0.5",
+        "ven en 0 pwl(0 0 1u 0 1.001u 1.2 6u 1.2 6.001u 0)",
+        "ndut vin 0 vout vref vcore en en en fit",
+        "rload vout 0 240",
+        ".control",
+        "set num_threads=1",
+        "tran 2n 10u",
+        "let v_max = vecmax(v(vout))",
+        "meas tran v_before find v(vout) at=0.99u",
+        "meas tran v_half find v(vout) at=1.2u",
+        "meas tran v_on find v(vout) at=5.9u",
+        "meas tran v_off find v(vout) at=9.9u",
+        "meas tran i_off find i(vin) at=9.9u",
+        "print v_max",
+        ".endc", ".end", ""]))
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {MODEL_OSDI}\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(v_before|v_half|v_on|v_off|i_off|v_max)\s*=\s*(\S+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    assert len(values) == 6, result.stdout
+    k = model_fit.pass_law_exponent(params["i_lo"], params["i_hi"], params["g_lo"], params["g_hi"])
+    level = 1.2 - model_fit.pass_law_error(1.2 / 240, params["i_lo"], params["g_lo"], k)
+    assert abs(values["v_before"]) < 1e-3
+    assert 0.05 < values["v_half"] < 0.9 * level
+    assert values["v_on"] == pytest.approx(level, abs=2e-3)
+    assert values["v_max"] < level + 0.01
+    assert abs(values["v_off"]) < 1e-3
+    assert abs(values["i_off"]) < 1e-9

@@ -54,6 +54,8 @@ Small-signal, at one load, this is the closed-loop output impedance and supply r
 | iq, k_gnd | model_step.sp, the transistors' load step, VIN current on the 0.1 and 5 mA plateaus | VIN current less the pass current, a line through both |
 | t_ss, en_width, vcore_on, gain, r_div | not fitted | the design's values: REF's filter of about 300 ns, the detector near 0.7 V, the divider's 7 over 5 units of 10 kohm |
 
+t_ss is not fitted to the transistors' wake-up, and no run here compares the model's wake-up with theirs. `tests/test_model_fit.py` runs the compiled model in ngspice with a test card: its output impedance and supply rejection against the fit's equations (within 1 %), its DC level, dropout through ron, and a wake-up and power-down through the enables. With the parameters fitted at tt, a scratch run of the same wake-up (240 ohm load) put VOUT within 2 % 0.53 us after the enables rose.
+
 `iq_ua` is the model's VIN current at no load: the sink and divider current through the pass device plus iq + k_gnd times that current. Each fit fails, and the bench exits with 1, when its worst error over the band exceeds its limit (25 % for Z, 100 % for the supply rejection), when the transconductance does not grow as a power of the current between 0 and 1, when the ground current falls with the load, or when a run's data are missing or garbled.
 
 ## Figures
