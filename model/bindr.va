@@ -14,8 +14,9 @@
 // device's on-resistance, and the ground current iq + k_gnd I.
 //
 // Continuous time only: ddt and smooth functions, no events.
-// The parameters' defaults are the fit at the typical corner; scripts/model.py fits
-// them at each corner and passes them on the instance line.
+// The fitted parameters' defaults are the figures of the model bench at tt, rounded
+// (doc/notes/model.md); scripts/model.py fits them at each corner and passes them
+// on the model card.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -32,39 +33,39 @@ module bindr_model(VIN, VSS, VOUT, VREF, VCORE, EN_BIAS, EN_OTA, RELEASE);
     electrical xps;      // VIN ripple through the supply path's pole
 
     // set point and enables
-    parameter real gain = 2.4 from (0:inf);          // divider 7 over 5 units
-    parameter real v_offset = 0;                      // VOUT at the light fitted load less the ideal one
+    parameter real gain = 2.4 from (0:inf);           // divider 7 over 5 units
+    parameter real v_offset = 10.7e-3;                // VOUT at the light fitted load less the ideal one
     parameter real t_ss = 300e-9 from (0:inf);        // soft-start time constant of REF's filter
     parameter real en_width = 0.03 from (0:inf);      // tanh width of each enable against VCORE/2, V
     parameter real vcore_on = 0.7 from (0:inf);       // level shifters' VCORE-low detector, V
 
     // output node
-    parameter real c_out = 100e-12 from (0:inf);      // output capacitance at the corner
+    parameter real c_out = 98.1e-12 from (0:inf);     // output capacitance at the corner
     parameter real r_div = 120e3 from (0:inf);        // feedback divider, 12 units of 10 kohm
-    parameter real i_sink = 100e-6 from [0:inf);      // minimum-current sink
+    parameter real i_sink = 98.9e-6 from [0:inf);     // minimum-current sink
 
     // loop, at the two fitted pass currents
-    parameter real i_lo = 0.2e-3 from (0:inf);
-    parameter real i_hi = 5.1e-3 from (0:inf);
-    parameter real g_lo = 0.1 from (0:inf);           // loop transconductance, S
-    parameter real g_hi = 1.0 from (0:inf);
-    parameter real p1_lo = 1e5 from (0:inf);          // first pole, Hz
-    parameter real p1_hi = 1e5 from (0:inf);
-    parameter real p2_lo = 1e7 from (0:inf);          // second pole, Hz
-    parameter real p2_hi = 1e7 from (0:inf);
-    parameter real wz_lo = 1e7 from (0:inf);          // zero, Hz
-    parameter real wz_hi = 1e7 from (0:inf);
+    parameter real i_lo = 0.2155e-3 from (0:inf);     // pass currents where the loop is fitted, A
+    parameter real i_hi = 5.088e-3 from (0:inf);
+    parameter real g_lo = 0.1076 from (0:inf);        // loop transconductance, S
+    parameter real g_hi = 1.107 from (0:inf);
+    parameter real p1_lo = 38.6e3 from (0:inf);       // first pole, Hz
+    parameter real p1_hi = 61.6e3 from (0:inf);
+    parameter real p2_lo = 13.9e6 from (0:inf);       // second pole, Hz
+    parameter real p2_hi = 66.9e6 from (0:inf);
+    parameter real wz_lo = 1.80e6 from (0:inf);       // zero, Hz
+    parameter real wz_hi = 6.40e6 from (0:inf);
 
     // pass device and supply path
-    parameter real ron = 20 from (0:inf);             // on-resistance with the gate at VSS
+    parameter real ron = 4.22 from (0:inf);           // on-resistance with the gate at VSS
     parameter real vin_fit = 1.65;                    // VIN at which the supply path is fitted
-    parameter real g_ps = 5e-3;                       // VIN to VOUT conductance at low frequency
-    parameter real p_ps = 1e6 from (0:inf);           // its pole, Hz
-    parameter real c_ps = 1e-12 from [0:inf);         // VIN to VOUT capacitance
+    parameter real g_ps = 5.25e-3;                    // VIN to VOUT conductance at low frequency
+    parameter real p_ps = 470e6 from (0:inf);         // its pole, Hz
+    parameter real c_ps = 2.05e-12 from [0:inf);      // VIN to VOUT capacitance
 
     // ground current
-    parameter real iq = 50e-6 from [0:inf);           // VIN to VSS with no pass current
-    parameter real k_gnd = 0.01 from [0:inf);         // VIN to VSS per pass current
+    parameter real iq = 41.4e-6 from [0:inf);         // VIN to VSS with no pass current
+    parameter real k_gnd = 0.144 from [0:inf);        // VIN to VSS per pass current
 
     parameter real i_floor = 1e-9 from (0:inf);       // smoothing of the pass current's limits
 

@@ -41,9 +41,9 @@ POINTS_PER_DECADE = 20
 RON_LOAD = 5e-3
 PSRR_POINTS = (("10k", 1e4), ("1m", 1e6))
 
-# worst errors that a fit may leave over its band, a little above those of the first runs
-# at tt (7.5 and 16 % for the impedance at 0.1 and 5 mA), so that a response that has
-# changed its shape fails
+# worst errors that a fit may leave over its band, above those of the runs at tt, slow and
+# fast (7 to 9 % for the impedance at 0.1 mA, 15 to 19 % at 5 mA, 56 to 58 % for the supply
+# rejection), so that a response that has changed its shape fails
 MAX_IMPEDANCE_ERROR = 0.25
 MAX_SUPPLY_ERROR = 1.0
 

@@ -212,7 +212,8 @@ def model_card(**changes):
     params = dict(c_out=KNOWN["c_out"], i_lo=0.2e-3, i_hi=5.1e-3, g_lo=KNOWN["g"], g_hi=KNOWN["g"] * 25.5 ** 0.5,
                   p1_lo=KNOWN["p1"], p1_hi=KNOWN["p1"], p2_lo=KNOWN["p2"], p2_hi=KNOWN["p2"],
                   wz_lo=KNOWN["wz"], wz_hi=KNOWN["wz"], r_div=1e12, i_sink=0, g_ps=KNOWN_SUPPLY["g_ps"],
-                  p_ps=KNOWN_SUPPLY["p_ps"], c_ps=KNOWN_SUPPLY["c_ps"], vin_fit=1.65, ron=4.0, iq=40e-6, k_gnd=0.1)
+                  p_ps=KNOWN_SUPPLY["p_ps"], c_ps=KNOWN_SUPPLY["c_ps"], vin_fit=1.65, ron=4.0, iq=40e-6, k_gnd=0.1,
+                  v_offset=0)
     params.update(changes)
     return params, ".model fit bindr_model " + " ".join(f"{name}={value:.9g}" for name, value in params.items())
 
