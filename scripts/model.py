@@ -12,7 +12,6 @@ Runs, all through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 It prints the fitted parameters and undershoot_error, the model's undershoot less the
 transistors' in mV, and exits non-zero when a run or a fit fails.
 """
-import math
 import os
 import re
 import subprocess

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import model  # noqa: E402
 import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
 
@@ -327,3 +328,32 @@ def test_model_wakes_and_powers_down(tmp_path):
     assert values["v_max"] < level + 0.01
     assert abs(values["v_off"]) < 1e-3
     assert abs(values["i_off"]) < 1e-9
+
+
+# the bench's netlist and log readers
+
+
+def test_sink_devices_of_the_bias_cell():
+    names = model.sink_devices((ROOT / "cells/bindr_bias.sp").read_text())
+    assert names == [(f"xsink{n}", "sg13_hv_nmos") for n in (1, 2, 3, 4)]
+
+
+def test_bias_cell_without_sinks_has_none():
+    text = "\n".join(line for line in (ROOT / "cells/bindr_bias.sp").read_text().splitlines()
+                     if not line.startswith("xsink"))
+    assert model.sink_devices(text) == []
+
+
+def test_missing_bias_cell_fails():
+    with pytest.raises(model.SimulationError, match="no subcircuit bindr_bias"):
+        model.sink_devices((ROOT / "cells/bindr_divider.sp").read_text())
+
+
+def test_log_without_a_value_fails():
+    with pytest.raises(model.SimulationError, match="printed no ron_drop"):
+        model.read_values("ron_load = 5e-3\n", ["ron_load", "ron_drop"])
+
+
+def test_log_with_a_garbled_value_fails():
+    with pytest.raises(model.SimulationError, match="holds no number"):
+        model.read_values("ron_load = 5e-3x\nron_drop = 0.02\n", ["ron_load", "ron_drop"])
