@@ -10,7 +10,9 @@ reviewer that had no part in the OTA and driver redesign, read the
 specification, the plan and the change, and reported only what it could show
 with a run. That review was run on the redesigned schematic, after the
 simulation trials recorded in doc/notes/ota-driver-redesign.md and before the
-OTA and driver were drawn into the top's sign-off. Each row names the bench or
+OTA and driver were drawn into the top's sign-off. M1 to M3 were found while
+the power-on reset and the Verilog-A model were built, by their benches and
+tests. Each row names the bench or
 run that now covers the case. Where the fix is not built yet, the case stays on
 the pending list (signoff/pending).
 
@@ -233,3 +235,31 @@ the pending list (signoff/pending).
      - The cap is kept, since every row at slow is met with it. The redesign
        note states the real cap.
      - psrr, loop and load_step at slow.
+   * - M1
+     - The first power-on reset detector had no threshold: its detector node
+       stayed a near-constant fraction of VCORE over a 0 to 1.4 V sweep at
+       tt, slow and fast, and a dip of VCORE to 0.5 V did not reset it.
+     - The sequencer would start from any state with EN tied high (C2)
+     - A thick-oxide pull-down against a weak thin-oxide pull-up sets the
+       trip, with hysteresis switched in by POR_N
+       (doc/notes/por-detector.md).
+     - Own rows por_vcore_on, por_delay and por_dip_reset (por bench, every
+       corner) and supply_order_pg_start.
+   * - M2
+     - In a dip of VCORE to 0.3 V at tt and slow, POR_N stays at VCORE until
+       VCORE returns, then goes low for only 0.12 us as VCORE passes the
+       trip (por bench). A faster return than the bench's was not run.
+     - A very short clear pulse after a fast VCORE dip
+     - Not changed: the flip-flops' clear is asynchronous. The sequencer
+       bench's shortest POR_N pulse is 0.3 us; a 0.12 us pulse was not run
+       through it. The dip's shape is stated
+       in doc/notes/por-detector.md.
+     - Own row por_dip_reset (at least 0.05 us).
+   * - M3
+     - The model's supply path sat outside its dropout limit: at VIN 1.1 V
+       and 5 mA it read 31 mV of drop across the model in place of the
+       20 mV that ron gives.
+     - The model would overstate dropout
+     - The supply path adds to the pass current before the limit
+       (doc/notes/model-dropout-supply-path.md).
+     - tests/test_model_fit.py, test_model_in_dropout_follows_ron.

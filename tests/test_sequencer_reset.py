@@ -4,7 +4,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import sequencer_reset  # noqa: E402
@@ -59,8 +58,14 @@ def test_sequencer_has_no_unknown_output(capsys):
     assert "unknown_outputs = 0" in capsys.readouterr().out.splitlines()
 
 
-def test_unreset_pg_is_found(capsys):
-    assert sequencer_reset.main(["--rtl", str(CASES / "bindr_seq_pg_no_reset.sv")]) == 0
+def test_unreset_pg_is_found(tmp_path, capsys):
+    # the sequencer with PG left out of its clear, so that PG powers up unknown
+    rtl = (ROOT / "rtl/bindr_seq.sv").read_text()
+    clear = "      PG      <= 1'b0;\n"
+    assert rtl.count(clear) == 1
+    unreset = tmp_path / "bindr_seq_pg_no_reset.sv"
+    unreset.write_text(rtl.replace(clear, ""))
+    assert sequencer_reset.main(["--rtl", str(unreset)]) == 0
     assert "unknown_outputs = 4" in capsys.readouterr().out.splitlines()
 
 

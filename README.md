@@ -22,7 +22,7 @@ The loop has two inversions (driver, pass device), so FB goes to the OTA's inver
 
 ## Results
 
-Figures from `signoff run signoff/bindr.toml` at commit 5c6b310, the last commit that changes a circuit, a bench, the logic or the layout, at tt (1.65 V, 27 C), slow (ss, 1.5 V, -40 C) and fast (ff, 1.8 V, 85 C). Each figure is the worst over the loads and points that its bench visits. In every row the pass device, the driver and the OTA are simulated from Magic's extraction of their drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), and the bias, divider, level shifters, Cc, C_x and the output capacitors from their schematic, so the netlist column reads "extracted blocks". signoff itself words every row "on the schematic", because the top is a schematic. Rows marked pending are listed in signoff/pending with their reason.
+Figures from `signoff run signoff/bindr.toml` at commit 2b517d9 (last line SIGNOFF PASS), the last commit that changes a circuit, a bench, the logic, the model or the layout, at tt (1.65 V, 27 C), slow (ss, 1.5 V, -40 C) and fast (ff, 1.8 V, 85 C). Each figure is the worst over the loads and points that its bench visits. In every row the pass device, the driver and the OTA are simulated from Magic's extraction of their drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), and the bias, divider, level shifters, Cc, C_x and the output capacitors from their schematic, so the netlist column reads "extracted blocks". signoff itself words every row "on the schematic", because the top is a schematic. Rows marked pending are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -43,11 +43,19 @@ Figures from `signoff run signoff/bindr.toml` at commit 5c6b310, the last commit
 | function_tt, whole sequence co-simulated (tt only) | 3 % or less | 0.44 % | | | extracted blocks | met |
 | function | 3 % or less | 0.44 % | 0.76 % | 0.63 % | extracted blocks | met |
 | bias_startup | 1 us or less | 0.12 us | 0.14 us | 0.21 us | extracted blocks | met |
-| model_undershoot | 20 mV or less | | | | | pending (no model yet) |
-| sequencer_bench, sequencer_reset, flow_violations, setup_slack, hold_slack | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | | | | | pending (not built yet) |
+| model_undershoot, model against transistors on the load step | 20 mV or less | 6.2 mV | 14.3 mV | 13.3 mV | model fitted to extracted blocks | met |
+| sequencer_bench, failures (RTL co-simulated with the model, no corner) | 0 | 0 | | | RTL and model | met |
+| sequencer_reset, unknown outputs after reset (Icarus, no corner) | 0 | 0 | | | RTL | met |
+| flow_violations, routing violations (stock flow) | 0 | 0 | | | routed sequencer | met |
+| setup_slack, slow and fast Liberty corners, 5 % derate | 0 ns or more | 78.97 ns | | | routed sequencer | met |
+| hold_slack, slow and fast Liberty corners, 5 % derate | 0 ns or more | 0.127 ns | | | routed sequencer | met |
 | supply_order_iin_vcore_low (own row) | 2 uA or less | | 0.0012 uA | 0.027 uA | extracted blocks | met |
 | supply_order_iin_vcore_lost (own row) | 2 uA or less | | 0.0053 uA | 0.030 uA | extracted blocks | met |
 | supply_order_vout (own row) | 0.1 V or less | | 0.051 V | 0.020 V | extracted blocks | met |
+| supply_order_pg_start (own row), EN held high while VCORE ramps: VCORE up to PG | 4 us or more | | 6.10 us | 4.60 us | extracted blocks, schematic POR | met |
+| por_vcore_on (own row), VCORE at which POR_N rises | 0.98 V or less | 0.851 V | 0.934 V | 0.758 V | schematic POR | met |
+| por_delay (own row), POR_N low after a VCORE step | 0.1 us or more | 0.229 us | 0.292 us | 0.188 us | schematic POR | met |
+| por_dip_reset (own row), POR_N low after a dip to 0.3 V | 0.05 us or more | 0.121 us | 0.118 us | 0.927 us | schematic POR | met |
 | wake_mismatch_fast (own row), wake_time over 30 samples | 5 us or less | | | 4.20 us | extracted blocks | met |
 | wake_mismatch_fast_overshoot (own row), over 30 samples | 60 mV or less | | | 0.001 mV | extracted blocks | met |
 | wake_light_overshoot (own row), wake at 0 and 0.1 mA | 60 mV or less | 1.58 mV | 1.18 mV | 1.43 mV | extracted blocks | met |
@@ -66,7 +74,7 @@ Their layout-rule rows (LU.b and the wide-metal spacing) stay open with a 'tool:
 
 ## Required tools
 
-`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with its venv module and the klayout module, KLayout with its Python (`klayout -zz`), Magic and Netgen for signoff's extraction, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
+`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with its venv module and the klayout module, KLayout with its Python (`klayout -zz`), Magic and Netgen for signoff's extraction, OpenVAF for the model, Icarus Verilog (iverilog, vvp) for the reset test, the OpenROAD flow scripts under $FLOW_HOME with Yosys and OpenROAD for the sequencer's flow, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
 
 ## Set-up
 
@@ -80,7 +88,7 @@ Run the tests (this also builds the co-simulation library):
 
 The test target makes a virtual environment in build/venv that sees the system's packages, and installs pytest and numpy there from PyPI when the system lacks them. pip keeps no cache, so the target works with an empty or unwritable home folder. The gate command, which signoff runs, still takes numpy from the system's python3.
 
-`make signoff` runs the whole sign-off, as CI does after the tests, and `make gate` runs the gate measurement at the slow corner on its own. `make mismatch300` runs the dc bench with 300 mismatch samples at the typical corner, which is too long for CI.
+`make signoff` runs the whole sign-off, as CI does after the tests, and `make gate` runs the gate measurement at the slow corner on its own. `make model` compiles the Verilog-A model (`make test` and `make signoff` do it first), and `make flow` takes the sequencer through the stock flow into build/flow. `make mismatch300` runs the dc bench with 300 mismatch samples at the typical corner, which is too long for CI. `make plots` draws the datasheet's curves (doc/plot_*.png) from the benches, outside CI; it installs matplotlib into build/venv.
 
 `make layout` draws every drawn block into build/gds with the kit's PCells, and `make rules` measures LU.b and the wide-metal spacing rules on them with scripts/rules.py, failing on any violation. `signoff run signoff/pass.toml` checks the drawn pass device alone (DRC, LVS, extraction and its on-resistance row), after `make layout`. `make picture` renders doc/bindr_pass.png again.
 
@@ -127,7 +135,7 @@ The first crossings run on the extracted blocks (commit ea3449a) missed wake_ove
 
 EN falling clears every output at once. The gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. While VCORE is below about 0.7 V, a detector in each level shifter holds its enable low.
 
-EN must be held low until VIN and VCORE are both in range, and again after any dip of VCORE. The sequencer's only reset is EN low, so EN held high through a VCORE ramp leaves its flip-flops in any state once the detectors release.
+A power-on reset on VCORE (bindr_por) drives the sequencer's asynchronous clear (POR_N) beside EN. It holds every flip-flop cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench at commit 678bd5a), so EN may be tied high: the count starts at zero after every VCORE ramp or dip.
 
 ## Ports
 
@@ -151,9 +159,14 @@ EN must be held low until VIN and VCORE are both in range, and again after any d
 | bindr_pass | 12 rfpmosHV instances of 20 fingers of 10 um by 0.45 um (2.4 mm) |
 | bindr_divider | 12 rppd units of 10 kohm (1 um wide) and two dummies, 7 over 5 |
 | bindr_ls | level shifter with a VCORE-low detector |
+| bindr_por | VCORE power-on reset: a thick-oxide detector with hysteresis, a starved delay on 150 fF and two inverters into the sequencer's POR_N |
 | bindr | the top: the five blocks, three level shifters, Cc (1.5 pF), C_x (1.5 pF behind 4 kohm) and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
 
-The sequencer is rtl/bindr_seq.sv. In the wake and function benches it is co-simulated through rtl/bindr_seq_cosim.sv, which `make cosim` compiles into build/bindr_seq_cosim.so.
+The sequencer is rtl/bindr_seq.sv. In the wake, function and supply_order benches it is co-simulated through rtl/bindr_seq_cosim.sv, which `make cosim` compiles into build/bindr_seq_cosim.so. Its own benches are command benches without corners: `sequencer` (scripts/sequencer_bench.py) co-simulates it with the Verilog-A model and counts failures of its order, counts, PG against VOUT, clear on EN low and power-on reset; `sequencer_reset` (scripts/sequencer_reset.py) runs the RTL in Icarus from power-up and counts unknown outputs; `sequencer_flow` (scripts/seq_flow.sh, `make flow`) takes it through the kit's stock ORFS flow with sg13g2_stdcell at the slow and fast corners with a 5 % derate (doc/notes/sequencer-flow.md).
+
+## Model
+
+model/bindr.va is the regulator's Verilog-A model (module bindr_model, with the ports of the transistor top), compiled by OpenVAF into build/bindr_model.osdi by `make model`: output impedance with two poles and a zero whose values follow the pass current, supply rejection with its pole, dropout through the pass device's on-resistance, quiescent and ground current, and EN as a smooth product of the three enables. The `model` command bench (scripts/model.py, fits in scripts/model_fit.py) fits it at each corner to runs of the extracted blocks and compares its load step with the transistors' (doc/notes/model.md).
 
 ## Gate measurement
 
