@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -12,11 +11,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import ngspice_run  # noqa: E402
+from ngspice_run import KIT, KIT_STDCELL, SimulationError  # noqa: E402
+
 KIT_MODELS = f"{KIT}/libs.tech/ngspice/models"
-KIT_OSDI = f"{KIT}/libs.tech/ngspice/osdi"
-KIT_STDCELL = f"{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 CELL = "bindr_pass"
 DEVICE = "sg13_hv_pmos"
@@ -46,10 +46,6 @@ LADDER_TABLE = (1e7, 1e8, 1e9, 1e10, 1e11, 1e12)
 
 
 class GateDataError(ValueError):
-    pass
-
-
-class SimulationError(RuntimeError):
     pass
 
 
@@ -395,25 +391,7 @@ def corner_header(corner, corners_file, pdk_root):
 
 
 def run_ngspice(deck, pdk_root):
-    deck = Path(deck)
-    folder = deck.parent
-    osdi = Path(pdk_root) / KIT_OSDI
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI_MODELS]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
-    log = folder / (deck.stem + ".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the path") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with status {result.returncode}, see {log}")
-
-    # ngspice exits with 0 after most errors and after ignoring a bad netlist line
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"error|ignored|aborted", line, re.IGNORECASE):
-            raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
+    ngspice_run.finish(*ngspice_run.start(deck, pdk_root))
 
 
 def measure(folder, header, netlist, loads=LOADS, pdk_root=None):

@@ -14,7 +14,6 @@ transistors' in mV, and exits non-zero when a run or a fit fails.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,12 +23,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_fit  # noqa: E402
+import ngspice_run  # noqa: E402
 from model_fit import FitError  # noqa: E402
+from ngspice_run import KIT_STDCELL, SimulationError  # noqa: E402
 
-KIT = "ihp-sg13g2"
-KIT_OSDI = f"{KIT}/libs.tech/ngspice/osdi"
-KIT_STDCELL = f"{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MODEL_OSDI = ROOT / "build/bindr_model.osdi"
 
 # the set loads of the .ac runs, the light and heavy levels of the load step
@@ -54,13 +51,12 @@ HEAVY = (8e-6, 8.5e-6)
 STEP = (3e-6, 8.5e-6)
 VOUT_WINDOW = (1.164, 1.236)
 
+# opening of each deck's control block: one thread, and wrdata with one scale and names
+CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+
 DIVIDER_OHM = 120e3  # 12 units of 10 kohm in cells/bindr_divider.sp
 BIAS_CELL = "bindr_bias"
 SINK_PORT = "IB_SINK"
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def figure(name, value):
@@ -70,27 +66,12 @@ def figure(name, value):
 # ngspice
 
 def run_ngspice(deck, pdk_root, osdi_extra=()):
-    deck = Path(deck)
-    folder = deck.parent
-    osdi = Path(pdk_root) / KIT_OSDI
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI_MODELS]
-    init += [f"osdi {Path(path).resolve()}" for path in osdi_extra]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    log = folder / (deck.stem + ".log")
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log.open("w"),
-                            stderr=subprocess.STDOUT, text=True), log
+    return ngspice_run.start(deck, pdk_root, osdi_extra)
 
 
 def wait_ngspice(process, log):
-    code = process.wait()
-    text = log.read_text()
-    if code != 0:
-        raise SimulationError(f"ngspice exited with status {code}, see {log}")
-    # ngspice exits with 0 after most errors and after ignoring a bad netlist line
-    for line in text.splitlines():
-        if re.search(r"error|ignored|aborted|timestep too small", line, re.IGNORECASE):
-            raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
-    return text
+    # a transient that stops early is a failed run here too
+    return ngspice_run.finish(process, log, ngspice_run.ERRORS + "|timestep too small")
 
 
 def read_values(text, names):
@@ -180,13 +161,7 @@ def write_ac_deck(path, header, netlist, pdk_root, sinks):
     probes = []
     for index in range(1, len(LOADS) + 1):
         probes.append(" + ".join(f"abs(@n.xdut{index}.xcore.xbias.{name}.n{model}[ids])" for name, model in sinks) or "0")
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "set numdgt=12",
-              "op"]
+    lines += ["", *CONTROL_HEAD, "op"]
     for index in range(1, len(LOADS) + 1):
         lines += [f"let vout{index}_op = v(vout{index})",
                   f"let vref{index}_op = v(vref{index})",
@@ -223,12 +198,7 @@ def write_step_deck(path, header, netlist, pdk_root, model=None):
         lines.append(f".include {ROOT / 'cells/bindr.sp'}")
         dut, kind = "bindr", "x"
     lines += regulator(1, STEP_PWL, dut=dut, dut_kind=kind)
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "set numdgt=12",
+    lines += ["", *CONTROL_HEAD,
               "save vout1 vload1#branch v.xsupply1.vin#branch",
               f"tran 1n {STEP_STOP:g} 0 2n",
               "let iload = i(vload1)",

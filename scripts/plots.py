@@ -22,7 +22,9 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bindr.toml"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from ngspice_run import write_spiceinit  # noqa: E402
 
 # bench: (corners, anchor line in the deck, line added after it)
 CURVES = {
@@ -54,8 +56,7 @@ def simulate(out):
                 fail(f"{bench}: the anchor {anchor!r} is found {len(hits)} times in {run}/run.sp")
             deck.insert(hits[0] + 1, line)
             (run / "plot.sp").write_text("\n".join(deck) + "\n")
-            kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-            (run / ".spiceinit").write_text("".join(f"osdi {kit / name}\n" for name in OSDI))
+            write_spiceinit(run, os.environ["PDK_ROOT"])
             with open(run / "plot.log", "w") as log:
                 status = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=run, stdout=log,
                                         stderr=subprocess.STDOUT).returncode
