@@ -11,7 +11,7 @@ ven en_source 0 pwl(0 0 {ten} 0 {ten+1n} {vcore})
 ren en_source ena 1k
 roff off 0 1k
 xen vcore 0 ena off off en_bias en_ota release bindr_tb_enables
-xdut vin 0 vout vref vcore en_bias en_ota release bindr
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok bindr
 iset 0 set dc 0
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0
@@ -21,7 +21,7 @@ vin_ramp vin_ramp 0 pwl(0 0 {tramp} 0 {tramp+tslope} {vdd})
 ren_ramp vcore ena_ramp 1k
 roff_ramp off_ramp 0 1k
 xen_ramp vcore 0 ena_ramp off_ramp off_ramp en_bias_ramp en_ota_ramp release_ramp bindr_tb_enables
-xramp vin_ramp 0 vout_ramp vref vcore en_bias_ramp en_ota_ramp release_ramp bindr
+xramp vin_ramp 0 vout_ramp vref vcore en_bias_ramp en_ota_ramp release_ramp por_n_ramp vin_ok_ramp bindr
 iset_ramp 0 set_ramp dc 0
 xsink_ramp sink_ramp set_ramp 0 bindr_tb_sink
 vload_ramp vout_ramp sink_ramp 0

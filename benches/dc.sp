@@ -12,7 +12,7 @@ xref vref 0 bindr_tb_reference
 ren ena vcore 1k
 xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
 
-xdut vin 0 vout vref vcore en_bias en_ota release bindr
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok bindr
 
 * load plateaus at 0, 0.5, 1, 2.5 and 5.05 ma, 500 ns edges
 iset 0 set pwl(0 0 12u 0 12.5u 0.5m 16u 0.5m 16.5u 1m 20u 1m 20.5u 2.5m 24u 2.5m 24.5u 5.05m 28u 5.05m)

@@ -11,9 +11,8 @@ rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 1u 0 1.001u {vcore} 25u {vcore} 25.001u 0 28u 0 28.001u {vcore})
 ren en_src en 1k
 
-xpor vcore 0 por_n bindr_por
-xseq clk en por_n vcore 0 en_bias en_ota release pg bindr_seq_tb
-xdut vin 0 vout vref vcore en_bias en_ota release bindr
+xseq clk en por_n vin_ok vcore 0 en_bias en_ota release pg bindr_seq_tb
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok bindr
 
 * load steps between 0.1 and 5 ma, 500 ns edges
 iset 0 set pwl(0 0.1m 7u 0.1m 7.5u 5m 11.5u 5m 12u 0.1m 16u 0.1m 16.5u 5m 20.5u 5m 21u 0.1m 33u 0.1m 33.5u 5m)

@@ -8,7 +8,7 @@ xsupply vin vcore vref 0 bindr_tb_supplies
 ren ena vcore 1k
 xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
 
-xdut vin 0 vout vref vcore en_bias en_ota release bindr
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok bindr
 
 * load: step up at 3 us, down at 8.5 us, kick of 0.2 ma at 14 us
 iset 0 set pwl(0 0.1m 3u 0.1m 3.5u 5m 8.5u 5m 9u 0.1m 14u 0.1m 14.01u 0.3m 17u 0.3m 17.01u 0.1m)

@@ -8,7 +8,7 @@ ren ena vcore 1k
 xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
 
 * loop opened at fb (fb_div to fb_ota) and at cc (cc_cap to cc_ota)
-xdut vin 0 vout vref vcore en_bias en_ota release fb_div fb_ota cc_cap cc_ota bindr_core
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok fb_div fb_ota cc_cap cc_ota bindr_core
 vfb fb_ota fb_div dc 0 ac 0
 ifb 0 fb_div dc 0 ac 0
 vcc cc_ota cc_cap dc 0 ac 0

@@ -1,14 +1,19 @@
-bindr por, vcore ramped up and down, stepped up, and dipped
-.include $ROOT/cells/bindr_por.sp
+bindr por, vcore ramped up and down, stepped up, and dipped, with vin up and the vin comparator off
+.include $ROOT/cells/bindr_monitor.sp
+.include $ROOT/benches/bench_parts.inc
 
 * ramp up from 1 to 6 us, down from 10 to 20 us, step up at 25 us,
 * dip to 0.3 v from 35 to 37 us, after which por_n must go low before it rises again
 vcore vcore 0 pwl(0 0 1u 0 6u {vcore} 10u {vcore} 20u 0 25u 0 25.1u {vcore}
 + 35u {vcore} 35.1u 0.3 37u 0.3 37.1u {vcore})
-xpor vcore 0 por_n bindr_por
+vin vin 0 {vdd}
+xref vref 0 bindr_tb_reference
+xmon vin vcore 0 vref ib 0 por_n vin_ok rst bindr_monitor
 
-* sequencer input and its wiring
+* sequencer inputs and the three shifters' reset gates, with their wiring
 cpor por_n 0 20f
+cok vin_ok 0 5f
+crst rst 0 10f
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ xsupply vin vcore vref 0 bindr_tb_supplies
 ren ena 0 1k
 xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
 
-xdut vin 0 vout vref vcore en_bias en_ota release bindr
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok bindr
 
 * sink present, set to nothing
 iset 0 set dc 0

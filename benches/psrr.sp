@@ -8,7 +8,7 @@ xsupply vin vcore vref 0 bindr_tb_supplies vin_ac=1
 ren ena vcore 1k
 xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
 
-xdut vin 0 vout vref vcore en_bias en_ota release bindr
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok bindr
 
 * a resistor would shunt the pass device's r_o and read up to 10 db high, so the load is the mirror
 iset 0 set dc 5m

@@ -2,14 +2,14 @@
 
 * the library keeps its state in statics, so a deck can hold only one
 * instance of this subcircuit (a second one crashes ngspice)
-.subckt bindr_seq_tb CLK EN POR_N VCORE VSS EN_BIAS EN_OTA RELEASE PG
+.subckt bindr_seq_tb CLK EN POR_N VIN_OK VCORE VSS EN_BIAS EN_OTA RELEASE PG
 
 * pins to logic at half the core rail
-apins [%vd(POR_N VSS) %vd(EN VSS) %vd(CLK VSS)] [por_n_d en_d clk_d] seq_pin
+apins [%vd(VIN_OK VSS) %vd(POR_N VSS) %vd(EN VSS) %vd(CLK VSS)] [vin_ok_d por_n_d en_d clk_d] seq_pin
 .model seq_pin adc_bridge in_low={vcore/2} in_high={vcore/2} rise_delay=50p fall_delay=50p
 
 * rtl, delay of a flop's clock to output
-acosim [por_n_d en_d clk_d] [pg_d release_d en_ota_d en_bias_d] seq_rtl
+acosim [vin_ok_d por_n_d en_d clk_d] [pg_d release_d en_ota_d en_bias_d] seq_rtl
 .model seq_rtl d_cosim simulation="$ROOT/build/bindr_seq_cosim.so" delay=200p
 
 * logic to the core rail

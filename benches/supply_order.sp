@@ -14,9 +14,8 @@ rclk clk_src clk 1k
 ven en_src 0 dc {vcore}
 ren en_src en 1k
 
-xpor vcore 0 por_n bindr_por
-xseq clk en por_n vcore 0 en_bias en_ota release pg bindr_seq_tb
-xdut vin 0 vout vref vcore en_bias en_ota release bindr
+xseq clk en por_n vin_ok vcore 0 en_bias en_ota release pg bindr_seq_tb
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok bindr
 
 * sink present, set to nothing, so nothing holds vout down
 iset 0 set dc 0

@@ -11,9 +11,8 @@ rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 1u 0 1.001u {vcore})
 ren en_src en 1k
 
-xpor vcore 0 por_n bindr_por
-xseq clk en por_n vcore 0 en_bias en_ota release pg bindr_seq_tb
-xdut vin 0 vout vref vcore en_bias en_ota release bindr
+xseq clk en por_n vin_ok vcore 0 en_bias en_ota release pg bindr_seq_tb
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok bindr
 
 * load set from the start, the mirror carries nothing until vout rises
 .param iload=5m

@@ -1,16 +1,19 @@
-.subckt bindr VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE
-xcore VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE fb fb cc cc bindr_core
+.subckt bindr VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE POR_N VIN_OK
+xcore VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE POR_N VIN_OK fb fb cc cc bindr_core
 .ends bindr
 
 * FB_DIV/FB_OTA and CC_CAP/CC_OTA are joined in bindr; the loop bench opens them
-.subckt bindr_core VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE FB_DIV FB_OTA CC_CAP CC_OTA
+.subckt bindr_core VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE POR_N VIN_OK FB_DIV FB_OTA CC_CAP CC_OTA
+* supply monitor of both rails
+xmon VIN VCORE VSS VREF ib_mon bias_on POR_N VIN_OK rst bindr_monitor
+
 * enables onto VIN
-xlsb VCORE VIN VSS EN_BIAS bias_on bias_onb bindr_ls
-xlso VCORE VIN VSS EN_OTA ota_on ota_onb bindr_ls
-xlsr VCORE VIN VSS RELEASE rel relb bindr_ls
+xlsb VCORE VIN VSS EN_BIAS rst bias_on bias_onb bindr_ls
+xlso VCORE VIN VSS EN_OTA rst ota_on ota_onb bindr_ls
+xlsr VCORE VIN VSS RELEASE rst rel relb bindr_ls
 
 * regulator
-xbias VIN VSS bias_on ib_ota gate VOUT bindr_bias
+xbias VIN VSS bias_on ib_ota gate VOUT ib_mon bindr_bias
 xota VIN VSS VREF FB_OTA x CC_OTA ib_ota iadapt ota_on rel bindr_ota
 xdrv VIN VSS x gate iadapt rel bindr_driver
 xpass VIN gate VOUT bindr_pass

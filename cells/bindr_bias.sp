@@ -1,4 +1,4 @@
-.subckt bindr_bias VIN VSS EN IB_OTA IB_DRV IB_SINK
+.subckt bindr_bias VIN VSS EN IB_OTA IB_DRV IB_SINK IB_MON
 
 * enable inverter
 xinvp ENB EN VIN VIN sg13_hv_pmos w=1u l=0.4u  ; logic only
@@ -24,6 +24,7 @@ xinj PB SENSE VSS VSS sg13_hv_nmos w=1u l=1u  ; pulls the pmos gates down from t
 * output sinks
 xota IB_OTA NB VSS VSS sg13_hv_nmos w=8u l=2u ng=4  ; 4 ua, 1:1 with the core
 xdrv IB_DRV NB VSS VSS sg13_hv_nmos w=4u l=2u ng=2  ; 2 ua, half the core
+xmon IB_MON NB VSS VSS sg13_hv_nmos w=2u l=2u  ; 1 ua, one unit finger, for the vin comparator
 xsink1 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25  ; 100 ua in four instances of 25 unit fingers, sets the no-load gate pole
 xsink2 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25
 xsink3 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25

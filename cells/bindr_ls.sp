@@ -1,4 +1,4 @@
-.subckt bindr_ls VCORE VIN VSS IN OUT OUTB
+.subckt bindr_ls VCORE VIN VSS IN RST OUT OUTB
 
 * input inverter on the core rail
 xinvp INB IN VCORE VCORE sg13_lv_pmos w=1u l=0.2u  ; logic only, l above minimum to cut leakage
@@ -17,13 +17,8 @@ xoutn OUT SETB VSS VSS sg13_hv_nmos w=2u l=0.45u  ; falls in about 3 ns at slow
 xoutbp OUTB SET VIN VIN sg13_hv_pmos w=2u l=0.4u  ; light load, outb is spare
 xoutbn OUTB SET VSS VSS sg13_hv_nmos w=1u l=0.45u  ; light load
 
-* vcore-low detector
-* the long pull-up draws its channel charge from det while vin ramps, which pulled det
-* below ground and let the latch rise with vin, so a capacitor to vin holds det up from the start
-xdetp DET VSS VIN VIN sg13_hv_pmos w=0.5u l=110u  ; about 0.07 ua from vin, needs no bias
-xdetn DET VCORE VSS VSS sg13_hv_nmos w=0.5u l=16u  ; trips near vcore of 0.7 v
-xdetc VIN DET cap_cmim w=10e-6 l=10e-6  ; 150 ff
-xforce SET DET VSS VSS sg13_hv_nmos w=2u l=0.45u  ; resets the latch while det is high
-xforceout OUT DET VSS VSS sg13_hv_nmos w=1u l=0.45u  ; holds out low while vin ramps, before the latch decides
+* reset from the supply monitor
+xforce SET RST VSS VSS sg13_hv_nmos w=2u l=0.45u  ; resets the latch while rst is high
+xforceout OUT RST VSS VSS sg13_hv_nmos w=1u l=0.45u  ; holds out low while vin ramps, before the latch decides
 
 .ends bindr_ls

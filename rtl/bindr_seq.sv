@@ -2,37 +2,54 @@ module bindr_seq (
   input  logic CLK,
   input  logic EN,
   input  logic POR_N,
+  input  logic VIN_OK,
   output logic EN_BIAS,
   output logic EN_OTA,
   output logic RELEASE,
   output logic PG
 );
 
-  localparam int OTA_COUNT     = 2;
-  localparam int RELEASE_COUNT = 14;
-  localparam int PG_COUNT      = 40;
+  localparam int OTA_COUNT     = 0;
+  localparam int RELEASE_COUNT = 12;
+  localparam int PG_COUNT      = 38;
   localparam int WIDTH         = $clog2(PG_COUNT + 1);
 
   logic [1:0]       en_sync;
+  logic [1:0]       vin_sync;
   logic [WIDTH-1:0] count;
   logic             clear_n;
+  logic             run_n;
 
   // the power-on reset clears the flops whatever EN does, since EN may be tied high
   assign clear_n = EN & POR_N;
 
-  // every flop clears at once while EN or POR_N is low
+  // a loss of VIN clears the count and every enable after EN_BIAS at once; its return
+  // passes the two flops of vin_sync first
+  assign run_n = clear_n & VIN_OK;
+
+  // enable and bias
   always_ff @(posedge CLK or negedge clear_n) begin
     if (!clear_n) begin
       en_sync <= '0;
-      count   <= '0;
       EN_BIAS <= 1'b0;
-      EN_OTA  <= 1'b0;
-      RELEASE <= 1'b0;
-      PG      <= 1'b0;
     end else begin
       en_sync <= {en_sync[0], 1'b1};
-      if (en_sync[1]) begin
+      if (en_sync[1])
         EN_BIAS <= 1'b1;
+    end
+  end
+
+  // count, held while VIN is absent
+  always_ff @(posedge CLK or negedge run_n) begin
+    if (!run_n) begin
+      vin_sync <= '0;
+      count    <= '0;
+      EN_OTA   <= 1'b0;
+      RELEASE  <= 1'b0;
+      PG       <= 1'b0;
+    end else begin
+      vin_sync <= {vin_sync[0], 1'b1};
+      if (vin_sync[1] && EN_BIAS) begin
         if (count == WIDTH'(OTA_COUNT))
           EN_OTA <= 1'b1;
         if (count == WIDTH'(RELEASE_COUNT))

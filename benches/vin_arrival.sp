@@ -1,0 +1,47 @@
+bindr vin_arrival, vin arrives with the core rail up and en high, then dips to 0.9 v and returns
+.include $ROOT/cells/bindr.sp
+.include $ROOT/benches/bench_parts.inc
+.include $ROOT/benches/seq_cosim.inc
+.param iload=5m
+
+* vin at 0 v until 10 us, up in 10 us, down to 0.9 v from 30 to 31 us, back from 34 to 44 us
+vin vin 0 pwl(0 0 10u 0 20u {vdd} 30u {vdd} 31u 0.9 34u 0.9 44u {vdd})
+vcore vcore 0 pwl(0 0 1u {vcore})
+xref vref 0 bindr_tb_reference
+
+* clock and enable, en high from 1.5 us
+vclk clk_src 0 pulse(0 {vcore} 0 1n 1n 49n 100n)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 1.5u 0 1.501u {vcore})
+ren en_src en 1k
+
+xseq clk en por_n vin_ok vcore 0 en_bias en_ota release pg bindr_seq_tb
+xdut vin 0 vout vref vcore en_bias en_ota release por_n vin_ok bindr
+
+iset 0 set dc {iload}
+xsink sink set 0 bindr_tb_sink
+vload vout sink 0
+
+.control
+set num_threads=1
+save vout vin vcore pg vin_ok vload#branch
+let run_end = 52u
+tran 2n 52u 0 5n
+
+let iload_final = -1
+meas tran iload_final avg i(vload) from=51u to=52u
+if iload_final gt -0.5
+  let iload_ma = iload_final * 1e3
+  echo "iload_ma = $&iload_ma"
+end
+
+* the arrival and the return from the dip
+let event_from = vector(2)
+let event_to = vector(2)
+let event_from[0] = 10u
+let event_to[0] = 30u
+let event_from[1] = 34u
+let event_to[1] = 52u
+.include $ROOT/benches/supply_check.ctl
+.endc
+.end
