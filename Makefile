@@ -11,7 +11,7 @@ VENV := $(BUILD)/venv
 
 MODEL := $(BUILD)/bindr_model.osdi
 
-.PHONY: all cosim model layout extracted rules picture plots test function signoff gate flow mismatch300 crossings clean
+.PHONY: all cosim model layout extracted rules antenna picture plots test function signoff gate flow mismatch300 crossings clean
 
 all: cosim
 
@@ -55,6 +55,15 @@ extracted: layout
 # LU.b and the wide-metal spacing rules on every drawn block, zero violations
 rules: layout
 	for cell in $(DRAWN); do python3 scripts/rules.py --require-zero $(BUILD)/gds/$$cell.gds $$cell || exit 1; done
+
+# the kit's antenna deck on every drawn block; every block is checked before
+# the target fails on a violation, a deck error or a missing report
+antenna: layout
+	status=0; \
+	for cell in $(DRAWN); do \
+		python3 scripts/antenna.py $(BUILD)/gds/$$cell.gds $$cell --out $(BUILD)/antenna || status=1; \
+	done; \
+	exit $$status
 
 # the committed picture of each drawn block in doc/
 picture: layout

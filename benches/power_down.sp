@@ -17,7 +17,7 @@ vload vout sink 0
 
 .control
 set num_threads=1
-save vout v.xsupply.vin#branch v.xsupply.vcore#branch vload#branch
+save vout v.xsupply.vin#branch v.xsupply.vcore#branch v.xsupply.xref.vref#branch vload#branch
 let stop_time = 0
 tran 10n 20u 0 50n
 
@@ -29,25 +29,31 @@ else
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
   let supply = -i(v.xsupply.vin)
   let core = -i(v.xsupply.vcore)
+  let reference = -i(v.xsupply.xref.vref)
   let supply_avg = -1
   let core_avg = -1
   let load_avg = -1
   let vout_avg = -1
+  let reference_avg = -1e30
   meas tran supply_avg avg supply from=15u to=20u
   meas tran core_avg avg core from=15u to=20u
   meas tran load_avg avg i(vload) from=15u to=20u
   meas tran vout_avg avg v(vout) from=15u to=20u
-  if (supply_avg lt -0.5) | (core_avg lt -0.5) | (load_avg lt -0.5) | (vout_avg lt -0.5)
+  meas tran reference_avg avg reference from=15u to=20u
+  if (supply_avg lt -0.5) | (core_avg lt -0.5) | (load_avg lt -0.5) | (vout_avg lt -0.5) | (reference_avg lt -1e29)
     echo "power_down: measurement failed, no figures"
   else
     let ipd = supply_avg * 1e6
     let icore_pd_ua = core_avg * 1e6
     let iload_ma = load_avg * 1e3
     let vout_pd = vout_avg
+    * either direction counts, the reference is shared
+    let iref_pd_ua = abs(reference_avg) * 1e6
     echo "iload_ma = $&iload_ma"
     echo "vout_pd = $&vout_pd"
     echo "icore_pd_ua = $&icore_pd_ua"
     echo "ipd = $&ipd"
+    echo "iref_pd_ua = $&iref_pd_ua"
   end
 end
 .endc

@@ -348,6 +348,7 @@ OTA_NMOS = [
     ("xmenn", 1, 0.45, 1, "enb", "EN", "VSS"),
     ("xmrln", 1, 0.45, 1, "relb", "REL", "VSS"),
     ("xmss", 2, 0.45, 1, "refs", "relb", "VSS"),
+    ("xmsw", 20, 0.45, 2, "refsw", "REL", "REF"),
     ("xmxcl", 2, 0.45, 1, "OUT", "relb", "VSS"),
     ("xmoff4", 2, 0.45, 1, "nb", "enb", "VSS"),
     ("xmoff5", 2, 0.45, 1, "nc", "enb", "VSS"),
@@ -417,11 +418,13 @@ OTA_PAIR = [
     ("xmp1.2", 70, 1, 7, "CC", "refs", "tail"),
     ("dummy", 70, 1, 7, "tail", "tail", "tail"),
 ]
-OTA_NETS = ["VSS", "VIN", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL",
-            "enb", "relb", "refs", "tail", "nb", "nc", "pb", "pd", "iad", "pa", "pt", "ga"]
+# bus tracks from the nmos row up; VSS appears twice so that it shields OUT from FB and CC
+OTA_TRACKS = ["VIN", "REF", "FB", "VSS", "OUT", "VSS", "CC", "IB", "IADAPT", "EN", "REL",
+              "enb", "relb", "refsw", "refs", "tail", "nb", "nc", "pb", "pd", "iad", "pa", "pt", "ga"]
 OTA_PORTS = ["VIN", "VSS", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL"]
 STUB = 0.4
 STUB_PITCH = 1.3
+STRAP = 2.0
 TRACK = 0.6
 TRACK_PITCH = 1.2
 SLOT_GAP = 1.2
@@ -456,8 +459,10 @@ def device_terminals(top, kind, width, length, fingers, x, y, gate):
 
 def draw_ota(layout):
     top = layout.create_cell("bindr_ota")
-    tracks = {net: 17.0 + index * TRACK_PITCH for index, net in enumerate(OTA_NETS)}
-    bus_top = 17.0 + len(OTA_NETS) * TRACK_PITCH
+    tracks = {}
+    for index, net in enumerate(OTA_TRACKS):
+        tracks.setdefault(net, []).append(17.0 + index * TRACK_PITCH)
+    bus_top = 17.0 + len(OTA_TRACKS) * TRACK_PITCH
     row_b = bus_top + 1.6
     landings = []
 
@@ -484,7 +489,7 @@ def draw_ota(layout):
                                    "NumberOfSegments": segments, "SegmentConnection": "Serial"},
                      resistor_x, 1.0)
     heads = [box for box in boxes(resistor, METAL1) if box.width() < 1.0]
-    for head, net in zip(sorted(heads, key=lambda box: box.left), ("REF", "refs")):
+    for head, net in zip(sorted(heads, key=lambda box: box.left), ("refsw", "refs")):
         x1, y1, x2, y2 = resistor_x + head.left, 1.0 + head.bottom, resistor_x + head.right, 1.0 + head.top
         vias(top, VIA1, x1, y1, x2, y2, margin_y=0.055)
         rect(top, METAL2, x1, y1 - 0.3, x2, y2)
@@ -520,8 +525,10 @@ def draw_ota(layout):
     side = SOFT_START_CAP_SIDE
     cap_x, cap_y = max(pmos_right, resistor_x + 30.0) + 2.0, row_b
     place(top, "cmim", {"w": f"{side}u", "l": f"{side}u"}, cap_x, cap_y)
-    rect(top, METAL5, cap_x + 2.0, tracks["VSS"], cap_x + 4.0, cap_y)
-    vias(top, VIA4, cap_x + 2.0, tracks["VSS"], cap_x + 4.0, tracks["VSS"] + TRACK)
+    plate = tracks["VSS"][-1]
+    rect(top, METAL5, cap_x + 2.0, plate, cap_x + 2.0 + STRAP, cap_y)
+    vias(top, VIA4, cap_x + 2.0, plate, cap_x + 2.0 + STRAP, plate + TRACK)
+    landings.append(("strap", "VSS", (cap_x + 3.0, plate, plate + TRACK)))
     island = (cap_x + side + 2.0, cap_y + 20.0, cap_x + side + 6.0, cap_y + 25.0)
     rect(top, TOP_METAL1, cap_x + side - 5.0, island[1], island[2], island[3])
     rect(top, METAL5, *island)
@@ -529,25 +536,38 @@ def draw_ota(layout):
         for row in range(4):
             left, bottom = island[0] + 0.52 + column * 1.1, island[1] + 0.52 + row * 1.1
             rect(top, TOP_VIA1, left, bottom, left + 0.42, bottom + 0.42)
-    rect(top, METAL5, cap_x + side + 3.0, tracks["refs"], cap_x + side + 5.0, island[1])
-    vias(top, VIA4, cap_x + side + 3.0, tracks["refs"], cap_x + side + 5.0, tracks["refs"] + TRACK)
-    block_right = cap_x + side + 7.0
+    refs = tracks["refs"][0]
+    rect(top, METAL5, cap_x + side + 3.0, refs, cap_x + side + 3.0 + STRAP, island[1])
+    vias(top, VIA4, cap_x + side + 3.0, refs, cap_x + side + 3.0 + STRAP, refs + TRACK)
+    landings.append(("strap", "refs", (cap_x + side + 4.0, refs, refs + TRACK)))
 
-    # bus, one Metal4 track a net, ports labelled at the left end
-    for net, y in tracks.items():
-        rect(top, METAL4, -1.0, y, block_right, y + TRACK)
+    # bus, one Metal4 track a net (VSS twice), each from its first landing to
+    # just past its last; port tracks start at the left edge, where they are labelled
+    reach = {}
+    for side, net, (x_stub, _, _) in landings:
+        half = STRAP / 2 if side == "strap" else STUB / 2
+        low, high = reach.get(net, (x_stub - half, x_stub + half))
+        reach[net] = (min(low, x_stub - half), max(high, x_stub + half))
+    for net, ys in tracks.items():
+        low, high = reach[net]
+        left = -1.0 if net in OTA_PORTS else snap(low - 0.2)
+        right = snap(high + 0.2)
+        for y in ys:
+            rect(top, METAL4, left, y, right, y + TRACK)
         if net in OTA_PORTS:
-            port(top, METAL4, net, -1.0, y, 1.0, y + TRACK)
+            port(top, METAL4, net, -1.0, ys[0], 1.0, ys[0] + TRACK)
 
-    # stubs: Metal3 up from the nmos row, Metal5 down from the pmos rows
+    # stubs: Metal3 up from the nmos row, Metal5 down from the pmos rows; a
+    # stub from below lands on every track of its net that it passes
     for side, net, (x_stub, y1, y2) in landings:
         x1, x2 = x_stub - STUB / 2, x_stub + STUB / 2
-        track = tracks[net]
         if side == "below":
-            rect(top, METAL3, x1, y1, x2, track + TRACK)
+            rect(top, METAL3, x1, y1, x2, tracks[net][-1] + TRACK)
             vias(top, VIA2, x1, y1, x2, y2, margin_x=0.105)
-            vias(top, VIA3, x1, track, x2, track + TRACK, margin_x=0.105)
-        else:
+            for track in tracks[net]:
+                vias(top, VIA3, x1, track, x2, track + TRACK, margin_x=0.105)
+        elif side == "above":
+            track = tracks[net][-1]
             for metal, cut in ((METAL3, VIA2), (METAL4, VIA3)):
                 rect(top, metal, x1, y1, x2, y2)
                 vias(top, cut, x1, y1, x2, y2, margin_x=0.105)
