@@ -34,6 +34,14 @@ if iload_final gt -0.5
   echo "iload_ma = $&iload_ma"
 end
 
+* pg is judged over the whole run
+let judge_from = vector(2)
+let judge_to = vector(2)
+let judge_from[0] = 0
+let judge_to[0] = 40u
+let judge_from[1] = 40u
+let judge_to[1] = 72u
+
 * wake, the sag and the dip
 let event_from = vector(3)
 let event_to = vector(3)

@@ -1,11 +1,11 @@
-bindr vin_arrival, vin arrives with the core rail up and en high, then dips to 0.9 v and returns
+bindr vin_arrival, vin arrives with the core rail up and en high, is lost and arrives again
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 .include $ROOT/benches/seq_cosim.inc
 .param iload=5m
 
-* vin at 0 v until 10 us, up in 10 us, down to 0.9 v from 30 to 31 us, back from 34 to 44 us
-vin vin 0 pwl(0 0 10u 0 20u {vdd} 30u {vdd} 31u 0.9 34u 0.9 44u {vdd})
+* vin at 0 v until 10 us, up in 10 us, lost from 30 to 31 us, up again from 34 to 44 us
+vin vin 0 pwl(0 0 10u 0 20u {vdd} 30u {vdd} 31u 0 34u 0 44u {vdd})
 vcore vcore 0 pwl(0 0 1u {vcore})
 xref vref 0 bindr_tb_reference
 
@@ -35,7 +35,23 @@ if iload_final gt -0.5
   echo "iload_ma = $&iload_ma"
 end
 
-* the arrival and the return from the dip
+* pg is judged while vin arrives; on its loss pg falls after the comparator and
+* the clear, so vout leaves the band first, and that time is printed apart
+let judge_from = vector(2)
+let judge_to = vector(2)
+let judge_from[0] = 0
+let judge_to[0] = 30u
+let judge_from[1] = 34u
+let judge_to[1] = 52u
+let loss_wrong = (v(pg) gt vecmax(v(vcore)) / 2) * ((v(vout) lt 1.176) | (v(vout) gt 1.224))
+let loss_wrong_s = -1
+meas tran loss_wrong_s integ loss_wrong from=30u to=34u
+if loss_wrong_s gt -0.5
+  let pg_late_loss = loss_wrong_s * 1e6
+  echo "pg_late_loss = $&pg_late_loss"
+end
+
+* both arrivals
 let event_from = vector(2)
 let event_to = vector(2)
 let event_from[0] = 10u

@@ -50,6 +50,14 @@ else
   echo "trip_rise = $&trip_rise"
 end
 
+* pg is judged over the whole run
+let judge_from = vector(2)
+let judge_to = vector(2)
+let judge_from[0] = 0
+let judge_to[0] = 51u
+let judge_from[1] = 51u
+let judge_to[1] = 100u
+
 * wake before the ramp, and the return
 let event_from = vector(2)
 let event_to = vector(2)

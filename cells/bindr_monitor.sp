@@ -20,9 +20,15 @@ xoutn POR_N dlyb VSS VSS sg13_lv_nmos w=1u l=0.13u
 * shifters' reset in the vin domain
 * por_n high is vcore itself, so this inverter trips on vcore too, and must trip
 * below the reset's own falling trip at every corner: 0.37 to 0.62 v against 0.47 to 0.73 v
-xrstp RST VSS VIN VIN sg13_hv_pmos w=0.5u l=110u  ; about 0.07 ua from vin, needs no bias
-xrstn RST POR_N VSS VSS sg13_hv_nmos w=4u l=0.45u  ; wide and short, trips in weak inversion
-xrstc VIN RST cap_cmim w=10e-6 l=10e-6  ; 150 ff, holds rst up while vin ramps with vcore at 0 v
+xrstp rsts VSS VIN VIN sg13_hv_pmos w=0.5u l=110u  ; about 0.07 ua from vin, needs no bias
+xrstn rsts POR_N VSS VSS sg13_hv_nmos w=4u l=0.45u  ; wide and short, trips in weak inversion
+xrstc VIN rsts cap_cmim w=4e-6 l=4e-6  ; 24 ff, holds rsts up while vin ramps with vcore at 0 v
+
+* two inverters, so the weak pull-up sees one gate and rst moves in a few ns
+xrsbp rstb rsts VIN VIN sg13_hv_pmos w=1u l=0.45u
+xrsbn rstb rsts VSS VSS sg13_hv_nmos w=1u l=0.45u
+xrsop RST rstb VIN VIN sg13_hv_pmos w=2u l=0.45u
+xrson RST rstb VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * vin divider, 29 rhigh units with the tap 10 above vss
 * present shorts the top unit, so the trips are 0.5 v x 29/10 rising and 0.5 v x 28/10 falling
@@ -61,23 +67,28 @@ xmfoot foot EN VSS VSS sg13_hv_nmos w=4u l=0.45u  ; opens the divider in power-d
 xmhyst top okb VIN VIN sg13_hv_pmos w=4u l=0.4u  ; shorts the top unit while vin is present, 5 % of a unit when on
 
 * comparator, pair on the tap and the reference in its own well
+* gain is high for present, so a comparator without bias, at low vin, reads not present
 xmbias IB IB VIN VIN sg13_hv_pmos w=4u l=2u
 xmtail tail IB VIN VIN sg13_hv_pmos w=4u l=2u  ; 1 ua, 0.16 v from vin at slow with vin at 1.40 v
-xmtap mirror tap tail tail sg13_hv_pmos w=10u l=1u  ; 10 um2, 1.4 mv of offset at one sigma, small so the tail settles early
-xmref stage VREF tail tail sg13_hv_pmos w=10u l=1u
+xmtap stage tap tail tail sg13_hv_pmos w=10u l=1u  ; 10 um2, 1.4 mv of offset at one sigma, small so the tail settles early
+xmref mirror VREF tail tail sg13_hv_pmos w=10u l=1u
 xmmd mirror mirror VSS VSS sg13_hv_nmos w=3u l=3u
 xmmo stage mirror VSS VSS sg13_hv_nmos w=3u l=3u
 xmgn gain stage VSS VSS sg13_hv_nmos w=6u l=3u  ; twice the mirror for its 1 ua, so stage rests at the mirror's vgs
 xmgp gain IB VIN VIN sg13_hv_pmos w=4u l=2u
-xmhold gain VSS VIN VIN sg13_hv_pmos w=0.5u l=110u  ; about 0.07 ua, reads not present while the bias is missing at low vin
-xi1p ok gain VIN VIN sg13_hv_pmos w=1u l=0.45u
-xi1n ok gain VSS VSS sg13_hv_nmos w=1u l=0.45u
-xi2p okb ok VIN VIN sg13_hv_pmos w=1u l=0.45u
-xi2n okb ok VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmhold gain VIN VSS VSS sg13_hv_nmos w=0.5u l=50u  ; weak, holds gain low while the bias is missing
+xi1p okb gain VIN VIN sg13_hv_pmos w=1u l=0.45u
+xi1n okb gain VSS VSS sg13_hv_nmos w=1u l=0.45u
+xi2p ok okb VIN VIN sg13_hv_pmos w=1u l=0.45u
+xi2n ok okb VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * off state
+* stage keeps its charge once the bias stops, so it is emptied as well
+xenp enb EN VIN VIN sg13_hv_pmos w=1u l=0.45u
+xenn enb EN VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmoffb IB EN VIN VIN sg13_hv_pmos w=1u l=0.45u
-xmoffg gain EN VIN VIN sg13_hv_pmos w=1u l=0.45u
+xmoffs stage enb VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmoffg gain enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * into vcore, an absent vin leaves the pull-down off and reads as not present
 xmcross low ok VSS VSS sg13_hv_nmos w=1u l=0.45u
