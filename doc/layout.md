@@ -44,10 +44,9 @@ The only n+ diffusion in the cell is the guard rings, and they lie inside the n-
 | LVS | match, with the 240 extracted fingers merged into the schematic's 12 devices |
 | Extraction | 1144 fF in all: VIN to VOUT 587 fF, GATE to VIN 435 fF, GATE to VOUT 104 fF, 19 fF to the substrate |
 | pass_ron row, extracted | met at every corner and both temperature ends (table below) |
-| Own rule rows | not judged by signoff; `make rules` counts no violation (see below) |
 | Planted fault pass_tie_open | caught by LVS |
 
-The verdict is SIGNOFF OPEN, because the own rule rows stand in signoff/pending.
+The verdict is SIGNOFF PASS (`signoff run signoff/pass.toml` at commit 6f24195). LU.b and the wide-metal spacing are checked by `make rules`, and the antenna rules by `make antenna` (see below), both outside signoff.
 
 The pass_ron bench (benches/pass_ron.sp) holds the gate at VSS through 10 kΩ, sets 5 mA through a kit hv NMOS mirror sink and prints (VIN − VOUT)/I. The row's limit is 8 Ω, which keeps the full-on drop at 5 mA at 40 mV or less against the 300 mV between the lowest VIN and VOUT. The row runs at −40 C and 85 C at every corner, since the resistance is highest at the slow process with the lowest supply and the highest temperature, a crossing that the locked corners do not visit.
 
@@ -73,9 +72,21 @@ scripts/rules.py measures two of the kit's rules on a GDS and prints the number 
 
 For LU.b, N+ is Activ outside pSD and nSD:block, and a substrate tie is P+ Activ outside the n-well with a contact on it. Each tie is grown by a 256-sided polygon inscribed in a circle of 20 µm, which falls short by 2 nm at most and never reaches too far. Every piece of N+ left outside these areas counts once. For the spacing rules, the parts of a layer wider than the rule's width are found by an opening. Space and notch pairs closer than the rule's space, with a parallel run above its run, count where one side is the edge of such a wide part for more than the run. Each merged marker counts once. The 0.6 µm case is applied to Metal1 as well, as the kit's M1.f does.
 
-A missing, unreadable or empty GDS, or a top cell that is not in it, ends the script with exit status 2 and no figure. With `--require-zero` it exits 1 on any violation, which is how `make rules` checks every drawn block. tests/test_rules.py draws small layouts at test time from tests/cases/rule_cases.py, a clean and a violating case of each rule with the boundary values on both sides, and checks the figures and the failures.
+A missing, unreadable or empty GDS, or a top cell that is not in it, ends the script with exit status 2 and no figure. With `--require-zero` it exits 1 on any violation, which is how `make rules` checks every drawn block in CI. tests/test_rules.py draws small layouts at test time from tests/cases/rule_cases.py, a clean and a violating case of each rule with the boundary values on both sides, and checks the figures and the failures.
 
-signoff cannot judge these rows in an analog configuration. It drops the figures of a command bench that does not read $SIGNOFF_NETLIST, and `[decks] own` is a setting of kind block only. The rows therefore stand in signoff/pending as tool rows, and `make rules` is the check that runs in their place.
+These figures are not rows of the analog configurations. signoff drops the figures of a command bench that does not read $SIGNOFF_NETLIST, and `[decks] own` is a setting of kind block only, so such rows could never pass there.
+
+## Antenna rules
+
+`make antenna` runs the kit's antenna deck (rule_decks/antenna.drc of the kit's KLayout DRC, one thread) on every block in DRAWN through scripts/antenna.py, with the switches that the kit's run_drc.py passes. The script reads the deck's report from build/antenna and prints the number of violations of each rule. It exits 1 on any violation and 2 when the GDS or the kit is missing, when KLayout ends with an error, or when the report is missing, unreadable, names another top cell or lacks any of the deck's 31 rules (Ant.a to Ant.i, with Ant.b to Ant.f at every metal and via level). The target checks every block before it fails. CI runs it after `make extracted rules`.
+
+tests/test_antenna.py runs the deck on small layouts drawn at test time: a 0.5 µm² gate on a Metal4 line of 60 µm² (ratio 120) and of 120 µm² (ratio 240, over the 200 of Ant.b), and the long line with a contacted N+ diffusion as its diode. It also checks the script on missing, truncated and incomplete reports.
+
+| Block | Violations (`make antenna`, commit 6f24195) |
+|---|---|
+| bindr_pass | 0 |
+| bindr_driver | 0 |
+| bindr_ota | 0 |
 
 ## Planted fault
 
@@ -102,11 +113,13 @@ The mirror diode (30 fingers) and the sense device (one finger) are rfpmosHV cel
 
 # OTA layout
 
-The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 634.69 by 99.93 µm (63425 µm², `make layout` at commits 327ac8c and 5c6b310; the wider bleed devices and the longer pair fit within the span that the soft-start capacitor sets).
+The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 638.09 by 102.33 µm (65296 µm², `make layout` at commit 6f24195).
 
 ![bindr_ota, NMOS row at the bottom, bus in the middle, PMOS rows and the soft-start capacitor above](bindr_ota.png)
 
-Every NMOS stands in one row under a bus of 22 Metal4 tracks, one for each net, and every PMOS in a row above it. Each device lands its source, drain and gate on Metal2, and a stub to its net's track rises on Metal3 from the NMOS row and descends on Metal5 from the PMOS row. Single short fingers land on their widened strips instead of bars. One ThickGateOx rectangle covers the NMOS row, and a ptap1 strip under it carries VSS.
+Every NMOS stands in one row under a bus of 24 Metal4 tracks, and every PMOS in a row above it. Each device lands its source, drain and gate on Metal2, and a stub to its net's track rises on Metal3 from the NMOS row and descends on Metal5 from the PMOS row. Single short fingers land on their widened strips instead of bars. One ThickGateOx rectangle covers the NMOS row, and a ptap1 strip under it carries VSS.
+
+From the NMOS row up, the tracks are VIN, REF, FB, VSS, OUT, VSS, CC, IB, IADAPT, EN, REL, enb, relb, refsw, refs, tail, nb, nc, pb, pd, iad, pa, pt and ga. VSS has two tracks, so that OUT (x) is never the neighbour of FB or CC, and every VSS stub from the NMOS row lands on both. A track runs from its net's first landing to 0.2 µm past its last, and the track of a port starts at the left edge, where it is labelled. Short tracks also keep the gates of EN and REL, which have no diffusion on their net inside the block, within the antenna rules. The cumulative ratio up to TopMetal2 is 70 on EN and 29 on REL, against 200.
 
 Matched devices are split into units and placed in a symmetric order with a shorted dummy at each end. Dummies have drain, gate and source on the well or substrate net, so LVS drops them.
 
@@ -117,13 +130,21 @@ Matched devices are split into units and placed in a symmetric order with a shor
 | adaptive sinks xmna1/xmna2 | D A B B A A B B A D | 30 µm, 2 fingers, l = 8 µm |
 | mirror xmp3/xmp4 | D A B B A D | 16 µm, one finger, l = 1 µm |
 
-The input pair has its own n-well, tied to tail by an ntap1 strip along its top. Every other PMOS shares one n-well tied to VIN in the same way. The soft-start resistor is drawn as twelve series rppd segments of 15.835 µm beside the NMOS row. The 3.9 pF cap_cmim (51.3 µm square) stands right of the PMOS rows, with its Metal5 bottom plate on VSS and its top plate reaching the refs track through TopVia1.
+The input pair has its own n-well, tied to tail by an ntap1 strip along its top. Every other PMOS shares one n-well tied to VIN in the same way. The soft-start resistor is drawn as twelve series rppd segments of 15.835 µm beside the NMOS row. Its switch xmsw (20 µm, two fingers) stands near the left end of the NMOS row beside the clamp xmss, so that the REF and REL tracks stay short, and the refsw track runs from it to the resistor. The 3.9 pF cap_cmim (51.3 µm square) stands right of the PMOS rows, with its Metal5 bottom plate on the upper VSS track and its top plate reaching the refs track through TopVia1.
+
+Extracted capacitance of the loop's nodes (`make extracted` at commit 6f24195, Magic, capacitance only):
+
+| Net | Total | To VSS | To the other two of FB, OUT, CC |
+|---|---|---|---|
+| OUT (x) | 196.0 fF | 124.9 fF | FB 7.5 fF, CC 2.9 fF |
+| CC | 210.7 fF | 111.6 fF | OUT 2.9 fF, FB 0.7 fF |
+| FB | 82.8 fF | 35.6 fF | OUT 7.5 fF, CC 0.7 fF |
 
 The ports (VIN, VSS, REF, FB, OUT, CC, IB, IADAPT, EN, REL) are labelled on their Metal4 tracks at the left edge.
 
 # Driver and OTA verification
 
-signoff/driver.toml and signoff/ota.toml check each block alone, with capacitance extracted ("c"). Both pass DRC and LVS. The LU.b and wide-metal rows stand in signoff/pending for the reason given for the pass device, and `make rules` counts no violation on either block.
+signoff/driver.toml and signoff/ota.toml check each block alone, with capacitance extracted ("c"). Both end SIGNOFF PASS (`signoff run` of each at commit 6f24195). `make rules` and `make antenna` count no violation on either block.
 
 The driver_g2 bench (benches/driver_g2.sp) drives IN through 4 kΩ, loads GATE with twelve pass-device instances whose drain is held at 1.2 V and sweeps IN. It prints G2, the slope of the pass current against the IN voltage, where that current crosses 5 mA. The row asks for 15 to 30 mS.
 
@@ -135,8 +156,8 @@ The ota_gain bench (benches/ota_gain.sp) loads OUT with the zero resistor and C_
 | slow, 1.5 V, −40 C | 19.1 mS | 45.2 dB |
 | fast, 1.8 V, 85 C | 21.1 mS | 41.0 dB |
 
-G2 from `signoff run signoff/driver.toml` at commit 327ac8c; the OTA's gain from `signoff run signoff/ota.toml` at commit 5c6b310, after the input pair grew from 0.6 to 1 µm in length (doc/notes/load-regulation.md).
+Both from `signoff run` of signoff/driver.toml and signoff/ota.toml at commit 6f24195.
 
 ## Adding a block
 
-A block gets a drawing function in scripts/draw_layout.py that returns its top cell, named as the block, and an entry in the script's BLOCKS table. Its name goes into DRAWN in the Makefile, so that `make layout` checks its GDS and `make rules` measures it, and into PICTURES in scripts/draw_picture.py for its picture.
+A block gets a drawing function in scripts/draw_layout.py that returns its top cell, named as the block, and an entry in the script's BLOCKS table. Its name goes into DRAWN in the Makefile, so that `make layout` checks its GDS and `make rules` and `make antenna` check it, and into PICTURES in scripts/draw_picture.py for its picture.
