@@ -4,8 +4,14 @@
 * instance of this subcircuit (a second one crashes ngspice)
 .subckt bindr_seq_tb CLK EN POR_N VIN_OK VCORE VSS EN_BIAS EN_OTA RELEASE PG
 
-* pins to logic at half the core rail
-apins [%vd(VIN_OK VSS) %vd(POR_N VSS) %vd(EN VSS) %vd(CLK VSS)] [vin_ok_d por_n_d en_d clk_d] seq_pin
+* pins to logic at half the core rail as it is, so a sag reads a pin at vcore as high,
+* down to half the nominal rail;
+* each pin is scaled to the nominal rail before the bridge
+bvin_ok vin_ok_s VSS v = v(VIN_OK, VSS) * {vcore} / max(v(VCORE, VSS), {vcore} / 2)
+bpor_n por_n_s VSS v = v(POR_N, VSS) * {vcore} / max(v(VCORE, VSS), {vcore} / 2)
+ben en_s VSS v = v(EN, VSS) * {vcore} / max(v(VCORE, VSS), {vcore} / 2)
+bclk clk_s VSS v = v(CLK, VSS) * {vcore} / max(v(VCORE, VSS), {vcore} / 2)
+apins [%vd(vin_ok_s VSS) %vd(por_n_s VSS) %vd(en_s VSS) %vd(clk_s VSS)] [vin_ok_d por_n_d en_d clk_d] seq_pin
 .model seq_pin adc_bridge in_low={vcore/2} in_high={vcore/2} rise_delay=50p fall_delay=50p
 
 * rtl, delay of a flop's clock to output

@@ -1,11 +1,11 @@
-bindr vin_arrival, vin arrives with the core rail up and en high, is lost and arrives again
+bindr vin_arrival, vin arrives with the core rail up and en high, is lost in 10 us and arrives again
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 .include $ROOT/benches/seq_cosim.inc
 .param iload=5m
 
-* vin at 0 v until 10 us, up in 10 us, lost from 30 to 31 us, up again from 34 to 44 us
-vin vin 0 pwl(0 0 10u 0 20u {vdd} 30u {vdd} 31u 0 34u 0 44u {vdd})
+* vin at 0 v until 5 us, up in 10 us, lost in 10 us from 25 us, up again from 37 to 47 us
+vin vin 0 pwl(0 0 5u 0 15u {vdd} 25u {vdd} 35u 0 37u 0 47u {vdd})
 vcore vcore 0 pwl(0 0 1u {vcore})
 xref vref 0 bindr_tb_reference
 
@@ -25,39 +25,31 @@ vload vout sink 0
 .control
 set num_threads=1
 save vout vin vcore pg vin_ok vload#branch
-let run_end = 52u
-tran 2n 52u 0 5n
+let run_end = 56u
+tran 2n 56u 0 5n
 
 let iload_final = -1
-meas tran iload_final avg i(vload) from=51u to=52u
+meas tran iload_final avg i(vload) from=55u to=56u
 if iload_final gt -0.5
   let iload_ma = iload_final * 1e3
   echo "iload_ma = $&iload_ma"
 end
 
-* pg is judged while vin arrives; on its loss pg falls after the comparator and
-* the clear, so vout leaves the band first, and that time is printed apart
+* pg is judged over the whole run, the loss as well
 let judge_from = vector(2)
 let judge_to = vector(2)
 let judge_from[0] = 0
-let judge_to[0] = 30u
-let judge_from[1] = 34u
-let judge_to[1] = 52u
-let loss_wrong = (v(pg) gt vecmax(v(vcore)) / 2) * ((v(vout) lt 1.176) | (v(vout) gt 1.224))
-let loss_wrong_s = -1
-meas tran loss_wrong_s integ loss_wrong from=30u to=34u
-if loss_wrong_s gt -0.5
-  let pg_late_loss = loss_wrong_s * 1e6
-  echo "pg_late_loss = $&pg_late_loss"
-end
+let judge_to[0] = 25u
+let judge_from[1] = 25u
+let judge_to[1] = 56u
 
 * both arrivals
 let event_from = vector(2)
 let event_to = vector(2)
-let event_from[0] = 10u
-let event_to[0] = 30u
-let event_from[1] = 34u
-let event_to[1] = 52u
+let event_from[0] = 5u
+let event_to[0] = 25u
+let event_from[1] = 37u
+let event_to[1] = 56u
 .include $ROOT/benches/supply_check.ctl
 .endc
 .end

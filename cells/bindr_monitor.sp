@@ -67,27 +67,28 @@ xmfoot foot EN VSS VSS sg13_hv_nmos w=4u l=0.45u  ; opens the divider in power-d
 xmhyst top okb VIN VIN sg13_hv_pmos w=4u l=0.4u  ; shorts the top unit while vin is present, 5 % of a unit when on
 
 * comparator, pair on the tap and the reference in its own well
-* gain is high for present, so a comparator without bias, at low vin, reads not present
+* gain is pulled up by a copy of the reference side's current and down by a copy of
+* the tap side's, so with the pair out of headroom at low vin nothing lifts it, and it
+* reads not present
 xmbias IB IB VIN VIN sg13_hv_pmos w=4u l=2u
 xmtail tail IB VIN VIN sg13_hv_pmos w=4u l=2u  ; 1 ua, 0.16 v from vin at slow with vin at 1.40 v
-xmtap stage tap tail tail sg13_hv_pmos w=10u l=1u  ; 10 um2, 1.4 mv of offset at one sigma, small so the tail settles early
+xmtap sense tap tail tail sg13_hv_pmos w=10u l=1u  ; 10 um2, 1.4 mv of offset at one sigma, small so the tail settles early
 xmref mirror VREF tail tail sg13_hv_pmos w=10u l=1u
-xmmd mirror mirror VSS VSS sg13_hv_nmos w=3u l=3u
-xmmo stage mirror VSS VSS sg13_hv_nmos w=3u l=3u
-xmgn gain stage VSS VSS sg13_hv_nmos w=6u l=3u  ; twice the mirror for its 1 ua, so stage rests at the mirror's vgs
-xmgp gain IB VIN VIN sg13_hv_pmos w=4u l=2u
-xmhold gain VIN VSS VSS sg13_hv_nmos w=0.5u l=50u  ; weak, holds gain low while the bias is missing
+xmsd sense sense VSS VSS sg13_hv_nmos w=4u l=4u  ; 16 um2 each, 0.9 mv at the input at one sigma
+xmmd mirror mirror VSS VSS sg13_hv_nmos w=4u l=4u
+xmdown gain sense VSS VSS sg13_hv_nmos w=4u l=4u
+xmcopy lift mirror VSS VSS sg13_hv_nmos w=4u l=4u
+xmld lift lift VIN VIN sg13_hv_pmos w=4u l=2u
+xmup gain lift VIN VIN sg13_hv_pmos w=4u l=2u
 xi1p okb gain VIN VIN sg13_hv_pmos w=1u l=0.45u
 xi1n okb gain VSS VSS sg13_hv_nmos w=1u l=0.45u
 xi2p ok okb VIN VIN sg13_hv_pmos w=1u l=0.45u
 xi2n ok okb VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * off state
-* stage keeps its charge once the bias stops, so it is emptied as well
 xenp enb EN VIN VIN sg13_hv_pmos w=1u l=0.45u
 xenn enb EN VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmoffb IB EN VIN VIN sg13_hv_pmos w=1u l=0.45u
-xmoffs stage enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmoffg gain enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * into vcore, an absent vin leaves the pull-down off and reads as not present

@@ -6,7 +6,7 @@ xmrlp relb REL VIN VIN sg13_hv_pmos w=1u l=0.45u
 xmrln relb REL VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * soft-start reference
-xmsw refsw REL REF VSS sg13_hv_nmos w=20u l=0.45u ng=2  ; open until release, so the clamp draws nothing from the shared reference; 0.8 kohm at slow
+xmsw refsw REL REF VSS sg13_hv_nmos w=4u l=0.45u  ; open until release, so the clamp draws nothing from the shared reference; small, since its channel charge kicks the shared reference at each edge of rel, and 4 kohm at slow is 4 % of the soft start
 xrss refsw refs VSS rppd w=0.5e-6 l=190e-6  ; 100 kohm
 xcss refs VSS cap_cmim w=51.3e-6 l=51.3e-6  ; 3.9 pf, 390 ns with the resistor: at least 300 ns at ss devices with bcs passives against overshoot, at most 580 ns at slow to settle before pg
 xmss refs relb VSS VSS sg13_hv_nmos w=2u l=0.45u

@@ -348,7 +348,7 @@ OTA_NMOS = [
     ("xmenn", 1, 0.45, 1, "enb", "EN", "VSS"),
     ("xmrln", 1, 0.45, 1, "relb", "REL", "VSS"),
     ("xmss", 2, 0.45, 1, "refs", "relb", "VSS"),
-    ("xmsw", 20, 0.45, 2, "refsw", "REL", "REF"),
+    ("xmsw", 4, 0.45, 1, "refsw", "REL", "REF"),
     ("xmxcl", 2, 0.45, 1, "OUT", "relb", "VSS"),
     ("xmoff4", 2, 0.45, 1, "nb", "enb", "VSS"),
     ("xmoff5", 2, 0.45, 1, "nc", "enb", "VSS"),

@@ -135,7 +135,7 @@ def regulator(index, load, vin_ac=0, dut="bindr", dut_kind="x"):
             f"xsupply{n} vin{n} vcore{n} vref{n} 0 bindr_tb_supplies vin_ac={vin_ac}",
             f"ren{n} ena{n} vcore{n} 1k",
             f"xen{n} vcore{n} 0 ena{n} ena{n} ena{n} en_bias{n} en_ota{n} release{n} bindr_tb_enables",
-            f"{dut_kind}dut{n} vin{n} 0 vout{n} vref{n} vcore{n} en_bias{n} en_ota{n} release{n} {dut}",
+            f"{dut_kind}dut{n} vin{n} 0 vout{n} vref{n} vcore{n} en_bias{n} en_ota{n} release{n} por_n{n} vin_ok{n} {dut}",
             f"iset{n} 0 set{n} {source}",
             f"xsink{n} sink{n} set{n} 0 bindr_tb_sink",
             f"vload{n} vout{n} sink{n} 0"]

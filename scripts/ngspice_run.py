@@ -10,6 +10,9 @@ KIT_OSDI = f"{KIT}/libs.tech/ngspice/osdi"
 KIT_STDCELL = f"{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+# every operating point as a power-up, as signoff/bindr.toml sets for the benches
+OPERATING_POINT = "optran 0 0 0 10n 30u 0"
+
 # ngspice exits with 0 after most errors and after ignoring a bad netlist line
 ERRORS = r"error|ignored|aborted"
 
@@ -22,6 +25,7 @@ def write_spiceinit(folder, pdk_root, extra_osdi=()):
     """The folder's .spiceinit: one thread, and the kit's models and any others compiled by OpenVAF."""
     osdi = Path(pdk_root) / KIT_OSDI
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI_MODELS]
+    init.append(OPERATING_POINT)
     init += [f"osdi {Path(path).resolve()}" for path in extra_osdi]
     (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
 
