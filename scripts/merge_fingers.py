@@ -7,8 +7,10 @@ place of 100. Fingers with the same model, length and terminals (source and
 drain either way round) become one device with the summed width, ng set to
 the count and the summed junction areas and perimeters, in instances of 20
 fingers at most as in the schematic; one instance of 240 rf fingers sent the
-gate measurement's servo to the transient fallback. Capacitors, resistors and
-every other line pass through unchanged.
+gate measurement's servo to the transient fallback. A mirrored finger, whose
+drain is the first finger's source, adds its drain area and perimeter to the
+merged source and its source ones to the merged drain. Capacitors, resistors
+and every other line pass through unchanged.
 
 usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 """
@@ -17,6 +19,7 @@ import sys
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+MIRRORED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 MAX_FINGERS = 20
 
 
@@ -42,6 +45,13 @@ def parse_mos(line):
         raise ValueError(f"a device already carries ng or m: {line}")
     drain, gate, source, bulk = words[1:5]
     return {"name": words[0], "nets": (drain, gate, source, bulk), "model": words[5], "params": params}
+
+
+def finger_param(finger, source, key):
+    # a mirrored finger's drain is the merged device's source
+    if finger["nets"][0] == source:
+        key = MIRRORED.get(key, key)
+    return finger["params"][key]
 
 
 def merge(lines):
@@ -76,7 +86,7 @@ def merge(lines):
             params = dict(first["params"])
             for key in SUMMED:
                 if key in params:
-                    params[key] = f"{sum(value(f['params'][key]) for f in chunk):.6g}"
+                    params[key] = f"{sum(value(finger_param(f, source, key)) for f in chunk):.6g}"
             words = [first["name"], drain, gate, source, bulk, first["model"]]
             words += [f"{k}={v}" for k, v in params.items()]
             words.append(f"ng={len(chunk)}")
