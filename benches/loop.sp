@@ -24,12 +24,9 @@ vload vout sink 0
 
 .control
 set num_threads=1
-let loads = vector(4)
-let loads[1] = 0.1m
-let loads[2] = 0.5m
-let loads[3] = 5.02m
+compose loads values 0 0.1m 0.25m 0.5m 1m 1.5m 2m 3m 5.05m
 let step = 0
-while step < 4
+while step < length(loads)
   let il = loads[step]
 
   * gate drive from a second point 10 % and 10 ua heavier. the diode carries

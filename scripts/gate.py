@@ -21,8 +21,15 @@ KIT_MODELS = f"{KIT}/libs.tech/ngspice/models"
 CELL = "bindr_pass"
 DEVICE = "sg13_hv_pmos"
 
+# the loads of benches/loop.sp, in its order
+LOADS = (0.0, 0.1e-3, 0.25e-3, 0.5e-3, 1e-3, 1.5e-3, 2e-3, 3e-3, 5e-3)
+
+# bounds on the loop bench's printed load about each of these; its sink reads 7 uA
+# over the set 0.1 mA, and the last load is set at 5.05 mA
+LOAD_TOLERANCE = 0.05
+LOAD_OFFSET = 10e-6
+
 # the minimum-current sink (100 uA) and the divider (10 uA) run through the pass device at every load
-LOADS = (0.0, 0.1e-3, 0.5e-3, 5e-3)
 STANDING_CURRENT = 110e-6
 LOOP_DECK = ROOT / "benches/loop.sp"
 DRAIN_VOLTAGE = 1.2
@@ -435,14 +442,18 @@ def write_loop_deck(path, header, netlist, pdk_root):
 
 def read_loop_figures(path, loads=LOADS):
     """The loop bench's unity-gain frequency and gate drive resistance at each load, in load order."""
-    figures = {"ugf": [], "r_drive_ohm": []}
+    figures = {"iload_ma": [], "ugf": [], "r_drive_ohm": []}
     for line in Path(path).read_text().splitlines():
-        match = re.match(r"^(ugf|r_drive_ohm)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"^(iload_ma|ugf|r_drive_ohm)\s*=\s*(\S+)\s*$", line)
         if match:
             figures[match.group(1)].append(spice_number(match.group(2)))
     for name, values in figures.items():
         if len(values) != len(loads):
             raise SimulationError(f"{path}: {len(values)} values of {name}, expected {len(loads)}")
+    for load, printed in zip(loads, figures["iload_ma"]):
+        if abs(printed / 1e3 - load) > LOAD_TOLERANCE * load + LOAD_OFFSET:
+            raise SimulationError(f"{path}: the loop bench ran at {printed:.4g} mA where {1e3 * load:g} mA "
+                                  "was expected, so its loads and the gate command's differ")
     return [(1e6 * ugf, r_drive) for ugf, r_drive in zip(figures["ugf"], figures["r_drive_ohm"])]
 
 

@@ -192,3 +192,50 @@ def test_ignored_netlist_line_fails(tmp_path):
     deck.write_text("ignored line\nvin a 0 1\nrload a 0 1k\nrbad a 0\n.control\nop\n.endc\n.end\n")
     with pytest.raises(gate.SimulationError, match="ignored"):
         gate.run_ngspice(deck, os.environ["PDK_ROOT"])
+
+
+# loads of the loop bench
+
+def loop_log(path, loads_ma):
+    lines = []
+    for index, load in enumerate(loads_ma):
+        lines += [f"iload_ma = {load:.10e}", f"r_drive_ohm = {3000.0 / (1 + index):.10e}",
+                  f"ugf = {1.0 + 0.5 * index:.10e}", f"phase_margin = {60.0:.10e}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def printed_loads():
+    # as the loop bench's sink reads them at the slow corner
+    return [1e-12, 0.1062, 0.2598, 0.5126, 1.0138, 1.5122, 2.0091, 3.0001, 5.0248]
+
+
+def test_loop_figures_at_every_load(tmp_path):
+    figures = gate.read_loop_figures(loop_log(tmp_path / "loop.log", printed_loads()))
+    assert len(figures) == len(gate.LOADS) == 9
+    assert figures[0] == pytest.approx((1e6, 3000.0))
+    assert figures[-1] == pytest.approx((5e6, 3000.0 / 9))
+
+
+def test_loop_log_with_the_old_four_loads_fails(tmp_path):
+    path = loop_log(tmp_path / "loop.log", [0.0, 0.1062, 0.5126, 5.0248])
+    with pytest.raises(gate.SimulationError, match="4 values of iload_ma, expected 9"):
+        gate.read_loop_figures(path)
+
+
+def test_loop_log_with_loads_out_of_order_fails(tmp_path):
+    loads = printed_loads()
+    loads[5], loads[6] = loads[6], loads[5]
+    with pytest.raises(gate.SimulationError, match="ran at 2.009 mA where 1.5 mA was expected"):
+        gate.read_loop_figures(loop_log(tmp_path / "loop.log", loads))
+
+
+def test_loop_bench_sets_the_gate_loads():
+    deck = (ROOT / "benches/loop.sp").read_text().splitlines()
+    composed = [line.split()[3:] for line in deck if line.startswith("compose loads values")]
+    assert len(composed) == 1
+    set_loads = [gate.spice_number(word) for word in composed[0]]
+    assert len(set_loads) == len(gate.LOADS)
+    for set_load, load in zip(set_loads, gate.LOADS):
+        assert set_load >= load
+        assert set_load - load <= gate.LOAD_TOLERANCE * load + gate.LOAD_OFFSET
