@@ -16,7 +16,7 @@ xseq clk en por_n vcore 0 en_bias en_ota release pg bindr_seq_tb
 xdut vin 0 vout vref vcore en_bias en_ota release bindr
 
 * load steps between 0.1 and 5 ma, 500 ns edges
-iset 0 set pwl(0 0.1m 7u 0.1m 7.5u 5m 11.5u 5m 12u 0.1m 16u 0.1m 16.5u 5m 20.5u 5m 21u 0.1m 33u 0.1m 33.5u 5m)
+iset 0 set pwl(0 0.1m 7u 0.1m 7.5u 5.05m 11.5u 5.05m 12u 0.1m 16u 0.1m 16.5u 5.05m 20.5u 5.05m 21u 0.1m 33u 0.1m 33.5u 5.05m)
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0
 

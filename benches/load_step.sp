@@ -11,7 +11,7 @@ xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
 xdut vin 0 vout vref vcore en_bias en_ota release bindr
 
 * load: step up at 3 us, down at 8.5 us, kick of 0.2 ma at 14 us
-iset 0 set pwl(0 0.1m 3u 0.1m 3.5u 5m 8.5u 5m 9u 0.1m 14u 0.1m 14.01u 0.3m 17u 0.3m 17.01u 0.1m)
+iset 0 set pwl(0 0.1m 3u 0.1m 3.5u 5.05m 8.5u 5.05m 9u 0.1m 14u 0.1m 14.01u 0.3m 17u 0.3m 17.01u 0.1m)
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0
 
@@ -118,8 +118,10 @@ else
   else
     let iload_ma = iload_light * 1e3
     let iload_step_ma = iload_heavy * 1e3
+    let step_ma = (iload_heavy - iload_light) * 1e3
     echo "iload_ma = $&iload_ma"
     echo "iload_step_ma = $&iload_step_ma"
+    echo "step_ma = $&step_ma"
     if (vout_light lt 1.164) | (vout_light gt 1.236)
       echo "load_step: vout at 0.1 ma is outside 1.200 v +-3 %, no step figures"
     else

@@ -11,7 +11,7 @@ xen vcore 0 ena ena ena en_bias en_ota release bindr_tb_enables
 xdut vin 0 vout vref vcore en_bias en_ota release bindr
 
 * a resistor would shunt the pass device's r_o and read up to 10 db high, so the load is the mirror
-iset 0 set dc 5m
+iset 0 set dc 5.05m
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0
 

@@ -16,7 +16,7 @@ xseq clk en por_n vcore 0 en_bias en_ota release pg bindr_seq_tb
 xdut vin 0 vout vref vcore en_bias en_ota release bindr
 
 * load set from the start, the mirror carries nothing until vout rises
-.param iload=5m
+.param iload=5.05m
 iset 0 set dc {iload}
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0

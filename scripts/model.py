@@ -30,11 +30,11 @@ from ngspice_run import KIT_STDCELL, SimulationError  # noqa: E402
 MODEL_OSDI = ROOT / "build/bindr_model.osdi"
 
 # the set loads of the .ac runs, the light and heavy levels of the load step
-LOADS = (0.1e-3, 5e-3)
+LOADS = (0.1e-3, 5.05e-3)
 FIT_START = 1e3
 FIT_STOP = 3e8
 POINTS_PER_DECADE = 20
-RON_LOAD = 5e-3
+RON_LOAD = 5.05e-3
 PSRR_POINTS = (("10k", 1e4), ("1m", 1e6))
 
 # worst errors that a fit may leave over its band, above those of the runs at tt, slow and
@@ -44,7 +44,7 @@ MAX_IMPEDANCE_ERROR = 0.25
 MAX_SUPPLY_ERROR = 1.0
 
 # the load step of benches/load_step.sp, cut after the heavy plateau
-STEP_PWL = "pwl(0 0.1m 3u 0.1m 3.5u 5m 8.5u 5m)"
+STEP_PWL = "pwl(0 0.1m 3u 0.1m 3.5u 5.05m 8.5u 5.05m)"
 STEP_STOP = 8.5e-6
 LIGHT = (2.5e-6, 3e-6)
 HEAVY = (8e-6, 8.5e-6)
@@ -354,6 +354,8 @@ def main():
         wait_ngspice(*run_ngspice(folder / "model_fit.sp", pdk_root, [MODEL_OSDI]))
         modelled = read_step(folder / "model_fit.dat")
 
+        figure("iload_ma", 1e3 * step["iload_light"])
+        figure("iload_step_ma", 1e3 * step["iload_heavy"])
         figure("undershoot_transistors_mv", 1e3 * step["undershoot"])
         figure("undershoot_model_mv", 1e3 * modelled["undershoot"])
         figure("undershoot_error", 1e3 * abs(modelled["undershoot"] - step["undershoot"]))
