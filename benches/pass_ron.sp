@@ -8,8 +8,8 @@ rgate gate 0 10k
 
 xdut vin gate vout bindr_pass
 
-* 5 ma into the hv nmos mirror sink
-iset 0 set dc 5.05m
+* 5 ma set into the hv nmos mirror sink
+iset 0 set dc 5m
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0
 

@@ -34,7 +34,7 @@ LOADS = (0.1e-3, 5.05e-3)
 FIT_START = 1e3
 FIT_STOP = 3e8
 POINTS_PER_DECADE = 20
-RON_LOAD = 5.05e-3
+RON_LOAD = 5e-3
 PSRR_POINTS = (("10k", 1e4), ("1m", 1e6))
 
 # worst errors that a fit may leave over its band, above those of the runs at tt, slow and
