@@ -18,7 +18,7 @@ xbuf_ota EN_OTA A_OTA VCORE VSS sg13g2_buf_1
 xbuf_rel RELEASE A_REL VCORE VSS sg13g2_buf_1
 .ends bindr_tb_enables
 
-* load sink, a 1:1 hv nmos mirror fed with the set current at SET. At 1.2 v it gives
+* load sink, a 1:1 hv nmos mirror fed with the set current at SET. at 1.2 v it gives
 * 0.3 to 0.5 % less than a 5 ma set current and 6 to 7 % more than 0.1 ma, so the
 * benches set 5.05 ma for their 5 ma load
 .subckt bindr_tb_sink OUT SET VSS
