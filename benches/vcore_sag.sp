@@ -2,7 +2,7 @@ bindr vcore_sag, the core rail sags to 0.65 v and later dips to 0.3 v, each for 
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 .include $ROOT/benches/seq_cosim.inc
-.param iload=5m
+.param iload=5.05m
 
 vin vin 0 {vdd}
 vcore vcore 0 pwl(0 0 1u {vcore} 8u {vcore} 9u 0.65 29u 0.65 30u {vcore} 40u {vcore} 41u 0.3 61u 0.3 62u {vcore})

@@ -2,7 +2,7 @@ bindr vin_arrival, vin arrives with the core rail up and en high, is lost in 10 
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 .include $ROOT/benches/seq_cosim.inc
-.param iload=5m
+.param iload=5.05m
 
 * vin at 0 v until 5 us, up in 10 us, lost in 10 us from 25 us, up again from 37 to 47 us
 vin vin 0 pwl(0 0 5u 0 15u {vdd} 25u {vdd} 35u 0 37u 0 47u {vdd})

@@ -2,7 +2,7 @@ bindr vin_ramp, vin slowly down to 1.2 v and back at 5 ma
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 .include $ROOT/benches/seq_cosim.inc
-.param iload=5m
+.param iload=5.05m
 
 * wake at the corner's vin, then 8 mv/us from 1.52 v down to 1.2 v and back
 vin vin 0 pwl(0 {vdd} 8u {vdd} 9u 1.52 49u 1.2 51u 1.2 91u 1.52 92u {vdd})
