@@ -1,7 +1,10 @@
-* 0.5 v reference behind its source resistance
+* 0.5 v reference behind its source resistance and its output capacitance.
+* without the capacitance the pin was a node of a few femtofarads behind 10 kohm,
+* where the soft-start switch's edges stopped runs with timestep too small
 .subckt bindr_tb_reference VREF VSS
 vref source VSS 0.5
 rref source VREF 10k
+cref VREF VSS 2p
 .ends bindr_tb_reference
 
 * supplies at the corner's levels, and the reference

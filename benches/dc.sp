@@ -1,10 +1,13 @@
-bindr dc, vout over the load range
+bindr dc, vout over the load range, then vin down to 1.2 v at 5 ma
 .include $ROOT/cells/bindr.sp
 .include $ROOT/benches/bench_parts.inc
 
 * supplies ramp up from zero, because an operating point with the supplies
 * up failed to converge in about one mismatch sample in six
-vin vin 0 pwl(0 0 2u {vdd})
+* and from 30 us vin falls at 20 mv/us to 1.2 v at 5 ma, for the vin comparator's falling
+* trip against the vin at which vout leaves 2 %
+vin vin 0 pwl(0 0 2u {vdd} 30u {vdd} {30u + (vdd - 1.2) * 50u} 1.2)
+.csparam run_end={31u + (vdd - 1.2) * 50u}
 vcore vcore 0 pwl(0 0 2u {vcore})
 xref vref 0 bindr_tb_reference
 
@@ -24,13 +27,13 @@ vload vout sink 0
 
 .control
 set num_threads=1
-save vout vin vload#branch @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]
+save vout vin vcore vin_ok vload#branch @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]
 let stop_time = 0
-tran 5n 28u 0 5n
+tran 5n $&run_end 0 5n
 
 * an aborted transient leaves short vectors that meas still reads, so its end is checked first
 let stop_time = time[length(time) - 1]
-if stop_time lt 27.98u
+if stop_time lt run_end * 0.999
   echo "dc: the transient stopped at $&stop_time s, no figures"
 else
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
@@ -64,6 +67,27 @@ else
     let vout_min = vecmin(vouts)
     let vout_max = vecmax(vouts)
     print vout_min vout_max iload_max_ma
+  end
+
+  * falling vin at 5 ma: the comparator's trip, read on vin_ok, against where vout leaves 2 %
+  let half = v(vcore)[length(time) - 1] / 2
+  let leaves = -1
+  let trips = -1
+  meas tran leaves when v(vout)=1.176 fall=1 td=30u
+  meas tran trips when v(vin_ok)=$&half fall=1 td=30u
+  if (leaves lt 0) | (trips lt 0)
+    echo "dc: vout never left 2 % or vin_ok never fell on the vin ramp, no trip margin"
+  else
+    let vin_leaves = -1
+    let vin_trips = -1
+    meas tran vin_leaves find v(vin) at=$&leaves
+    meas tran vin_trips find v(vin) at=$&trips
+    let vin_hold = vin_leaves
+    let trip_fall = vin_trips
+    let vin_fall_margin = vin_trips - vin_leaves
+    echo "vin_hold = $&vin_hold"
+    echo "trip_fall = $&trip_fall"
+    echo "vin_fall_margin = $&vin_fall_margin"
   end
 end
 .endc

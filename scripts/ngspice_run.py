@@ -10,8 +10,9 @@ KIT_OSDI = f"{KIT}/libs.tech/ngspice/osdi"
 KIT_STDCELL = f"{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# every operating point as a power-up, as signoff/bindr.toml sets for the benches
-OPERATING_POINT = "optran 0 0 0 10n 30u 0"
+# newton first, so that a deck's nodesets still count, then the homotopies, then the
+# transient operating point in 10 ns steps for 30 us, which signoff/bindr.toml uses alone
+OPERATING_POINT = "optran 1 1 1 10n 30u 0"
 
 # ngspice exits with 0 after most errors and after ignoring a bad netlist line
 ERRORS = r"error|ignored|aborted"
