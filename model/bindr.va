@@ -1,5 +1,5 @@
 // bindr_model: behavioural model of the bindr regulator, ports as the transistor
-// top (.subckt bindr VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE).
+// top (.subckt bindr VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE POR_N VIN_OK).
 //
 // The pass device is a current source from VIN into VOUT. Its current follows the
 // filtered error of the loop, and its small-signal transconductance grows with the
@@ -13,7 +13,13 @@
 // from VIN to VOUT, so that VOUT/VIN = Z(s) Y_ps(s), the dropout through the pass
 // device's on-resistance, and the ground current iq + k_gnd I.
 //
-// Continuous time only: ddt and smooth functions, no events.
+// The supply monitor's outputs are VCORE logic levels: POR_N = VCORE once VCORE
+// passes the power-on reset's rising trip v_por, and VIN_OK = VCORE once VIN passes
+// v_vin_ok, the middle of the comparator's two trips, while the bias runs. The
+// enables are forced off with POR_N, as the level shifters are.
+//
+// Continuous time only: ddt and smooth functions, no events, so neither detector
+// has hysteresis or the reset's delay.
 // The fitted parameters' defaults are the figures of the model bench at tt, rounded
 // (doc/notes/model.md); scripts/model.py fits them at each corner and passes them
 // on the model card.
@@ -21,10 +27,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module bindr_model(VIN, VSS, VOUT, VREF, VCORE, EN_BIAS, EN_OTA, RELEASE);
+module bindr_model(VIN, VSS, VOUT, VREF, VCORE, EN_BIAS, EN_OTA, RELEASE, POR_N, VIN_OK);
     inout VIN, VSS, VOUT;
     input VREF, VCORE, EN_BIAS, EN_OTA, RELEASE;
-    electrical VIN, VSS, VOUT, VREF, VCORE, EN_BIAS, EN_OTA, RELEASE;
+    output POR_N, VIN_OK;
+    electrical VIN, VSS, VOUT, VREF, VCORE, EN_BIAS, EN_OTA, RELEASE, POR_N, VIN_OK;
 
     // internal states, each one in volts
     electrical target;   // soft-started set point, gain * VREF
@@ -32,12 +39,13 @@ module bindr_model(VIN, VSS, VOUT, VREF, VCORE, EN_BIAS, EN_OTA, RELEASE);
     electrical x2;       // and through its second pole
     electrical xps;      // VIN ripple through the supply path's pole
 
-    // set point and enables
+    // set point, enables and supply monitor
     parameter real gain = 2.4 from (0:inf);           // divider 7 over 5 units
     parameter real v_offset = 10.7e-3;                // VOUT at the light fitted load less the ideal one
     parameter real t_ss = 300e-9 from (0:inf);        // soft-start time constant of REF's filter
-    parameter real en_width = 0.03 from (0:inf);      // tanh width of each enable against VCORE/2, V
-    parameter real vcore_on = 0.7 from (0:inf);       // level shifters' VCORE-low detector, V
+    parameter real en_width = 0.03 from (0:inf);      // tanh width of every logic threshold, V
+    parameter real v_por = 0.85 from (0:inf);         // power-on reset's rising trip on VCORE, V
+    parameter real v_vin_ok = 1.425 from (0:inf);     // VIN comparator, between its trips of 1.45 and 1.40 V
 
     // output node
     parameter real c_out = 98.1e-12 from (0:inf);     // output capacitance at the corner
@@ -69,7 +77,7 @@ module bindr_model(VIN, VSS, VOUT, VREF, VCORE, EN_BIAS, EN_OTA, RELEASE);
 
     parameter real i_floor = 1e-9 from (0:inf);       // smoothing of the pass current's limits
 
-    real en, k, e, u, i_free, i_drop, i_pass, i_state, w1, w2, wz, c_lead;
+    real por, bias, en, k, e, u, i_free, i_drop, i_pass, i_state, w1, w2, wz, c_lead;
 
     analog function real smooth_on;
         input v, threshold, width;
@@ -92,11 +100,16 @@ module bindr_model(VIN, VSS, VOUT, VREF, VCORE, EN_BIAS, EN_OTA, RELEASE);
     endfunction
 
     analog begin
-        // EN: the three enables against VCORE/2, and VCORE itself present
-        en = smooth_on(V(EN_BIAS, VSS), V(VCORE, VSS) / 2, en_width)
+        // supply monitor: the power-on reset, and VIN present while the bias runs
+        por = smooth_on(V(VCORE, VSS), v_por, en_width);
+        bias = por * smooth_on(V(EN_BIAS, VSS), V(VCORE, VSS) / 2, en_width);
+        V(POR_N, VSS) <+ V(VCORE, VSS) * por;
+        V(VIN_OK, VSS) <+ V(VCORE, VSS) * bias * smooth_on(V(VIN, VSS), v_vin_ok, en_width);
+
+        // EN: the three enables against VCORE/2, forced off by the power-on reset
+        en = bias
            * smooth_on(V(EN_OTA, VSS), V(VCORE, VSS) / 2, en_width)
-           * smooth_on(V(RELEASE, VSS), V(VCORE, VSS) / 2, en_width)
-           * smooth_on(V(VCORE, VSS), vcore_on, en_width);
+           * smooth_on(V(RELEASE, VSS), V(VCORE, VSS) / 2, en_width);
 
         // soft start: t_ss d(target)/dt + target = en (gain VREF + v_offset)
         I(target) <+ V(target) - en * (gain * V(VREF, VSS) + v_offset);

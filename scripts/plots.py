@@ -14,11 +14,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bindr.toml"
@@ -33,6 +29,10 @@ CURVES = {
     "psrr": ("tt,slow,fast", r"^\s*let rejection = -vdb\(vout\)$", "wrdata curve.txt rejection"),
     "loop": ("tt", r"^\s*let phase = 180/pi\*cph\(t\)$", "set curve_step = \"$&step\"\nwrdata curve_{$curve_step}.txt mag phase"),
 }
+
+# the loop bench's loads by step, as in benches/loop.sp, and the steps drawn
+LOOP_LOADS = ("0 mA", "0.1 mA", "0.25 mA", "0.5 mA", "1 mA", "1.5 mA", "2 mA", "3 mA", "5 mA")
+LOOP_DRAWN = (1, 8)
 
 
 def fail(message):
@@ -73,11 +73,30 @@ def columns(path, count):
     return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
 
 
+def loop_curves(folder):
+    """Curve file of each drawn load, from one file a load step of the bench, named by
+    the step as ngspice prints it."""
+    steps = {}
+    for path in Path(folder).glob("curve_*.txt"):
+        try:
+            steps[float(path.stem.split("_", 1)[1])] = path
+        except ValueError:
+            fail(f"{path}: no load step in the name")
+    if sorted(steps) != list(range(len(LOOP_LOADS))):
+        fail(f"{folder}: expected the curves of load steps 0 to {len(LOOP_LOADS) - 1}, found {sorted(steps)}")
+    return {LOOP_LOADS[step]: steps[step] for step in LOOP_DRAWN}
+
+
 def stamp(figure, text):
     figure.text(0.01, 0.005, text, fontsize=6, color="gray")
 
 
 def main():
+    # matplotlib is installed for make plots only
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/plots")
     args = parser.parse_args()
@@ -117,14 +136,8 @@ def main():
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(docs / "plot_psrr.png", dpi=100)
 
-    loop = runs[("loop", "tt")]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    # one file a load step of the bench, named by the step as ngspice prints it
-    steps = {float(path.stem.split("_", 1)[1]): path for path in loop.glob("curve_*.txt")}
-    if sorted(steps) != [0, 1, 2, 3]:
-        fail(f"{loop}: expected the curves of load steps 0 to 3, found {sorted(steps)}")
-    for step, label in ((1, "0.1 mA"), (3, "5 mA")):
-        path = steps[step]
+    for label, path in loop_curves(runs[("loop", "tt")]).items():
         f, (mag, phase) = columns(path, 2)
         top.semilogx(f, mag, lw=1, label=label)
         bottom.semilogx(f, phase, lw=1, label=label)
@@ -159,4 +172,5 @@ def main():
     print("plots: doc/plot_load_step.png doc/plot_psrr.png doc/plot_loop.png doc/plot_wake.png")
 
 
-main()
+if __name__ == "__main__":
+    main()

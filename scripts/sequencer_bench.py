@@ -17,21 +17,36 @@ DATA = "sequencer.dat"
 
 VCORE = 1.2
 THRESHOLD = VCORE / 2
-STOP_TIME = 26e-6
-COLUMNS = ("time", "v(clk)", "v(en)", "v(por_n)", "v(en_bias)", "v(en_ota)", "v(release)", "v(pg)", "v(vout)")
+STOP_TIME = 35e-6
+COLUMNS = ("time", "v(clk)", "v(en)", "v(por_n)", "v(vin)", "v(vin_ok)", "v(en_bias)", "v(en_ota)", "v(release)",
+           "v(pg)", "v(vout)")
 OUTPUTS = ("en_bias", "en_ota", "release", "pg")
+HELD = ("en_ota", "release", "pg")
 
-# clock rising edges after the clear is lifted: two for the synchroniser, then the
-# counts of the rtl's localparams (EN_OTA at 2, RELEASE at 14, PG at 40)
-EXPECTED_EDGE = {"en_bias": 3, "en_ota": 5, "release": 17, "pg": 43}
+# clock rising edges. EN_BIAS counts from the lift of the clear, two for its synchroniser.
+# The others count from the rise of VIN_OK, two for its own synchroniser, then the counts
+# of the rtl's localparams (EN_OTA at 0, RELEASE at 12, PG at 38)
+EN_BIAS_EDGE = 3
+EXPECTED_EDGE = {"en_ota": 3, "release": 15, "pg": 41}
+
+# the clear by VIN_OK is asynchronous, about 0.35 ns through the bridges and the rtl;
+# the stimulus drops VIN_OK near the middle of a clock period, so that an output
+# cleared at the next edge misses this by some 50 ns
+VIN_OK_CLEAR = 2e-9
 
 VOUT_TARGET = 1.2
 VOUT_WINDOW = 0.02
 
-# the stimulus in benches/sequencer.sp: five wake-ups, three of them reach PG,
-# two clears by EN and two by POR_N
+# the VIN comparator's trips; the stimulus passes each by 50 mV or more
+VIN_FALLING = 1.40
+VIN_RISING = 1.45
+
+# the stimulus in benches/sequencer.sp: five wake-ups, two clears by EN and two by
+# POR_N, and VIN arriving three times, twice of them after a dip
 WAKES = 5
 CLEARS = {"en": 2, "por_n": 2}
+VIN_ARRIVALS = 3
+VIN_DIPS = 2
 
 
 class BenchDataError(ValueError):
@@ -87,14 +102,39 @@ def level_at(time, values, when):
     return float(np.interp(when, time, values))
 
 
+def window_of(start, stops, last):
+    return min([stop for stop in stops if stop > start], default=last)
+
+
+def rises_at_edges(output_edges, clock, start, end, expected, label, failures):
+    """Checks each output's single rise in (start, end] against its clock edge; returns the rise times."""
+    window = [edge for edge in clock if start < edge <= end]
+    risen = {}
+    for name, due in expected.items():
+        rises = [edge.time for edge in output_edges[name] if edge.rising and start < edge.time <= end]
+        if len(rises) > 1:
+            failures.append(f"{name} rises {len(rises)} times in {label}")
+        if not rises:
+            if due <= len(window):
+                failures.append(f"{name} never rises in {label}, due at clock edge {due}")
+            continue
+        at_edge = sum(edge <= rises[0] for edge in window)
+        if at_edge != due:
+            failures.append(f"{name} rises at clock edge {at_edge} of {label}, due at edge {due}")
+        risen[name] = rises[0]
+    return risen
+
+
 def check(waves):
-    """Names of every failed check of the sequence, in time order."""
+    """Names of every failed check of the sequence."""
     time = waves["time"]
     clock = [edge.time for edge in edges(time, waves["clk"]) if edge.rising]
     clear = np.minimum(waves["en"], waves["por_n"])
     clear_edges = edges(time, clear)
     lifts = [edge.time for edge in clear_edges if edge.rising]
     drops = [edge.time for edge in clear_edges if not edge.rising]
+    arrivals = [edge.time for edge in edges(time, waves["vin"], VIN_RISING) if edge.rising]
+    dips = [edge.time for edge in edges(time, waves["vin"], VIN_FALLING) if not edge.rising]
     if len(clock) < 100:
         raise BenchDataError(f"only {len(clock)} rising clock edges")
     if len(lifts) != WAKES:
@@ -103,42 +143,65 @@ def check(waves):
         falls = [edge for edge in edges(time, waves[name]) if not edge.rising]
         if len(falls) != count:
             raise BenchDataError(f"{name} falls {len(falls)} times, the stimulus gives {count}")
+    if len(arrivals) != VIN_ARRIVALS or len(dips) != VIN_DIPS:
+        raise BenchDataError(f"VIN rises past {VIN_RISING} V {len(arrivals)} times and falls past {VIN_FALLING} V "
+                             f"{len(dips)} times, the stimulus gives {VIN_ARRIVALS} and {VIN_DIPS}")
 
     failures = []
     output_edges = {name: edges(time, waves[name]) for name in OUTPUTS}
+    # losses of VIN are the falls of VIN_OK that no drop of the clear caused, so the clear
+    # is read just after each fall too
+    vin_ok_edges = edges(time, waves["vin_ok"])
+    losses = [edge.time for edge in vin_ok_edges if not edge.rising
+               and min(level_at(time, clear, edge.time), level_at(time, clear, edge.time + 1e-9)) >= THRESHOLD]
+    starts = [edge.time for edge in vin_ok_edges if edge.rising and level_at(time, clear, edge.time) >= THRESHOLD]
 
-    # nothing rises while the clear is held
+    # nothing rises while the clear is held, and nothing after EN_BIAS while VIN_OK is low
     for name in OUTPUTS:
         for edge in output_edges[name]:
             if edge.rising and level_at(time, clear, edge.time) < THRESHOLD:
                 failures.append(f"{name} rises at {edge.time * 1e6:.3f} us while EN or POR_N is low")
+            elif edge.rising and name in HELD and level_at(time, waves["vin_ok"], edge.time) < THRESHOLD:
+                failures.append(f"{name} rises at {edge.time * 1e6:.3f} us while VIN_OK is low")
 
-    # each wake-up, from the lift of the clear to its next drop
+    # each wake-up, from the lift of the clear to its next drop: EN_BIAS rises at its
+    # edge and stays high through every loss of VIN
     for wake, start in enumerate(lifts, 1):
-        end = min([drop for drop in drops if drop > start], default=time[-1])
-        window = [edge for edge in clock if start < edge <= end]
-        risen = {}
-        for name in OUTPUTS:
-            rises = [edge.time for edge in output_edges[name] if edge.rising and start < edge.time <= end]
-            expected = EXPECTED_EDGE[name]
-            if len(rises) > 1:
-                failures.append(f"{name} rises {len(rises)} times in wake-up {wake}")
-            if not rises:
-                if expected <= len(window):
-                    failures.append(f"{name} never rises in wake-up {wake}, due at clock edge {expected}")
-                continue
-            at_edge = sum(edge <= rises[0] for edge in window)
-            if at_edge != expected:
-                failures.append(f"{name} rises at clock edge {at_edge} of wake-up {wake}, due at edge {expected}")
-            risen[name] = rises[0]
-        order = [name for name in OUTPUTS if name in risen]
+        end = window_of(start, drops, time[-1])
+        label = f"wake-up {wake}"
+        rises_at_edges(output_edges, clock, start, end, {"en_bias": EN_BIAS_EDGE}, label, failures)
+        for edge in output_edges["en_bias"]:
+            if not edge.rising and start < edge.time < end:
+                failures.append(f"en_bias falls at {edge.time * 1e6:.3f} us in {label} with EN and POR_N high")
+
+        # the sequence starts after each arrival of VIN
+        for arrival in [arrival for arrival in arrivals if start < arrival < end]:
+            later = [edge for edge in clock if arrival < edge <= end]
+            due = EXPECTED_EDGE["en_ota"] + 1
+            if len(later) >= due and not any(edge.rising and arrival < edge.time <= later[due - 1]
+                                             for edge in output_edges["en_ota"]):
+                failures.append(f"en_ota does not rise after VIN arrives at {arrival * 1e6:.3f} us in {label}")
+
+    # each run, from a rise of VIN_OK with the clear lifted to VIN_OK's next fall or the
+    # clear's next drop: the later enables and PG at their edges and in order
+    stops = sorted(drops + losses)
+    for run, start in enumerate(starts, 1):
+        end = window_of(start, stops, time[-1])
+        label = f"run {run}"
+        risen = rises_at_edges(output_edges, clock, start, end, EXPECTED_EDGE, label, failures)
+        order = [name for name in HELD if name in risen]
         for first, second in zip(order, order[1:]):
             if not risen[first] < risen[second]:
-                failures.append(f"{second} rises no later than {first} in wake-up {wake}")
-        if "pg" in risen:
-            vout = level_at(time, waves["vout"], risen["pg"])
-            if abs(vout - VOUT_TARGET) > VOUT_WINDOW * VOUT_TARGET:
-                failures.append(f"pg rises in wake-up {wake} with VOUT at {vout:.4f} V, outside 2 % of {VOUT_TARGET} V")
+                failures.append(f"{second} rises no later than {first} in {label}")
+
+    # every later enable and PG that is high when VIN_OK falls is low at once
+    for loss in losses:
+        for name in HELD:
+            if level_at(time, waves[name], loss - 1e-9) < THRESHOLD:
+                continue
+            falls = [edge.time for edge in output_edges[name] if not edge.rising and loss - 1e-9 <= edge.time]
+            if not falls or falls[0] > loss + VIN_OK_CLEAR:
+                failures.append(f"{name} not cleared at once by VIN_OK falling at {loss * 1e6:.3f} us")
 
     # every output that is high when EN or POR_N falls is low by the first clock edge
     # after it, that is before the second
@@ -152,6 +215,16 @@ def check(waves):
             falls = [edge.time for edge in output_edges[name] if not edge.rising and drop - 1e-9 <= edge.time]
             if not falls or falls[0] > deadline:
                 failures.append(f"{name} not cleared within one clock edge of {cause} falling at {drop * 1e6:.3f} us")
+
+    # PG never high while VOUT is outside its window, one failure for each stretch with
+    # the VOUT farthest from the target
+    error = waves["vout"] - VOUT_TARGET
+    bad = (waves["pg"] >= THRESHOLD) & (np.abs(error) > VOUT_WINDOW * VOUT_TARGET)
+    changes = np.flatnonzero(np.diff(np.concatenate(([0], bad.astype(int), [0]))))
+    for first, last in zip(changes[::2], changes[1::2]):
+        worst = first + int(np.argmax(np.abs(error[first:last])))
+        failures.append(f"pg high at {time[first] * 1e6:.3f} us with VOUT at {waves['vout'][worst]:.4f} V, "
+                        f"outside 2 % of {VOUT_TARGET} V")
     return failures
 
 

@@ -13,7 +13,7 @@ BENCH = ROOT / "benches/bindr_seq_reset_tb.sv"
 TOP = "bindr_seq_reset_tb"
 OUTPUTS = ("EN_BIAS", "EN_OTA", "RELEASE", "PG")
 PHASES = ("reset", "released")
-EN_LEVELS = ("0", "1")
+LEVELS = ("0", "1")
 
 SAMPLE = re.compile(r"sample (\w+)((?: \w+=\S+)+)")
 VALUE = re.compile(r"(\w+)=([01xXzZ])$")
@@ -66,16 +66,18 @@ def run(command, folder):
 
 
 def simulate(rtl, bench, folder):
-    """Total of unknown outputs over both power-up levels of EN."""
+    """Total of unknown outputs over the power-up levels of EN and VIN_OK."""
     binary = folder / "sequencer_reset.vvp"
     run(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", binary, rtl, bench], folder)
     total = 0
-    for level in EN_LEVELS:
-        output = run(["vvp", "-n", binary, f"+en={level}"], folder)
-        (folder / f"sequencer_reset_en{level}.log").write_text(output)
-        count = unknown_outputs(output)
-        print(f"unknown_outputs_en{level} = {count}")
-        total += count
+    for en in LEVELS:
+        for vin_ok in LEVELS:
+            case = f"en{en}_vin_ok{vin_ok}"
+            output = run(["vvp", "-n", binary, f"+en={en}", f"+vin_ok={vin_ok}"], folder)
+            (folder / f"sequencer_reset_{case}.log").write_text(output)
+            count = unknown_outputs(output)
+            print(f"unknown_outputs_{case} = {count}")
+            total += count
     return total
 
 

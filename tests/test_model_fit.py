@@ -229,7 +229,7 @@ def run_model(tmp_path, load, vin=1.65, analysis="ac"):
         f"vin vin 0 dc {vin} ac 0",
         "vcore vcore 0 1.2",
         "vref vref 0 0.5",
-        "ndut vin 0 vout vref vcore vcore vcore vcore fit",
+        "ndut vin 0 vout vref vcore vcore vcore vcore por_n vin_ok fit",
         f"iload vout 0 dc {load} ac 1",
         ".control",
         "set num_threads=1",
@@ -298,7 +298,7 @@ def test_model_wakes_and_powers_down(tmp_path):
         "vcore vcore 0 1.2",
         "vref vref 0 0.5",
         "ven en 0 pwl(0 0 1u 0 1.001u 1.2 6u 1.2 6.001u 0)",
-        "ndut vin 0 vout vref vcore en en en fit",
+        "ndut vin 0 vout vref vcore en en en por_n vin_ok fit",
         "rload vout 0 240",
         ".control",
         "set num_threads=1",
@@ -328,6 +328,76 @@ def test_model_wakes_and_powers_down(tmp_path):
     assert values["v_max"] < level + 0.01
     assert abs(values["v_off"]) < 1e-3
     assert abs(values["i_off"]) < 1e-9
+
+
+def crossing_of_por(v_por=0.85, width=0.03, vcore=1.2):
+    """VCORE at which POR_N = VCORE (1 + tanh((VCORE - v_por)/width))/2 reaches vcore/2."""
+    low, high = 0.0, vcore
+    for _ in range(60):
+        middle = (low + high) / 2
+        if middle * 0.5 * (1 + np.tanh((middle - v_por) / width)) < vcore / 2:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def test_model_supply_monitor(tmp_path):
+    # enables tied high. VCORE rests at 0.78 V, below the reset's trip, then rises to 1.2 V;
+    # VIN dips to 1.2 V and returns, and EN_BIAS falls at the end with VIN present
+    assert MODEL_OSDI.is_file(), "make model builds the model first"
+    params, card = model_card()
+    deck = tmp_path / "monitor.sp"
+    deck.write_text("\n".join([
+        "bindr_model supply monitor",
+        card,
+        "vin vin 0 pwl(0 1.65 10u 1.65 14u 1.2 18u 1.65)",
+        "vcore vcore 0 pwl(0 0 1u 0.78 6u 0.78 6.5u 1.2)",
+        "vref vref 0 0.5",
+        "ven en 0 pwl(0 1.2 20u 1.2 20.001u 0)",
+        "ndut vin 0 vout vref vcore en en en por_n vin_ok fit",
+        "rload vout 0 240",
+        ".control",
+        "set num_threads=1",
+        "tran 2n 22u",
+        "meas tran vout_low find v(vout) at=5.9u",
+        "meas tran por_low find v(por_n) at=5.9u",
+        "meas tran vcore_por find v(vcore) when v(por_n)=0.6 rise=1",
+        "meas tran vout_high find v(vout) at=9.9u",
+        "meas tran vin_fall find v(vin) when v(vin_ok)=0.6 fall=1",
+        "meas tran vin_rise find v(vin) when v(vin_ok)=0.6 rise=2",
+        "meas tran ok_high find v(vin_ok) at=19.9u",
+        "meas tran ok_off find v(vin_ok) at=21.9u",
+        "meas tran por_high find v(por_n) at=21.9u",
+        ".endc", ".end", ""]))
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {MODEL_OSDI}\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    names = ("vout_low", "por_low", "vcore_por", "vout_high", "vin_fall", "vin_rise", "ok_high", "ok_off", "por_high")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1) in names:
+            values[match.group(1)] = float(match.group(2))
+    assert sorted(values) == sorted(names), result.stdout
+
+    # the reset holds the enables off below its trip, where the shifters' old 0.7 V gave none
+    assert values["vout_low"] < 0.05
+    assert values["por_low"] < 0.02
+    assert values["vcore_por"] == pytest.approx(crossing_of_por(), abs=2e-3)
+    assert values["vout_high"] == pytest.approx(1.2, abs=0.02)
+
+    # VIN_OK at the middle of the comparator's trips both ways, and only with the bias on
+    assert values["vin_fall"] == pytest.approx(1.425, abs=2e-3)
+    assert values["vin_rise"] == pytest.approx(1.425, abs=2e-3)
+    assert values["ok_high"] == pytest.approx(1.2, abs=1e-3)
+    assert values["ok_off"] < 1e-3
+    assert values["por_high"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_crossing_of_por_known_answer():
+    assert crossing_of_por() == pytest.approx(0.862, abs=1e-3)
+    assert crossing_of_por(v_por=0.7) < 0.75
 
 
 # the bench's netlist and log readers

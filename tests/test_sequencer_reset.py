@@ -61,12 +61,41 @@ def test_sequencer_has_no_unknown_output(capsys):
 def test_unreset_pg_is_found(tmp_path, capsys):
     # the sequencer with PG left out of its clear, so that PG powers up unknown
     rtl = (ROOT / "rtl/bindr_seq.sv").read_text()
-    clear = "      PG      <= 1'b0;\n"
+    clear = "      PG       <= 1'b0;\n"
     assert rtl.count(clear) == 1
     unreset = tmp_path / "bindr_seq_pg_no_reset.sv"
     unreset.write_text(rtl.replace(clear, ""))
     assert sequencer_reset.main(["--rtl", str(unreset)]) == 0
-    assert "unknown_outputs = 4" in capsys.readouterr().out.splitlines()
+    lines = capsys.readouterr().out.splitlines()
+    assert "unknown_outputs = 8" in lines
+    assert "unknown_outputs_en1_vin_ok0 = 2" in lines
+
+
+def test_count_cleared_by_vin_ok_alone_is_found(tmp_path, capsys):
+    # the count's clear taken from VIN_OK without the power-on reset, so that the count
+    # and the three later enables power up unknown while VIN_OK is high, and only then
+    rtl = (ROOT / "rtl/bindr_seq.sv").read_text()
+    clear = "assign run_n = clear_n & VIN_OK;"
+    assert rtl.count(clear) == 1
+    unreset = tmp_path / "bindr_seq_vin_ok_clear.sv"
+    unreset.write_text(rtl.replace(clear, "assign run_n = VIN_OK;"))
+    assert sequencer_reset.main(["--rtl", str(unreset)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "unknown_outputs_en0_vin_ok0 = 0" in lines
+    assert "unknown_outputs_en1_vin_ok0 = 0" in lines
+    assert "unknown_outputs_en0_vin_ok1 = 6" in lines
+    assert "unknown_outputs_en1_vin_ok1 = 6" in lines
+    assert "unknown_outputs = 12" in lines
+
+
+def test_bench_without_a_level_fails(tmp_path):
+    # a bench that never sets VIN_OK stops before its end line
+    bench = (ROOT / "benches/bindr_seq_reset_tb.sv").read_text()
+    plusarg = '$value$plusargs("vin_ok=%b", vin_ok)'
+    assert bench.count(plusarg) == 1
+    renamed = tmp_path / "bench.sv"
+    renamed.write_text(bench.replace(plusarg, '$value$plusargs("vin_present=%b", vin_ok)'))
+    assert sequencer_reset.main(["--bench", str(renamed)]) != 0
 
 
 def test_rtl_that_does_not_compile_fails(tmp_path, capsys):
