@@ -1,14 +1,20 @@
 # The regulator's Verilog-A model and its fit
 
-`model/bindr.va` holds `bindr_model`, a behavioural model with the ports of the transistor top, in the same order (`VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE`), so that a bench can put one in place of the other. `make model` compiles it with OpenVAF into `build/bindr_model.osdi`. It is continuous-time: `ddt` and smooth functions, no events.
+`model/bindr.va` holds `bindr_model`, a behavioural model with the ports of the transistor top, in the same order (`VIN VSS VOUT VREF VCORE EN_BIAS EN_OTA RELEASE POR_N VIN_OK`), so that a bench can put one in place of the other. `make model` compiles it with OpenVAF into `build/bindr_model.osdi`. It is continuous-time: `ddt` and smooth functions, no events.
 
 The `model` command bench (`scripts/model.py`, fits in `scripts/model_fit.py`) fits it to the transistors at the corner that it is given, then runs the load step of `benches/load_step.sp` on both and prints `undershoot_error`, the model's undershoot less the transistors', in mV (row model_undershoot, at most 20 mV).
 
 ## Equations
 
-Enable, the three enables against VCORE/2 and VCORE against the level shifters' detector:
+Supply monitor and enables. The power-on reset forces the enables off, as it forces the level shifters, and the VIN comparator runs only with the bias:
 
-    en = prod over EN_BIAS, EN_OTA, RELEASE of (1 + tanh((V_k - VCORE/2)/en_width))/2 * (1 + tanh((VCORE - vcore_on)/en_width))/2
+    s(x, x0) = (1 + tanh((x - x0)/en_width))/2
+    POR_N  = VCORE s(VCORE, v_por)
+    bias   = s(VCORE, v_por) s(EN_BIAS, VCORE/2)
+    VIN_OK = VCORE bias s(VIN, v_vin_ok)
+    en     = bias s(EN_OTA, VCORE/2) s(RELEASE, VCORE/2)
+
+POR_N and VIN_OK are ideal voltage outputs. Neither detector has hysteresis or delay, since the model is continuous: VIN_OK crosses VCORE/2 at v_vin_ok = 1.425 V both ways, halfway between the comparator's trips of 1.45 and 1.40 V, and POR_N at VCORE = 0.862 V with v_por = 0.85 V, the reset's rising trip at tt (0.76 to 0.93 V over the corners).
 
 Soft start, the set point through REF's filter:
 
@@ -52,9 +58,9 @@ Small-signal, at one load, this is the closed-loop output impedance and supply r
 | g_ps, p_ps, c_ps | model_ac.sp, .ac of VOUT/VIN at 5 mA | fit of Z_fit Y_ps to the measured rejection |
 | ron | model_ac.sp, the pass device alone, gate to VSS through 10 kohm, 5 mA (as benches/pass_ron.sp) | (VIN - VOUT)/I |
 | iq, k_gnd | model_step.sp, the transistors' load step, VIN current on the 0.1 and 5 mA plateaus | VIN current less the pass current, a line through both |
-| t_ss, en_width, vcore_on, gain, r_div | not fitted | the design's values: REF's filter of about 300 ns, the detector near 0.7 V, the divider's 7 over 5 units of 10 kohm |
+| t_ss, en_width, v_por, v_vin_ok, gain, r_div | not fitted | the design's values: REF's filter of about 300 ns, the power-on reset's rising trip, the middle of the VIN comparator's trips, the divider's 7 over 5 units of 10 kohm |
 
-t_ss is not fitted to the transistors' wake-up, and no run here compares the model's wake-up with theirs. `tests/test_model_fit.py` runs the compiled model in ngspice with a test card: its output impedance and supply rejection against the fit's equations (within 1 %), its DC level, dropout through ron, and a wake-up and power-down through the enables. With the parameters fitted at tt, a scratch run of the same wake-up (240 ohm load) put VOUT within 2 % 0.53 us after the enables rose.
+t_ss is not fitted to the transistors' wake-up, and no run here compares the model's wake-up with theirs. `tests/test_model_fit.py` runs the compiled model in ngspice with a test card: its output impedance and supply rejection against the fit's equations (within 1 %), its DC level, dropout through ron, a wake-up and power-down through the enables, and the supply monitor (enables held off with VCORE at 0.78 V, POR_N's crossing, VIN_OK's crossings on a VIN dip and VIN_OK low with EN_BIAS low). With the parameters fitted at tt, a scratch run of the same wake-up (240 ohm load) put VOUT within 2 % 0.53 us after the enables rose. With its default parameters at 1 mA, in the sequencer bench, the model's wake-up rings: VOUT peaks at 1.296 V 0.74 us after RELEASE, falls to 1.008 V at 1.12 us and stays within 2 % from 1.33 us, well before PG at 2.6 us. The model's wake-up is not fitted, so this ringing says nothing of the transistors' wake-up.
 
 `iq_ua` is the model's VIN current at no load: the sink and divider current through the pass device plus iq + k_gnd times that current. Each fit fails, and the bench exits with 1, when its worst error over the band exceeds its limit (25 % for Z, 100 % for the supply rejection), when the transconductance does not grow as a power of the current between 0 and 1, when the ground current falls with the load, or when a run's data are missing or garbled.
 
@@ -82,6 +88,8 @@ Runs made: `signoff sim signoff/bindr.toml model --corner tt`, `--corner slow` a
 | undershoot_error | 6.2 | 14.3 | 13.3 |
 
 The transistors' undershoot and rejection equal those of the load_step and psrr benches (140.4 mV, 47.2 and 25.9 dB at tt). The model is weakest at 5 mA, where two poles and a zero leave 15 to 19 % of Z's shape, and in the supply rejection near 1 MHz, which it puts 3.2 to 3.7 dB worse than the transistors; the worst error of that fit, 56 to 58 %, lay at 8 to 33 MHz at tt, near the peak of Z. psrr_*_model_db are read from the fitted equations, which tests/test_model_fit.py shows the compiled model to follow within 1 %; the model itself is run only through the load step here.
+
+After the supply monitor joined the top, `signoff sim signoff/bindr.toml model --corner tt --samples 0 -j 2` on the tree of commit 935b82b (the model with POR_N and VIN_OK, blocks extracted as above) gave undershoot_error = 2.65 mV, from 126.8 mV on the transistors and 129.4 mV on the model, in 80 s. Its fit at tt moved from the defaults in the model (p1_hi 70.9 against 61.6 kHz, p2_hi 51.1 against 66.9 MHz), which were left as they were. The table above is the earlier run's, and slow and fast were not run again.
 
 ## The planted fault
 
