@@ -5,7 +5,7 @@ CONFIG := signoff/bindr.toml
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := bindr_pass bindr_driver bindr_ota
 CROSSINGS := ss_bcs,ff_wcs,ff_hot_1v5,ss_cold_1v8
-CROSSING_BENCHES := psrr loop wake bias_start gate
+CROSSING_BENCHES := psrr loop wake bias_start gate load_step vin_ramp
 JOBS ?= 3
 VENV := $(BUILD)/venv
 

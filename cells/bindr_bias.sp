@@ -25,9 +25,11 @@ xinj PB SENSE VSS VSS sg13_hv_nmos w=1u l=1u  ; pulls the pmos gates down from t
 xota IB_OTA NB VSS VSS sg13_hv_nmos w=8u l=2u ng=4  ; 4 ua, 1:1 with the core
 xdrv IB_DRV NB VSS VSS sg13_hv_nmos w=4u l=2u ng=2  ; 2 ua, half the core
 xmon IB_MON NB VSS VSS sg13_hv_nmos w=2u l=2u  ; 1 ua, one unit finger, for the vin comparator
-xsink1 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25  ; 100 ua in four instances of 25 unit fingers, sets the no-load gate pole
+xsink1 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25  ; 138 ua in five instances of 25 unit fingers and one of 13, sets the no-load gate pole and the start of the load step with wcs passives
 xsink2 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25
 xsink3 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25
 xsink4 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25
+xsink5 IB_SINK NB VSS VSS sg13_hv_nmos w=50u l=2u ng=25
+xsink6 IB_SINK NB VSS VSS sg13_hv_nmos w=26u l=2u ng=13
 
 .ends bindr_bias

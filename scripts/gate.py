@@ -397,8 +397,8 @@ def corner_header(corner, corners_file, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck, pdk_root):
-    ngspice_run.finish(*ngspice_run.start(deck, pdk_root))
+def run_ngspice(deck, pdk_root, operating_point=ngspice_run.POWER_UP):
+    ngspice_run.finish(*ngspice_run.start(deck, pdk_root, operating_point=operating_point))
 
 
 def measure(folder, header, netlist, loads=LOADS, pdk_root=None):
@@ -411,7 +411,7 @@ def measure(folder, header, netlist, loads=LOADS, pdk_root=None):
 
     deck = folder / "gate.sp"
     write_deck(deck, header, netlist, currents)
-    run_ngspice(deck, pdk_root)
+    run_ngspice(deck, pdk_root, ngspice_run.NEWTON_FIRST)
 
     op = read_operating_point(folder / OP_FILE)
     points = []

@@ -10,9 +10,11 @@ KIT_OSDI = f"{KIT}/libs.tech/ngspice/osdi"
 KIT_STDCELL = f"{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# newton first, so that a deck's nodesets still count, then the homotopies, then the
-# transient operating point in 10 ns steps for 30 us, which signoff/bindr.toml uses alone
-OPERATING_POINT = "optran 1 1 1 10n 30u 0"
+# operating points as signoff/bindr.toml sets them for the benches: the transient method
+# alone, 10 ns steps for 30 us from the supplies switched on. a deck that seeds newton with
+# nodesets keeps newton and the homotopies ahead of it
+POWER_UP = "optran 0 0 0 10n 30u 0"
+NEWTON_FIRST = "optran 1 1 1 10n 30u 0"
 
 # ngspice exits with 0 after most errors and after ignoring a bad netlist line
 ERRORS = r"error|ignored|aborted"
@@ -22,19 +24,19 @@ class SimulationError(RuntimeError):
     pass
 
 
-def write_spiceinit(folder, pdk_root, extra_osdi=()):
+def write_spiceinit(folder, pdk_root, extra_osdi=(), operating_point=POWER_UP):
     """The folder's .spiceinit: one thread, and the kit's models and any others compiled by OpenVAF."""
     osdi = Path(pdk_root) / KIT_OSDI
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI_MODELS]
-    init.append(OPERATING_POINT)
+    init.append(operating_point)
     init += [f"osdi {Path(path).resolve()}" for path in extra_osdi]
     (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
 
 
-def start(deck, pdk_root, extra_osdi=()):
+def start(deck, pdk_root, extra_osdi=(), operating_point=POWER_UP):
     """Starts ngspice on the deck in its folder, its output into DECK.log beside it."""
     deck = Path(deck)
-    write_spiceinit(deck.parent, pdk_root, extra_osdi)
+    write_spiceinit(deck.parent, pdk_root, extra_osdi, operating_point)
     log = deck.parent / (deck.stem + ".log")
     try:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log.open("w"),
