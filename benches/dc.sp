@@ -4,10 +4,10 @@ bindr dc, vout over the load range, then vin down to 1.2 v at 5 ma
 
 * supplies ramp up from zero, because an operating point with the supplies
 * up failed to converge in about one mismatch sample in six
-* and from 30 us vin falls at 20 mv/us to 1.2 v at 5 ma, for the vin comparator's falling
-* trip against the vin at which vout leaves 2 %
-vin vin 0 pwl(0 0 2u {vdd} 30u {vdd} {30u + (vdd - 1.2) * 50u} 1.2)
-.csparam run_end={31u + (vdd - 1.2) * 50u}
+* and from 28 us vin falls to 1.5 v, then at 30 mv/us to 1.2 v at 5 ma, for the vin
+* comparator's falling trip against the vin at which vout leaves 2 %
+vin vin 0 pwl(0 0 2u {vdd} 28u {vdd} 29u 1.5 39u 1.2)
+.csparam run_end=40u
 vcore vcore 0 pwl(0 0 2u {vcore})
 xref vref 0 bindr_tb_reference
 
@@ -29,7 +29,7 @@ vload vout sink 0
 set num_threads=1
 save vout vin vcore vin_ok vload#branch @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]
 let stop_time = 0
-tran 5n $&run_end 0 5n
+tran 5n $&run_end 0 20n
 
 * an aborted transient leaves short vectors that meas still reads, so its end is checked first
 let stop_time = time[length(time) - 1]
@@ -73,8 +73,8 @@ else
   let half = v(vcore)[length(time) - 1] / 2
   let leaves = -1
   let trips = -1
-  meas tran leaves when v(vout)=1.176 fall=1 td=30u
-  meas tran trips when v(vin_ok)=$&half fall=1 td=30u
+  meas tran leaves when v(vout)=1.176 fall=1 td=28u
+  meas tran trips when v(vin_ok)=$&half fall=1 td=28u
   if (leaves lt 0) | (trips lt 0)
     echo "dc: vout never left 2 % or vin_ok never fell on the vin ramp, no trip margin"
   else

@@ -12,8 +12,14 @@ with a run. That review was run on the redesigned schematic, after the
 simulation trials recorded in doc/notes/ota-driver-redesign.md and before the
 OTA and driver were drawn into the top's sign-off. M1 to M3 were found while
 the power-on reset and the Verilog-A model were built, by their benches and
-tests. Each row names the bench or
-run that now covers the case. Where the fix is not built yet, the case stays on
+tests. G1 to G12 come from the review of the signed-off design (four readings:
+circuits and benches, layout, operating points, and cases the benches did not
+visit), whose runs are quoted in each row. S1 to S8 come from a reviewer that
+had no part in the supply monitor, read the specification, the plan and the
+monitor's design note and draft subcircuit before the monitor entered the top,
+and worked each case with scratch decks of its own; P1 and P2 were found while
+the monitor's benches and the compensation were run. Each row names the bench
+or run that now covers the case. Where the fix is not built yet, the case stays on
 the pending list (signoff/pending).
 
 .. list-table::
@@ -263,3 +269,191 @@ the pending list (signoff/pending).
      - The supply path adds to the pass current before the limit
        (doc/notes/model-dropout-supply-path.md).
      - tests/test_model_fit.py, test_model_in_dropout_follows_ron.
+   * - G1
+     - VCORE up, EN high and the sequence complete, then VIN ramps from 0 to
+       1.65 V in 10 us into 5 mA: PG stays high while VOUT is 0 V, and the
+       enables rise together once VIN arrives, VOUT peaking 122 mV over its
+       settled value at slow.
+     - PG without regulation; overshoot twice the wake limit
+     - The supply monitor (cells/bindr_monitor.sp, doc/notes/supply-monitor.md)
+       reads VIN against the reference by ratio and crosses into VCORE through
+       a thick-oxide gate. The sequencer holds its count after EN_BIAS until
+       VIN_OK is synchronised, and a loss of VIN_OK clears the count, EN_OTA,
+       RELEASE and PG at once.
+     - Own rows vin_arrival_pg and vin_arrival_overshoot (VIN arriving with
+       the sequencer waiting, lost in 10 us and arriving again, 0 and 5 mA,
+       every corner); the sequencer bench's hold and restart checks.
+   * - G2
+     - While RELEASE is low the soft-start clamp draws 4.96 uA from VREF
+       through the 100 kohm resistor (fast).
+     - Loads a shared reference
+     - A thick-oxide switch between REF and the resistor, open while RELEASE
+       is low; 4 um wide, since its channel charge kicks the reference at
+       each edge of RELEASE and the 20 um first cut stopped the vcore_sag
+       bench at fast with timestep too small at the reference pin
+       (doc/notes/reference-soft-start-switch.md).
+     - Own row reference_current_pd (power_down after 10 us of regulation,
+       every corner).
+   * - G3
+     - The inner margin is lowest between the loop bench's four loads
+       (50.7 deg at 1.52 mA at fast).
+     - The row's figure was not the worst case
+     - The loop bench and the gate command visit 0, 0.1, 0.25, 0.5, 1, 1.5,
+       2, 3 and 5 mA (doc/notes/loop-loads.md). With the OTA's trimmed bus
+       this showed 44.2 deg at ss_bcs; R_z of 6 kohm mends it (P2).
+     - loop and gate at every corner and in make crossings.
+   * - G4
+     - The kit's antenna deck reports Ant.b on EN and REL of the drawn OTA,
+       a ratio of about 870 against 200.
+     - A macro that the foundry's check refuses
+     - Tracks end just past their last landing: 70 on EN, 29 on REL.
+     - make antenna (scripts/antenna.py) on every drawn block in .ci/run,
+       failing on any violation or an unreadable report.
+   * - G5
+     - OUT runs between FB and CC for 634 um (60 and 55 fF), FB 331 um past
+       its last landing.
+     - Coupling between the loop's high-impedance nodes
+     - Tracks trimmed, VSS between FB, OUT and CC: 7.5 and 2.9 fF
+       (doc/notes/ota-bus-tracks.md). The slow undershoot fell from 143 to
+       129 mV; the inner margin lost 3 to 4 deg (P2).
+     - ota configuration; load_step and loop at every corner.
+   * - G6
+     - merge_fingers.py added a mirrored finger's source area to the merged
+       drain (OUT 70.1 to 79.1 um2).
+     - Wrong junction loads
+     - Drain and source areas swap for a mirrored finger; every net now
+       matches Magic's netlist (doc/notes/merged-junction-areas.md).
+     - tests/test_merge_fingers.py with a mirrored finger of known areas.
+   * - G7
+     - The layout-rule rows of the three analog configurations are figures
+       of a command that reads no netlist, so those configurations can
+       never pass.
+     - Blocks SIGNOFF PASS of every drawn block
+     - The rows and their pending lines are gone; make rules stays in CI.
+     - .ci/run: pass, driver and ota end SIGNOFF PASS.
+   * - G8
+     - The transient fallback gives the DC solution; the homotopies fail on
+       the way, and noopiter skipped the only Newton run that nodesets seed.
+     - The note's cause was wrong
+     - The cause is in doc/notes/operating-point-fallback.md. Once the
+       monitor entered the top the homotopies and the default fallback
+       failed at tt and slow, so every operating point of the benches is now
+       ngspice's transient method alone, 10 ns steps for 30 us, and the
+       bench's reference carries 2 pF of output capacitance. Newton from its
+       result is checked in the note.
+     - Every bench of the sign-off at every corner; the note's Newton check.
+   * - G9
+     - The load sink gave 4.974 mA at slow for 5 mA set.
+     - The row's step is short
+     - 5 mA loads are set at 5.05 mA, and every bench prints its load
+       (doc/notes/load-sink-accuracy.md).
+     - load_step prints step_ma at every corner.
+   * - G10
+     - The OTA measures 63,425 um2 for about 14,000 um2 of devices.
+     - The core cannot be assembled around it
+     - Not built yet: the compact redraw is the next step of the plan.
+     - Pending ota_compact.
+   * - G11
+     - A VIN detector set by a thick-oxide threshold trips at 1.523 V at slow
+       and falls at 1.077 V at fast.
+     - Breaks wake at slow or G1's row at fast
+     - Trips by ratio: 29 rhigh units with the top one shorted while present,
+       1.450 V rising and 1.400 V falling against the reference.
+     - Own rows vin_trip_rise (vin_ramp) and vin_trip_fall_margin (dc, 30
+       samples, both VIN ends); vin_ramp_pg.
+   * - G12
+     - A VCORE sag to 0.65 V for 20 us at tt drops the shifters' enables
+       while the power-on reset does not clear the sequencer; on return
+       VOUT peaks 390 mV over its settled value.
+     - PG without regulation
+     - The shifters are forced low from POR_N inverted in the VIN domain,
+       whose trip lies 0.10 to 0.11 V below the reset's falling trip at
+       every corner.
+     - Own rows vcore_sag_pg and vcore_sag_overshoot (sag to 0.65 V and dip
+       to 0.3 V, 0 and 5 mA, every corner).
+   * - S1
+     - VIN_OK rose at VIN of 0.49 to 0.80 V while VIN ramped from 0 V with
+       VCORE up and EN high, before the bias ran; in a 40 us ramp at tt PG
+       rose with VOUT at 0 V.
+     - Breaks G1's row
+     - The comparator became a symmetrical OTA: its output is lifted only
+       by a copy of the pair's current, so without headroom it reads not
+       present. A second first cut with a common-source second stage still
+       read present for 73 us on a 1 ms ramp at slow.
+     - Own row vin_start_early (VIN ramps of 10 us, 100 us and 1 ms, every
+       corner).
+   * - S2
+     - The comparator lags about 0.44 us on a 10 us fall, and a synchronised
+       fall of VIN_OK adds 0.28 us: PG high with VOUT outside 2 % for 50 to
+       206 ns.
+     - Breaks G1's row on a VIN loss
+     - A fall of VIN_OK clears the sequencer asynchronously; only its rise is
+       synchronised.
+     - vin_arrival (loss in 10 us), vin_ramp; faster falls in P1.
+   * - S3
+     - After the comparator has run, EN low left its first stage charged and
+       the second stage fought its pull-up: 38 uA from VIN at fast in
+       power-down.
+     - Breaks ipd and the supply-order rows
+     - The symmetrical OTA has no such stage; EN low takes the output node
+       to VSS. power_down now regulates for 10 us before the enables fall.
+     - ipd, supply_order_iin_vcore_lost, reference_current_pd.
+   * - S4
+     - The operating point of quiescent at tt and of wake at ss_bcs failed
+       with the monitor in the top.
+     - iq cannot be measured
+     - Every operating point by the transient method (G8).
+     - Every bench at every corner and crossing.
+   * - S5
+     - The hold at count zero moved PG to 4.8 to 4.9 us, one clock period
+       from the wake limit at slow.
+     - Leaves wake_time one clock of margin
+     - A smaller pair so the comparator settles early, and EN_OTA at count 0
+       after the hold (RELEASE at 12, PG at 38), since VIN_OK proves the
+       bias: 4.5 to 4.6 us.
+     - wake_time at every corner and over 30 samples at fast.
+   * - S6
+     - The co-simulated sequencer read POR_N against a fixed half of the
+       nominal rail, so a sag to 0.65 V at fast restarted it where silicon
+       would not.
+     - The vcore_sag rows could not show the design's behaviour at fast
+     - The sequencer's pins are read against half its own rail, down to half
+       the nominal rail (benches/seq_cosim.inc).
+     - vcore_sag at every corner.
+   * - S7
+     - An 80 us arrival bench took 27 minutes at slow in the review's runs.
+     - Threatens CI's time
+     - The benches are 56 to 100 us; their times are in the closing note of
+       the change.
+     - .ci/run's time.
+   * - S8
+     - The draft subcircuit left POR_N and RST undriven.
+     - The draft could not be placed
+     - The reset and the RST inverter are in the cell.
+     - Every bench of the top.
+   * - P1
+     - A VIN fall of 0.6 V/us or faster at tt leaves PG high with VOUT below
+       1.176 V for up to 123 ns, since the comparator lags about 0.15 us
+       (doc/notes/pg-fast-vin-fall.md).
+     - PG late on a fast brown-out
+     - Not mended: the datasheet bounds the VIN fall at 0.3 V/us for PG to
+       lead VOUT.
+     - Pending pg_fast_vin_fall; the sequencer bench lets VIN fall at
+       0.3 V/us.
+   * - P2
+     - With the trimmed OTA bus and nine loop loads, the inner margin is
+       44.2 deg at ss_bcs, and the undershoot 157.8 mV at ff_wcs.
+     - Crossings miss inner_loop_margin and undershoot
+     - R_z 6 kohm and a 138 uA minimum-current sink, after the trials in
+       doc/notes/crossing-compensation.md; iq at tt rises to 211.5 uA.
+     - make crossings with load_step; loop at every corner.
+   * - L1
+     - The driver's extraction holds a floating net of about 6 fF, and the
+       OTA's one beside each soft-start resistor segment.
+     - Lost capacitance on the resistors' ends
+     - No layout fault: each is an rppd body, to which Magic's extraction
+       gives a node of its own that no device connects
+       (doc/notes/extracted-resistor-bodies.md). Folding the body's
+       capacitance into the resistor's two ends is not done; it is about
+       2 fF a segment.
+     - make extracted; the ota and driver configurations' LVS.

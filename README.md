@@ -1,8 +1,8 @@
 # BINDR
 
-BINDR is a low-dropout regulator hard macro on IHP SG13G2. It turns VIN (1.5 to 1.8 V) into a 1.200 V rail for the LNA and VCO of a radio transceiver, for loads from 0 to 5 mA, with 100 pF of on-chip cap_cmim as its only output capacitor. A wake-up sequencer on the 1.2 V core rail enables the bias, then the error amplifier, then releases the pass-gate clamp, and asserts PG after a fixed count.
+BINDR is a low-dropout regulator hard macro on IHP SG13G2. It turns VIN (1.5 to 1.8 V) into a 1.200 V rail for the LNA and VCO of a radio transceiver, for loads from 0 to 5 mA, with 100 pF of on-chip cap_cmim as its only output capacitor. A supply monitor judges both rails: a power-on reset on VCORE, and a comparator that reads VIN against the reference by ratio. A wake-up sequencer on the 1.2 V core rail enables the bias, waits for VIN, enables the error amplifier, releases the pass-gate clamp, and asserts PG after a fixed count.
 
-The pass device, the driver and the OTA are drawn with the kit's PCells (doc/layout.md). Each passes DRC and LVS in a configuration of its own, and every transistor row of the regulator simulates their extracted netlists (capacitance only) at the typical, slow and fast corners. The bias, divider, level shifters and the top's capacitors are simulated as schematic, and no top-level layout is drawn. The open items are listed in signoff/pending.
+The pass device, the driver and the OTA are drawn with the kit's PCells (doc/layout.md). Each passes DRC, LVS and the kit's antenna rules in a configuration of its own, and every transistor row of the regulator simulates their extracted netlists (capacitance only) at the typical, slow and fast corners. The bias, divider, compensation, level shifters and supply monitor are simulated as schematic, and no core layout is assembled yet. The open items are listed in signoff/pending.
 
 ## Block diagram
 
@@ -11,14 +11,14 @@ The pass device, the driver and the OTA are drawn with the kit's PCells (doc/lay
  CLK --+-----------+ EN_BIAS -[buf]-[ls]- bindr_bias --- IB_OTA ----------+
  EN  --| bindr_seq | EN_OTA  -[buf]-[ls]-------------------+              |
        |  (RTL)    | RELEASE -[buf]-[ls]--+                 v              v
- PG <--+-----------+                      |   VREF -(+) bindr_ota -- x -- bindr_driver -- gate -- bindr_pass --+-- VOUT
-                                          |   FB ---(-)   ^  ^            |  sense            ^ IB_DRV        |
-                                          |           CC -+  +--- IADAPT -+                   |               +- IB_SINK (100 uA)
-                                          +-> soft start, x clamp, gate clamp                  |               +- Cc to CC
-                                               FB <---------------- bindr_divider <-------------------------- +- 100 pF cap_cmim
+ PG <--+-----------+            ^ RST     |   VREF -(+) bindr_ota -- x -- bindr_driver -- gate -- bindr_pass --+-- VOUT
+ POR_N, VIN_OK ^                |         |   FB ---(-)   ^  ^            |  sense            ^ IB_DRV        |
+               +------ bindr_monitor      |           CC -+  +--- IADAPT -+                   |               +- IB_SINK (138 uA)
+                       (VCORE reset, VIN  +-> soft start, x clamp, gate clamp                  |               +- Cc to CC
+                       by ratio, IB_MON)       FB <---------------- bindr_divider <-------------------------- +- 100 pF cap_cmim
 ```
 
-The loop has two inversions (driver, pass device), so FB goes to the OTA's inverting input. The driver's PMOS diode and the pass device form a current mirror of ratio N = 8, so the gate follows VIN at high frequency. A sense PMOS on the same gate returns 1/240 of the pass current to the OTA as its load-adaptive bias. Cc runs from VOUT into the cascoded mirror-side node (CC) of the OTA, which makes an inner loop through the mirror, x, the driver and the pass device. C_x (1.5 pF) sits behind 4 kohm, which puts a zero near 26 MHz into that inner loop. The OTA's x side is not cascoded, because x swings from 0.38 V (fast, no load) to 1.00 V (slow, 5 mA). doc/notes/ota-driver-redesign.md gives the budgets behind the sizes.
+The loop has two inversions (driver, pass device), so FB goes to the OTA's inverting input. The driver's PMOS diode and the pass device form a current mirror of ratio N = 8, so the gate follows VIN at high frequency. A sense PMOS on the same gate returns 1/240 of the pass current to the OTA as its load-adaptive bias. Cc runs from VOUT into the cascoded mirror-side node (CC) of the OTA, which makes an inner loop through the mirror, x, the driver and the pass device. C_x (1.5 pF) sits behind 6 kohm, which puts a zero near 18 MHz into that inner loop (doc/notes/crossing-compensation.md). The OTA's x side is not cascoded, because x swings from 0.38 V (fast, no load) to 1.00 V (slow, 5 mA). doc/notes/ota-driver-redesign.md gives the budgets behind the sizes.
 
 ## Results
 
@@ -76,6 +76,8 @@ Their layout-rule rows (LU.b and the wide-metal spacing) stay open with a 'tool:
 
 `signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with its venv module and the klayout module, KLayout with its Python (`klayout -zz`), Magic and Netgen for signoff's extraction, OpenVAF for the model, Icarus Verilog (iverilog, vvp) for the reset test, the OpenROAD flow scripts under $FLOW_HOME with Yosys and OpenROAD for the sequencer's flow, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
 
+Every operating point of the benches is ngspice's transient method alone, 10 ns steps for 30 us from the supplies switched on (`optran 0 0 0 10n 30u 0` in signoff/bindr.toml), because Newton, gmin stepping and source stepping fail at slow and the default transient fallback stopped with timestep too small once the supply monitor entered the top. doc/notes/operating-point-fallback.md checks that its result is the DC solution. The bench's reference carries 2 pF of output capacitance beside its 10 kohm.
+
 ## Set-up
 
 Run the function bench at the typical corner, with the sequencer co-simulated (this first draws and extracts the pass device, the driver and the OTA, whose extracted netlists the top simulates, as `make signoff`, `make mismatch300` and `make crossings` do too):
@@ -90,7 +92,7 @@ The test target makes a virtual environment in build/venv that sees the system's
 
 `make signoff` runs the whole sign-off, as CI does after the tests, and `make gate` runs the gate measurement at the slow corner on its own. `make model` compiles the Verilog-A model (`make test` and `make signoff` do it first), and `make flow` takes the sequencer through the stock flow into build/flow. `make mismatch300` runs the dc bench with 300 mismatch samples at the typical corner, which is too long for CI. `make plots` draws the datasheet's curves (doc/plot_*.png) from the benches, outside CI; it installs matplotlib into build/venv.
 
-`make layout` draws every drawn block into build/gds with the kit's PCells, and `make rules` measures LU.b and the wide-metal spacing rules on them with scripts/rules.py, failing on any violation. `signoff run signoff/pass.toml` checks the drawn pass device alone (DRC, LVS, extraction and its on-resistance row), after `make layout`. `make picture` renders doc/bindr_pass.png again.
+`make layout` draws every drawn block into build/gds with the kit's PCells, `make rules` measures LU.b and the wide-metal spacing rules on them with scripts/rules.py, and `make antenna` runs the kit's antenna deck on each of them with scripts/antenna.py. Both fail on any violation and run in CI; they are make targets and not sign-off rows, because signoff takes figures only from simulations of a netlist. `signoff run signoff/pass.toml` checks the drawn pass device alone (DRC, LVS, extraction and its on-resistance row), after `make layout`. `make picture` renders doc/bindr_pass.png again.
 
 ## Corner crossings
 
@@ -125,17 +127,18 @@ The first crossings run on the extracted blocks (commit ea3449a) missed wake_ove
 
 ## Operation
 
-| Event | Clock cycles after EN is synchronised | Time at 10 MHz |
+| Event | Clock cycles | Time after EN at 10 MHz (wake bench, tt / slow / fast) |
 |---|---|---|
-| EN rises, synchronised by two flip-flops | 2 | 0.25 us |
-| EN_BIAS | 0 | 0.25 us |
-| EN_OTA, x held at VSS | 2 | 0.45 us |
-| RELEASE, clamps off, soft start begins | 14 | 1.65 us |
-| PG | 40 | 4.25 us |
+| EN rises, synchronised by two flip-flops | 2 after EN | 0.2 us |
+| EN_BIAS, the bias and the VIN comparator start | 0 | 0.2 us |
+| VIN_OK rises, synchronised by two flip-flops | 2 after VIN_OK | 0.6 to 0.7 us |
+| EN_OTA, x held at VSS | 0 after the synchroniser | 0.7 / 0.8 / 0.7 us |
+| RELEASE, clamps off, soft start begins | 12 | 1.9 / 2.0 / 1.9 us |
+| PG | 38 | 4.5 / 4.6 / 4.5 us |
 
-EN falling clears every output at once. The gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. While VCORE is below about 0.7 V, a detector in each level shifter holds its enable low.
+The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser. EN falling clears every output at once. The gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. VIN_OK falling (VIN below about 1.40 V) clears EN_OTA, RELEASE, PG and the count at once and leaves EN_BIAS high, so the soft start and the count run again when VIN returns above about 1.45 V. PG leads VOUT out of the 2 % band for VIN falls up to 0.3 V/us; faster falls let VOUT leave the band up to 0.12 us first (signoff/pending, pg_fast_vin_fall).
 
-A power-on reset on VCORE (bindr_por) drives the sequencer's asynchronous clear (POR_N) beside EN. It holds every flip-flop cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench at commit 678bd5a), so EN may be tied high: the count starts at zero after every VCORE ramp or dip.
+The supply monitor (bindr_monitor, doc/notes/supply-monitor.md) drives the sequencer's asynchronous clear (POR_N) beside EN. It holds every flip-flop cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench), so EN may be tied high: the count starts at zero after every VCORE ramp or dip. POR_N, inverted in the VIN domain, also forces the three level shifters' outputs low, and it is the only VCORE decision in the macro.
 
 ## Ports
 
@@ -144,30 +147,32 @@ A power-on reset on VCORE (bindr_por) drives the sequencer's asynchronous clear 
 | VIN | 1.5 to 1.8 V | supply of the regulator |
 | VSS | 0 V | ground |
 | VOUT | 1.200 V | regulated output, 0 to 5 mA |
-| VREF | 0.5 V | reference, from a source of about 10 kohm |
-| VCORE | 1.08 to 1.32 V | core rail of the sequencer and level-shifter inputs |
+| VREF | 0.5 V | reference, from a source of about 10 kohm; a gate load and leakage only while RELEASE is low |
+| VCORE | 1.08 to 1.32 V | core rail of the sequencer, the power-on reset and the level-shifter inputs |
 | EN_BIAS, EN_OTA, RELEASE | VCORE | enables from the sequencer |
+| POR_N | VCORE | power-on reset, to the sequencer's asynchronous clear |
+| VIN_OK | VCORE | VIN present, to the sequencer |
 | CLK, EN, PG | VCORE | sequencer clock (10 MHz), enable and power good |
 
 ## Cells
 
 | Cell | Function |
 |---|---|
-| bindr_bias | beta-multiplier bias with rppd resistor and start-up, sinks IB_OTA (4 uA), IB_DRV (2 uA, pass gate) and IB_SINK (100 uA, VOUT) |
-| bindr_ota | hv PMOS input pair in its own well, long sinks in strong inversion, a standing bleed past the signal mirror, a cascode on the CC side only, load-adaptive bias from its own diode with a capped sense current, soft-started reference and x clamp |
+| bindr_bias | beta-multiplier bias with rppd resistor and start-up, sinks IB_OTA (4 uA), IB_DRV (2 uA, pass gate), IB_SINK (138 uA, VOUT) and IB_MON (1 uA, VIN comparator) |
+| bindr_ota | hv PMOS input pair in its own well, long sinks in strong inversion, a standing bleed past the signal mirror, a cascode on the CC side only, load-adaptive bias from its own diode with a capped sense current, soft-started reference switched off REF until release, and x clamp |
 | bindr_driver | 480 um hv NMOS common source over 195 ohm into the N = 8 mirror diode (30 pass fingers), sense PMOS (one finger), gate clamp |
 | bindr_pass | 12 rfpmosHV instances of 20 fingers of 10 um by 0.45 um (2.4 mm) |
 | bindr_divider | 12 rppd units of 10 kohm (1 um wide) and two dummies, 7 over 5 |
-| bindr_ls | level shifter with a VCORE-low detector |
-| bindr_por | VCORE power-on reset: a thick-oxide detector with hysteresis, a starved delay on 150 fF and two inverters into the sequencer's POR_N |
-| bindr | the top: the five blocks, three level shifters, Cc (1.5 pF), C_x (1.5 pF behind 4 kohm) and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
+| bindr_ls | level shifter, its outputs forced low by RST |
+| bindr_monitor | supply monitor of both rails: the VCORE power-on reset (thick-oxide detector with hysteresis, starved delay, inverters into POR_N), RST for the shifters, and the VIN comparator (29 rhigh units with hysteresis by a shorted unit, a symmetrical hv OTA on 1 uA, a thick-oxide gate into VCORE for VIN_OK) |
+| bindr | the top: the blocks, three level shifters, Cc (1.5 pF), C_x (1.5 pF behind 6 kohm) and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
 
-The sequencer is rtl/bindr_seq.sv. In the wake, function and supply_order benches it is co-simulated through rtl/bindr_seq_cosim.sv, which `make cosim` compiles into build/bindr_seq_cosim.so. Its own benches are command benches without corners: `sequencer` (scripts/sequencer_bench.py) co-simulates it with the Verilog-A model and counts failures of its order, counts, PG against VOUT, clear on EN low and power-on reset; `sequencer_reset` (scripts/sequencer_reset.py) runs the RTL in Icarus from power-up and counts unknown outputs; `sequencer_flow` (scripts/seq_flow.sh, `make flow`) takes it through the kit's stock ORFS flow with sg13g2_stdcell at the slow and fast corners with a 5 % derate (doc/notes/sequencer-flow.md).
+The sequencer is rtl/bindr_seq.sv. In the wake, function, supply_order, vin_arrival, vin_ramp and vcore_sag benches it is co-simulated through rtl/bindr_seq_cosim.sv, which `make cosim` compiles into build/bindr_seq_cosim.so; its pins are read against half its own rail (benches/seq_cosim.inc). Its own benches are command benches without corners: `sequencer` (scripts/sequencer_bench.py) co-simulates it with the Verilog-A model, whose VIN_OK follows a VIN with dips, and counts failures of its order, its counts, the hold until VIN_OK and the counts after its synchroniser, the clear when VIN_OK falls, PG against VOUT at all times, the clear on EN low and the power-on reset; `sequencer_reset` (scripts/sequencer_reset.py) runs the RTL in Icarus from power-up with EN and VIN_OK each tied low and high, and counts unknown outputs; `sequencer_flow` (scripts/seq_flow.sh, `make flow`) takes it through the kit's stock ORFS flow with sg13g2_stdcell at the slow and fast corners with a 5 % derate (doc/notes/sequencer-flow.md).
 
 ## Model
 
-model/bindr.va is the regulator's Verilog-A model (module bindr_model, with the ports of the transistor top), compiled by OpenVAF into build/bindr_model.osdi by `make model`: output impedance with two poles and a zero whose values follow the pass current, supply rejection with its pole, dropout through the pass device's on-resistance, quiescent and ground current, and EN as a smooth product of the three enables. The `model` command bench (scripts/model.py, fits in scripts/model_fit.py) fits it at each corner to runs of the extracted blocks and compares its load step with the transistors' (doc/notes/model.md).
+model/bindr.va is the regulator's Verilog-A model (module bindr_model, with the ports of the transistor top), compiled by OpenVAF into build/bindr_model.osdi by `make model`: output impedance with two poles and a zero whose values follow the pass current, supply rejection with its pole, dropout through the pass device's on-resistance, quiescent and ground current, EN as a smooth product of the three enables, and the supply monitor's POR_N and VIN_OK as smooth steps of VCORE and VIN (no hysteresis, since the model is continuous). The `model` command bench (scripts/model.py, fits in scripts/model_fit.py) fits it at each corner to runs of the extracted blocks and compares its load step with the transistors' (doc/notes/model.md).
 
 ## Gate measurement
 
-scripts/gate.py drives bindr_pass common source with its drain at AC ground in an ngspice .ac run, fits Z_in = R_g + 1/(j w C_gg_eff) as in *Analog Circuit Design: MOST RF Circuits, Sigma-Delta Converters and Translinear Circuits* (Sansen, van de Plassche, Huijsing, eds., 1996), chapter "RF modelling of MOSFETs", section "Common source-bulk configuration", and prints the lumped gate beside a five-section RC ladder of one finger. Under signoff it also runs the loop bench and prints pole_ratio, the gate pole from the driver's output resistance plus R_g against C_gg_eff, over the loop's unity-gain frequency, at 0, 0.1, 0.5 and 5 mA. The fitted series resistance holds the channel and well loss behind C_gg_eff as well as the gate resistance, so it is 3 to 12 times the kit's gate resistor.
+scripts/gate.py drives bindr_pass common source with its drain at AC ground in an ngspice .ac run, fits Z_in = R_g + 1/(j w C_gg_eff) as in *Analog Circuit Design: MOST RF Circuits, Sigma-Delta Converters and Translinear Circuits* (Sansen, van de Plassche, Huijsing, eds., 1996), chapter "RF modelling of MOSFETs", section "Common source-bulk configuration", and prints the lumped gate beside a five-section RC ladder of one finger. Under signoff it also runs the loop bench and prints pole_ratio, the gate pole from the driver's output resistance plus R_g against C_gg_eff, over the loop's unity-gain frequency, at the loop bench's nine loads from 0 to 5 mA. The fitted series resistance holds the channel and well loss behind C_gg_eff as well as the gate resistance, so it is 3 to 12 times the kit's gate resistor.
