@@ -113,7 +113,7 @@ The mirror diode (30 fingers) and the sense device (one finger) are rfpmosHV cel
 
 # OTA layout
 
-The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 638.09 by 102.33 µm (65296 µm², `make layout` at commit 6f24195).
+The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 638.09 by 102.33 µm (65296 µm², `make layout` at commit 6f24195, and again with the 4 µm switch at 5e15abb).
 
 ![bindr_ota, NMOS row at the bottom, bus in the middle, PMOS rows and the soft-start capacitor above](bindr_ota.png)
 
@@ -130,7 +130,7 @@ Matched devices are split into units and placed in a symmetric order with a shor
 | adaptive sinks xmna1/xmna2 | D A B B A A B B A D | 30 µm, 2 fingers, l = 8 µm |
 | mirror xmp3/xmp4 | D A B B A D | 16 µm, one finger, l = 1 µm |
 
-The input pair has its own n-well, tied to tail by an ntap1 strip along its top. Every other PMOS shares one n-well tied to VIN in the same way. The soft-start resistor is drawn as twelve series rppd segments of 15.835 µm beside the NMOS row. Its switch xmsw (20 µm, two fingers) stands near the left end of the NMOS row beside the clamp xmss, so that the REF and REL tracks stay short, and the refsw track runs from it to the resistor. The 3.9 pF cap_cmim (51.3 µm square) stands right of the PMOS rows, with its Metal5 bottom plate on the upper VSS track and its top plate reaching the refs track through TopVia1.
+The input pair has its own n-well, tied to tail by an ntap1 strip along its top. Every other PMOS shares one n-well tied to VIN in the same way. The soft-start resistor is drawn as twelve series rppd segments of 15.835 µm beside the NMOS row. Its switch xmsw (4 µm, one finger) stands near the left end of the NMOS row beside the clamp xmss, so that the REF and REL tracks stay short, and the refsw track runs from it to the resistor. The 3.9 pF cap_cmim (51.3 µm square) stands right of the PMOS rows, with its Metal5 bottom plate on the upper VSS track and its top plate reaching the refs track through TopVia1.
 
 Extracted capacitance of the loop's nodes (`make extracted` at commit 6f24195, Magic, capacitance only):
 

@@ -41,3 +41,7 @@ Results on the extracted blocks at commit 6f24195 (`signoff sim signoff/bindr.to
 Between EN_OTA and RELEASE, the wake bench's deck at fast, run by hand with the reference source's current saved, gave an average of 4.96 µA from 1.6 to 2.5 µs after the start before the change and 0.10 nA (0.36 nA at most) after it. EN_OTA rose at 1.40 µs and RELEASE at 2.60 µs. The other corners were not run for this interval.
 
 The row reference_current_pd in signoff/bindr.toml bounds the power-down figure at 0.1 µA at every corner.
+
+## Switch narrowed to 4 µm
+
+With the supply monitor in the top, the vcore_sag bench at fast stopped with timestep too small at the reference pin at 62 µs, where VCORE returns from its dip and RELEASE rises (`signoff sim` at commit 02586ea). The 20 µm switch's channel charge, about 45 fC for a 1 V swing of its gate, kicks a node of a few femtofarads behind the bench's 10 kΩ. A copy of the run with the switch at 4 µm in one finger ran through (pg_outside 0, overshoot 0.056 mV). The switch is now 4 µm by 0.45 µm, about 4 kΩ at slow, 4 % of the soft-start resistor, and the reference carries 2 pF in the benches (doc/notes/operating-point-fallback.md). The soft start stays inside the budget above, since 4 % is well under the 1.59 times it may grow.
