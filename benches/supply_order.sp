@@ -22,13 +22,17 @@ iset 0 set dc 0
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0
 
-* the shutdown that the vcore-low detectors trigger drove the nqs nodes of the rf pmos
-* diode out of range and stopped the run with timestep too small, so the truncation
-* tolerance is tightened to approach it in short steps
+* when vcore is lost at fast the run stopped with timestep too small at 63.6 us, as the
+* power-on reset shuts the regulator down, so the truncation tolerance is tightened to
+* approach it in short steps
 .option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
+* every source is 0 v at the start, so the operating point is all zero and plain newton
+* finds it; the configuration's transient method, which ramps from that same zero state,
+* stopped at slow with no figures (doc/notes/operating-point-fallback.md)
+optran 1 0 0 10n 30u 0
 save vout vin vcore pg xdut.xcore.rel vin#branch vload#branch
 let stop_time = 0
 tran 1n 145u 0 5n

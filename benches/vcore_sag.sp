@@ -25,7 +25,9 @@ vload vout sink 0
 set num_threads=1
 save vout vin vcore pg por_n vload#branch
 let run_end = 72u
-tran 2n 72u 0 5n
+* steps of 2 ns at most: with 5 ns the run stopped at fast and 5.05 mA, timestep too
+* small at 62.0 us, where the OTA returns after the second dip
+tran 2n 72u 0 2n
 
 let iload_final = -1
 meas tran iload_final avg i(vload) from=71u to=72u

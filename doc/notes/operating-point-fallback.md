@@ -55,3 +55,7 @@ Such a state is what the chip holds when its enables follow the supplies within 
 ## Counts
 
 Before the monitor, the fallback ran at slow and the ss crossings in loop and gate (54 operating points each), psrr (3), load_step, bias_start and wake (1 each), and not at tt and fast (commit 46f6da9). Now every operating point of every bench runs the transient method, at every corner.
+
+## Supply order
+
+The supply_order bench starts with every supply at 0 V, so its operating point is all zero. The transient method stopped there at slow in the sign-off run at commit 11492a0 (trouble at the bias cell's IB_MON output and the floating body net of an rppd segment in the extracted OTA), and the bench's own `.option method=gear reltol=1e-4 trtol=1` did not help. The deck now runs `optran 1 0 0 10n 30u 0`, plain Newton first, which converges on the zero state at once. Run at slow from the deck of that sign-off run with this line, with and without the bench's options, the figures agreed within 0.6 mV (vcore_release_off 0.593 against 0.593 V, pg_start 6.501 us both). The options stay: without them the run at fast stopped with timestep too small at 63.6 us, where VCORE is lost and the power-on reset shuts the regulator down (`signoff sim` of supply_order at tt, slow and fast without them, and at fast with them again, decks of this commit's parent 7c9b754 with the change).
