@@ -9,25 +9,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 ANTENNA = ROOT / "scripts/antenna.py"
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests/cases"))
 
 import antenna  # noqa: E402
+from rule_cases import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, POLY, VIA1, VIA2, VIA3, box  # noqa: E402
 
 TOP = "antenna_case"
-
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
 
 
 def draw(path, metal4_length, diode=False):

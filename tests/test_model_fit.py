@@ -285,41 +285,52 @@ def test_model_in_dropout_follows_ron(tmp_path):
     assert 1.1 - values["v(vout)"] == pytest.approx(5e-3 * 4.0, rel=0.01)
 
 
-def test_model_wakes_and_powers_down(tmp_path):
-    # enables up at 1 us and down at 6 us, 240 ohm load: VOUT is held at 0 V while disabled, rises
-    # through the soft start to its level, and falls back with VIN's current gone
+def run_model_tran(tmp_path, title, sources, stop, measures):
+    """Runs the fitted model with the given sources and a 240 ohm load for a transient to stop,
+    and returns the figures that the measure lines print, by name."""
     assert MODEL_OSDI.is_file(), "make model builds the model first"
     params, card = model_card()
-    deck = tmp_path / "wake.sp"
+    deck = tmp_path / "tran.sp"
     deck.write_text("\n".join([
-        "bindr_model wake and power-down",
+        f"bindr_model {title}",
         card,
-        "vin vin 0 1.65",
-        "vcore vcore 0 1.2",
-        "vref vref 0 0.5",
-        "ven en 0 pwl(0 0 1u 0 1.001u 1.2 6u 1.2 6.001u 0)",
+        *sources,
         "ndut vin 0 vout vref vcore en en en por_n vin_ok fit",
         "rload vout 0 240",
         ".control",
         "set num_threads=1",
-        "tran 2n 10u",
-        "let v_max = vecmax(v(vout))",
+        f"tran 2n {stop}",
+        *measures,
+        ".endc", ".end", ""]))
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {MODEL_OSDI}\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    names = [line.split()[2] if line.startswith("meas") else line.split()[1]
+             for line in measures if not line.startswith("let")]
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1) in names:
+            values[match.group(1)] = float(match.group(2))
+    assert sorted(values) == sorted(names), result.stdout
+    return params, values
+
+
+def test_model_wakes_and_powers_down(tmp_path):
+    # enables up at 1 us and down at 6 us, 240 ohm load: VOUT is held at 0 V while disabled, rises
+    # through the soft start to its level, and falls back with VIN's current gone
+    params, values = run_model_tran(tmp_path, "wake and power-down", [
+        "vin vin 0 1.65",
+        "vcore vcore 0 1.2",
+        "vref vref 0 0.5",
+        "ven en 0 pwl(0 0 1u 0 1.001u 1.2 6u 1.2 6.001u 0)"], "10u", [
         "meas tran v_before find v(vout) at=0.99u",
         "meas tran v_half find v(vout) at=1.2u",
         "meas tran v_on find v(vout) at=5.9u",
         "meas tran v_off find v(vout) at=9.9u",
         "meas tran i_off find i(vin) at=9.9u",
-        "print v_max",
-        ".endc", ".end", ""]))
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {MODEL_OSDI}\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(v_before|v_half|v_on|v_off|i_off|v_max)\s*=\s*(\S+)", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    assert len(values) == 6, result.stdout
+        "let v_max = vecmax(v(vout))",
+        "print v_max"])
     k = model_fit.pass_law_exponent(params["i_lo"], params["i_hi"], params["g_lo"], params["g_hi"])
     level = 1.2 - model_fit.pass_law_error(1.2 / 240, params["i_lo"], params["g_lo"], k)
     assert abs(values["v_before"]) < 1e-3
@@ -345,21 +356,11 @@ def crossing_of_por(v_por=0.85, width=0.03, vcore=1.2):
 def test_model_supply_monitor(tmp_path):
     # enables tied high. VCORE rests at 0.78 V, below the reset's trip, then rises to 1.2 V;
     # VIN dips to 1.2 V and returns, and EN_BIAS falls at the end with VIN present
-    assert MODEL_OSDI.is_file(), "make model builds the model first"
-    params, card = model_card()
-    deck = tmp_path / "monitor.sp"
-    deck.write_text("\n".join([
-        "bindr_model supply monitor",
-        card,
+    _, values = run_model_tran(tmp_path, "supply monitor", [
         "vin vin 0 pwl(0 1.65 10u 1.65 14u 1.2 18u 1.65)",
         "vcore vcore 0 pwl(0 0 1u 0.78 6u 0.78 6.5u 1.2)",
         "vref vref 0 0.5",
-        "ven en 0 pwl(0 1.2 20u 1.2 20.001u 0)",
-        "ndut vin 0 vout vref vcore en en en por_n vin_ok fit",
-        "rload vout 0 240",
-        ".control",
-        "set num_threads=1",
-        "tran 2n 22u",
+        "ven en 0 pwl(0 1.2 20u 1.2 20.001u 0)"], "22u", [
         "meas tran vout_low find v(vout) at=5.9u",
         "meas tran por_low find v(por_n) at=5.9u",
         "meas tran vcore_por find v(vcore) when v(por_n)=0.6 rise=1",
@@ -368,18 +369,7 @@ def test_model_supply_monitor(tmp_path):
         "meas tran vin_rise find v(vin) when v(vin_ok)=0.6 rise=2",
         "meas tran ok_high find v(vin_ok) at=19.9u",
         "meas tran ok_off find v(vin_ok) at=21.9u",
-        "meas tran por_high find v(por_n) at=21.9u",
-        ".endc", ".end", ""]))
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {MODEL_OSDI}\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    names = ("vout_low", "por_low", "vcore_por", "vout_high", "vin_fall", "vin_rise", "ok_high", "ok_off", "por_high")
-    values = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match.group(1) in names:
-            values[match.group(1)] = float(match.group(2))
-    assert sorted(values) == sorted(names), result.stdout
+        "meas tran por_high find v(por_n) at=21.9u"])
 
     # the reset holds the enables off below its trip, where the shifters' old 0.7 V gave none
     assert values["vout_low"] < 0.05
@@ -405,7 +395,7 @@ def test_crossing_of_por_known_answer():
 
 def test_sink_devices_of_the_bias_cell():
     names = model.sink_devices((ROOT / "cells/bindr_bias.sp").read_text())
-    assert names == [(f"xsink{n}", "sg13_hv_nmos") for n in (1, 2, 3, 4)]
+    assert names == [(f"xsink{n}", "sg13_hv_nmos") for n in (1, 2, 3, 4, 5, 6)]
 
 
 def test_bias_cell_without_sinks_has_none():

@@ -53,6 +53,14 @@ def test_garbled_log_fails(text):
 
 # whole runs in icarus
 
+def patched_rtl(path, old, new):
+    """Writes the sequencer's RTL to path with its one line old replaced by new."""
+    rtl = (ROOT / "rtl/bindr_seq.sv").read_text()
+    assert rtl.count(old) == 1
+    path.write_text(rtl.replace(old, new))
+    return path
+
+
 def test_sequencer_has_no_unknown_output(capsys):
     assert sequencer_reset.main([]) == 0
     assert "unknown_outputs = 0" in capsys.readouterr().out.splitlines()
@@ -60,11 +68,7 @@ def test_sequencer_has_no_unknown_output(capsys):
 
 def test_unreset_pg_is_found(tmp_path, capsys):
     # the sequencer with PG left out of its clear, so that PG powers up unknown
-    rtl = (ROOT / "rtl/bindr_seq.sv").read_text()
-    clear = "      PG       <= 1'b0;\n"
-    assert rtl.count(clear) == 1
-    unreset = tmp_path / "bindr_seq_pg_no_reset.sv"
-    unreset.write_text(rtl.replace(clear, ""))
+    unreset = patched_rtl(tmp_path / "bindr_seq_pg_no_reset.sv", "      PG       <= 1'b0;\n", "")
     assert sequencer_reset.main(["--rtl", str(unreset)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "unknown_outputs = 8" in lines
@@ -74,11 +78,8 @@ def test_unreset_pg_is_found(tmp_path, capsys):
 def test_count_cleared_by_vin_ok_alone_is_found(tmp_path, capsys):
     # the count's clear taken from VIN_OK without the power-on reset, so that the count
     # and the three later enables power up unknown while VIN_OK is high, and only then
-    rtl = (ROOT / "rtl/bindr_seq.sv").read_text()
-    clear = "assign run_n = clear_n & VIN_OK;"
-    assert rtl.count(clear) == 1
-    unreset = tmp_path / "bindr_seq_vin_ok_clear.sv"
-    unreset.write_text(rtl.replace(clear, "assign run_n = VIN_OK;"))
+    unreset = patched_rtl(tmp_path / "bindr_seq_vin_ok_clear.sv", "assign run_n = clear_n & VIN_OK;",
+                          "assign run_n = VIN_OK;")
     assert sequencer_reset.main(["--rtl", str(unreset)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "unknown_outputs_en0_vin_ok0 = 0" in lines

@@ -1,19 +1,24 @@
 """Generates the small GDS layouts that tests/test_rules.py checks with scripts/rules.py.
 
 Each case is drawn at test time, and its expected figures are listed beside it.
-Figures not listed are expected to be zero.
+Figures not listed are expected to be zero. tests/test_antenna.py draws its own cases with the
+layers and the box helper of this file.
 """
 import klayout.db as db
 
 TOP = "rule_case"
 
 ACTIV = (1, 0)
+POLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METAL1 = (8, 0)
+VIA1 = (19, 0)
 METAL2 = (10, 0)
+VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOP_METAL2 = (134, 0)
