@@ -29,9 +29,9 @@ vload vout sink 0
 
 .control
 set num_threads=1
-* every source is 0 v at the start, so the operating point is all zero and plain newton
-* finds it; the configuration's transient method, which ramps from that same zero state,
-* stopped at slow with no figures (doc/notes/operating-point-fallback.md)
+* every source is 0 v at the start. the configuration's transient method alone stopped
+* there at slow with no figures; with a newton run first, which fails at slow and converges
+* at fast, the transient method that follows it converges (doc/notes/operating-point-fallback.md)
 optran 1 0 0 10n 30u 0
 save vout vin vcore pg xdut.xcore.rel vin#branch vload#branch
 let stop_time = 0

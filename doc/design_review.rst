@@ -171,7 +171,7 @@ the pending list (signoff/pending).
        use the transient fallback, so the global options stay (finding N2).
        Nodesets fixed the first loop point only, and Newton fails at slow even
        from the solution itself (doc/notes/operating-point-fallback.md).
-     - Pending operating_point_fallback.
+     - Pending operating_point_fallback until G8 closed it.
    * - F4
      - A driver in weak inversion without degeneration puts G2 near
        150 mS and the inner margin at 29 deg.
@@ -221,7 +221,7 @@ the pending list (signoff/pending).
        4.99 mA).
      - Figures at slow depend on the fallback's state
      - Not mended, as F3.
-     - Pending operating_point_fallback.
+     - Pending operating_point_fallback until G8 closed it.
    * - N3
      - DC loop gain 60 to 65 dB at fast, and nominal VOUT from 1.2125 V (fast,
        1.5 V, no load) to 1.1892 V (slow, 1.5 V, 5 mA): a static offset of

@@ -19,21 +19,28 @@ Every device on VIN is sg13_hv. The range of use is VIN 1.5 to 1.8 V, VCORE 1.08
 | VCORE | 1.08 to 1.32 V | supply | core rail of the sequencer, the power-on reset and the level shifters' inputs |
 | CLK | VCORE | input | sequencer clock, 10 MHz |
 | EN | VCORE | input | enable; low clears the sequencer at once |
-| PG | VCORE | output | power good, high once the wake-up count has run |
+| PG | VCORE | output | power good, high once the wake-up count has run and while VIN and VCORE are present |
+| POR_N | VCORE | output | power-on reset of VCORE, to the sequencer's asynchronous clear |
+| VIN_OK | VCORE | output | VIN present, from the VIN comparator, to the sequencer |
 
 EN_BIAS, EN_OTA and RELEASE run from the sequencer to the regulator on VCORE through buffers and level shifters.
 
 ## Operating sequence
 
-| Event | Clock cycles after EN is synchronised | Time at 10 MHz |
+| Event | Clock cycles | Time after EN at 10 MHz (wake bench, tt / slow / fast) |
 |---|---|---|
-| EN rises, synchronised by two flip-flops | 2 | 0.25 us |
-| EN_BIAS, bias start-up (0.21 us or less) | 0 | 0.25 us |
-| EN_OTA, x held at VSS while the OTA's bias settles | 2 | 0.45 us |
-| RELEASE, clamps off, soft start of the reference (390 ns RC) | 14 | 1.65 us |
-| PG | 40 | 4.25 us |
+| EN rises, synchronised by two flip-flops | 2 after EN | 0.2 us |
+| EN_BIAS, bias start-up and the VIN comparator | 0 | 0.2 us |
+| VIN_OK rises, synchronised by two flip-flops | 2 after VIN_OK | 0.6 to 0.7 us |
+| EN_OTA, x held at VSS while the OTA's bias settles | 0 after the synchroniser | 0.7 / 0.8 / 0.7 us |
+| RELEASE, clamps off, soft start of the reference (390 ns RC) | 12 | 1.9 / 2.0 / 1.9 us |
+| PG | 38 | 4.5 / 4.6 / 4.5 us |
 
-EN falling clears every output at once; the gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. A power-on reset on VCORE drives the sequencer's asynchronous clear beside EN: it holds the flip-flops cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench, schematic, commit 678bd5a). EN may therefore be tied high. While VCORE is below about 0.7 V a detector in each level shifter also holds its enable low. The supply order is free: with VCORE missing or low the regulator draws under 2 uA from VIN (rows supply_order_*).
+The times are read from the wake bench's waveforms at commit 11492a0 (`signoff sim`, extracted blocks). EN falling clears every output at once; the gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load.
+
+The supply monitor (bindr_monitor) takes both supply decisions. Its power-on reset drives the sequencer's asynchronous clear beside EN: it holds the flip-flops cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench). EN may therefore be tied high. POR_N, inverted in the VIN domain, also forces the three level shifters' outputs low, so it is the only VCORE decision in the macro. Its VIN comparator reads VIN against VREF by the ratio of an rhigh divider and trips near 1.45 V rising and 1.40 V falling. The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser, and VIN_OK falling clears EN_OTA, RELEASE, PG and the count at once while EN_BIAS stays high, so the soft start and the count run again when VIN returns. The supply order is free: with VCORE missing or low the regulator draws under 2 uA from VIN, and with VIN missing PG stays low (rows supply_order_*, vin_arrival_*, vcore_sag_*).
+
+PG falls before VOUT leaves 1.200 V +-2 % for VIN falls up to 0.3 V/us. The comparator lags about 0.15 us, so a faster fall lets VOUT leave the band first, by up to 0.12 us at 0.6 V/us (open item).
 
 The sequencer is synthesisable SystemVerilog (rtl/bindr_seq.sv): two synchronising flip-flops, a 6-bit count and four output flip-flops. Through the kit's stock flow (sequencer_flow bench in the sign-off run at 2b517d9) it is 51 sg13g2_stdcell cells, 12 of them flip-flops, with 996 um2 of cell area, routed with no violation.
 
