@@ -446,6 +446,8 @@ the pending list (signoff/pending).
      - Crossings miss inner_loop_margin and undershoot
      - R_z 6 kohm and a 138 uA minimum-current sink, after the trials in
        doc/notes/crossing-compensation.md; iq at tt rises to 211.5 uA.
+       At ba74570 the crossings give 46.6 deg at ss_bcs and 146.8 mV at
+       ff_wcs.
      - make crossings with load_step; loop at every corner.
    * - L1
      - The driver's extraction holds a floating net of about 6 fF, and the
@@ -457,3 +459,20 @@ the pending list (signoff/pending).
        capacitance into the resistor's two ends is not done; it is about
        2 fF a segment.
      - make extracted; the ota and driver configurations' LVS.
+   * - S9
+     - In the sign-off run at 11492a0 the supply_order bench stopped at slow
+       at its first time point, where every supply is 0 V.
+     - Four own rows not measured at slow
+     - The deck runs a Newton run ahead of the transient method; at slow the
+       transient method then converges after the failed Newton run
+       (doc/notes/operating-point-fallback.md).
+     - supply_order at slow and fast in the sign-off run at a275660.
+   * - S10
+     - Under the planted Cc fault the loop oscillates, and the loop bench's
+       54 transient operating points a corner ran past 20 minutes at tt.
+     - Keeps CI far over its time
+     - The fault is caught on the function bench at tt (44 % error while PG
+       is high, `signoff sim` with the patch applied, about 5 minutes); the
+       loop bench had already printed a phase margin of 10 deg at tt and no
+       load. CI runs the drawn blocks' configurations beside the regulator's.
+     - The faults check of signoff/bindr.toml in .ci/run.

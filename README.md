@@ -22,61 +22,73 @@ The loop has two inversions (driver, pass device), so FB goes to the OTA's inver
 
 ## Results
 
-Figures from `signoff run signoff/bindr.toml` at commit 2b517d9 (last line SIGNOFF PASS), the last commit that changes a circuit, a bench, the logic, the model or the layout, at tt (1.65 V, 27 C), slow (ss, 1.5 V, -40 C) and fast (ff, 1.8 V, 85 C). Each figure is the worst over the loads and points that its bench visits. In every row the pass device, the driver and the OTA are simulated from Magic's extraction of their drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), and the bias, divider, level shifters, Cc, C_x and the output capacitors from their schematic, so the netlist column reads "extracted blocks". signoff itself words every row "on the schematic", because the top is a schematic. Rows marked pending are listed in signoff/pending with their reason.
+Figures from the spec stage of `signoff run signoff/bindr.toml` at commit a275660 (41 of 41 items passed), at tt (1.65 V, 27 C), slow (ss, 1.5 V, -40 C) and fast (ff, 1.8 V, 85 C). Later commits change no circuit, logic, model or layout; they change one bench's comment, the planted Cc fault's catching row and the documents. That run's fault stage was stopped while the loop bench under the Cc fault (cc_to_x) was still running past 20 minutes a corner, because the miswired loop oscillates through every transient operating point; the fault is now caught on the function bench at tt, and .ci/run runs the whole configuration, faults included. Each figure is the worst over the loads and points that its bench visits. In every row that simulates the regulator, the pass device, the driver and the OTA are simulated from Magic's extraction of their drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), and the bias, divider, level shifters, supply monitor, Cc, C_x, R_z and the output capacitors from their schematic, so the netlist column reads "extracted blocks". signoff itself words every row "on the schematic", because the top is a schematic.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| vout_low, VOUT at 3 sigma (30 samples, 1.5 and 1.8 V) | 1.164 V or more | 1.1787 V | 1.1768 V | 1.1813 V | extracted blocks | met |
-| vout_high, VOUT at 3 sigma (30 samples) | 1.236 V or less | 1.2226 V | 1.2187 V | 1.2273 V | extracted blocks | met |
-| undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 140.4 mV | 143.1 mV | 141.2 mV | extracted blocks | met |
-| undershoot_stretch | 100 mV or less | 140.4 mV | 143.1 mV | 141.2 mV | extracted blocks | missed (stretch) |
-| phase_margin, 0 to 5 mA | 45 deg or more | 52.4 | 56.4 | 48.4 | extracted blocks | met |
-| inner_loop_margin, Cc loop, 0 to 5 mA | 45 deg or more | 53.7 | 54.1 | 52.3 | extracted blocks | met |
-| psrr_10k at 5 mA | 40 dB or more | 47.2 dB | 44.6 dB | 48.1 dB | extracted blocks | met |
-| psrr_1m at 5 mA | 15 dB or more | 25.9 dB | 22.7 dB | 27.4 dB | extracted blocks | met |
-| psrr_1m_stretch | 25 dB or more | 25.9 dB | 22.7 dB | 27.4 dB | extracted blocks | missed at slow (stretch) |
-| wake_time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.20 us | 4.20 us | 4.20 us | extracted blocks | met |
-| wake_overshoot, 5 mA | 60 mV or less | 0.005 mV | 0.024 mV | 0.001 mV | extracted blocks | met |
-| iq, no load (tt only) | 220 uA or less | 164.1 uA | | | extracted blocks | met |
-| ipd (fast only) | 2 uA or less | | | 0.285 uA | extracted blocks | met |
-| gate_pole, gate pole over UGF (slow only) | 1 or more | | 20.1 | | extracted pass device | met |
-| function_tt, whole sequence co-simulated (tt only) | 3 % or less | 0.44 % | | | extracted blocks | met |
-| function | 3 % or less | 0.44 % | 0.76 % | 0.63 % | extracted blocks | met |
-| bias_startup | 1 us or less | 0.12 us | 0.14 us | 0.21 us | extracted blocks | met |
-| model_undershoot, model against transistors on the load step | 20 mV or less | 6.2 mV | 14.3 mV | 13.3 mV | model fitted to extracted blocks | met |
+| vout_low, VOUT at 3 sigma (30 samples, 1.5 and 1.8 V) | 1.164 V or more | 1.1825 V | 1.1804 V | 1.1855 V | extracted blocks | met |
+| vout_high, VOUT at 3 sigma (30 samples) | 1.236 V or less | 1.2219 V | 1.2182 V | 1.2263 V | extracted blocks | met |
+| undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 118.2 mV | 122.4 mV | 113.3 mV | extracted blocks | met |
+| undershoot_stretch | 100 mV or less | 118.2 mV | 122.4 mV | 113.3 mV | extracted blocks | missed (stretch) |
+| phase_margin, nine loads from 0 to 5 mA | 45 deg or more | 60.1 | 63.5 | 57.0 | extracted blocks | met |
+| inner_loop_margin, Cc loop, nine loads from 0 to 5 mA | 45 deg or more | 49.5 | 50.6 | 48.3 | extracted blocks | met |
+| psrr_10k at 5 mA | 40 dB or more | 47.1 dB | 44.5 dB | 48.0 dB | extracted blocks | met |
+| psrr_1m at 5 mA | 15 dB or more | 27.2 dB | 23.9 dB | 28.6 dB | extracted blocks | met |
+| psrr_1m_stretch | 25 dB or more | 27.2 dB | 23.9 dB | 28.6 dB | extracted blocks | missed at slow (stretch) |
+| wake_time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.60 us | 4.60 us | 4.50 us | extracted blocks | met |
+| wake_overshoot, 5 mA | 60 mV or less | 0.013 mV | 0.067 mV | 0.001 mV | extracted blocks | met |
+| iq, no load (tt only) | 220 uA or less | 211.5 uA | | | extracted blocks | met |
+| ipd (fast only) | 2 uA or less | | | 0.119 uA | extracted blocks | met |
+| gate_pole, gate pole over UGF, nine loads (slow only) | 1 or more | | 23.0 | | extracted pass device | met |
+| function_tt, whole sequence co-simulated (tt only) | 3 % or less | 0.45 % | | | extracted blocks | met |
+| function | 3 % or less | 0.45 % | 0.92 % | 0.60 % | extracted blocks | met |
+| bias_startup | 1 us or less | 0.24 us | 0.16 us | 0.31 us | extracted blocks | met |
+| model_undershoot, model against transistors on the load step | 20 mV or less | 4.4 mV | 16.2 mV | 3.4 mV | model fitted to extracted blocks | met |
 | sequencer_bench, failures (RTL co-simulated with the model, no corner) | 0 | 0 | | | RTL and model | met |
 | sequencer_reset, unknown outputs after reset (Icarus, no corner) | 0 | 0 | | | RTL | met |
 | flow_violations, routing violations (stock flow) | 0 | 0 | | | routed sequencer | met |
-| setup_slack, slow and fast Liberty corners, 5 % derate | 0 ns or more | 78.97 ns | | | routed sequencer | met |
+| setup_slack, slow and fast Liberty corners, 5 % derate | 0 ns or more | 78.72 ns | | | routed sequencer | met |
 | hold_slack, slow and fast Liberty corners, 5 % derate | 0 ns or more | 0.127 ns | | | routed sequencer | met |
-| supply_order_iin_vcore_low (own row) | 2 uA or less | | 0.0012 uA | 0.027 uA | extracted blocks | met |
-| supply_order_iin_vcore_lost (own row) | 2 uA or less | | 0.0053 uA | 0.030 uA | extracted blocks | met |
-| supply_order_vout (own row) | 0.1 V or less | | 0.051 V | 0.020 V | extracted blocks | met |
-| supply_order_pg_start (own row), EN held high while VCORE ramps: VCORE up to PG | 4 us or more | | 6.10 us | 4.60 us | extracted blocks, schematic POR | met |
-| por_vcore_on (own row), VCORE at which POR_N rises | 0.98 V or less | 0.851 V | 0.934 V | 0.758 V | schematic POR | met |
-| por_delay (own row), POR_N low after a VCORE step | 0.1 us or more | 0.229 us | 0.292 us | 0.188 us | schematic POR | met |
-| por_dip_reset (own row), POR_N low after a dip to 0.3 V | 0.05 us or more | 0.121 us | 0.118 us | 0.927 us | schematic POR | met |
-| wake_mismatch_fast (own row), wake_time over 30 samples | 5 us or less | | | 4.20 us | extracted blocks | met |
-| wake_mismatch_fast_overshoot (own row), over 30 samples | 60 mV or less | | | 0.001 mV | extracted blocks | met |
-| wake_light_overshoot (own row), wake at 0 and 0.1 mA | 60 mV or less | 1.58 mV | 1.18 mV | 1.43 mV | extracted blocks | met |
+| supply_order_iin_vcore_low (own row) | 2 uA or less | | 0.0006 uA | 0.027 uA | extracted blocks | met |
+| supply_order_iin_vcore_lost (own row) | 2 uA or less | | 0.0048 uA | 0.030 uA | extracted blocks | met |
+| supply_order_vout (own row) | 0.1 V or less | | 0.045 V | 0.019 V | extracted blocks | met |
+| supply_order_pg_start (own row), EN held high while VCORE ramps: VCORE up to PG | 4 us or more | | 6.50 us | 4.90 us | extracted blocks | met |
+| por_vcore_on (own row), VCORE at which POR_N rises | 0.98 V or less | 0.851 V | 0.934 V | 0.758 V | schematic monitor | met |
+| por_delay (own row), POR_N low after a VCORE step | 0.1 us or more | 0.229 us | 0.292 us | 0.188 us | schematic monitor | met |
+| por_dip_reset (own row), POR_N low after a dip to 0.3 V | 0.05 us or more | 0.121 us | 0.118 us | 0.925 us | schematic monitor | met |
+| wake_mismatch_fast (own row), wake_time over 30 samples | 5 us or less | | | 4.50 us | extracted blocks | met |
+| wake_mismatch_fast_overshoot (own row), over 30 samples | 60 mV or less | | | 0.002 mV | extracted blocks | met |
+| wake_light_overshoot (own row), wake at 0 and 0.1 mA | 60 mV or less | 1.13 mV | 0.50 mV | 0.001 mV | extracted blocks | met |
+| reference_current_pd (own row, G2), VREF's current with every enable low | 0.1 uA or less | 0.00002 uA | 0.00001 uA | 0.00005 uA | extracted blocks | met |
+| vin_arrival_pg (own row, G1), PG high with VOUT outside 2 %, VIN arriving, lost and back, 0 and 5.05 mA | 0 us | 0 us | 0 us | 0 us | extracted blocks | met |
+| vin_arrival_overshoot (own row), VOUT peak over settled after each arrival | 60 mV or less | 1.16 mV | 1.23 mV | 0.001 mV | extracted blocks | met |
+| vin_trip_rise (own row, G11), VIN_OK rises on an 8 mV/us ramp | 1.5 V or less | 1.452 V | 1.454 V | 1.450 V | extracted blocks | met |
+| vin_trip_fall_margin (own row, G11), falling trip less the VIN where VOUT leaves 2 % at 5 mA, each of 30 samples at 1.5 and 1.8 V | 0 V or more | 0.084 V | 0.061 V | 0.086 V | extracted blocks | met |
+| vin_ramp_pg (own row), PG high with VOUT outside 2 %, VIN down to 1.2 V and back at 8 mV/us, 5 mA | 0 us | 0 us | 0 us | 0 us | extracted blocks | met |
+| vin_ramp_overshoot (own row), after VIN returns | 60 mV or less | 1.26 mV | 0.22 mV | 2.31 mV | extracted blocks | met |
+| vcore_sag_pg (own row, G1 and G12), PG high with VOUT outside 2 %, VCORE sag to 0.65 V and dip to 0.3 V, 0 and 5.05 mA | 0 us | 0 us | 0 us | 0 us | extracted blocks | met |
+| vcore_sag_overshoot (own row), after each return of VCORE | 60 mV or less | 1.13 mV | 1.18 mV | 0.04 mV | extracted blocks | met |
+| vin_start_early (own row), VIN_OK high below 1.35 V on VIN ramps of 10 us, 100 us and 1 ms | 0 us | 0 us | 0 us | 0 us | schematic monitor, bias and shifters | met |
 
-In the gate row, scripts/gate.py fits the extracted pass device alone and takes the loop's unity-gain frequency from the loop bench on the extracted blocks. The quiescent current is 120.0 uA at slow and 220.0 uA at fast, where the specification does not bound it (`signoff sim signoff/bindr.toml quiescent --corner tt,slow,fast --samples 0` at commit 5c6b310). At slow the loop, load_step, psrr and bias_start benches reach their operating point only through ngspice's transient fallback (review finding F3, doc/notes/operating-point-fallback.md).
+In the gate row, scripts/gate.py fits the extracted pass device alone and takes the loop's unity-gain frequency from the loop bench on the extracted blocks. The VIN current with VCORE up, the enables high and no load is 211.5 uA at tt, 154.1 uA at slow and 284.6 uA at fast, where the specification bounds it at tt only (supply_order's iin_vcore_up_ua in the same run); 138 uA of it is the minimum-current sink on VOUT (doc/notes/crossing-compensation.md). The falling VIN trip over the 30 samples lies between 1.365 and 1.417 V, and VOUT leaves 2 % at 5 mA between 1.267 and 1.309 V (dc bench, same run). Every operating point comes from ngspice's transient method (review finding G8, doc/notes/operating-point-fallback.md), so signoff notes for each bench that its operating point converged only by the transient fallback.
 
-Each drawn block also has a configuration of kind analog with DRC, LVS and one row on its extracted netlist alone (`signoff run signoff/NAME.toml` of each at commit 327ac8c, and of signoff/ota.toml again at 5c6b310; the pass configuration also runs its planted guard-ring fault, which LVS catches):
+Three faults are planted in a copy of the project in each run (tests/faults/): Cc joined to x in place of VOUT, which the function bench at tt catches (the loop oscillates, 44 % error at tt in `signoff sim` at commit a275660 with the patch applied); PG set at RELEASE's count, which the sequencer bench catches; and the minimum-current sink removed, which the model bench catches.
 
-| Configuration | Row | Limit | Worst | DRC, LVS |
-|---|---|---|---|---|
-| signoff/pass.toml | pass_ron, on-resistance at 5 mA | 8 ohm or less | 6.08 ohm (slow, 85 C) | pass |
-| signoff/driver.toml | driver_g2, output conductance at 5 mA | 15 to 30 mS | 19.06 mS (slow) | pass |
-| signoff/ota.toml | ota_gain, open-loop gain on its own load | 30 dB or more | 41.0 dB (fast) | pass |
+Each drawn block also has a configuration of kind analog with DRC, LVS and one row on its extracted netlist alone. Each ends SIGNOFF PASS (`signoff run signoff/NAME.toml` of each at commit ba74570, whose drawn blocks are those of a275660; the pass configuration also runs its planted guard-ring fault, which LVS catches):
 
-Their layout-rule rows (LU.b and the wide-metal spacing) stay open with a 'tool:' reason in signoff/pending; `make rules` measures them on the drawn GDS and counts no violation.
+| Configuration | Row | Limit | Worst | DRC, LVS | Area |
+|---|---|---|---|---|---|
+| signoff/pass.toml | pass_ron, on-resistance at 5 mA | 8 ohm or less | 6.08 ohm (slow, 85 C) | pass | 4163 um2 |
+| signoff/driver.toml | driver_g2, output conductance at 5 mA | 15 to 30 mS | 19.06 mS (slow) | pass | 3792 um2 |
+| signoff/ota.toml | ota_gain, open-loop gain on its own load | 30 dB or more | 41.0 dB (fast) | pass | 65296 um2 |
+
+The layout-rule rows that these configurations once held (LU.b and the wide-metal spacing) were figures of a command that reads no netlist, which signoff refuses by design (review finding G7), so they left. `make rules` measures those rules on the drawn GDS, and `make antenna` runs the kit's antenna deck on each block; both fail on any violation and run in CI, and both count none.
 
 ## Required tools
 
 `signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending). ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3.11 with its venv module and the klayout module, KLayout with its Python (`klayout -zz`), Magic and Netgen for signoff's extraction, OpenVAF for the model, Icarus Verilog (iverilog, vvp) for the reset test, the OpenROAD flow scripts under $FLOW_HOME with Yosys and OpenROAD for the sequencer's flow, GNU make and the IHP SG13G2 kit under $PDK_ROOT are needed as well. signoff supplies the kit's standard cells (sg13g2_buf_1) to the decks from the kit's SPICE by itself, so the configuration does not include that file again, which would define the cells twice. The gate command includes it in its own loop deck.
 
-Every operating point of the benches is ngspice's transient method alone, 10 ns steps for 30 us from the supplies switched on (`optran 0 0 0 10n 30u 0` in signoff/bindr.toml), because Newton, gmin stepping and source stepping fail at slow and the default transient fallback stopped with timestep too small once the supply monitor entered the top. doc/notes/operating-point-fallback.md checks that its result is the DC solution. The bench's reference carries 2 pF of output capacitance beside its 10 kohm.
+Every operating point of the benches is ngspice's transient method alone, 10 ns steps for 30 us from the supplies switched on (`optran 0 0 0 10n 30u 0` in signoff/bindr.toml), because Newton, gmin stepping and source stepping fail at slow and the default transient fallback stopped with timestep too small once the supply monitor entered the top. doc/notes/operating-point-fallback.md checks that its result is the DC solution. Two decks run a Newton run first with their own optran line: the gate command's bias servo, whose nodesets need it, and the supply_order bench, whose all-zero start the transient method alone did not pass at slow. The bench's reference carries 2 pF of output capacitance beside its 10 kohm.
 
 ## Set-up
 
@@ -105,36 +117,41 @@ signoff/crossings.toml adds the crossings of the specification's ranges to the s
 | ff_hot_1v5 | ff | bcs | 1.5 V | 1.08 V | 85 C |
 | ss_cold_1v8 | ss | wcs | 1.8 V | 1.32 V | -40 C |
 
-`make crossings` runs the shortest bench of each block (psrr, loop, dc, wake, bias_start and gate) at these corners and prints signoff's tables, each followed by the figure of every corner. Only dc runs with mismatch, over 30 samples as at the locked corners, and it keeps its own sweep of VIN over 1.5 and 1.8 V. CI does not run this target.
+`make crossings` runs the shortest bench of each block (psrr, loop, dc, wake, bias_start, gate, load_step, and vin_ramp for the supply monitor) at these corners and prints signoff's tables, each followed by the figure of every corner. Only dc runs with mismatch, over 30 samples as at the locked corners, and it keeps its own sweep of VIN over 1.5 and 1.8 V. CI does not run this target.
 
-Figures of `make crossings JOBS=8` at commit 5c6b310, on the extracted blocks as in the results above (dc with 30 samples, the other benches without mismatch).
+Figures of `make crossings JOBS=8` at commit ba74570, whose circuits are those of the results above, on the extracted blocks (dc with 30 samples, the other benches without mismatch). Every row is met.
 
 | Row | Limit | ss_bcs | ff_wcs | ff_hot_1v5 | ss_cold_1v8 | Status |
 |---|---|---|---|---|---|---|
-| vout_low, 3 sigma of 30 samples | 1.164 V or more | 1.1784 V | 1.1793 V | 1.1813 V | 1.1768 V | met |
-| vout_high, 3 sigma of 30 samples | 1.236 V or less | 1.2191 V | 1.2266 V | 1.2273 V | 1.2187 V | met |
-| phase_margin, 0 to 5 mA | 45 deg or more | 52.0 | 52.6 | 49.7 | 54.6 | met |
-| inner_loop_margin, 0 to 5 mA | 45 deg or more | 49.3 | 57.3 | 52.8 | 54.8 | met |
-| psrr_10k at 5 mA | 40 dB or more | 45.6 dB | 47.3 dB | 43.2 dB | 49.0 dB | met |
-| psrr_1m at 5 mA | 15 dB or more | 24.5 dB | 26.0 dB | 22.8 dB | 26.9 dB | met (stretch of 25 dB missed at ss_bcs and ff_hot_1v5) |
-| wake_time, 5 mA | 5 us or less | 4.20 us | 4.20 us | 4.20 us | 4.20 us | met |
-| wake_overshoot, 5 mA | 60 mV or less | 0 mV | 0.030 mV | 0 mV | 0.025 mV | met |
-| wake_light_overshoot, 0 and 0.1 mA | 60 mV or less | 2.53 mV | 0.029 mV | 1.99 mV | 1.59 mV | met |
-| gate_pole, 0 to 5 mA | 1 or more | 16.0 | 19.1 | 16.0 | 19.1 | met |
-| bias_startup | 1 us or less | 0.24 us | 0.09 us | 0.36 us | 0.25 us | met |
+| vout_low, 3 sigma of 30 samples | 1.164 V or more | 1.1819 V | 1.1834 V | 1.1855 V | 1.1804 V | met |
+| vout_high, 3 sigma of 30 samples | 1.236 V or less | 1.2184 V | 1.2258 V | 1.2263 V | 1.2182 V | met |
+| undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 92.4 mV | 146.8 mV | 119.5 mV | 111.7 mV | met (stretch of 100 mV missed at three) |
+| phase_margin, nine loads from 0 to 5 mA | 45 deg or more | 60.3 | 60.0 | 58.1 | 61.9 | met |
+| inner_loop_margin, nine loads from 0 to 5 mA | 45 deg or more | 46.6 | 52.0 | 51.2 | 48.9 | met |
+| psrr_10k at 5 mA | 40 dB or more | 45.5 dB | 47.2 dB | 43.0 dB | 48.9 dB | met |
+| psrr_1m at 5 mA | 15 dB or more | 25.4 dB | 27.6 dB | 23.8 dB | 28.5 dB | met (stretch of 25 dB missed at ff_hot_1v5) |
+| wake_time, 5 mA | 5 us or less | 4.60 us | 4.50 us | 4.60 us | 4.50 us | met |
+| wake_overshoot, 5 mA | 60 mV or less | 0.002 mV | 0.056 mV | 0.001 mV | 0.049 mV | met |
+| wake_light_overshoot, 0 and 0.1 mA | 60 mV or less | 1.75 mV | 0.061 mV | 0.039 mV | 0.35 mV | met |
+| gate_pole, nine loads from 0 to 5 mA | 1 or more | 18.3 | 21.8 | 18.4 | 21.7 | met |
+| bias_startup | 1 us or less | 0.33 us | 0.18 us | 0.46 us | 0.29 us | met |
+| vin_trip_rise | 1.5 V or less | 1.453 V | 1.452 V | 1.450 V | 1.454 V | met |
+| vin_trip_fall_margin, each of 30 samples | 0 V or more | 0.073 V | 0.060 V | 0.086 V | 0.061 V | met |
+| vin_ramp_pg | 0 us | 0 us | 0 us | 0 us | 0 us | met |
+| vin_ramp_overshoot | 60 mV or less | 0.19 mV | 2.53 mV | 0.23 mV | 2.45 mV | met |
 
-The first crossings run on the extracted blocks (commit ea3449a) missed wake_overshoot at ss_bcs with 63.7 mV: the soft start is an RC of the kit's passives, fastest with bcs passives, while ss devices slew x slowest. The soft-start capacitor grew from 3 to 3.9 pF (doc/notes/soft-start-crossing.md), which brought it to 49.0 mV at 327ac8c; with the OTA's bias settled before RELEASE (commit 5c6b310, doc/notes/wake-light-load.md) it is 0 mV. In that run the psrr operating point at ss_bcs also failed, and at 327ac8c it converged through ngspice's transient fallback (doc/notes/operating-point-fallback.md).
+The undershoot at ff_wcs (146.8 mV against 150) and the inner margin at ss_bcs (46.6 deg against 45) are the closest to their limits; before R_z of 6 kohm and the 138 uA sink they missed with 157.8 mV and 44.2 deg (doc/notes/crossing-compensation.md). The first crossings run on the extracted blocks (commit ea3449a) missed wake_overshoot at ss_bcs with 63.7 mV: the soft start is an RC of the kit's passives, fastest with bcs passives, while ss devices slew x slowest. The soft-start capacitor grew from 3 to 3.9 pF (doc/notes/soft-start-crossing.md), which brought it to 49.0 mV at 327ac8c; with the OTA's bias settled before RELEASE (commit 5c6b310, doc/notes/wake-light-load.md) it is 0 mV. In that run the psrr operating point at ss_bcs also failed, and at 327ac8c it converged through ngspice's transient fallback (doc/notes/operating-point-fallback.md).
 
 ## Operation
 
-| Event | Clock cycles | Time after EN at 10 MHz (wake bench, tt / slow / fast) |
+| Event | Clock cycles | Time after EN at 10 MHz (wake bench at 5 mA, tt / slow / fast, decks of the run at a275660) |
 |---|---|---|
 | EN rises, synchronised by two flip-flops | 2 after EN | 0.2 us |
-| EN_BIAS, the bias and the VIN comparator start | 0 | 0.2 us |
-| VIN_OK rises, synchronised by two flip-flops | 2 after VIN_OK | 0.6 to 0.7 us |
-| EN_OTA, x held at VSS | 0 after the synchroniser | 0.7 / 0.8 / 0.7 us |
-| RELEASE, clamps off, soft start begins | 12 | 1.9 / 2.0 / 1.9 us |
-| PG | 38 | 4.5 / 4.6 / 4.5 us |
+| EN_BIAS, bias start-up and the VIN comparator | 0 | 0.2 us |
+| VIN_OK rises (VIN present, comparator settled), then two synchronising flip-flops | 2 after VIN_OK | 0.51 / 0.59 / 0.46 us |
+| EN_OTA, x held at VSS while the OTA's bias settles | 0 after the synchroniser | 0.8 / 0.8 / 0.7 us |
+| RELEASE, clamps off, soft start of the reference (390 ns RC) | 12 | 2.0 / 2.0 / 1.9 us |
+| PG | 38 | 4.6 / 4.6 / 4.5 us |
 
 The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser. EN falling clears every output at once. The gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. VIN_OK falling (VIN below about 1.40 V) clears EN_OTA, RELEASE, PG and the count at once and leaves EN_BIAS high, so the soft start and the count run again when VIN returns above about 1.45 V. PG leads VOUT out of the 2 % band for VIN falls up to 0.3 V/us; faster falls let VOUT leave the band up to 0.12 us first (signoff/pending, pg_fast_vin_fall).
 

@@ -43,20 +43,20 @@ The RST trips are from a DC sweep of the inverter's gate. A first cut drove the 
 
 ## Sequencer
 
-EN_BIAS rises two clock edges after EN as before. The count then holds at zero until VIN_OK has passed a two-flop synchroniser. A loss of VIN_OK clears the count, EN_OTA, RELEASE and PG at once, without waiting for a clock, and EN_BIAS stays high. Since VIN_OK can only rise once the bias runs, EN_OTA rises at count 0 after the hold, RELEASE at 12 and PG at 38, which keeps the 1.2 µs between EN_OTA and RELEASE and the 2.6 µs between RELEASE and PG. The hold adds 0.3 to 0.4 µs to the wake time.
+EN_BIAS rises two clock edges after EN as before. The count then holds at zero until VIN_OK has passed a two-flop synchroniser. A loss of VIN_OK clears the count, EN_OTA, RELEASE and PG at once, without waiting for a clock, and EN_BIAS stays high. Since VIN_OK can only rise once the bias runs, EN_OTA rises at count 0 after the hold, RELEASE at 12 and PG at 38, which keeps the 1.2 µs between EN_OTA and RELEASE and the 2.6 µs between RELEASE and PG. The hold adds 0.3 to 0.4 µs to the wake time: VIN_OK rises 0.46 to 0.59 µs after EN in the wake bench.
 
 ## Budgets and figures
 
 | Quantity | Budget | Figure |
 |---|---|---|
 | rising trip | 1.50 V or less at every corner | 1.450 to 1.454 V on an 8 mV/µs ramp (vin_ramp) |
-| falling trip | above the VIN at which VOUT leaves 2 % at 5 mA | 1.396 to 1.397 V (vin_ramp); that VIN is 1.270 to 1.283 V (dc) |
+| falling trip | above the VIN at which VOUT leaves 2 % at 5 mA | 1.396 to 1.397 V (vin_ramp, no mismatch); 1.365 to 1.417 V over 30 samples at each corner and VIN end, where VOUT leaves 2 % between 1.267 and 1.309 V, so the margin is 0.061 V or more (dc) |
 | trip spread at 3 sigma | 40 mV at VIN | divider 0.2 % on the ratio at one sigma (rhigh 5 %·µm, 0.79 % a unit); pair 1.4 mV and diodes and copies about 1.5 mV at the input; dc prints the margin over 30 samples |
-| VIN current with EN high | 5 µA or less | iq 167.9 µA at tt against 164.1 before |
+| VIN current with EN high | 5 µA or less | iq 167.9 µA at tt against 164.1 before the monitor, both with the 100 µA sink of that time (`signoff sim` quiescent at tt); 211.5 µA with the 138 µA sink of doc/notes/crossing-compensation.md |
 | power-down current | nothing added | one RST pull-up of 70 nA in place of three detectors |
-| wake time | 0.5 µs or less added | 4.5, 4.6 and 4.5 µs at tt, slow and fast, 4.2 before |
+| wake time | 0.5 µs or less added | 4.6, 4.6 and 4.5 µs at tt, slow and fast, 4.2 before |
 
-The figures are from the benches of signoff/bindr.toml; the README names the run.
+The figures are from the benches of signoff/bindr.toml in the sign-off run at commit a275660 (its spec stage), unless a row names another run.
 
 ## Limits
 
