@@ -1,6 +1,6 @@
 # Operating points
 
-The regulator's DC operating point holds several loops that set their own bias: the bias cell with its start-up, the OTA's load-adaptive bias fed back from the sense PMOS on the pass gate, the level shifters' latches, the supply monitor's reset and comparator, and the regulation loop. Every bench of signoff/bindr.toml now finds its operating points by ngspice's transient method alone: `optran 0 0 0 10n 30u 0` in the configuration's [spice] init, that is no Newton run, no gmin or source stepping, and a transient of 30 us in steps of 10 ns from the supplies switched on. The project's own commands write the same line through scripts/ngspice_run.py, except the gate command's bias servo, whose nodesets need Newton first (`optran 1 1 1 10n 30u 0`).
+The regulator's DC operating point holds several loops that set their own bias: the bias cell with its start-up, the OTA's load-adaptive bias fed back from the sense PMOS on the pass gate, the level shifters' latches, the supply monitor's reset and comparator, and the regulation loop. Every bench of signoff/bindr.toml but supply_order (section Supply order) now finds its operating points by ngspice's transient method alone: `optran 0 0 0 10n 30u 0` in the configuration's [spice] init, that is no Newton run, no gmin or source stepping, and a transient of 30 us in steps of 10 ns from the supplies switched on. The project's own commands write the same line through scripts/ngspice_run.py, except the gate command's bias servo, whose nodesets need Newton first (`optran 1 1 1 10n 30u 0`).
 
 ## Cause
 
