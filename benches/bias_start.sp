@@ -31,7 +31,7 @@ vload_ramp vout_ramp sink_ramp 0
 .control
 set num_threads=1
 save vin vin_ramp vcore v.xsupply.vin#branch vin_ramp#branch vload#branch
-save @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids] @n.xramp.xcore.xbias.xn1.nsg13_hv_nmos[ids]
+save xdut.xcore.xbias.ns xramp.xcore.xbias.ns
 let stop_time = 0
 tran 1n 120u 0 10n
 
@@ -40,9 +40,9 @@ let stop_time = time[length(time) - 1]
 if stop_time lt 119.88u
   echo "bias_start: the transient stopped at $&stop_time s, no figures"
 else
-  * core current as the drain current of the diode in the nb branch
-  let core = abs(@n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids])
-  let core_ramp = abs(@n.xramp.xcore.xbias.xn1.nsg13_hv_nmos[ids])
+  * core current as the voltage across the core's resistor, which a drawn cell keeps by name
+  let core = v(xdut.xcore.xbias.ns)
+  let core_ramp = v(xramp.xcore.xbias.ns)
   let supply = -i(v.xsupply.vin)
   let ten = 2u
 
@@ -61,9 +61,9 @@ else
   meas tran load_avg avg i(vload) from=9u to=10u
 
   * settling after the en_bias step, within 10 % of the final current. A core left in its
-  * zero state carries nanoamps, so a final current below 0.5 ua counts as no start.
+  * zero state carries nanoamps, so under 10 mv across the resistor (about 0.5 ua) counts as no start.
   let settled = -1
-  if core_final gt 0.5u
+  if core_final gt 10m
     let outside = (abs(core - core_final) gt 0.1 * core_final) | (time lt ten)
     meas tran settled when outside=0.5 fall=last
     if outside[length(outside) - 1] gt 0
@@ -76,7 +76,7 @@ else
   let settled_ramp = -1
   let vin_trip = 0.95 * v(vin)[0]
   meas tran vin_high when v(vin_ramp)=$&vin_trip rise=1
-  if (ramp_final gt 0.5u) & (vin_high gt 0)
+  if (ramp_final gt 10m) & (vin_high gt 0)
     let outside_ramp = (abs(core_ramp - ramp_final) gt 0.1 * ramp_final) | (time lt vin_high)
     meas tran settled_ramp when outside_ramp=0.5 fall=last
     if outside_ramp[length(outside_ramp) - 1] gt 0
@@ -105,19 +105,19 @@ else
     echo "start_time = $&start_ramp"
   end
 
-  if (core_final lt 0) | (ramp_final lt 0) | (core_off lt 0) | (supply_off lt 0) | (supply_on lt 0) | (load_avg lt -0.5)
+  if (core_final lt 0) | (ramp_final lt 0) | (core_off lt -0.5) | (supply_off lt 0) | (supply_on lt 0) | (load_avg lt -0.5)
     echo "bias_start: current measurement failed, no current figures"
   else
-    let bias_current_ua = core_final * 1e6
-    let bias_current_ramp_ua = ramp_final * 1e6
-    let bias_off_na = core_off * 1e9
+    let bias_vr_mv = core_final * 1e3
+    let bias_vr_ramp_mv = ramp_final * 1e3
+    let bias_vr_off_mv = core_off * 1e3
     let iin_off_ua = supply_off * 1e6
     let iin_bias_ua = supply_on * 1e6
     let iload_ma = load_avg * 1e3
     echo "iload_ma = $&iload_ma"
-    echo "bias_current_ua = $&bias_current_ua"
-    echo "bias_current_ramp_ua = $&bias_current_ramp_ua"
-    echo "bias_off_na = $&bias_off_na"
+    echo "bias_vr_mv = $&bias_vr_mv"
+    echo "bias_vr_ramp_mv = $&bias_vr_ramp_mv"
+    echo "bias_vr_off_mv = $&bias_vr_off_mv"
     echo "iin_off_ua = $&iin_off_ua"
     echo "iin_bias_ua = $&iin_bias_ua"
   end

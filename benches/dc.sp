@@ -27,7 +27,7 @@ vload vout sink 0
 
 .control
 set num_threads=1
-save vout vin vcore vin_ok vload#branch @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]
+save vout vin vcore vin_ok vload#branch xdut.xcore.xbias.ns
 let stop_time = 0
 tran 5n $&run_end 0 20n
 
@@ -37,10 +37,11 @@ if stop_time lt run_end * 0.999
   echo "dc: the transient stopped at $&stop_time s, no figures"
 else
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
-  let bias_t = @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]*1e6
+  * the bias core's current as the voltage across its resistor, 74 mv at tt while it runs
+  let bias_t = v(xdut.xcore.xbias.ns)*1e3
   let iload_t = i(vload)*1e3
-  let bias_current_ua = -1
-  meas tran bias_current_ua avg bias_t from=11u to=12u
+  let bias_vr_mv = -1
+  meas tran bias_vr_mv avg bias_t from=11u to=12u
 
   * vout averaged over the last microsecond of each plateau
   let vout_0ma = -1
@@ -66,7 +67,7 @@ else
   else
     let vout_min = vecmin(vouts)
     let vout_max = vecmax(vouts)
-    print vout_min vout_max iload_max_ma
+    print vout_min vout_max iload_max_ma bias_vr_mv
   end
 
   * falling vin at 5 ma: the comparator's trip, read on vin_ok, against where vout leaves 2 %

@@ -20,7 +20,7 @@ vload vout sink 0
 
 .control
 set num_threads=1
-save vout v.xsupply.vin#branch vload#branch @n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids]
+save vout v.xsupply.vin#branch vload#branch xdut.xcore.xbias.ns
 let stop_time = 0
 tran 10n 20u 0 50n
 
@@ -31,7 +31,8 @@ if stop_time lt 19.98u
 else
   * a failed meas keeps whatever its vector held, so each result starts at a value it cannot take
   let supply = -i(v.xsupply.vin)
-  let core = abs(@n.xdut.xcore.xbias.xn1.nsg13_hv_nmos[ids])
+  * the bias core's current as the voltage across its resistor
+  let core = v(xdut.xcore.xbias.ns)
   let supply_avg = -1
   let load_avg = -1
   let vout_avg = -1
@@ -45,10 +46,10 @@ else
   else
     let iload_ma = load_avg * 1e3
     let vout_idle = vout_avg
-    let bias_current_ua = core_avg * 1e6
+    let bias_vr_mv = core_avg * 1e3
     echo "iload_ma = $&iload_ma"
     echo "vout_idle = $&vout_idle"
-    echo "bias_current_ua = $&bias_current_ua"
+    echo "bias_vr_mv = $&bias_vr_mv"
 
     * a bias left in its zero state by a failed op draws little, so iq counts only while vout regulates
     if (vout_avg lt 1.164) | (vout_avg gt 1.236)

@@ -227,6 +227,72 @@ def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
     return bars
 
 
+# terminal stubs of a unit in a row, and the space between units
+STUB = 0.4
+STUB_PITCH = 1.3
+SLOT_GAP = 1.2
+
+
+def device_terminals(top, kind, width, length, fingers, x, y, gate):
+    params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
+    drain = "bottom" if gate == "top" else "top"
+    bars = finger_mos(top, kind, params, x, y, gate=gate, drain=drain)
+    height = width / fingers
+    if fingers == 1 and height < 3.2:
+        source_x, drain_x = (bars["S"][0] + 0.2, bars["D"][0] + 0.2)
+        for center in (source_x, drain_x):
+            rect(top, METAL2, center - 0.145, y, center + 0.145, y + height)
+            vias(top, VIA1, center - 0.145, y, center + 0.145, y + height, margin_x=0.05)
+        gate_x = drain_x + STUB_PITCH
+        rect(top, METAL2, bars["G"][0], bars["G"][1], gate_x + STUB / 2, bars["G"][3])
+        landings = {"S": (source_x, y, y + height), "D": (drain_x, y, y + height),
+                    "G": (gate_x, bars["G"][1], bars["G"][3])}
+        return landings, max(bars["G"][2], gate_x + STUB / 2 + 0.1)
+    landings = {}
+    for index, terminal in enumerate("GSD"):
+        x_stub = snap(x + 0.3 + index * STUB_PITCH)
+        x1, y1, x2, y2 = bars[terminal]
+        rect(top, METAL2, min(x1, x_stub - STUB / 2 - 0.1), y1, max(x2, x_stub + STUB / 2 + 0.1), y2)
+        landings[terminal] = (x_stub, y1, y2)
+    right = max(bars["S"][2], x + 0.3 + 2 * STUB_PITCH + STUB / 2 + 0.1)
+    return landings, right
+
+
+def substrate_tie(top, left, right, y=-3.0):
+    """A ptap1 strip under a row from left to right, with a Metal2 strap over it."""
+    place(top, "ptap1", {"w": f"{snap(right - left)}u", "l": "1u"}, left, y)
+    rect(top, METAL2, left + 0.23, y + 0.03, right - 0.23, y + 0.97)
+    vias(top, VIA1, left + 0.23, y + 0.03, right - 0.23, y + 0.97)
+
+
+def unit_row(top, kind, units, x, y, gate, gap=None):
+    """Places units (name, w, l, ng, drain, gate, source) left to right from x, each
+    landing its terminals on Metal2 stubs. Returns the landings as (net, (x_stub, y1, y2))
+    and the x where the next unit would start."""
+    gap = SLOT_GAP if gap is None else gap
+    landings = []
+    for name, width, length, fingers, drain, gate_net, source in units:
+        terminals, right = device_terminals(top, kind, width, length, fingers, x, y, gate)
+        for terminal, net in zip("DGS", (drain, gate_net, source)):
+            landings.append((net, terminals[terminal]))
+        x = snap(right + gap)
+    return landings, x
+
+
+def resistor_row(top, kind, units, x, y, pitch, segment_length):
+    """Places resistor units (name, width, lower end, upper end) upright, left to right
+    from x at pitch, each one PCell segment of segment_length. Returns the Metal1 heads
+    as (net, (x1, y1, x2, y2)) and the x past the last unit."""
+    heads = []
+    for index, (name, width, lower, upper) in enumerate(units):
+        left = snap(x + index * pitch)
+        device = place(top, kind, {"w": f"{width}u", "l": f"{segment_length}u", "b": "0"}, left, y)
+        ends = sorted(boxes(device, METAL1), key=lambda box: box.bottom)
+        for net, box in zip((lower, upper), (ends[0], ends[-1])):
+            heads.append((net, (left + box.left, y + box.bottom, left + box.right, y + box.top)))
+    return heads, snap(x + len(units) * pitch)
+
+
 def draw_driver(layout):
     top = layout.create_cell("bindr_driver")
 
@@ -244,9 +310,7 @@ def draw_driver(layout):
     vias(top, VIA1, 42.02, 8.13, 49.98, 8.43, margin_y=0.055)
 
     # substrate tie along the row, the switch source onto it
-    place(top, "ptap1", {"w": "69u", "l": "1u"}, -1, -3)
-    rect(top, METAL2, -0.77, -2.97, 67.77, -2.03)
-    vias(top, VIA1, -0.77, -2.97, 67.77, -2.03)
+    substrate_tie(top, -1, 68.0)
     rect(top, METAL2, release["S"][0], release["S"][1], 67.5, release["S"][3])
     rect(top, METAL2, 66.5, -2.97, 67.5, release["S"][3])
     port(top, METAL2, "VSS", -0.77, -2.97, 67.77, -2.03)
@@ -422,39 +486,11 @@ OTA_PAIR = [
 OTA_TRACKS = ["VIN", "REF", "FB", "VSS", "OUT", "VSS", "CC", "IB", "IADAPT", "EN", "REL",
               "enb", "relb", "refsw", "refs", "tail", "nb", "nc", "pb", "pd", "iad", "pa", "pt", "ga"]
 OTA_PORTS = ["VIN", "VSS", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL"]
-STUB = 0.4
-STUB_PITCH = 1.3
 STRAP = 2.0
 TRACK = 0.6
 TRACK_PITCH = 1.2
-SLOT_GAP = 1.2
 # side of the soft-start cap_cmim in um (3.9 pF), as xcss in cells/bindr_ota.sp
 SOFT_START_CAP_SIDE = 51.3
-
-
-def device_terminals(top, kind, width, length, fingers, x, y, gate):
-    params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
-    drain = "bottom" if gate == "top" else "top"
-    bars = finger_mos(top, kind, params, x, y, gate=gate, drain=drain)
-    height = width / fingers
-    if fingers == 1 and height < 3.2:
-        source_x, drain_x = (bars["S"][0] + 0.2, bars["D"][0] + 0.2)
-        for center in (source_x, drain_x):
-            rect(top, METAL2, center - 0.145, y, center + 0.145, y + height)
-            vias(top, VIA1, center - 0.145, y, center + 0.145, y + height, margin_x=0.05)
-        gate_x = drain_x + STUB_PITCH
-        rect(top, METAL2, bars["G"][0], bars["G"][1], gate_x + STUB / 2, bars["G"][3])
-        landings = {"S": (source_x, y, y + height), "D": (drain_x, y, y + height),
-                    "G": (gate_x, bars["G"][1], bars["G"][3])}
-        return landings, max(bars["G"][2], gate_x + STUB / 2 + 0.1)
-    landings = {}
-    for index, terminal in enumerate("GSD"):
-        x_stub = snap(x + 0.3 + index * STUB_PITCH)
-        x1, y1, x2, y2 = bars[terminal]
-        rect(top, METAL2, min(x1, x_stub - STUB / 2 - 0.1), y1, max(x2, x_stub + STUB / 2 + 0.1), y2)
-        landings[terminal] = (x_stub, y1, y2)
-    right = max(bars["S"][2], x + 0.3 + 2 * STUB_PITCH + STUB / 2 + 0.1)
-    return landings, right
 
 
 def draw_ota(layout):
@@ -467,19 +503,12 @@ def draw_ota(layout):
     landings = []
 
     # nmos row under the bus, gates up
-    x = 2.0
-    for name, width, length, fingers, drain, gate, source in OTA_NMOS:
-        terminals, right = device_terminals(top, "nmosHV", width, length, fingers, x, 0.0, "top")
-        for terminal, net in zip("DGS", (drain, gate, source)):
-            landings.append(("below", net, terminals[terminal]))
-        x = snap(right + SLOT_GAP)
-    nmos_right = x
+    row, nmos_right = unit_row(top, "nmosHV", OTA_NMOS, 2.0, 0.0, "top")
+    landings += [("below", net, landing) for net, landing in row]
     rect(top, THICK_OXIDE, 1.4, -0.7, nmos_right - 0.6, 16.2)
 
     # substrate tie under the row, onto VSS at the left
-    place(top, "ptap1", {"w": f"{snap(nmos_right + 1)}u", "l": "1u"}, -1.0, -3.0)
-    rect(top, METAL2, -0.77, -2.97, nmos_right - 0.23, -2.03)
-    vias(top, VIA1, -0.77, -2.97, nmos_right - 0.23, -2.03)
+    substrate_tie(top, -1.0, nmos_right)
     landings.append(("below", "VSS", (0.4, -2.97, -2.03)))
 
     # soft-start resistor in twelve series segments beyond the row
@@ -500,14 +529,8 @@ def draw_ota(layout):
     wells = []
     for group, well in ((OTA_PMOS, "VIN"), (OTA_PAIR, "tail")):
         start = x
-        x += 1.6
-        tallest = 0
-        for name, width, length, fingers, drain, gate, source in group:
-            terminals, right = device_terminals(top, "pmosHV", width, length, fingers, x, row_b + 0.7, "bottom")
-            for terminal, net in zip("DGS", (drain, gate, source)):
-                landings.append(("above", net, terminals[terminal]))
-            tallest = max(tallest, width / fingers)
-            x = snap(right + SLOT_GAP)
+        row, x = unit_row(top, "pmosHV", group, x + 1.6, row_b + 0.7, "bottom")
+        landings += [("above", net, landing) for net, landing in row]
         wells.append((well, start, x))
         x += 5.0
     pmos_right = x

@@ -55,8 +55,6 @@ VOUT_WINDOW = (1.164, 1.236)
 CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
 
 DIVIDER_OHM = 120e3  # 12 units of 10 kohm in cells/bindr_divider.sp
-BIAS_CELL = "bindr_bias"
-SINK_PORT = "IB_SINK"
 
 
 def figure(name, value):
@@ -89,31 +87,6 @@ def read_values(text, names):
     return values
 
 
-# netlist
-
-def sink_devices(text, cell=BIAS_CELL, port=SINK_PORT):
-    """Instances in the bias cell whose drain is its minimum-current sink port, for @n...[ids] probes."""
-    inside, ports, names = False, None, []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell:
-            inside, ports = True, [token.lower() for token in tokens[2:]]
-        elif inside and tokens[0].lower() == ".ends":
-            break
-        elif inside and tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[1].lower() == port.lower():
-            if not tokens[5].lower().endswith("nmos"):
-                raise SimulationError(f"{cell}: {tokens[0]} on {port} is no nmos")
-            names.append((tokens[0].lower(), tokens[5].lower()))
-    if ports is None:
-        raise SimulationError(f"no subcircuit {cell} in the netlist")
-    if port.lower() not in ports:
-        raise SimulationError(f"{cell} has no port {port}")
-    return names
-
-
 # decks
 
 def deck_head(title, header, netlist, pdk_root):
@@ -141,7 +114,7 @@ def regulator(index, load, vin_ac=0, dut="bindr", dut_kind="x"):
             f"vload{n} vout{n} sink{n} 0"]
 
 
-def write_ac_deck(path, header, netlist, pdk_root, sinks):
+def write_ac_deck(path, header, netlist, pdk_root):
     lines = deck_head("bindr model fit: output impedance, supply rejection and pass on-resistance",
                       header, netlist, pdk_root)
     lines.append(f".include {ROOT / 'cells/bindr.sp'}")
@@ -155,22 +128,22 @@ def write_ac_deck(path, header, netlist, pdk_root, sinks):
               "xpassr vinr gater voutr bindr_pass",
               f"isetr 0 setr dc {RON_LOAD:g}",
               "xsinkr sinkr setr 0 bindr_tb_sink",
-              "vloadr voutr sinkr 0"]
-
-    # the minimum-current sink's drain currents, or none when the cell has no sink
-    probes = []
-    for index in range(1, len(LOADS) + 1):
-        probes.append(" + ".join(f"abs(@n.xdut{index}.xcore.xbias.{name}.n{model}[ids])" for name, model in sinks) or "0")
-    lines += ["", *CONTROL_HEAD, "op"]
+              "vloadr voutr sinkr 0",
+              "",
+              "* bias cell alone, its minimum-current sink held at 1.2 v, so that the sink's",
+              "* current is a port current; a drawn bias cell's devices carry no schematic names",
+              "xbiasr vinr 0 vinr vinr vinr isinkr vinr bindr_bias",
+              "vsinkr isinkr 0 dc 1.2"]
+    lines += ["", *CONTROL_HEAD, "op",
+              "let isink_op = -i(vsinkr)",
+              "echo \"isink_op = $&isink_op\""]
     for index in range(1, len(LOADS) + 1):
         lines += [f"let vout{index}_op = v(vout{index})",
                   f"let vref{index}_op = v(vref{index})",
                   f"let iload{index}_op = i(vload{index})",
-                  f"let isink{index}_op = {probes[index - 1]}",
                   f"echo \"vout{index}_op = $&vout{index}_op\"",
                   f"echo \"vref{index}_op = $&vref{index}_op\"",
-                  f"echo \"iload{index}_op = $&iload{index}_op\"",
-                  f"echo \"isink{index}_op = $&isink{index}_op\""]
+                  f"echo \"iload{index}_op = $&iload{index}_op\""]
     lines += ["let ron_load = i(vloadr)",
               "let ron_drop = v(vinr) - v(voutr)",
               "echo \"ron_load = $&ron_load\"",
@@ -243,10 +216,10 @@ def fit_corner(folder, op, step, vdd):
     # pass currents at the two fitted loads: the load, the minimum-current sink and the divider
     currents = []
     for index in (1, 2):
-        standing = op[f"isink{index}_op"] + op[f"vout{index}_op"] / DIVIDER_OHM
+        standing = op["isink_op"] + op[f"vout{index}_op"] / DIVIDER_OHM
         currents.append(op[f"iload{index}_op"] + standing)
     i_lo, i_hi = currents
-    i_sink = op["isink1_op"]
+    i_sink = op["isink_op"]
 
     # the loop's conductance less the divider's, which the model holds apart
     g_lo, g_hi = (fit.g - 1 / DIVIDER_OHM for fit in fits)
@@ -330,7 +303,7 @@ def main():
         for stale in ("model_zout.dat", "model_psrr.dat", "model_step.dat", "model_fit.dat"):
             (folder / stale).unlink(missing_ok=True)
 
-        write_ac_deck(folder / "model_ac.sp", header, netlist, pdk_root, sink_devices(netlist.read_text()))
+        write_ac_deck(folder / "model_ac.sp", header, netlist, pdk_root)
         write_step_deck(folder / "model_step.sp", header, netlist, pdk_root)
         # the two transistor runs are independent, so they run side by side
         runs = [run_ngspice(folder / "model_ac.sp", pdk_root), run_ngspice(folder / "model_step.sp", pdk_root)]
@@ -344,8 +317,8 @@ def main():
         if failures:
             raise SimulationError("; ".join(failures))
 
-        names = [f"{name}{index}_op" for index in (1, 2) for name in ("vout", "vref", "iload", "isink")]
-        op = read_values(texts[0], names + ["ron_load", "ron_drop"])
+        names = [f"{name}{index}_op" for index in (1, 2) for name in ("vout", "vref", "iload")]
+        op = read_values(texts[0], names + ["isink_op", "ron_load", "ron_drop"])
         step = read_step(folder / "model_step.dat")
         params, fits, supply, k, rejection = fit_corner(folder, op, step, vdd)
         print_fit(params, fits, supply, k, rejection)

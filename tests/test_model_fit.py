@@ -390,23 +390,7 @@ def test_crossing_of_por_known_answer():
     assert crossing_of_por(v_por=0.7) < 0.75
 
 
-# the bench's netlist and log readers
-
-
-def test_sink_devices_of_the_bias_cell():
-    names = model.sink_devices((ROOT / "cells/bindr_bias.sp").read_text())
-    assert names == [(f"xsink{n}", "sg13_hv_nmos") for n in (1, 2, 3, 4, 5, 6)]
-
-
-def test_bias_cell_without_sinks_has_none():
-    text = "\n".join(line for line in (ROOT / "cells/bindr_bias.sp").read_text().splitlines()
-                     if not line.startswith("xsink"))
-    assert model.sink_devices(text) == []
-
-
-def test_missing_bias_cell_fails():
-    with pytest.raises(model.SimulationError, match="no subcircuit bindr_bias"):
-        model.sink_devices((ROOT / "cells/bindr_divider.sp").read_text())
+# the bench's log reader
 
 
 def test_log_without_a_value_fails():
