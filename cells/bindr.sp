@@ -20,9 +20,7 @@ xpass VIN gate VOUT bindr_pass
 xdiv VOUT FB_DIV VSS bindr_divider
 
 * compensation
-xcc CC_CAP VOUT cap_cmim w=31.6e-6 l=31.6e-6  ; 1.5 pf, outer ugf about 1.2 mhz at no load
-xcx xz VSS cap_cmim w=31.6e-6 l=31.6e-6  ; 1.5 pf, with the drawn blocks' wiring on x the cc loop sits between the outer ugf and the gate pole
-xrz x xz VSS rppd w=1e-6 l=23.1e-6  ; 6 kohm zero near 18 mhz gives the cc loop the phase lost to the small mirror, 46 deg at ss with bcs passives
+xcomp CC_CAP VOUT x VSS bindr_comp
 
 * output capacitor, 13 x 7.7 pf
 xcl1 VOUT VSS cap_cmim w=71.6e-6 l=71.6e-6
