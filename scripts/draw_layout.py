@@ -599,8 +599,210 @@ def draw_ota(layout):
             vias(top, VIA4, x1, track, x2, track + TRACK, margin_x=0.105)
     return top
 
+# channel of metal4 tracks, one a net, over rows of landings
+CHANNEL_PITCH = 1.0
+SPINE_WIDTH = 0.5
+
+
+def channel(top, landings, tracks, spines=None, edge=None, ports=()):
+    """Joins landings (side, net, (x_stub, y1, y2)), below or above the channel, to the
+    Metal4 track of their net (net: y) by Metal3 stubs. A net with a Metal3 spine
+    (net: x) runs its track out to it, and a port's track runs out to edge, where it is
+    labelled. Stubs that would touch, unless they overlap on one net, raise an error."""
+    spines = spines or {}
+    stubs = []
+    for side, net, (x_stub, y1, y2) in landings:
+        low, high = (y1, tracks[net] + TRACK) if side == "below" else (tracks[net], y2)
+        stubs.append((net, x_stub - STUB / 2, x_stub + STUB / 2, low, high))
+    for index, (net, x1, x2, low, high) in enumerate(stubs):
+        for other, u1, u2, bottom, summit in stubs[index + 1:]:
+            close = x1 < u2 + 0.21 and u1 < x2 + 0.21 and low < summit and bottom < high
+            merged = net == other and x1 < u2 and u1 < x2
+            if close and not merged:
+                raise RuntimeError(f"stubs of {net} and {other} touch at x = {x1:.2f}")
+
+    reach = {}
+    for (_, net, (_, y1, y2)), (_, x1, x2, low, high) in zip(landings, stubs):
+        rect(top, METAL3, x1, low, x2, high)
+        vias(top, VIA2, x1, y1, x2, y2, margin_x=0.105)
+        vias(top, VIA3, x1, tracks[net], x2, tracks[net] + TRACK, margin_x=0.105)
+        start, end = reach.get(net, (x1, x2))
+        reach[net] = (min(start, x1), max(end, x2))
+    for net, x in spines.items():
+        if net in tracks:
+            y = tracks[net]
+            vias(top, VIA3, x - SPINE_WIDTH / 2, y, x + SPINE_WIDTH / 2, y + TRACK, margin_x=0.155)
+            start, end = reach.get(net, (x, x))
+            reach[net] = (min(start, x - SPINE_WIDTH / 2), max(end, x + SPINE_WIDTH / 2))
+    for net, y in tracks.items():
+        start, end = reach[net]
+        if net in ports:
+            start = edge + 0.2
+            port(top, METAL4, net, edge, y, edge + 1.0, y + TRACK)
+        rect(top, METAL4, snap(start - 0.2), y, snap(end + 0.2), y + TRACK)
+
+
+def spine(top, x, y1, y2):
+    rect(top, METAL3, x - SPINE_WIDTH / 2, y1, x + SPINE_WIDTH / 2, y2)
+
+
+def join_heads(top, heads, pitch):
+    """Bars on Metal1 between neighbouring resistor heads of one net at one height."""
+    rows = {}
+    for net, (x1, y1, x2, y2) in heads:
+        rows.setdefault((net, round(y1, 3)), []).append((x1, y1, x2, y2))
+    for row in rows.values():
+        row.sort()
+        for (_, y1, x2, y2), (u1, _, _, _) in zip(row, row[1:]):
+            if u1 - x2 < pitch:
+                rect(top, METAL1, x2, y1, u1, y2)
+
+
+def head_pad(top, head):
+    """A Metal2 pad on a resistor head, through Via1."""
+    rect(top, METAL2, *head)
+    vias(top, VIA1, *head, margin_y=0.055)
+
+
+def tie_dummy(top, lower, upper):
+    """Joins a dummy resistor's upper head to its lower one on Metal2 over its body."""
+    middle = (lower[0] + lower[2]) / 2
+    rect(top, METAL2, middle - 0.25, lower[1], middle + 0.25, upper[3])
+    head_pad(top, lower)
+    head_pad(top, upper)
+
+
+# bias devices as (name, w, l, ng, drain, gate, source); "dummy" is a shorted unit.
+# xn1 takes the same two columns of both core rows, so the 1:4 pair shares one centroid
+BIAS_CORE = {"A": ("xn1", 2, 2, 1, "NB", "NB", "VSS"), "B": ("xn2", 2, 2, 1, "PB", "NB", "NS"),
+             "D": ("dummy", 2, 2, 1, "VSS", "VSS", "VSS")}
+BIAS_CORE_ROW = "DBBABBBBABBD"
+BIAS_SINKS = [(f"xsink{index}", 40, 2, 20) for index in range(1, 7)] + [("xsink7", 36, 2, 18)]
+BIAS_OUTPUTS = [
+    ("xota", 8, 2, 4, "IB_OTA", "NB", "VSS"),
+    ("xdrv", 4, 2, 2, "IB_DRV", "NB", "VSS"),
+    ("xmon", 2, 2, 1, "IB_MON", "NB", "VSS"),
+    ("xsdn", 4, 2, 2, "SENSE", "NB", "VSS"),
+    ("xinj", 1, 1, 1, "PB", "SENSE", "VSS"),
+    ("xsoff", 1, 0.45, 1, "SENSE", "ENB", "VSS"),
+    ("xoffn", 1, 0.45, 1, "NB", "ENB", "VSS"),
+    ("xinvn", 1, 0.45, 1, "ENB", "EN", "VSS"),
+]
+BIAS_MIRROR = [
+    ("dummy", 4, 2, 1, "VIN", "VIN", "VIN"),
+    ("xp1.1", 4, 2, 1, "NB", "PB", "VIN"),
+    ("xp2.1", 4, 2, 1, "PB", "PB", "VIN"),
+    ("xp2.2", 4, 2, 1, "PB", "PB", "VIN"),
+    ("xp1.2", 4, 2, 1, "NB", "PB", "VIN"),
+    ("dummy", 4, 2, 1, "VIN", "VIN", "VIN"),
+    ("xoffp", 1, 0.4, 1, "PB", "EN", "VIN"),
+    ("xinvp", 1, 0.4, 1, "ENB", "EN", "VIN"),
+]
+BIAS_STARTUP = [("xsup", 0.5, 50, 1, "SENSE", "ENB", "VIN")]
+# xr as six series segments between two dummies, as xr1 to xr6 in cells/bindr_bias.sp
+BIAS_RESISTOR = [("dummy", "VSS", "VSS"), ("xr1", "NS", "r1"), ("xr2", "r2", "r1"), ("xr3", "r2", "r3"),
+                 ("xr4", "r4", "r3"), ("xr5", "r4", "r5"), ("xr6", "VSS", "r5"), ("dummy", "VSS", "VSS")]
+BIAS_SEGMENT = 12.275
+RESISTOR_PITCH = 1.85
+BIAS_SPINES = {"NB": -1.25, "VSS": -2.25, "IB_SINK": -3.25, "PB": -4.25, "NS": -5.25}
+BIAS_EDGE = -7.0
+BIAS_PORTS = ["VIN", "EN", "IB_OTA", "IB_DRV", "IB_MON"]
+# tracks from the bottom of each channel
+BIAS_CORE_TRACKS = ["VSS", "NS", "PB", "NB"]
+BIAS_TRACKS = ["VSS", "IB_MON", "IB_DRV", "IB_OTA", "NS", "NB", "SENSE", "PB", "ENB", "EN", "VIN"]
+SINK_PITCH = 3.2
+BIAS_MIRROR_X = 1.6
+
+
+def draw_bias(layout):
+    top = layout.create_cell("bindr_bias")
+
+    # minimum-current and output sinks, one device a row, straps out to the spines
+    for index, (name, width, length, fingers) in enumerate(BIAS_SINKS):
+        y = index * SINK_PITCH
+        bars = finger_mos(top, "nmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)},
+                          0, y, gate="top", drain="bottom")
+        for terminal, net in (("D", "IB_SINK"), ("G", "NB"), ("S", "VSS")):
+            x1, y1, x2, y2 = bars[terminal]
+            rect(top, METAL2, BIAS_SPINES["IB_SINK"] - 0.25, y1, x1, y2)
+            x = BIAS_SPINES[net]
+            vias(top, VIA2, x - 0.25, y1, x + 0.25, y2, margin_x=0.155)
+    sink_right = bars["S"][2]
+    sink_top = (len(BIAS_SINKS) - 1) * SINK_PITCH + 2.64
+    ties = (-3.0, snap(sink_top + 1.36))
+
+    # core rows, the second shifted by half a stub pitch so that its stubs fall between the first's
+    core_y = (ties[1] + 3.0, ties[1] + 3.0 + 3.4 + len(BIAS_CORE_TRACKS) * CHANNEL_PITCH + 0.8)
+    lower, core_right = unit_row(top, "nmosHV", [BIAS_CORE[c] for c in BIAS_CORE_ROW], 0.0, core_y[0], "top")
+    upper, _ = unit_row(top, "nmosHV", [BIAS_CORE[c] for c in BIAS_CORE_ROW], 0.65, core_y[1], "bottom")
+    core_tracks = {net: core_y[0] + 3.4 + index * CHANNEL_PITCH for index, net in enumerate(BIAS_CORE_TRACKS)}
+    channel(top, [("below", net, landing) for net, landing in lower] +
+            [("above", net, landing) for net, landing in upper],
+            core_tracks, spines=BIAS_SPINES)
+
+    # outputs, start-up and enable devices under the upper channel
+    ties += (core_y[1] + 3.2,)
+    row_y = ties[2] + 2.0
+    outputs, outputs_right = unit_row(top, "nmosHV", BIAS_OUTPUTS, 0.0, row_y, "top")
+    landings = [("below", net, landing) for net, landing in outputs]
+    right = max(sink_right, core_right + 0.65, outputs_right)
+    rect(top, THICK_OXIDE, -0.6, -0.7, right + 0.3, core_y[1] + 2.7)
+    rect(top, THICK_OXIDE, -0.6, row_y - 0.7, outputs_right - 0.6, row_y + 2.7)
+
+    # substrate ties below the sinks, between sinks and core, and under the outputs
+    for y in ties:
+        substrate_tie(top, BIAS_SPINES["NS"] - 0.5, right, y)
+        x = BIAS_SPINES["VSS"]
+        vias(top, VIA2, x - 0.25, y + 0.03, x + 0.25, y + 0.97, margin_x=0.155)
+    port(top, METAL2, "VSS", BIAS_SPINES["NS"] - 0.27, -2.97, right - 0.23, -2.03)
+
+    # core resistor right of the outputs, both ends at the bottom beside the tie
+    resistor_x = snap(outputs_right + 1.5)
+    units = [(name, 1, lower_net, upper_net) for name, lower_net, upper_net in BIAS_RESISTOR]
+    heads, resistor_right = resistor_row(top, "rppd", units, resistor_x, row_y, RESISTOR_PITCH, BIAS_SEGMENT)
+    join_heads(top, heads, RESISTOR_PITCH)
+    for index in (0, len(BIAS_RESISTOR) - 1):
+        tie_dummy(top, heads[2 * index][1], heads[2 * index + 1][1])
+    for net, (x1, y1, x2, y2) in heads:
+        if net == "VSS" and y1 < row_y:
+            rect(top, METAL1, x1, ties[2] + 0.03, x2, y2)
+        if net == "NS":
+            head_pad(top, (x1, y1, x2, y2))
+            landings.append(("below", "NS", (snap((x1 + x2) / 2), y1, y2)))
+    right = max(right, resistor_right)
+
+    # pmos: the mirror, interdigitated, with the enable devices, and the start-up pull-up above
+    track_y = row_y + 3.4
+    mirror_y = track_y + len(BIAS_TRACKS) * CHANNEL_PITCH + 0.8
+    startup_y = mirror_y + 5.2
+    mirror, mirror_right = unit_row(top, "pmosHV", BIAS_MIRROR, BIAS_MIRROR_X, mirror_y, "bottom")
+    startup, startup_right = unit_row(top, "pmosHV", BIAS_STARTUP, 0.0, startup_y, "bottom")
+    landings += [("above", net, landing) for net, landing in mirror + startup]
+    well_right = max(mirror_right, startup_right)
+    tie_y = startup_y + 1.5
+    place(top, "ntap1", {"w": f"{snap(well_right - 1.0)}u", "l": "1u"}, 0.0, tie_y)
+    rect(top, METAL2, 0.3, tie_y + 0.18, well_right - 1.3, tie_y + 0.82)
+    vias(top, VIA1, 0.3, tie_y + 0.18, well_right - 1.3, tie_y + 0.82)
+    landings.append(("above", "VIN", (snap(mirror_right + 1.0), tie_y + 0.18, tie_y + 0.82)))
+    rect(top, NWELL, -0.7, mirror_y - 0.7, well_right, tie_y + 1.7)
+    rect(top, THICK_OXIDE, -0.7, mirror_y - 0.7, well_right, tie_y + 1.7)
+
+    tracks = {net: track_y + index * CHANNEL_PITCH for index, net in enumerate(BIAS_TRACKS)}
+    channel(top, landings, tracks, spines=BIAS_SPINES, edge=BIAS_EDGE, ports=BIAS_PORTS)
+
+    # spines from the lowest to the highest track of their net
+    reach = {"NB": (0.0, tracks["NB"]), "VSS": (-3.0, tracks["VSS"]), "IB_SINK": (-3.0, sink_top),
+             "PB": (core_tracks["PB"], tracks["PB"]), "NS": (core_tracks["NS"], tracks["NS"])}
+    for net, (y1, y2) in reach.items():
+        spine(top, BIAS_SPINES[net], y1, y2 + TRACK)
+    x = BIAS_SPINES["IB_SINK"]
+    port(top, METAL3, "IB_SINK", x - 0.25, -3.0, x + 0.25, -2.0)
+    return top
+
+
 # one entry a drawn block
-BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver, "bindr_ota": draw_ota}
+BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver, "bindr_ota": draw_ota,
+          "bindr_bias": draw_bias}
 
 
 def main():
