@@ -602,6 +602,8 @@ def draw_ota(layout):
 # channel of metal4 tracks, one a net, over rows of landings
 CHANNEL_PITCH = 1.0
 SPINE_WIDTH = 0.5
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+CUTS = [VIA1, VIA2, VIA3, VIA4]
 
 
 def channel(top, landings, tracks, spines=None, edge=None, ports=()):
@@ -644,6 +646,14 @@ def channel(top, landings, tracks, spines=None, edge=None, ports=()):
 
 def spine(top, x, y1, y2):
     rect(top, METAL3, x - SPINE_WIDTH / 2, y1, x + SPINE_WIDTH / 2, y2)
+
+
+def via_stack(top, lower, upper, x1, y1, x2, y2):
+    """Metal from level lower to level upper (1 to 5) over one box, with every via between."""
+    for level in range(lower, upper + 1):
+        rect(top, METALS[level - 1], x1, y1, x2, y2)
+    for level in range(lower, upper):
+        vias(top, CUTS[level - 1], x1, y1, x2, y2)
 
 
 def join_heads(top, heads, pitch):
@@ -800,9 +810,57 @@ def draw_bias(layout):
     return top
 
 
+# compensation: the cmim squares of Cc and C_x (31.6 um, 1.5 pF) and the zero resistor
+COMP_CAP_SIDE = 31.6
+COMP_ZERO = 23.1
+COMP_GAP = 2.4
+
+
+def draw_comp(layout):
+    top = layout.create_cell("bindr_comp")
+    side = COMP_CAP_SIDE
+
+    # zero resistor upright at the left, X at its lower head
+    heads, _ = resistor_row(top, "rppd", [("xrz", 1, "X", "xz")], 0.0, 0.0, 2.0, COMP_ZERO)
+    (_, lower), (_, upper) = heads
+    head_pad(top, lower)
+    rect(top, METAL2, lower[0], lower[1] - 1.0, lower[2], lower[3])
+    port(top, METAL2, "X", lower[0], lower[1] - 1.0, lower[2], lower[3])
+
+    # C_x beside it, Cc beyond; each top plate (TopMetal1) is the first net of its device
+    cap_y = 0.0
+    x_cx = 3.0
+    x_cc = x_cx + side + COMP_GAP + 1.2
+    for x in (x_cx, x_cc):
+        place(top, "cmim", {"w": f"{side}u", "l": f"{side}u"}, x, cap_y)
+
+    # xz from the resistor's upper head up to C_x's top plate
+    island = (upper[0] - 0.52, upper[1], upper[2] + 0.52, upper[1] + 2.0)
+    via_stack(top, 1, 5, *island)
+    for column in range(2):
+        for row in range(2):
+            left, bottom = island[0] + 0.29 + column * 0.86, island[1] + 0.29 + row * 0.86
+            rect(top, TOP_VIA1, left, bottom, left + 0.42, bottom + 0.42)
+    rect(top, TOP_METAL1, island[0] - 0.13, island[1] - 0.13, x_cx + 2.0, island[3] + 0.13)
+
+    # VSS from C_x's bottom plate down to a substrate tie under the cell
+    tie_y = -4.0
+    substrate_tie(top, -1.0, x_cc + side + 0.6, tie_y)
+    tab = (x_cx + 4.0, tie_y + 0.03, x_cx + 8.0, cap_y - 0.6)
+    rect(top, METAL5, *tab)
+    via_stack(top, 2, 5, tab[0], tab[1], tab[2], tie_y + 0.97)
+    port(top, METAL2, "VSS", -0.77, tie_y + 0.03, x_cc + side + 0.37, tie_y + 0.97)
+
+    # ports on the plates of Cc: CC on the top plate, VOUT on a tab of the bottom plate
+    port(top, TOP_METAL1, "CC", x_cc + side / 2 - 1.0, cap_y + side / 2 - 1.0, x_cc + side / 2 + 1.0, cap_y + side / 2 + 1.0)
+    vout = (x_cc + side + 0.6, cap_y + side / 2 - 1.0, x_cc + side + 2.6, cap_y + side / 2 + 1.0)
+    rect(top, METAL5, x_cc + side, vout[1], vout[2], vout[3])
+    port(top, METAL5, "VOUT", *vout)
+    return top
+
 # one entry a drawn block
 BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver, "bindr_ota": draw_ota,
-          "bindr_bias": draw_bias}
+          "bindr_bias": draw_bias, "bindr_comp": draw_comp}
 
 
 def main():
