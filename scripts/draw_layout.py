@@ -810,6 +810,71 @@ def draw_bias(layout):
     return top
 
 
+# divider units left to right between two dummies: U above the tap, L below it
+DIVIDER_ORDER = "ULULUULLUUUL"
+DIVIDER_UNIT = (1.5, 56.9)
+DIVIDER_PITCH = 2.5
+# units in series from VOUT down to FB
+DIVIDER_TAP = 7
+# track of each link of the chain on its side (link k joins units k - 1 and k)
+DIVIDER_TRACK_ROWS = {1: 0, 2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 1, 9: 0, 10: 1, 11: 1}
+DIVIDER_TRACK_PITCH = 0.9
+
+
+def draw_divider(layout):
+    top = layout.create_cell("bindr_divider")
+
+    # the chain takes the U units left to right, then the L units right to left
+    positions = [index + 1 for index, kind in enumerate(DIVIDER_ORDER) if kind == "U"]
+    positions += sorted((index + 1 for index, kind in enumerate(DIVIDER_ORDER) if kind == "L"), reverse=True)
+    upper_count = len(DIVIDER_ORDER) - DIVIDER_TAP
+    nets = (["VOUT"] + [f"t{k}" for k in range(1, DIVIDER_TAP)] + ["FB"] +
+            [f"b{k}" for k in range(1, upper_count)] + ["VSS"])
+    width, length = DIVIDER_UNIT
+    units = [("dummy", width, "VSS", "VSS") for _ in range(len(DIVIDER_ORDER) + 2)]
+    for link, position in enumerate(positions):
+        ends = (nets[link], nets[link + 1])
+        units[position] = (f"unit{link}", width) + (ends if link % 2 == 0 else ends[::-1])
+    heads, right = resistor_row(top, "rppd", units, 0.0, 0.0, DIVIDER_PITCH, length)
+    for index in (0, len(units) - 1):
+        tie_dummy(top, heads[2 * index][1], heads[2 * index + 1][1])
+
+    # metal3 tracks above and below the row, metal2 stubs from the heads
+    lower_track, upper_track = -1.6, length + 1.2
+    spans = {}
+    for net, (x1, y1, x2, y2) in heads:
+        spans.setdefault(net, []).append(((x1 + x2) / 2, y1, y2))
+    for link in range(1, len(nets) - 1):
+        side = 1 if link % 2 == 1 else -1
+        base = upper_track if side == 1 else lower_track
+        y = base + side * DIVIDER_TRACK_ROWS[link] * DIVIDER_TRACK_PITCH
+        ends = spans[nets[link]]
+        for x, y1, y2 in ends:
+            stub = sorted((y1, y + 0.4)) if side == 1 else sorted((y, y2))
+            rect(top, METAL2, x - 0.25, stub[0], x + 0.25, stub[1])
+            head_pad(top, (x - 0.48, y1, x + 0.48, y2))
+            vias(top, VIA2, x - 0.25, y, x + 0.25, y + 0.4, margin_x=0.155, margin_y=0.105)
+        left, right_end = min(x for x, _, _ in ends), max(x for x, _, _ in ends)
+        rect(top, METAL3, left - 0.25, y, right_end + 0.25, y + 0.4)
+        if nets[link] == "FB":
+            port(top, METAL3, "FB", left - 0.25, y, right_end + 0.25, y + 0.4)
+
+    # VOUT on a pad at its head, VSS heads down onto the substrate tie
+    tie_y = lower_track - 2 * DIVIDER_TRACK_PITCH - 1.6
+    substrate_tie(top, -1.0, right + 0.4, tie_y)
+    for net, (x1, y1, x2, y2) in heads:
+        x = (x1 + x2) / 2
+        if net == "VOUT":
+            head_pad(top, (x1, y1, x2, y2))
+            rect(top, METAL2, x1, y1 - 1.0, x2, y2)
+            port(top, METAL2, "VOUT", x1, y1 - 1.0, x2, y2)
+        elif net == "VSS" and y1 < 0:
+            rect(top, METAL2, x - 0.25, tie_y + 0.5, x + 0.25, y2)
+            head_pad(top, (x1, y1, x2, y2))
+    port(top, METAL2, "VSS", -0.77, tie_y + 0.03, right + 0.17, tie_y + 0.97)
+    return top
+
+
 # compensation: the cmim squares of Cc and C_x (31.6 um, 1.5 pF) and the zero resistor
 COMP_CAP_SIDE = 31.6
 COMP_ZERO = 23.1
@@ -860,7 +925,7 @@ def draw_comp(layout):
 
 # one entry a drawn block
 BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver, "bindr_ota": draw_ota,
-          "bindr_bias": draw_bias, "bindr_comp": draw_comp}
+          "bindr_bias": draw_bias, "bindr_divider": draw_divider, "bindr_comp": draw_comp}
 
 
 def main():
