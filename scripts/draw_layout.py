@@ -727,7 +727,8 @@ BIAS_MIRROR_X = 1.6
 def draw_bias(layout):
     top = layout.create_cell("bindr_bias")
 
-    # minimum-current and output sinks, one device a row, straps out to the spines
+    # minimum-current sink, one instance a row, straps out to the spines
+    sink_right = 0.0
     for index, (name, width, length, fingers) in enumerate(BIAS_SINKS):
         y = index * SINK_PITCH
         bars = finger_mos(top, "nmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)},
@@ -737,7 +738,15 @@ def draw_bias(layout):
             rect(top, METAL2, BIAS_SPINES["IB_SINK"] - 0.25, y1, x1, y2)
             x = BIAS_SPINES[net]
             vias(top, VIA2, x - 0.25, y1, x + 0.25, y2, margin_x=0.155)
-    sink_right = bars["S"][2]
+        sink_right = max(sink_right, bars["S"][2])
+
+        # a VSS shield under each row after the first, since the gate bar of one row
+        # beside the drain bar of the next coupled VOUT into NB and raised the
+        # undershoot at ff_wcs
+        if index > 0:
+            x = BIAS_SPINES["VSS"]
+            rect(top, METAL2, x - 0.25, y - 0.32, bars["S"][2], y + 0.06)
+            vias(top, VIA2, x - 0.25, y - 0.32, x + 0.25, y + 0.06, margin_x=0.155, margin_y=0.095)
     sink_top = (len(BIAS_SINKS) - 1) * SINK_PITCH + 2.64
     ties = (-3.0, snap(sink_top + 1.36))
 
@@ -878,7 +887,7 @@ def draw_divider(layout):
 # compensation: the cmim squares of Cc and C_x (31.6 um, 1.5 pF) and the zero resistor
 COMP_CAP_SIDE = 31.6
 COMP_ZERO = 23.1
-COMP_GAP = 2.4
+COMP_GAP = 3.6
 
 
 def draw_comp(layout):
@@ -895,7 +904,7 @@ def draw_comp(layout):
     # C_x beside it, Cc beyond; each top plate (TopMetal1) is the first net of its device
     cap_y = 0.0
     x_cx = 3.0
-    x_cc = x_cx + side + COMP_GAP + 1.2
+    x_cc = x_cx + side + COMP_GAP
     for x in (x_cx, x_cc):
         place(top, "cmim", {"w": f"{side}u", "l": f"{side}u"}, x, cap_y)
 
