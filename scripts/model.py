@@ -203,6 +203,14 @@ def read_step(path):
             "supply_light": plateau(time, supply, LIGHT), "supply_heavy": plateau(time, supply, HEAVY)}
 
 
+def sink_current(measured):
+    """The minimum-current sink's current as the model takes it. A bias cell without its
+    sink reads about -1e-22 A, numerical zero, which the model's bound [0:inf) refuses."""
+    if measured < -1e-9:
+        raise FitError(f"the minimum-current sink sources {-measured:.3g} A")
+    return max(measured, 0.0)
+
+
 def fit_corner(folder, op, step, vdd):
     z_f, *impedances = model_fit.read_wrdata(folder / "model_zout.dat", [f"v(vout{i})" for i in (1, 2)])
     h_f, *rejections = model_fit.read_wrdata(folder / "model_psrr.dat", [f"v(vout{i})" for i in (1, 2)])
@@ -214,12 +222,12 @@ def fit_corner(folder, op, step, vdd):
     supply = model_fit.fit_supply(h_f, rejections[1], fits[1], MAX_SUPPLY_ERROR)
 
     # pass currents at the two fitted loads: the load, the minimum-current sink and the divider
+    i_sink = sink_current(op["isink_op"])
     currents = []
     for index in (1, 2):
-        standing = op["isink_op"] + op[f"vout{index}_op"] / DIVIDER_OHM
+        standing = i_sink + op[f"vout{index}_op"] / DIVIDER_OHM
         currents.append(op[f"iload{index}_op"] + standing)
     i_lo, i_hi = currents
-    i_sink = op["isink_op"]
 
     # the loop's conductance less the divider's, which the model holds apart
     g_lo, g_hi = (fit.g - 1 / DIVIDER_OHM for fit in fits)

@@ -401,3 +401,16 @@ def test_log_without_a_value_fails():
 def test_log_with_a_garbled_value_fails():
     with pytest.raises(model.SimulationError, match="holds no number"):
         model.read_values("ron_load = 5e-3x\nron_drop = 0.02\n", ["ron_load", "ron_drop"])
+
+
+# the sink current that the model takes
+
+
+def test_sink_current_known_answers():
+    assert model.sink_current(138e-6) == 138e-6
+    assert model.sink_current(-5.3e-23) == 0.0
+
+
+def test_sourcing_sink_fails():
+    with pytest.raises(FitError, match="sources"):
+        model.sink_current(-2e-6)
