@@ -81,6 +81,11 @@ Each drawn block also has a configuration of kind analog with DRC, LVS and one r
 | signoff/pass.toml | pass_ron, on-resistance at 5 mA | 8 ohm or less | 6.08 ohm (slow, 85 C) | pass | 4163 um2 |
 | signoff/driver.toml | driver_g2, output conductance at 5 mA | 15 to 30 mS | 19.06 mS (slow) | pass | 3792 um2 |
 | signoff/ota.toml | ota_gain, open-loop gain on its own load | 30 dB or more | 41.0 dB (fast) | pass | 65296 um2 |
+| signoff/bias.toml | bias_core_current, IB_OTA into a diode of the OTA's bias device, -40 and 85 C | 2.6 to 5.6 uA | 2.74 uA (slow, -40 C), 5.34 uA (fast, 85 C) | pass | 4763 um2 |
+| signoff/divider.toml | divider_error, ratio error at VOUT, 3 sigma of 30 samples | within +-3.6 mV | -2.17 mV (tt) | pass | 2349 um2 |
+| signoff/comp.toml | comp_zero, zero of R_z and C_x | 13 to 23 MHz | 21.40 MHz (fast) | pass | 2660 um2 |
+
+The bias, divider and compensation rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches. The three take 9,772 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md).
 
 The layout-rule rows that these configurations once held (LU.b and the wide-metal spacing) were figures of a command that reads no netlist, which signoff refuses by design (review finding G7), so they left. `make rules` measures those rules on the drawn GDS, and `make antenna` runs the kit's antenna deck on each block; both fail on any violation and run in CI, and both count none.
 
@@ -179,10 +184,11 @@ The supply monitor (bindr_monitor, doc/notes/supply-monitor.md) drives the seque
 | bindr_ota | hv PMOS input pair in its own well, long sinks in strong inversion, a standing bleed past the signal mirror, a cascode on the CC side only, load-adaptive bias from its own diode with a capped sense current, soft-started reference switched off REF until release, and x clamp |
 | bindr_driver | 480 um hv NMOS common source over 195 ohm into the N = 8 mirror diode (30 pass fingers), sense PMOS (one finger), gate clamp |
 | bindr_pass | 12 rfpmosHV instances of 20 fingers of 10 um by 0.45 um (2.4 mm) |
-| bindr_divider | 12 rppd units of 10 kohm (1 um wide) and two dummies, 7 over 5 |
+| bindr_divider | 12 rppd units of 9.8 kohm (1.5 um wide) and two dummies, 7 over 5 |
+| bindr_comp | compensation: Cc (1.5 pF, CC to VOUT), C_x (1.5 pF) and R_z (6 kohm) from X |
 | bindr_ls | level shifter, its outputs forced low by RST |
 | bindr_monitor | supply monitor of both rails: the VCORE power-on reset (thick-oxide detector with hysteresis, starved delay, inverters into POR_N), RST for the shifters, and the VIN comparator (29 rhigh units with hysteresis by a shorted unit, a symmetrical hv OTA on 1 uA, a thick-oxide gate into VCORE for VIN_OK) |
-| bindr | the top: the blocks, three level shifters, Cc (1.5 pF), C_x (1.5 pF behind 6 kohm) and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
+| bindr | the top: the blocks, three level shifters and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
 
 The sequencer is rtl/bindr_seq.sv. In the wake, function, supply_order, vin_arrival, vin_ramp and vcore_sag benches it is co-simulated through rtl/bindr_seq_cosim.sv, which `make cosim` compiles into build/bindr_seq_cosim.so; its pins are read against half its own rail (benches/seq_cosim.inc). Its own benches are command benches without corners: `sequencer` (scripts/sequencer_bench.py) co-simulates it with the Verilog-A model, whose VIN_OK follows a VIN with dips, and counts failures of its order, its counts, the hold until VIN_OK and the counts after its synchroniser, the clear when VIN_OK falls, PG against VOUT at all times, the clear on EN low and the power-on reset; `sequencer_reset` (scripts/sequencer_reset.py) runs the RTL in Icarus from power-up with EN and VIN_OK each tied low and high, and counts unknown outputs; `sequencer_flow` (scripts/seq_flow.sh, `make flow`) takes it through the kit's stock ORFS flow with sg13g2_stdcell at the slow and fast corners with a 5 % derate (doc/notes/sequencer-flow.md).
 

@@ -161,3 +161,117 @@ Both from `signoff run` of signoff/driver.toml and signoff/ota.toml at commit 6f
 ## Adding a block
 
 A block gets a drawing function in scripts/draw_layout.py that returns its top cell, named as the block, and an entry in the script's BLOCKS table. Its name goes into DRAWN in the Makefile, so that `make layout` checks its GDS and `make rules` and `make antenna` check it, and into PICTURES in scripts/draw_picture.py for its picture.
+
+# Bias layout
+
+The bias cell bindr_bias is drawn by the same script from nmosHV, pmosHV, rppd, ptap1 and ntap1 PCells with the sizes of cells/bindr_bias.sp. It measures 71.91 by 66.23 µm (4763 µm², commit a26c2ff).
+
+![bindr_bias, sink rows at the bottom, the core rows, the output row with the resistor, PMOS rows at the top](bindr_bias.png)
+
+From the bottom up, the cell holds the minimum-current sink in seven rows, the two core rows with a channel between them, the row of output sinks with the start-up and enable devices, and the PMOS rows in one n-well with an ntap1 strip along its top. The core resistor stands beside the output row. Ptap1 strips under the sinks, between the sinks and the core and under the output row carry VSS, so every N+ area lies within 12 µm of a substrate tie.
+
+Each sink row is one PCell of 20 fingers (18 in the last) of 2 by 2 µm, one instance of the schematic's xsink1 to xsink7, and its drain, gate and source bars run left on Metal2 to the spines. Five Metal3 spines at the left edge (NB, VSS, IB_SINK, PB and NS) join the sink rows and the two channels. A channel is a set of Metal4 tracks, one a net, between two rows of units. Each unit lands its source, drain and gate on Metal2, and a Metal3 stub rises to its net's track from the row below or falls to it from the row above. The second core row and the PMOS rows are shifted so that their stubs fall between those of the row that faces them, and the script stops with an error where two stubs of different nets would touch. A track runs from its spine or its first landing to its last. The lower channel carries VSS, NS, PB and NB, and the upper one VSS, IB_MON, IB_DRV, IB_OTA, NS, NB, SENSE, PB, ENB, EN and VIN.
+
+A VSS line on Metal2 runs between the sink rows. Without it the gate bar of one row lay 0.86 µm from the drain bar of the next, and the extraction held 40 fF from IB_SINK (VOUT in the top) to NB. That coupling took 3.75 mV of undershoot at ff_wcs (the section on the top's margins below), and the shields bring it down to 24.6 fF. The rest of it lies between the gate poly and the drain strips inside the fingers.
+
+| Group | Units, left to right | Unit |
+|---|---|---|
+| core xn1 (A) and xn2 (B), both rows | D B B A B B B B A B B D | nmosHV, 2 by 2 µm, one finger |
+| mirror xp1 (A) and xp2 (B) | D A B B A D | pmosHV, 4 by 2 µm, one finger |
+| core resistor xr1 to xr6 | D 1 2 3 4 5 6 D | rppd, 1 by 12.275 µm |
+| output sinks xota, xdrv, xmon | first in the output row, over the core | 4, 2 and 1 fingers of 2 by 2 µm |
+
+The four units of xn1 take the same two columns in both core rows, so the 1:4 pair shares one centroid. The resistor's six segments of 12.275 µm keep the value of the schematic's former 75 µm resistor within 0.02 %, because each segment adds two heads of 35 Ω, and the schematic now holds the same segments and dummies. Dummies have every terminal on VSS (NMOS and resistors) or VIN (PMOS), so LVS drops them.
+
+| Port | Layer | Place |
+|---|---|---|
+| VIN, EN, IB_OTA, IB_DRV, IB_MON | Metal4 | tracks of the upper channel at the left edge |
+| IB_SINK | Metal3 | spine at the left edge, labelled at its foot |
+| VSS | Metal2 | strap over the lowest substrate tie |
+
+`make extracted` merges the 184 extracted fingers into 24 devices. They are the schematic's devices one for one, with the sink in six instances of 20 fingers and one of 18 as in the schematic, plus one merged NMOS dummy and one PMOS dummy. The core's resistor node keeps its name (ns), so the top's benches still read v(xdut.xcore.xbias.ns). The extracted wiring holds 552 fF in all, 325 fF of it on NB (200 fF to VSS), 124 fF on IB_SINK and 56 fF on PB.
+
+# Divider layout
+
+The divider bindr_divider is drawn from fourteen rppd PCells of 1.5 by 56.9 µm, upright at a pitch of 2.5 µm, with the sizes of cells/bindr_divider.sp. It measures 36.46 by 64.43 µm (2349 µm², commit a26c2ff).
+
+![bindr_divider, the units upright, links above and below, VSS strap at the bottom](bindr_divider.png)
+
+The seven units above the tap (U) and the five below it (L) are interleaved so that their centroids lie 0.17 unit pitches apart, the closest that 7 and 5 units in one row allow, with a dummy at each end:
+
+| Position | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Unit | D | U | L | U | L | U | U | L | L | U | U | U | L | D |
+
+The chain runs from VOUT through the U units from left to right, then through the L units from right to left, so the tap (FB) joins the two rightmost units and its track is about 3 µm long. Each link joins two heads on the same side, and the links alternate between the top and the bottom of the row. A Metal2 stub rises or falls from each head to the link's Metal3 track, and links that overlap take a second track. The dummies' heads and the last L unit's lower head run down on Metal2 to a ptap1 strip that carries VSS.
+
+| Port | Layer | Place |
+|---|---|---|
+| VOUT | Metal2 | pad at the lower head of unit 1 |
+| FB | Metal3 | tap track over units 11 and 12 |
+| VSS | Metal2 | strap over the substrate tie |
+
+The extraction holds 0.84 fF from FB to VSS and under 0.3 fF from FB to the units' bodies. Each unit's body is a floating net of 12 to 14 fF in Magic's netlist (doc/notes/extracted-resistor-bodies.md), while the rppd model carries the body's own capacitance.
+
+# Compensation layout
+
+The compensation cell bindr_comp holds Cc and C_x, each a 31.6 µm square of cap_cmim (1.5 pF), and the 6 kΩ zero resistor R_z (rppd, 1 by 23.1 µm), with the sizes of cells/bindr_comp.sp. It measures 73.43 by 36.23 µm (2660 µm², commit a26c2ff).
+
+![bindr_comp, R_z at the left, C_x and Cc to the right, VSS strap at the bottom](bindr_comp.png)
+
+Each capacitor's top plate (TopMetal1) carries the node that must stay light: CC for Cc and xz for C_x. Their Metal5 bottom plates carry VOUT and VSS, whose capacitance to the substrate does no harm. R_z stands left of C_x, with X at its lower head, and its upper head climbs to a Metal5 island and through TopVia1 to C_x's top plate. A Metal5 tab joins C_x's bottom plate to the ptap1 strip under the cell.
+
+| Port | Layer | Place |
+|---|---|---|
+| CC | TopMetal1 | top plate of Cc |
+| VOUT | Metal5 | tab on the right of Cc's bottom plate |
+| X | Metal2 | pad at the lower head of R_z |
+| VSS | Metal2 | strap over the substrate tie |
+
+Extracted wiring capacitance (`make extracted` at commit a26c2ff, Magic, capacitance only), besides Cc and C_x themselves:
+
+| Net | Total | Largest parts |
+|---|---|---|
+| X | 0.42 fF | VSS 0.35 fF |
+| CC | 7.45 fF | VSS 3.68 fF, VOUT 2.51 fF, xz 1.26 fF |
+| xz | 9.62 fF | VSS 8.07 fF, CC 1.26 fF |
+| VOUT | 14.36 fF | VSS 11.78 fF |
+
+# Bias, divider and compensation verification
+
+signoff/bias.toml, signoff/divider.toml and signoff/comp.toml check each block alone, with capacitance extracted ("c"). Each ends SIGNOFF PASS, and the divider's configuration also catches its planted fault (`signoff run -j 1` of each at commit f4f89cd). `make rules` and `make antenna` count no violation on any of the three.
+
+The bias_current bench (benches/bias_current.sp) enables the cell through 1 kΩ from VIN and loads each output as the top does: IB_OTA, IB_DRV and IB_MON each with a PMOS diode of the size of the OTA's bias device, the driver's mirror diode and the comparator's bias device, and IB_SINK with 1.2 V. Each diode is fed through a zero-volt source, which reads the port current. The row bounds IB_OTA, 1:1 with the core, at 2.6 to 5.6 µA at both ends of the temperature range. The OTA's and driver's budgets were read with 2.72 µA at slow and 5.33 µA at fast (doc/notes/bias-current-spread.md), and the row allows 5 % beyond either end.
+
+| Corner | IB_OTA at −40 C | IB_OTA at 85 C | IB_SINK at −40 C | IB_SINK at 85 C |
+|---|---|---|---|---|
+| tt, 1.65 V | 3.25 µA | 4.55 µA | 114.6 µA | 158.5 µA |
+| slow, 1.5 V | 2.74 µA | 3.91 µA | 98.4 µA | 137.7 µA |
+| fast, 1.8 V | 3.88 µA | 5.34 µA | 134.9 µA | 184.5 µA |
+
+The divider_ratio bench (benches/divider_ratio.sp) holds VOUT at 1.2 V, loads FB with the gate of a device of the OTA's input pair, and prints the VOUT at which the loop would hold FB at 0.5 V, less 1.200 V. The row asks for 3 sigma of 30 samples within ±3.6 mV, the divider's share of the VOUT error budget. It reads −2.17 and +1.85 mV at tt (mean less and plus 3 sigma). With mismatch the kit's resistor models are the typical ones at every corner, so the row runs at tt, and samples at slow and fast give the same figures. The first drawing, with units 1 µm wide, missed this row (doc/notes/divider-matching.md).
+
+The comp_values bench (benches/comp_values.sp) drives VOUT and then X with a small signal, holds CC at an AC ground that reads the current through Cc, and prints Cc and C_x at 100 kHz and the zero of R_z and C_x, where the phase at X crosses −45 degrees. The row holds the zero within 13 to 23 MHz. The kit's corners of the two passives alone put it at 14.6 to 21.7 MHz, and the Cc loop, which crosses near 18 to 20 MHz at ss_bcs, takes its phase from it (doc/notes/crossing-compensation.md).
+
+| Corner | Cc | C_x, with X's wiring | zero |
+|---|---|---|---|
+| tt | 1.505 pF | 1.516 pF | 17.56 MHz |
+| slow | 1.655 pF | 1.666 pF | 14.67 MHz |
+| fast | 1.356 pF | 1.367 pF | 21.40 MHz |
+
+tests/faults/divider_tap_moved.patch draws the tap one unit early, 6 units over 6, while the schematic keeps 7 over 5. signoff/divider.toml lists it as a fault that must fail lvs:bindr_divider after `make layout`, and LVS reports 341.4 µm of rppd above FB against the schematic's 398.3 µm.
+
+## Margins of the top
+
+Each block entered signoff/bindr.toml in turn, with its layout, extraction and parasitics "c". After each step the top's closest margins were run again: `signoff sim signoff/crossings.toml load_step --corner ff_wcs`, `signoff sim signoff/crossings.toml loop --corner ss_bcs` and `signoff sim signoff/bindr.toml loop --corner fast`, at the commit named, one corner a run and without mismatch. The phase margins are the lowest over the loop bench's nine loads.
+
+| Step (commit) | Undershoot, ff_wcs | Phase margin, ss_bcs | Inner margin, ss_bcs | Phase margin, fast | Inner margin, fast |
+|---|---|---|---|---|---|
+| all three as schematic (a419ec4) | 146.76 mV | 60.30° | 46.61° | 57.00° | 48.32° |
+| bias extracted (34b184c) | 148.45 mV | 59.17° | 46.83° | 55.86° | 48.55° |
+| compensation extracted (92d0b07) | 149.03 mV | 59.15° | 46.90° | 55.85° | 48.61° |
+| divider units 1.5 µm wide, schematic (2f960cc) | 149.93 mV | 58.57° | 47.25° | 55.27° | 49.08° |
+| divider extracted (8dff7d9) | 150.11 mV | 58.46° | 47.34° | 55.15° | 49.19° |
+| VSS shields between the sink rows (a26c2ff) | 148.49 mV | 59.29° | 46.99° | 56.00° | 48.87° |
+
+No block cost more than 2 mV or 2 degrees alone. The bias cost most, 1.69 mV and 1.1 degrees of the outer margin, through the coupling from IB_SINK (VOUT) into NB. The steps together took the undershoot at ff_wcs past its 150 mV limit, and the shields between the sink rows brought it back to 148.49 mV (doc/notes/sink-coupling-undershoot.md). At commit a26c2ff the quiescent current at tt is 211.5 µA as before, the undershoot at tt 119.96 mV (118.24 mV as schematic), the bias start-up at tt 0.233 µs, and the model's undershoot error at tt 4.11 mV, each from `signoff sim signoff/bindr.toml` of its bench.
