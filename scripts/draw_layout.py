@@ -610,7 +610,8 @@ def channel(top, landings, tracks, spines=None, edge=None, ports=()):
     """Joins landings (side, net, (x_stub, y1, y2)), below or above the channel, to the
     Metal4 track of their net (net: y) by Metal3 stubs. A net with a Metal3 spine
     (net: x) runs its track out to it, and a port's track runs out to edge, where it is
-    labelled. Stubs that would touch, unless they overlap on one net, raise an error."""
+    labelled. Stubs that would touch, unless they overlap on one net, and nets that
+    share a track and would touch raise an error. Returns each net's span of stubs."""
     spines = spines or {}
     stubs = []
     for side, net, (x_stub, y1, y2) in landings:
@@ -636,12 +637,17 @@ def channel(top, landings, tracks, spines=None, edge=None, ports=()):
             vias(top, VIA3, x - SPINE_WIDTH / 2, y, x + SPINE_WIDTH / 2, y + TRACK, margin_x=0.155)
             start, end = reach.get(net, (x, x))
             reach[net] = (min(start, x - SPINE_WIDTH / 2), max(end, x + SPINE_WIDTH / 2))
+    shared = sorted((tracks[net], reach[net], net) for net in tracks)
+    for (y, (_, end), net), (other_y, (start, _), other) in zip(shared, shared[1:]):
+        if y == other_y and start - end < 0.61:
+            raise RuntimeError(f"tracks of {net} and {other} touch at y = {y:.2f}")
     for net, y in tracks.items():
         start, end = reach[net]
         if net in ports:
             start = edge + 0.2
             port(top, METAL4, net, edge, y, edge + 1.0, y + TRACK)
         rect(top, METAL4, snap(start - 0.2), y, snap(end + 0.2), y + TRACK)
+    return reach
 
 
 def spine(top, x, y1, y2):
@@ -825,9 +831,9 @@ DIVIDER_UNIT = (1.5, 56.9)
 DIVIDER_PITCH = 2.5
 # units in series from VOUT down to FB
 DIVIDER_TAP = 7
-# track of each link of the chain on its side (link k joins units k - 1 and k)
+# track of each link of the chain on its side (link k joins units k - 1 and k);
+# links of one track never overlap
 DIVIDER_TRACK_ROWS = {1: 0, 2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 1, 9: 0, 10: 1, 11: 1}
-DIVIDER_TRACK_PITCH = 0.9
 
 
 def draw_divider(layout):
@@ -848,28 +854,27 @@ def draw_divider(layout):
     for index in (0, len(units) - 1):
         tie_dummy(top, heads[2 * index][1], heads[2 * index + 1][1])
 
-    # metal3 tracks above and below the row, metal2 stubs from the heads
-    lower_track, upper_track = -1.6, length + 1.2
-    spans = {}
-    for net, (x1, y1, x2, y2) in heads:
-        spans.setdefault(net, []).append(((x1 + x2) / 2, y1, y2))
+    # links on channel tracks above and below the row, from pads on the heads
+    bases = {"below": (length + 1.2, CHANNEL_PITCH), "above": (-2.0, -CHANNEL_PITCH)}
+    tracks = {"below": {}, "above": {}}
     for link in range(1, len(nets) - 1):
-        side = 1 if link % 2 == 1 else -1
-        base = upper_track if side == 1 else lower_track
-        y = base + side * DIVIDER_TRACK_ROWS[link] * DIVIDER_TRACK_PITCH
-        ends = spans[nets[link]]
-        for x, y1, y2 in ends:
-            stub = sorted((y1, y + 0.4)) if side == 1 else sorted((y, y2))
-            rect(top, METAL2, x - 0.25, stub[0], x + 0.25, stub[1])
-            head_pad(top, (x - 0.48, y1, x + 0.48, y2))
-            vias(top, VIA2, x - 0.25, y, x + 0.25, y + 0.4, margin_x=0.155, margin_y=0.105)
-        left, right_end = min(x for x, _, _ in ends), max(x for x, _, _ in ends)
-        rect(top, METAL3, left - 0.25, y, right_end + 0.25, y + 0.4)
-        if nets[link] == "FB":
-            port(top, METAL3, "FB", left - 0.25, y, right_end + 0.25, y + 0.4)
+        side = "below" if link % 2 == 1 else "above"
+        base, step = bases[side]
+        tracks[side][nets[link]] = base + DIVIDER_TRACK_ROWS[link] * step
+    landings = {"below": [], "above": []}
+    for net, head in heads:
+        side = "below" if head[1] > 0 else "above"
+        if net in tracks[side]:
+            head_pad(top, head)
+            landings[side].append((side, net, (snap((head[0] + head[2]) / 2), head[1], head[3])))
+    for side in ("below", "above"):
+        reach = channel(top, landings[side], tracks[side])
+        if "FB" in reach:
+            y = tracks[side]["FB"]
+            port(top, METAL4, "FB", reach["FB"][0] - 0.2, y, reach["FB"][1] + 0.2, y + TRACK)
 
     # VOUT on a pad at its head, VSS heads down onto the substrate tie
-    tie_y = lower_track - 2 * DIVIDER_TRACK_PITCH - 1.6
+    tie_y = bases["above"][0] - 2 * CHANNEL_PITCH - 0.6
     substrate_tie(top, -1.0, right + 0.4, tie_y)
     for net, (x1, y1, x2, y2) in heads:
         x = (x1 + x2) / 2

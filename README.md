@@ -82,10 +82,10 @@ Each drawn block also has a configuration of kind analog with DRC, LVS and one r
 | signoff/driver.toml | driver_g2, output conductance at 5 mA | 15 to 30 mS | 19.06 mS (slow) | pass | 3792 um2 |
 | signoff/ota.toml | ota_gain, open-loop gain on its own load | 30 dB or more | 41.0 dB (fast) | pass | 65296 um2 |
 | signoff/bias.toml | bias_core_current, IB_OTA into a diode of the OTA's bias device, -40 and 85 C | 2.6 to 5.6 uA | 2.74 uA (slow, -40 C), 5.34 uA (fast, 85 C) | pass | 4763 um2 |
-| signoff/divider.toml | divider_error, ratio error at VOUT, 3 sigma of 30 samples | within +-3.6 mV | -2.17 mV (tt) | pass | 2349 um2 |
+| signoff/divider.toml | divider_error, ratio error at VOUT, 3 sigma of 30 samples | within +-3.6 mV | -2.17 mV (tt) | pass | 2345 um2 |
 | signoff/comp.toml | comp_zero, zero of R_z and C_x | 13 to 23 MHz | 21.40 MHz (fast) | pass | 2660 um2 |
 
-The bias, divider and compensation rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches. The three take 9,772 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md).
+The bias, divider and compensation rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches. The three take 9,768 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md).
 
 The layout-rule rows that these configurations once held (LU.b and the wide-metal spacing) were figures of a command that reads no netlist, which signoff refuses by design (review finding G7), so they left. `make rules` measures those rules on the drawn GDS, and `make antenna` runs the kit's antenna deck on each block; both fail on any violation and run in CI, and both count none.
 

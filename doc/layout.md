@@ -193,7 +193,7 @@ The four units of xn1 take the same two columns in both core rows, so the 1:4 pa
 
 # Divider layout
 
-The divider bindr_divider is drawn from fourteen rppd PCells of 1.5 by 56.9 µm, upright at a pitch of 2.5 µm, with the sizes of cells/bindr_divider.sp. It measures 36.46 by 64.43 µm (2349 µm², commit a26c2ff).
+The divider bindr_divider is drawn from fourteen rppd PCells of 1.5 by 56.9 µm, upright at a pitch of 2.5 µm, with the sizes of cells/bindr_divider.sp. It measures 36.46 by 64.33 µm (2345 µm²).
 
 ![bindr_divider, the units upright, links above and below, VSS strap at the bottom](bindr_divider.png)
 
@@ -203,15 +203,15 @@ The seven units above the tap (U) and the five below it (L) are interleaved so t
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Unit | D | U | L | U | L | U | U | L | L | U | U | U | L | D |
 
-The chain runs from VOUT through the U units from left to right, then through the L units from right to left, so the tap (FB) joins the two rightmost units and its track is about 3 µm long. Each link joins two heads on the same side, and the links alternate between the top and the bottom of the row. A Metal2 stub rises or falls from each head to the link's Metal3 track, and links that overlap take a second track. The dummies' heads and the last L unit's lower head run down on Metal2 to a ptap1 strip that carries VSS.
+The chain runs from VOUT through the U units from left to right, then through the L units from right to left, so the tap (FB) joins the two rightmost units and its track is about 3 µm long. Each link joins two heads on the same side, and the links alternate between the top and the bottom of the row. They run in a channel above and one below the row, as in the bias cell, where links that do not overlap share a Metal4 track and the others take a second one. The dummies' heads and the last L unit's lower head run down on Metal2 to a ptap1 strip that carries VSS.
 
 | Port | Layer | Place |
 |---|---|---|
 | VOUT | Metal2 | pad at the lower head of unit 1 |
-| FB | Metal3 | tap track over units 11 and 12 |
+| FB | Metal4 | tap track over units 11 and 12 |
 | VSS | Metal2 | strap over the substrate tie |
 
-The extraction holds 0.84 fF from FB to VSS and under 0.3 fF from FB to the units' bodies. Each unit's body is a floating net of 12 to 14 fF in Magic's netlist (doc/notes/extracted-resistor-bodies.md), while the rppd model carries the body's own capacitance.
+The extraction holds 0.92 fF from FB to VSS and 0.34 fF from FB to the units' bodies. Each unit's body is a floating net of 12 to 14 fF in Magic's netlist (doc/notes/extracted-resistor-bodies.md), while the rppd model carries the body's own capacitance.
 
 # Compensation layout
 
