@@ -727,6 +727,7 @@ BIAS_PORTS = ["VIN", "EN", "IB_OTA", "IB_DRV", "IB_MON"]
 BIAS_CORE_TRACKS = ["VSS", "NS", "PB", "NB"]
 BIAS_TRACKS = ["VSS", "IB_MON", "IB_DRV", "IB_OTA", "NS", "NB", "SENSE", "PB", "ENB", "EN", "VIN"]
 SINK_PITCH = 3.2
+# the mirror row starts where its stubs fall between those of the output row
 BIAS_MIRROR_X = 1.6
 
 
@@ -812,6 +813,7 @@ def draw_bias(layout):
     rect(top, NWELL, -0.7, mirror_y - 0.7, well_right, tie_y + 1.7)
     rect(top, THICK_OXIDE, -0.7, mirror_y - 0.7, well_right, tie_y + 1.7)
 
+    # upper channel, its ports labelled at the left edge
     tracks = {net: track_y + index * CHANNEL_PITCH for index, net in enumerate(BIAS_TRACKS)}
     channel(top, landings, tracks, spines=BIAS_SPINES, edge=BIAS_EDGE, ports=BIAS_PORTS)
 
