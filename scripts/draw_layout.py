@@ -182,36 +182,60 @@ def microns(value):
     return float(value.rstrip("u"))
 
 
-def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
-    device = place(top, kind, params, x, y)
+def finger_mos(top, kind, params, x, y, gate="top", drain="top", bar=None):
     height = microns(params["w"]) / int(params.get("ng", "1"))
+    beyond = bar and height < 2 * bar + 1.0
+    if beyond and gate == "top":
+        y += 0.5 + 2 * bar
+    device = place(top, kind, params, x, y)
     strips = [box for box in boxes(device, METAL1) if box.height() > height / 2]
     fingers = [box for box in boxes(device, POLY)]
     left, right = x + fingers[0].left, x + fingers[-1].right
-
-    # widened strips carry one via column each
     centers = [x + snap(box.center().x) for box in strips]
-    for center in centers:
-        rect(top, METAL1, center - 0.145, y, center + 0.145, y + height)
+    sign, edge = (1, y + height) if gate == "top" else (-1, y)
 
-    # a short single finger gets no bars, its strips are the landings
-    half = snap(height / 2)
-    lower, upper = (y + 0.3, y + half - 0.3), (y + half + 0.3, y + height - 0.3)
-    drain_span, source_span = (upper, lower) if drain == "top" else (lower, upper)
-    bars = {}
-    spans = (("S", source_span, 0), ("D", drain_span, 1))
-    if len(fingers) == 1 and height < 3.2:
-        bars = {"S": (centers[0] - 0.2, y, centers[0] + 0.2, y + height),
-                "D": (centers[1] - 0.2, y, centers[1] + 0.2, y + height)}
-        spans = ()
-    for net, (y1, y2), parity in spans:
-        for center in centers[parity::2]:
-            vias(top, VIA1, center - 0.145, y1, center + 0.145, y2, margin_x=0.05)
-        bars[net] = (centers[0] - 0.2, y1, centers[-1] + 0.2, y2)
-        rect(top, METAL2, *bars[net])
+    # thin bars, the source beside the gate and the drain at the far end; a finger
+    # too short for both keeps them beyond its far end on lengthened strips
+    if bar:
+        far = y if gate == "top" else y + height
+        if not beyond:
+            spans = {"S": sorted((edge - sign * 0.2, edge - sign * (0.2 + bar))),
+                     "D": sorted((far + sign * 0.2, far + sign * (0.2 + bar)))}
+            reach = {"S": (y, y + height), "D": (y, y + height)}
+        else:
+            spans = {"S": sorted((far - sign * 0.25, far - sign * (0.25 + bar))),
+                     "D": sorted((far - sign * (0.5 + bar), far - sign * (0.5 + 2 * bar)))}
+            reach = {net: sorted((edge, span[0] if gate == "top" else span[1])) for net, span in spans.items()}
+        bars = {}
+        for net, parity in (("S", 0), ("D", 1)):
+            own = centers[parity::2]
+            for center in own:
+                rect(top, METAL1, center - 0.145, *reach[net][:1], center + 0.145, reach[net][1])
+                vias(top, VIA1, center - 0.145, *spans[net][:1], center + 0.145, spans[net][1], margin_x=0.05)
+            bars[net] = (own[0] - 0.2, spans[net][0], own[-1] + 0.2, spans[net][1])
+            rect(top, METAL2, *bars[net])
+    else:
+        # widened strips carry one via column each
+        for center in centers:
+            rect(top, METAL1, center - 0.145, y, center + 0.145, y + height)
+
+        # a short single finger gets no bars, its strips are the landings
+        half = snap(height / 2)
+        lower, upper = (y + 0.3, y + half - 0.3), (y + half + 0.3, y + height - 0.3)
+        drain_span, source_span = (upper, lower) if drain == "top" else (lower, upper)
+        bars = {}
+        spans = (("S", source_span, 0), ("D", drain_span, 1))
+        if len(fingers) == 1 and height < 3.2:
+            bars = {"S": (centers[0] - 0.2, y, centers[0] + 0.2, y + height),
+                    "D": (centers[1] - 0.2, y, centers[1] + 0.2, y + height)}
+            spans = ()
+        for net, (y1, y2), parity in spans:
+            for center in centers[parity::2]:
+                vias(top, VIA1, center - 0.145, y1, center + 0.145, y2, margin_x=0.05)
+            bars[net] = (centers[0] - 0.2, y1, centers[-1] + 0.2, y2)
+            rect(top, METAL2, *bars[net])
 
     # poly bar over the finger ends, a contact on each finger
-    sign, edge = (1, y + height) if gate == "top" else (-1, y)
     poly = sorted((edge + sign * 0.1, edge + sign * 0.58))
     metal = sorted((edge + sign * 0.19, edge + sign * 0.64))
     rect(top, POLY, left, *poly[:1], right, poly[1])
@@ -233,11 +257,25 @@ STUB_PITCH = 1.3
 SLOT_GAP = 1.2
 
 
-def device_terminals(top, kind, width, length, fingers, x, y, gate):
+def device_terminals(top, kind, width, length, fingers, x, y, gate, phase=None, bar=None):
     params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
     drain = "bottom" if gate == "top" else "top"
-    bars = finger_mos(top, kind, params, x, y, gate=gate, drain=drain)
+    bars = finger_mos(top, kind, params, x, y, gate=gate, drain=drain, bar=bar)
     height = width / fingers
+
+    # stubs on a grid of the given phase, so that two facing rows on opposite
+    # phases never put their Metal3 stubs on one line
+    if phase is not None:
+        first = phase + STUB_PITCH * math.ceil((x + 0.3 - phase) / STUB_PITCH - 1e-6)
+        landings = {}
+        for index, terminal in enumerate("GSD"):
+            x_stub = snap(first + index * STUB_PITCH)
+            x1, y1, x2, y2 = bars[terminal]
+            rect(top, METAL2, min(x1, x_stub - STUB / 2 - 0.1), y1, max(x2, x_stub + STUB / 2 + 0.1), y2)
+            landings[terminal] = (x_stub, y1, y2)
+        right = max(bars["S"][2], bars["D"][2], first + 2 * STUB_PITCH + STUB / 2 + 0.1)
+        return landings, right
+
     if fingers == 1 and height < 3.2:
         source_x, drain_x = (bars["S"][0] + 0.2, bars["D"][0] + 0.2)
         for center in (source_x, drain_x):
@@ -258,21 +296,22 @@ def device_terminals(top, kind, width, length, fingers, x, y, gate):
     return landings, right
 
 
-def substrate_tie(top, left, right, y=-3.0):
-    """A ptap1 strip under a row from left to right, with a Metal2 strap over it."""
-    place(top, "ptap1", {"w": f"{snap(right - left)}u", "l": "1u"}, left, y)
+def substrate_tie(top, left, right, y=-3.0, kind="ptap1"):
+    """A ptap1 strip (or an ntap1 in a well) under a row from left to right, with a
+    Metal2 strap over it."""
+    place(top, kind, {"w": f"{snap(right - left)}u", "l": "1u"}, left, y)
     rect(top, METAL2, left + 0.23, y + 0.03, right - 0.23, y + 0.97)
     vias(top, VIA1, left + 0.23, y + 0.03, right - 0.23, y + 0.97)
 
 
-def unit_row(top, kind, units, x, y, gate, gap=None):
+def unit_row(top, kind, units, x, y, gate, gap=None, phase=None, bar=None):
     """Places units (name, w, l, ng, drain, gate, source) left to right from x, each
     landing its terminals on Metal2 stubs. Returns the landings as (net, (x_stub, y1, y2))
     and the x where the next unit would start."""
     gap = SLOT_GAP if gap is None else gap
     landings = []
     for name, width, length, fingers, drain, gate_net, source in units:
-        terminals, right = device_terminals(top, kind, width, length, fingers, x, y, gate)
+        terminals, right = device_terminals(top, kind, width, length, fingers, x, y, gate, phase, bar)
         for terminal, net in zip("DGS", (drain, gate_net, source)):
             landings.append((net, terminals[terminal]))
         x = snap(right + gap)
@@ -406,197 +445,267 @@ def draw_driver(layout):
     port(top, METAL4, "REL", rails["REL"][0], rel[0], stub[1], rel[1])
     return top
 
-# ota devices as (kind, w, l, ng, drain, gate, source), left to right in each row;
-# a name with a dot is one unit of a device split for matching, "dummy" a shorted one
-OTA_NMOS = [
-    ("xmenn", 1, 0.45, 1, "enb", "EN", "VSS"),
-    ("xmrln", 1, 0.45, 1, "relb", "REL", "VSS"),
+# ota units as (name, w, l, ng, drain, gate, source), left to right in each row; a
+# name with a dot is one unit of a device split for matching, "dummy" a shorted one
+SINK_DUMMY = ("dummy", 13, 16, 1, "VSS", "VSS", "VSS")
+ADAPTIVE_DUMMY = ("dummy", 15, 8, 1, "VSS", "VSS", "VSS")
+PAIR_DUMMY = ("dummy", 10, 1, 1, "tail", "tail", "tail")
+MIRROR_DUMMY = ("dummy", 16, 1, 1, "VIN", "VIN", "VIN")
+
+# fixed sinks (l = 16) and their diodes, two rows about one centroid
+OTA_SINKS = (
+    [SINK_DUMMY, ("xmnb.1", 12, 16, 1, "nb", "nb", "VSS"), ("xmn1.1", 13, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.2", 13, 16, 1, "CC", "nb", "VSS"), ("xmn2.1", 9, 16, 1, "OUT", "nb", "VSS"),
+     ("xmn1.3", 13, 16, 1, "CC", "nb", "VSS"), ("xmnbb.1", 12, 16, 1, "pb", "nb", "VSS"), SINK_DUMMY],
+    [SINK_DUMMY, ("xmnbb.2", 12, 16, 1, "pb", "nb", "VSS"), ("xmn1.4", 13, 16, 1, "CC", "nb", "VSS"),
+     ("xmn2.2", 9, 16, 1, "OUT", "nb", "VSS"), ("xmn1.5", 13, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.6", 13, 16, 1, "CC", "nb", "VSS"), ("xmnb.2", 12, 16, 1, "nb", "nb", "VSS"), SINK_DUMMY],
+)
+# adaptive sinks (l = 8) and their diode; the lower row is one unit shorter and
+# stands half a unit in, so both rows share the centroid of xmna1 and xmna2
+OTA_ADAPTIVE = (
+    [ADAPTIVE_DUMMY, ("xmna1.1", 30, 8, 2, "CC", "ga", "VSS"), ("xmna2.1", 30, 8, 2, "OUT", "ga", "VSS"),
+     ("xmnga.1", 30, 8, 2, "ga", "ga", "VSS"), ("xmngt", 30, 8, 2, "pt", "ga", "VSS"),
+     ("xmna2.2", 30, 8, 2, "OUT", "ga", "VSS"), ("xmna1.2", 30, 8, 2, "CC", "ga", "VSS"), ADAPTIVE_DUMMY],
+    [ADAPTIVE_DUMMY, ("xmna2.3", 30, 8, 2, "OUT", "ga", "VSS"), ("xmna1.3", 30, 8, 2, "CC", "ga", "VSS"),
+     ("xmnga.2", 30, 8, 2, "ga", "ga", "VSS"), ("xmna1.4", 30, 8, 2, "CC", "ga", "VSS"),
+     ("xmna2.4", 30, 8, 2, "OUT", "ga", "VSS"), ADAPTIVE_DUMMY],
+)
+# small nmos beside the adaptive rows
+OTA_BIAS_NMOS = [
+    ("xmnc", 0.7, 4, 1, "nc", "nc", "VSS"),
+    ("xmnad", 8, 0.5, 1, "iad", "iad", "VSS"),
+    ("xmna3", 8, 0.5, 1, "pa", "iad", "VSS"),
+]
+# the x clamp stands left of the lower adaptive row, near the pair's OUT landings
+OTA_CLAMP = [("xmxcl", 2, 0.45, 1, "OUT", "relb", "VSS")]
+OTA_SWITCHES = [
+    ("xmn3", 80, 0.5, 8, "pd", "nc", "CC"),
     ("xmss", 2, 0.45, 1, "refs", "relb", "VSS"),
     ("xmsw", 4, 0.45, 1, "refsw", "REL", "REF"),
-    ("xmxcl", 2, 0.45, 1, "OUT", "relb", "VSS"),
+    ("xmrln", 1, 0.45, 1, "relb", "REL", "VSS"),
+    ("xmenn", 1, 0.45, 1, "enb", "EN", "VSS"),
     ("xmoff4", 2, 0.45, 1, "nb", "enb", "VSS"),
     ("xmoff5", 2, 0.45, 1, "nc", "enb", "VSS"),
     ("xmoff6", 2, 0.45, 1, "iad", "enb", "VSS"),
     ("xmoff7", 2, 0.45, 1, "ga", "enb", "VSS"),
-    ("xmnc", 0.7, 4, 1, "nc", "nc", "VSS"),
-    ("xmnad", 8, 0.5, 1, "iad", "iad", "VSS"),
-    ("xmna3", 8, 0.5, 1, "pa", "iad", "VSS"),
-    ("xmn3", 80, 0.5, 8, "pd", "nc", "CC"),
-    ("xmnb", 24, 16, 2, "nb", "nb", "VSS"),
-    ("xmnbb", 24, 16, 2, "pb", "nb", "VSS"),
-    ("dummy", 13, 16, 1, "VSS", "VSS", "VSS"),
-    ("xmn1.1", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn1.2", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn1.3", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn2.1", 9, 16, 1, "OUT", "nb", "VSS"),
-    ("xmn2.2", 9, 16, 1, "OUT", "nb", "VSS"),
-    ("xmn1.4", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn1.5", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn1.6", 13, 16, 1, "CC", "nb", "VSS"),
-    ("dummy", 13, 16, 1, "VSS", "VSS", "VSS"),
-    ("xmngt", 30, 8, 2, "pt", "ga", "VSS"),
-    ("xmnga", 60, 8, 4, "ga", "ga", "VSS"),
-    ("dummy", 30, 8, 2, "VSS", "VSS", "VSS"),
-    ("xmna1.1", 30, 8, 2, "CC", "ga", "VSS"),
-    ("xmna2.1", 30, 8, 2, "OUT", "ga", "VSS"),
-    ("xmna2.2", 30, 8, 2, "OUT", "ga", "VSS"),
-    ("xmna1.2", 30, 8, 2, "CC", "ga", "VSS"),
-    ("xmna1.3", 30, 8, 2, "CC", "ga", "VSS"),
-    ("xmna2.3", 30, 8, 2, "OUT", "ga", "VSS"),
-    ("xmna2.4", 30, 8, 2, "OUT", "ga", "VSS"),
-    ("xmna1.4", 30, 8, 2, "CC", "ga", "VSS"),
-    ("dummy", 30, 8, 2, "VSS", "VSS", "VSS"),
-]
-OTA_PMOS = [
-    ("xmenp", 1, 0.45, 1, "enb", "EN", "VIN"),
-    ("xmrlp", 1, 0.45, 1, "relb", "REL", "VIN"),
-    ("xmoff1", 2, 0.45, 1, "IB", "EN", "VIN"),
-    ("xmoff2", 2, 0.45, 1, "pa", "EN", "VIN"),
-    ("xmoff9", 2, 0.45, 1, "pt", "EN", "VIN"),
-    ("xmoff8", 2, 0.45, 1, "pb", "EN", "VIN"),
-    ("xmpb", 20, 1, 2, "IB", "IB", "VIN"),
-    ("xmpt", 10, 1, 2, "tail", "IB", "VIN"),
-    ("xmpbn", 20, 1, 2, "nb", "IB", "VIN"),
-    ("xmpbc", 10, 1, 1, "nc", "IB", "VIN"),
-    ("xmpbd", 24, 8, 4, "pb", "pb", "VIN"),
-    ("xmpbs", 60, 8, 8, "pd", "pb", "VIN"),
-    ("dummy", 16, 1, 1, "VIN", "VIN", "VIN"),
-    ("xmp3.1", 16, 1, 1, "pd", "pd", "VIN"),
-    ("xmp4.1", 16, 1, 1, "OUT", "pd", "VIN"),
-    ("xmp4.2", 16, 1, 1, "OUT", "pd", "VIN"),
-    ("xmp3.2", 16, 1, 1, "pd", "pd", "VIN"),
-    ("dummy", 16, 1, 1, "VIN", "VIN", "VIN"),
-    ("xmlim", 200, 1, 20, "iad", "IB", "IADAPT"),
-    ("xmpad", 64, 1, 8, "pa", "pa", "VIN"),
-    ("xmptd", 32, 1, 4, "pt", "pt", "VIN"),
-    ("xmpta", 80, 1, 10, "tail", "pt", "VIN"),
-    ("xmpac", 1, 8, 1, "nc", "pa", "VIN"),
-    ("xmpga", 64, 1, 8, "ga", "pa", "VIN"),
 ]
 # input pair, common centroid in its own well, which is the tail
 OTA_PAIR = [
-    ("dummy", 70, 1, 7, "tail", "tail", "tail"),
+    PAIR_DUMMY,
     ("xmp1.1", 70, 1, 7, "CC", "refs", "tail"),
     ("xmp2.1", 70, 1, 7, "OUT", "FB", "tail"),
     ("xmp2.2", 70, 1, 7, "OUT", "FB", "tail"),
     ("xmp1.2", 70, 1, 7, "CC", "refs", "tail"),
-    ("dummy", 70, 1, 7, "tail", "tail", "tail"),
+    PAIR_DUMMY,
 ]
-# bus tracks from the nmos row up; VSS appears twice so that it shields OUT from FB and CC
-OTA_TRACKS = ["VIN", "REF", "FB", "VSS", "OUT", "VSS", "CC", "IB", "IADAPT", "EN", "REL",
-              "enb", "relb", "refsw", "refs", "tail", "nb", "nc", "pb", "pd", "iad", "pa", "pt", "ga"]
+# pmos beside the pair, in the VIN well
+OTA_PMOS_LOWER = [
+    MIRROR_DUMMY,
+    ("xmp3.1", 16, 1, 1, "pd", "pd", "VIN"),
+    ("xmp4.1", 16, 1, 1, "OUT", "pd", "VIN"),
+    ("xmp4.2", 16, 1, 1, "OUT", "pd", "VIN"),
+    ("xmp3.2", 16, 1, 1, "pd", "pd", "VIN"),
+    MIRROR_DUMMY,
+    ("xmpga", 64, 1, 8, "ga", "pa", "VIN"),
+    ("xmpad", 64, 1, 8, "pa", "pa", "VIN"),
+    ("xmpac", 1, 8, 1, "nc", "pa", "VIN"),
+    ("xmpbc", 10, 1, 1, "nc", "IB", "VIN"),
+    ("xmpbn", 20, 1, 2, "nb", "IB", "VIN"),
+    ("xmoff1", 2, 0.45, 1, "IB", "EN", "VIN"),
+    ("xmoff2", 2, 0.45, 1, "pa", "EN", "VIN"),
+    ("xmoff9", 2, 0.45, 1, "pt", "EN", "VIN"),
+    ("xmoff8", 2, 0.45, 1, "pb", "EN", "VIN"),
+    ("xmenp", 1, 0.45, 1, "enb", "EN", "VIN"),
+    ("xmrlp", 1, 0.45, 1, "relb", "REL", "VIN"),
+]
+# the bleed source split about its diode
+OTA_PMOS_UPPER = [
+    ("xmpbs.1", 30, 8, 4, "pd", "pb", "VIN"),
+    ("xmpbd", 24, 8, 4, "pb", "pb", "VIN"),
+    ("xmpbs.2", 30, 8, 4, "pd", "pb", "VIN"),
+    ("xmlim", 200, 1, 20, "iad", "IB", "IADAPT"),
+    ("xmptd", 32, 1, 4, "pt", "pt", "VIN"),
+    ("xmpta", 80, 1, 10, "tail", "pt", "VIN"),
+    ("xmpb", 20, 1, 2, "IB", "IB", "VIN"),
+    ("xmpt", 10, 1, 2, "tail", "IB", "VIN"),
+]
+
+# Metal4 tracks of each band from the bottom, as (first track's y, nets). FB, OUT
+# and CC always have VSS or VIN between them
+OTA_BANDS = {
+    "sinks": (17.0, ["nb", "CC", "VSS", "OUT", "pb"]),
+    "adaptive": (48.5, ["pt", "OUT", "VSS", "CC", "ga", "nc", "refs", "refsw", "iad", "pa"]),
+    "middle": (59.5, ["REF", "refsw", "REL", "relb", "EN", "enb", "nb", "nc", "iad", "ga", "pt", "pb", "IB",
+                      "pa", "pd", "CC", "VSS", "OUT", "VIN", "FB", "refs", "tail"]),
+    "pmos": (86.5, ["pd", "pb", "VIN", "iad", "IB", "IADAPT", "pt", "tail"]),
+}
+# Metal5 risers as (net, x, bands), clear of the capacitor's plate; VSS and VIN
+# also run on Metal3 lines at the cell's edges through every tie
+OTA_RISERS = [
+    ("tail", 56.0, ("middle", "pmos")),
+    ("CC", 59.8, ("sinks", "adaptive", "middle")),
+    ("VSS", 60.45, ("sinks", "adaptive", "middle")),
+    ("OUT", 61.1, ("sinks", "adaptive", "middle")),
+    ("pb", 70.0, ("sinks", "pmos")),
+    ("pt", 70.65, ("adaptive", "middle")),
+    ("pd", 72.0, ("middle", "pmos")),
+    ("ga", 100.0, ("adaptive", "middle")),
+    ("nb", 112.0, ("sinks", "middle")),
+    ("pb", 112.65, ("sinks", "middle")),
+    ("IB", 128.0, ("middle", "pmos")),
+    ("refs", 130.0, ("adaptive", "middle")),
+    ("refsw", 135.0, ("adaptive", "middle")),
+    ("pt", 140.0, ("middle", "pmos")),
+    ("iad", 156.0, ("adaptive", "middle", "pmos")),
+    ("nc", 158.0, ("adaptive", "middle")),
+    ("pa", 171.0, ("adaptive", "middle")),
+]
 OTA_PORTS = ["VIN", "VSS", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL"]
-STRAP = 2.0
-TRACK = 0.6
-TRACK_PITCH = 1.2
+OTA_LEFT = 1.5
+TRACK = 0.4
+TRACK_PITCH = 1.0
+BAR = 0.5
 # side of the soft-start cap_cmim in um (3.9 pF), as xcss in cells/bindr_ota.sp
 SOFT_START_CAP_SIDE = 51.3
+SOFT_START_SEGMENTS = 14
+# half the pitch of an adaptive sink unit, by which the shorter row stands in
+ADAPTIVE_OFFSET = 9.155
+# rows from the bottom: fixed sinks, adaptive sinks, pmos
+ROWS = {"sinks": (0.0, 15.3), "adaptive": (30.5, 47.2), "pmos": (67.2, 85.4)}
 
 
 def draw_ota(layout):
     top = layout.create_cell("bindr_ota")
-    tracks = {}
-    for index, net in enumerate(OTA_TRACKS):
-        tracks.setdefault(net, []).append(17.0 + index * TRACK_PITCH)
-    bus_top = 17.0 + len(OTA_TRACKS) * TRACK_PITCH
-    row_b = bus_top + 1.6
+    tracks = {band: {net: snap(base + index * TRACK_PITCH) for index, net in enumerate(nets)}
+              for band, (base, nets) in OTA_BANDS.items()}
     landings = []
 
-    # nmos row under the bus, gates up
-    row, nmos_right = unit_row(top, "nmosHV", OTA_NMOS, 2.0, 0.0, "top")
-    landings += [("below", net, landing) for net, landing in row]
-    rect(top, THICK_OXIDE, 1.4, -0.7, nmos_right - 0.6, 16.2)
+    def row(kind, units, x, y, gate, phase, band, gap=None):
+        placed, right = unit_row(top, kind, units, x, y, gate, gap=gap, phase=phase, bar=BAR)
+        landings.extend((band, net, *landing) for net, landing in placed)
+        return right
 
-    # substrate tie under the row, onto VSS at the left
-    substrate_tie(top, -1.0, nmos_right)
-    landings.append(("below", "VSS", (0.4, -2.97, -2.03)))
+    # fixed sinks in two rows, gates facing across their band
+    lower, upper = ROWS["sinks"]
+    right = row("nmosHV", OTA_SINKS[0], OTA_LEFT, lower, "top", 0.0, "sinks")
+    row("nmosHV", OTA_SINKS[1], OTA_LEFT, upper, "bottom", 0.65, "sinks")
 
-    # soft-start resistor in twelve series segments beyond the row
-    segments = 12
-    resistor_x = nmos_right + 2.0
-    resistor = place(top, "rppd", {"w": "0.5u", "l": f"{snap(190.0 / segments)}u", "b": "0",
-                                   "NumberOfSegments": segments, "SegmentConnection": "Serial"},
-                     resistor_x, 1.0)
-    heads = [box for box in boxes(resistor, METAL1) if box.width() < 1.0]
-    for head, net in zip(sorted(heads, key=lambda box: box.left), ("refsw", "refs")):
-        x1, y1, x2, y2 = resistor_x + head.left, 1.0 + head.bottom, resistor_x + head.right, 1.0 + head.top
+    # adaptive sinks, then the soft-start resistor and the bias nmos
+    lower, upper = ROWS["adaptive"]
+    resistor_x = row("nmosHV", OTA_ADAPTIVE[0], OTA_LEFT, lower, "top", 0.0, "adaptive")
+    resistor_y = lower + 0.7
+    resistor = place(top, "rppd", {"w": "0.5u", "l": f"{snap(190.0 / SOFT_START_SEGMENTS)}u", "b": "0",
+                                   "NumberOfSegments": SOFT_START_SEGMENTS, "SegmentConnection": "Serial"},
+                     resistor_x, resistor_y)
+    ends = [box for box in boxes(resistor, METAL1) if box.width() < 1.0]
+    for head, net in zip(sorted(ends, key=lambda box: box.left), ("refsw", "refs")):
+        x1, y1 = resistor_x + head.left, resistor_y + head.bottom
+        x2, y2 = resistor_x + head.right, resistor_y + head.top
+        x_stub = snap(STUB_PITCH * math.ceil((x1 + x2) / 2 / STUB_PITCH))
         vias(top, VIA1, x1, y1, x2, y2, margin_y=0.055)
-        rect(top, METAL2, x1, y1 - 0.3, x2, y2)
-        landings.append(("below", net, (snap((x1 + x2) / 2), y1 - 0.3, y2)))
+        rect(top, METAL2, x1, y1 - 0.2, x_stub + 0.3, y2)
+        landings.append(("adaptive", net, x_stub, y1 - 0.2, y2))
+    bias_x = snap(resistor_x + resistor.dbbox().right + SLOT_GAP)
+    right = max(right, row("nmosHV", OTA_BIAS_NMOS, bias_x, lower, "top", 0.0, "adaptive", gap=0.6))
+    row("nmosHV", OTA_CLAMP, OTA_LEFT, upper, "bottom", 0.65, "middle")
+    switches_x = row("nmosHV", OTA_ADAPTIVE[1], OTA_LEFT + ADAPTIVE_OFFSET, upper, "bottom", 0.65, "adaptive")
+    right = max(right, row("nmosHV", OTA_SWITCHES, switches_x, upper, "bottom", 0.65, "middle", gap=0.6))
 
-    # pmos rows over the bus, gates down, each group in one well with a tie along its top
-    x = 2.0
-    wells = []
-    for group, well in ((OTA_PMOS, "VIN"), (OTA_PAIR, "tail")):
-        start = x
-        row, x = unit_row(top, "pmosHV", group, x + 1.6, row_b + 0.7, "bottom")
-        landings += [("above", net, landing) for net, landing in row]
-        wells.append((well, start, x))
-        x += 5.0
-    pmos_right = x
-    summit = row_b + 0.7 + max(width / fingers for _, width, _, fingers, *_ in OTA_PMOS + OTA_PAIR) + 1.5
-    for well, left, right in wells:
-        rect(top, NWELL, left - 0.7, row_b - 0.3, right, summit + 1.7)
-        rect(top, THICK_OXIDE, left - 0.7, row_b - 0.3, right, summit + 1.7)
-        place(top, "ntap1", {"w": f"{snap(right - left - 0.8)}u", "l": "1u"}, left, summit)
-        rect(top, METAL2, left + 0.3, summit + 0.18, right - 1.1, summit + 0.82)
-        vias(top, VIA1, left + 0.3, summit + 0.18, right - 1.1, summit + 0.82)
-        landings.append(("above", well, (left + 0.6, summit + 0.18, summit + 0.82)))
+    # pmos: the pair in its own well, the rest in the VIN well beside and above it
+    lower, upper = ROWS["pmos"]
+    pair_right = row("pmosHV", OTA_PAIR, OTA_LEFT, lower, "top", 0.0, "middle")
+    vin_left = snap(pair_right + 2.4)
+    right = max(right, row("pmosHV", OTA_PMOS_LOWER, vin_left, lower, "top", 0.0, "middle"))
+    right = max(right, row("pmosHV", OTA_PMOS_UPPER, OTA_LEFT, upper, "bottom", 0.65, "pmos"))
+    width = snap(right + 1.5)
+    pmos_top = upper + max(unit[1] / unit[3] for unit in OTA_PMOS_UPPER)
 
-    # soft-start capacitor beyond the pmos rows, top plate on refs; its side
-    # follows xcss in cells/bindr_ota.sp
+    # substrate ties below, between and above the nmos rows, on a VSS line at the left edge
+    ties = (-3.0, ROWS["sinks"][1] + 13.6, ROWS["adaptive"][1] + 15.6)
+    for y in ties:
+        substrate_tie(top, 0.0, width, y)
+    vss_line = (0.4, 0.8)
+    rect(top, METAL3, vss_line[0], ties[0] + 0.03, vss_line[1], tracks["middle"]["VSS"] + TRACK)
+    for y in ties:
+        vias(top, VIA2, vss_line[0], y + 0.03, vss_line[1], y + 0.97, margin_x=0.105)
+    for band in ("sinks", "adaptive", "middle"):
+        y = tracks[band]["VSS"]
+        vias(top, VIA3, vss_line[0], y, vss_line[1], y + TRACK, margin_x=0.105)
+        landings.append((band, "VSS", snap(sum(vss_line) / 2), None, None))
+
+    # well ties: VIN under the VIN part of the lower row and over the upper row, on a
+    # VIN line at the right edge; tail under the pair
+    tie_y = lower - 2.0
+    substrate_tie(top, OTA_LEFT - 0.3, pair_right - 2.5, tie_y, kind="ntap1")
+    vin_line = (width - 0.7, width - 0.3)
+    rect(top, METAL3, vin_line[0], tie_y + 0.03, vin_line[1], pmos_top + 1.97)
+    for left, y in ((vin_left + 0.5, tie_y), (OTA_LEFT - 0.3, pmos_top + 1.0)):
+        substrate_tie(top, left, width - 1.3, y, kind="ntap1")
+        rect(top, METAL2, width - 1.8, y + 0.03, vin_line[1], y + 0.97)
+        vias(top, VIA2, vin_line[0], y + 0.03, vin_line[1], y + 0.97, margin_x=0.105)
+    for band in ("middle", "pmos"):
+        y = tracks[band]["VIN"]
+        vias(top, VIA3, vin_line[0], y, vin_line[1], y + TRACK, margin_x=0.105)
+        landings.append((band, "VIN", snap(sum(vin_line) / 2), None, None))
+    tail_x = snap(OTA_LEFT + 12.5)
+    landings.append(("middle", "tail", tail_x, tie_y + 0.03, tie_y + 0.97))
+    wells = ((OTA_LEFT - 1.0, tie_y - 0.7, pair_right - 0.5, lower + 10.7),
+             (vin_left - 1.0, tie_y - 0.7, width - 0.6, pmos_top + 2.7),
+             (OTA_LEFT - 1.0, upper - 1.3, width - 0.6, pmos_top + 2.7))
+    for box in wells:
+        rect(top, NWELL, *box)
+    rect(top, THICK_OXIDE, OTA_LEFT - 1.0, ROWS["sinks"][0] - 0.6, width - 0.6, pmos_top + 2.7)
+
+    # soft-start capacitor over the sinks, its plate on the VSS tracks below and its
+    # top plate through an island onto refs
     side = SOFT_START_CAP_SIDE
-    cap_x, cap_y = max(pmos_right, resistor_x + 30.0) + 2.0, row_b
+    cap_x, cap_y = 2.0, 1.0
     place(top, "cmim", {"w": f"{side}u", "l": f"{side}u"}, cap_x, cap_y)
-    plate = tracks["VSS"][-1]
-    rect(top, METAL5, cap_x + 2.0, plate, cap_x + 2.0 + STRAP, cap_y)
-    vias(top, VIA4, cap_x + 2.0, plate, cap_x + 2.0 + STRAP, plate + TRACK)
-    landings.append(("strap", "VSS", (cap_x + 3.0, plate, plate + TRACK)))
-    island = (cap_x + side + 2.0, cap_y + 20.0, cap_x + side + 6.0, cap_y + 25.0)
-    rect(top, TOP_METAL1, cap_x + side - 5.0, island[1], island[2], island[3])
+    for band in ("sinks", "adaptive"):
+        y = tracks[band]["VSS"]
+        vias(top, VIA4, cap_x + 1.0, y, cap_x + side - 1.0, y + TRACK)
+    island = (cap_x + 20.0, cap_y + side + 1.2, cap_x + 24.0, cap_y + side + 5.2)
+    rect(top, TOP_METAL1, island[0], cap_y + side - 5.0, island[2], island[3])
     rect(top, METAL5, *island)
     for column in range(3):
-        for row in range(4):
-            left, bottom = island[0] + 0.52 + column * 1.1, island[1] + 0.52 + row * 1.1
-            rect(top, TOP_VIA1, left, bottom, left + 0.42, bottom + 0.42)
-    refs = tracks["refs"][0]
-    rect(top, METAL5, cap_x + side + 3.0, refs, cap_x + side + 3.0 + STRAP, island[1])
-    vias(top, VIA4, cap_x + side + 3.0, refs, cap_x + side + 3.0 + STRAP, refs + TRACK)
-    landings.append(("strap", "refs", (cap_x + side + 4.0, refs, refs + TRACK)))
+        for line in range(3):
+            x, y = island[0] + 0.52 + column * 1.1, island[1] + 0.52 + line * 1.1
+            rect(top, TOP_VIA1, x, y, x + 0.42, y + 0.42)
+    refs = tracks["adaptive"]["refs"]
+    vias(top, VIA4, island[0], refs, island[2], refs + TRACK)
+    landings.append(("adaptive", "refs", island[0], None, None))
+    landings.append(("adaptive", "refs", island[2], None, None))
 
-    # bus, one Metal4 track a net (VSS twice), each from its first landing to
-    # just past its last; port tracks start at the left edge, where they are labelled
+    # risers join a net's tracks in several bands on Metal5
+    for net, x, bands in OTA_RISERS:
+        ys = [tracks[band][net] for band in bands]
+        rect(top, METAL5, x - STUB / 2, min(ys), x + STUB / 2, max(ys) + TRACK)
+        for band, y in zip(bands, ys):
+            vias(top, VIA4, x - STUB / 2, y, x + STUB / 2, y + TRACK, margin_x=0.105)
+            landings.append((band, net, x, None, None))
+
+    # tracks from a net's first landing to its last
     reach = {}
-    for side, net, (x_stub, _, _) in landings:
-        half = STRAP / 2 if side == "strap" else STUB / 2
-        low, high = reach.get(net, (x_stub - half, x_stub + half))
-        reach[net] = (min(low, x_stub - half), max(high, x_stub + half))
-    for net, ys in tracks.items():
-        low, high = reach[net]
-        left = -1.0 if net in OTA_PORTS else snap(low - 0.2)
-        right = snap(high + 0.2)
-        for y in ys:
-            rect(top, METAL4, left, y, right, y + TRACK)
-        if net in OTA_PORTS:
-            port(top, METAL4, net, -1.0, ys[0], 1.0, ys[0] + TRACK)
+    for band, net, x, _, _ in landings:
+        low, high = reach.get((band, net), (x, x))
+        reach[band, net] = (min(low, x), max(high, x))
+    for (band, net), (low, high) in reach.items():
+        y = tracks[band][net]
+        rect(top, METAL4, low - 0.5, y, high + 0.5, y + TRACK)
+    for net in OTA_PORTS:
+        band, (low, high) = next((band, span) for (band, name), span in sorted(reach.items()) if name == net)
+        y = tracks[band][net]
+        port(top, METAL4, net, low - 0.5, y, low + 0.5, y + TRACK)
 
-    # stubs: Metal3 up from the nmos row, Metal5 down from the pmos rows; a
-    # stub from below lands on every track of its net that it passes
-    for side, net, (x_stub, y1, y2) in landings:
-        x1, x2 = x_stub - STUB / 2, x_stub + STUB / 2
-        if side == "below":
-            rect(top, METAL3, x1, y1, x2, tracks[net][-1] + TRACK)
-            vias(top, VIA2, x1, y1, x2, y2, margin_x=0.105)
-            for track in tracks[net]:
-                vias(top, VIA3, x1, track, x2, track + TRACK, margin_x=0.105)
-        elif side == "above":
-            track = tracks[net][-1]
-            for metal, cut in ((METAL3, VIA2), (METAL4, VIA3)):
-                rect(top, metal, x1, y1, x2, y2)
-                vias(top, cut, x1, y1, x2, y2, margin_x=0.105)
-            vias(top, VIA4, x1, y1, x2, y2, margin_x=0.105)
-            rect(top, METAL5, x1, track, x2, y2)
-            vias(top, VIA4, x1, track, x2, track + TRACK, margin_x=0.105)
+    # stubs on Metal3 from each landing to its track
+    for band, net, x, y1, y2 in landings:
+        if y1 is None:
+            continue
+        y = tracks[band][net]
+        rect(top, METAL3, x - STUB / 2, min(y1, y), x + STUB / 2, max(y2, y + TRACK))
+        vias(top, VIA2, x - STUB / 2, y1, x + STUB / 2, y2, margin_x=0.105)
+        vias(top, VIA3, x - STUB / 2, y, x + STUB / 2, y + TRACK, margin_x=0.105)
     return top
 
 # one entry a drawn block
