@@ -351,8 +351,13 @@ the pending list (signoff/pending).
    * - G10
      - The OTA measures 63,425 um2 for about 14,000 um2 of devices.
      - The core cannot be assembled around it
-     - Not built yet: the compact redraw is the next step of the plan.
-     - Pending ota_compact.
+     - Redrawn compact at 17,603 um2: three pairs of facing unit rows with
+       Metal4 bands over them, the long sinks folded into two-row arrays,
+       the soft-start capacitor over the sinks (doc/layout.md). OUT and CC
+       fell from 196 and 211 fF to 90 and 132 fF, which cost the inner loop
+       2.0 deg at ss_bcs (44.6 deg, under 45) and 2.2 deg at fast.
+     - ota configuration, make rules and make antenna at 2e1727b; load_step
+       at ff_wcs, loop at ss_bcs and fast, psrr at slow before and after.
    * - G11
      - A VIN detector set by a thick-oxide threshold trips at 1.523 V at slow
        and falls at 1.077 V at fast.

@@ -561,7 +561,9 @@ OTA_RISERS = [
     ("nc", 158.0, ("adaptive", "middle")),
     ("pa", 171.0, ("adaptive", "middle")),
 ]
-OTA_PORTS = ["VIN", "VSS", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL"]
+# each port is labelled at the left end of its track in this band
+OTA_PORTS = {"VIN": "pmos", "VSS": "sinks", "REF": "middle", "FB": "middle", "OUT": "middle", "CC": "middle",
+             "IB": "middle", "IADAPT": "pmos", "EN": "middle", "REL": "middle"}
 OTA_LEFT = 1.5
 TRACK = 0.4
 TRACK_PITCH = 1.0
@@ -573,6 +575,10 @@ SOFT_START_SEGMENTS = 14
 ADAPTIVE_OFFSET = 9.155
 # rows from the bottom: fixed sinks, adaptive sinks, pmos
 ROWS = {"sinks": (0.0, 15.3), "adaptive": (30.5, 47.2), "pmos": (67.2, 85.4)}
+
+
+def tallest(units):
+    return max(width / fingers for _, width, _, fingers, *_ in units)
 
 
 def draw_ota(layout):
@@ -619,10 +625,11 @@ def draw_ota(layout):
     right = max(right, row("pmosHV", OTA_PMOS_LOWER, vin_left, lower, "top", 0.0, "middle"))
     right = max(right, row("pmosHV", OTA_PMOS_UPPER, OTA_LEFT, upper, "bottom", 0.65, "pmos"))
     width = snap(right + 1.5)
-    pmos_top = upper + max(unit[1] / unit[3] for unit in OTA_PMOS_UPPER)
+    pmos_top = upper + tallest(OTA_PMOS_UPPER)
 
     # substrate ties below, between and above the nmos rows, on a VSS line at the left edge
-    ties = (-3.0, ROWS["sinks"][1] + 13.6, ROWS["adaptive"][1] + 15.6)
+    ties = (-3.0, ROWS["sinks"][1] + tallest(OTA_SINKS[1]) + 0.6,
+            ROWS["adaptive"][1] + tallest(OTA_ADAPTIVE[1]) + 0.6)
     for y in ties:
         substrate_tie(top, 0.0, width, y)
     vss_line = (0.4, 0.8)
@@ -648,6 +655,7 @@ def draw_ota(layout):
         y = tracks[band]["VIN"]
         vias(top, VIA3, vin_line[0], y, vin_line[1], y + TRACK, margin_x=0.105)
         landings.append((band, "VIN", snap(sum(vin_line) / 2), None, None))
+    # the tail tie's stub rises through the body of xmp1.1, clear of every other stub
     tail_x = snap(OTA_LEFT + 12.5)
     landings.append(("middle", "tail", tail_x, tie_y + 0.03, tie_y + 0.97))
     wells = ((OTA_LEFT - 1.0, tie_y - 0.7, pair_right - 0.5, lower + 10.7),
@@ -693,9 +701,8 @@ def draw_ota(layout):
     for (band, net), (low, high) in reach.items():
         y = tracks[band][net]
         rect(top, METAL4, low - 0.5, y, high + 0.5, y + TRACK)
-    for net in OTA_PORTS:
-        band, (low, high) = next((band, span) for (band, name), span in sorted(reach.items()) if name == net)
-        y = tracks[band][net]
+    for net, band in OTA_PORTS.items():
+        low, y = reach[band, net][0], tracks[band][net]
         port(top, METAL4, net, low - 0.5, y, low + 0.5, y + TRACK)
 
     # stubs on Metal3 from each landing to its track

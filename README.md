@@ -80,7 +80,7 @@ Each drawn block also has a configuration of kind analog with DRC, LVS and one r
 |---|---|---|---|---|---|
 | signoff/pass.toml | pass_ron, on-resistance at 5 mA | 8 ohm or less | 6.08 ohm (slow, 85 C) | pass | 4163 um2 |
 | signoff/driver.toml | driver_g2, output conductance at 5 mA | 15 to 30 mS | 19.06 mS (slow) | pass | 3792 um2 |
-| signoff/ota.toml | ota_gain, open-loop gain on its own load | 30 dB or more | 41.0 dB (fast) | pass | 65296 um2 |
+| signoff/ota.toml | ota_gain, open-loop gain on its own load | 30 dB or more | 41.0 dB (fast) | pass | 17603 um2 (compact drawing, commit 2e1727b) |
 
 The layout-rule rows that these configurations once held (LU.b and the wide-metal spacing) were figures of a command that reads no netlist, which signoff refuses by design (review finding G7), so they left. `make rules` measures those rules on the drawn GDS, and `make antenna` runs the kit's antenna deck on each block; both fail on any violation and run in CI, and both count none.
 

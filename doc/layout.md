@@ -86,7 +86,7 @@ tests/test_antenna.py runs the deck on small layouts drawn at test time: a 0.5 �
 |---|---|
 | bindr_pass | 0 |
 | bindr_driver | 0 |
-| bindr_ota | 0 |
+| bindr_ota | 0 (compact drawing, commit 2e1727b) |
 
 ## Planted fault
 
@@ -113,38 +113,83 @@ The mirror diode (30 fingers) and the sense device (one finger) are rfpmosHV cel
 
 # OTA layout
 
-The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 638.09 by 102.33 µm (65296 µm², `make layout` at commit 6f24195, and again with the 4 µm switch at 5e15abb).
+The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the devices and sizes of cells/bindr_ota.sp. It measures 174.06 by 101.13 µm (17,603 µm², signoff's area figure at commit 2e1727b), which is 4,397 µm² under the floorplan's budget of 22,000 µm². The first drawing, a single NMOS row under a bus of full-length tracks, measured 638.09 by 102.33 µm (65,296 µm²).
 
-![bindr_ota, NMOS row at the bottom, bus in the middle, PMOS rows and the soft-start capacitor above](bindr_ota.png)
+![bindr_ota, fixed sinks at the bottom under the soft-start capacitor, adaptive sinks and switches above them, PMOS rows at the top](bindr_ota.png)
 
-Every NMOS stands in one row under a bus of 24 Metal4 tracks, and every PMOS in a row above it. Each device lands its source, drain and gate on Metal2, and a stub to its net's track rises on Metal3 from the NMOS row and descends on Metal5 from the PMOS row. Single short fingers land on their widened strips instead of bars. One ThickGateOx rectangle covers the NMOS row, and a ptap1 strip under it carries VSS.
+## Floorplan
 
-From the NMOS row up, the tracks are VIN, REF, FB, VSS, OUT, VSS, CC, IB, IADAPT, EN, REL, enb, relb, refsw, refs, tail, nb, nc, pb, pd, iad, pa, pt and ga. VSS has two tracks, so that OUT (x) is never the neighbour of FB or CC, and every VSS stub from the NMOS row lands on both. A track runs from its net's first landing to 0.2 µm past its last, and the track of a port starts at the left edge, where it is labelled. Short tracks also keep the gates of EN and REL, which have no diffusion on their net inside the block, within the antenna rules. The cumulative ratio up to TopMetal2 is 70 on EN and 29 on REL, against 200.
+The cell holds three pairs of facing unit rows. From the bottom they are the fixed sinks (l = 16 µm), the adaptive sinks (l = 8 µm) with the soft-start resistor and the small NMOS devices, and the PMOS devices. In each pair the lower row has its gates on top and the upper row its gates at the bottom, and both rows land on one band of Metal4 tracks that lies over their facing halves. A fourth band, the middle band, lies over the top of the adaptive pair and the lower PMOS row and carries the nets that join NMOS and PMOS. The bands take no area of their own.
 
-Matched devices are split into units and placed in a symmetric order with a shorted dummy at each end. Dummies have drain, gate and source on the well or substrate net, so LVS drops them.
+| Band | Landings | Tracks, from the bottom |
+|---|---|---|
+| sinks | both fixed-sink rows | nb, CC, VSS, OUT, pb |
+| adaptive | both adaptive rows, the soft-start resistor, xmnc, xmnad, xmna3 | pt, OUT, VSS, CC, ga, nc, refs, refsw, iad, pa |
+| middle | the switches right of the upper adaptive row, xmxcl left of it, the pair and the lower PMOS row | REF, refsw, REL, relb, EN, enb, nb, nc, iad, ga, pt, pb, IB, pa, pd, CC, VSS, OUT, VIN, FB, refs, tail |
+| pmos | the upper PMOS row | pd, pb, VIN, iad, IB, IADAPT, pt, tail |
+
+Each unit lands its gate, source and drain on Metal2 bars and takes them to its band on three Metal3 stubs at its left end, with Via2 at the bar and Via3 at the track. The stubs of a row stand on a grid of 1.3 µm, and the two rows of a band use grids offset by 0.65 µm, so a stub from below never meets one from above whatever the order of the tracks. The bars are 0.5 µm high, the source bar beside the gate and the drain bar at the far end of the fingers. A finger shorter than 2 µm has both bars beyond its far end on lengthened Metal1 strips. A track runs from its first landing or riser to 0.5 µm past its last. A net that lands in several bands is joined by Metal5 risers at fixed places (17 in all), and VSS and VIN also run on Metal3 lines along the left and right edges through every tie.
+
+Nothing else uses Metal5, so the soft-start cap_cmim (51.3 µm square, 3.9 pF) lies over the left third of both sink pairs instead of beside them. Its Metal5 bottom plate is VSS and takes Via4 from the VSS tracks of the sinks and adaptive bands under it. Its top plate reaches the refs track through a TopMetal1 tongue, TopVia1 and a Metal5 island above the plate. The kit's DRC deck has no rule against metal or devices under a MIM, only the plate's own enclosures and spaces. No riser passes under the plate, and the plate screens the rows under it from refs. The 190 µm rppd resistor is drawn as 14 serial segments of 13.57 µm (189.98 µm in all) in the lower adaptive row, right of the array.
+
+The loop's nodes are drawn as follows (lengths of each layer, from the drawing script at commit 2e1727b):
+
+| Net | Metal4 tracks | Metal3 stubs | Metal5 risers |
+|---|---|---|---|
+| OUT (x) | 167 µm: sinks 19, adaptive 74, middle 75 | 154 µm | 57 µm |
+| CC | 262 µm: sinks 56, adaptive 92, middle 115 | 191 µm | 57 µm |
+| FB | 11 µm, middle | 3 µm | none |
+
+In every band VSS or VIN lies between any two of FB, OUT and CC, and the CC and OUT risers have the VSS riser between them. FB lands only on the gates of xmp2, whose stubs end above the OUT track. The clamp xmxcl stands left of the upper adaptive row, below the pair, so that the OUT track of the middle band ends at the pair and the mirror.
+
+## Matching
+
+Matched devices are split into units and placed about a common centroid, with a shorted dummy at each end of a row. Dummies have drain, gate and source on the well or substrate net, so LVS drops them.
 
 | Group | Units, left to right | Unit |
 |---|---|---|
-| input pair xmp1/xmp2 | D A B B A D | 70 µm, 7 fingers, l = 1 µm |
-| fixed sinks xmn1/xmn2 | D A A A B B A A A D | 13 µm (A) and 9 µm (B), one finger, l = 16 µm |
-| adaptive sinks xmna1/xmna2 | D A B B A A B B A D | 30 µm, 2 fingers, l = 8 µm |
-| mirror xmp3/xmp4 | D A B B A D | 16 µm, one finger, l = 1 µm |
+| input pair xmp1 (A), xmp2 (B) | D A B B A D, in its own n-well tied to tail | 70 µm, 7 fingers, l = 1 µm; dummies one finger of 10 µm |
+| fixed sinks xmn1 (A), xmn2 (B), diode xmnb (X), xmnbb (Y) | lower row D X A A B A Y D, upper row D Y A B A A X D | one finger, l = 16 µm; 13 µm (A, D), 9 µm (B), 12 µm (X, Y) |
+| adaptive sinks xmna1 (A), xmna2 (B), diode xmnga (G), xmngt (T) | lower row D A B G T B A D, upper row D B A G A B D, half a unit in | 30 µm, 2 fingers, l = 8 µm; dummies one finger of 15 µm |
+| signal mirror xmp3 (A), xmp4 (B) | D A B B A D | 16 µm, one finger, l = 1 µm |
+| bleed source xmpbs (S), diode xmpbd | S xmpbd S | 30 µm, 4 fingers, l = 8 µm (S) |
 
-The input pair has its own n-well, tied to tail by an ntap1 strip along its top. Every other PMOS shares one n-well tied to VIN in the same way. The soft-start resistor is drawn as twelve series rppd segments of 15.835 µm beside the NMOS row. Its switch xmsw (4 µm, one finger) stands near the left end of the NMOS row beside the clamp xmss, so that the REF and REL tracks stay short, and the refsw track runs from it to the resistor. The 3.9 pF cap_cmim (51.3 µm square) stands right of the PMOS rows, with its Metal5 bottom plate on the upper VSS track and its top plate reaching the refs track through TopVia1.
+In the fixed-sink array xmn1, xmn2, xmnb and xmnbb share one centroid in both directions. In the adaptive array xmna1 and xmna2 share theirs, while the diode's lies 4.6 µm left of it and xmngt stands 9.2 µm right of it, because the upper row is one unit shorter. xmpbs is drawn as two units of 30 µm on either side of its diode. The schematic is unchanged, since every split keeps each device's total width, length and finger count.
 
-Extracted capacitance of the loop's nodes (`make extracted` at commit 6f24195, Magic, capacitance only):
+The pair's n-well is tied to tail by an ntap1 strip under it. The other PMOS devices share one n-well tied to VIN by ntap1 strips under the lower row and over the upper row, 1.9 µm from the pair's well. The NMOS rows have ptap1 strips below the fixed sinks, between the two arrays and above the adaptive rows, so every N+ area lies within 16 µm of a substrate tie. One ThickGateOx rectangle covers the whole cell.
 
-| Net | Total | To VSS | To the other two of FB, OUT, CC |
-|---|---|---|---|
-| OUT (x) | 196.0 fF | 124.9 fF | FB 7.5 fF, CC 2.9 fF |
-| CC | 210.7 fF | 111.6 fF | OUT 2.9 fF, FB 0.7 fF |
-| FB | 82.8 fF | 35.6 fF | OUT 7.5 fF, CC 0.7 fF |
+## Extracted capacitance
 
-The ports (VIN, VSS, REF, FB, OUT, CC, IB, IADAPT, EN, REL) are labelled on their Metal4 tracks at the left edge.
+`make extracted` at commit 2e1727b (Magic, capacitance only), beside the first drawing at commit a419ec4:
+
+| Net | Total | To VSS | To the other two of FB, OUT, CC | First drawing, total |
+|---|---|---|---|---|
+| OUT (x) | 89.9 fF | 44.6 fF | FB 6.4 fF, CC 1.3 fF | 196.0 fF |
+| CC | 131.5 fF | 61.9 fF | OUT 1.3 fF, FB 0.4 fF | 210.7 fF |
+| FB | 32.8 fF | 2.2 fF | OUT 6.4 fF, CC 0.4 fF | 82.8 fF |
+
+Most of the coupling between FB and OUT and between FB and tail (22.5 fF) lies inside xmp2, between its drain strips and its gate fingers, as in the first drawing.
+
+## Ports
+
+Each port is a pin on its Metal4 track at the track's left end, labelled at the place given.
+
+| Port | Band | Place (x, y in µm) |
+|---|---|---|
+| VIN | pmos | 3.3, 88.7 |
+| VSS | sinks | 0.6, 19.2 |
+| REF | middle | 135.9, 59.7 |
+| FB | middle | 19.5, 78.7 |
+| OUT | middle | 4.6, 76.7 |
+| CC | middle | 10.4, 74.7 |
+| IB | middle | 126.1, 71.7 |
+| IADAPT | pmos | 108.6, 91.7 |
+| EN | middle | 136.5, 63.7 |
+| REL | middle | 134.6, 61.7 |
 
 # Driver and OTA verification
 
-signoff/driver.toml and signoff/ota.toml check each block alone, with capacitance extracted ("c"). Both end SIGNOFF PASS (`signoff run` of each at commit 6f24195). `make rules` and `make antenna` count no violation on either block.
+signoff/driver.toml and signoff/ota.toml check each block alone, with capacitance extracted ("c"). Both end SIGNOFF PASS, the driver in `signoff run` at commit 6f24195 and the compact OTA at commit 2e1727b. `make rules` and `make antenna` count no violation on either block.
 
 The driver_g2 bench (benches/driver_g2.sp) drives IN through 4 kΩ, loads GATE with twelve pass-device instances whose drain is held at 1.2 V and sweeps IN. It prints G2, the slope of the pass current against the IN voltage, where that current crosses 5 mA. The row asks for 15 to 30 mS.
 
@@ -156,7 +201,7 @@ The ota_gain bench (benches/ota_gain.sp) loads OUT with the zero resistor and C_
 | slow, 1.5 V, −40 C | 19.1 mS | 45.2 dB |
 | fast, 1.8 V, 85 C | 21.1 mS | 41.0 dB |
 
-Both from `signoff run` of signoff/driver.toml and signoff/ota.toml at commit 6f24195.
+G2 from `signoff run signoff/driver.toml` at commit 6f24195, the OTA gain from `signoff run signoff/ota.toml` at commit 2e1727b (44.21, 45.17 and 41.00 dB, as on the first drawing).
 
 ## Adding a block
 
