@@ -18,8 +18,11 @@ visit), whose runs are quoted in each row. S1 to S8 come from a reviewer that
 had no part in the supply monitor, read the specification, the plan and the
 monitor's design note and draft subcircuit before the monitor entered the top,
 and worked each case with scratch decks of its own; P1 and P2 were found while
-the monitor's benches and the compensation were run. Each row names the bench
-or run that now covers the case. Where the fix is not built yet, the case stays on
+the monitor's benches and the compensation were run. H1 to H3 and H7 come
+from the review of the design with its supply monitor, which ran CI, the
+function bench and the cases that the benches did not visit; H4 to H6 and H8
+from a reading of the revised plan that worked each case through it. Each row
+names the bench or run that now covers the case. Where the fix is not built yet, the case stays on
 the pending list (signoff/pending).
 
 .. list-table::
@@ -481,3 +484,82 @@ the pending list (signoff/pending).
        loop bench had already printed a phase margin of 10 deg at tt and no
        load. CI runs the drawn blocks' configurations beside the regulator's.
      - The faults check of signoff/bindr.toml in .ci/run.
+   * - H1
+     - The rising VIN trip was judged without mismatch; over 60 samples its
+       3-sigma value was about 1.482 V, 18 mV from the lowest supply, against
+       56 mV between the falling trip and the VIN at which VOUT leaves 2 %
+       at 5 mA.
+     - A part whose rising trip lies above 1.5 V never wakes at the lowest
+       supply
+     - The VIN divider has 37 rhigh units of 31.5 um with the tap 13 above
+       VSS, so the static trips are 1.423 and 1.385 V by ratio
+       (doc/notes/supply-monitor.md, "VIN window"). Over 30 samples a corner
+       the rising trip lies between 1.414 and 1.452 V and the falling trip
+       between 1.360 and 1.394 V, 39 to 45 mV from each side at 3 sigma.
+     - dc reads the rising trip over 30 samples with its own row
+       (vin_trip_rise_mismatch, 1.5 V or less) at tt, slow and fast; the
+       monitor's configuration reads both trips on the monitor alone.
+   * - H2
+     - With VIN at 0 V and VCORE ramping in 1 us, VIN_OK followed VCORE for
+       about 80 ns before POR_N rose.
+     - A false VIN_OK on a port of the macro
+     - VIN_OK is a NOR of the comparator's VCORE node and the reset's
+       inverted delay node, so it is low while POR_N is low. The time with
+       VIN_OK high below 1.30 V fell from 0.140 us at slow to 0.
+     - vin_arrival and supply_order print that time, with rows of the
+       project's own at 0 (vin_arrival_vin_ok_early at tt, slow and fast,
+       supply_order_vin_ok_early at slow and fast).
+   * - H3
+     - EN_BIAS, EN_OTA and RELEASE driven high together while VIN ramps in
+       10 us skip the soft start, and VOUT peaks 88.9 mV over its settled
+       value at slow.
+     - Overshoot beyond the wake limit when the enables do not come from
+       the sequencer
+     - No circuit change, since a clamp held while VIN reads absent breaks
+       the dc bench, VREF and PG (H4 to H6). The datasheet says that the
+       enables must come from the sequencer and gives this case's peaks.
+     - enables_together at tt, slow and fast and at the ss_cold_1v8
+       crossing, a bench without a row, quoted in the datasheet with its
+       run.
+   * - H4
+     - A soft-start clamp also held while VIN reads absent empties the soft
+       start at the falling trip, so the dc bench's dropout reading shrinks
+       to about 0.3 mV and its sign follows the order of two edges.
+     - vin_trip_fall_margin broken at every corner
+     - Not built: the clamp keeps RELEASE alone, and H3 is answered in the
+       datasheet.
+     - dc at every corner, as before.
+   * - H5
+     - The same clamp with RELEASE high holds the soft-start node at VSS
+       while the REF switch is closed, loading VREF to about 0.46 V, so
+       VIN_OK chatters between 1.32 and 1.40 V.
+     - False VIN_OK and a loaded reference outside power-down
+     - As H4.
+     - vin_start and power_down at every corner, as before.
+   * - H6
+     - On the sequencer's path the same clamp empties the soft start before
+       PG falls at a VIN loss, so VOUT leaves 2 % a few ns ahead of PG
+       (estimated by hand, not run).
+     - PG rows would hang on a race of a few ns
+     - As H4.
+     - vin_arrival and vin_ramp at every corner, as before.
+   * - H7
+     - dc, bias_start and quiescent read a device inside the bias cell, and
+       the model command summed the bias cell's sinks by name; an extraction
+       renames them.
+     - Five rows fail once the bias is drawn
+     - The benches read the bias core's resistor node and the sinks' port
+       currents; the model's sink is the port current of a bias cell of its
+       own (commit a419ec4). The bias, divider and compensation then entered
+       the top extracted with those rows met.
+     - The regulator's full sign-off run on the extracted blocks.
+   * - H8
+     - The VOUT path from the pass device to the output capacitor exists in
+       no layout, and 0.64 ohm of it takes the last 3.2 mV of undershoot at
+       the ff_wcs crossing; a LEF with split FB and CC pins would leave the
+       loop's joins to the level above.
+     - An undershoot miss unseen by CI; a loop closed outside the macro
+     - Belongs to the core's assembly, not built yet: the macro cell with
+       the joins drawn, its LEF with the product's ports only, and a VOUT
+       path of 0.5 ohm or less.
+     - Pending macro_vout_path.
