@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import ngspice_run  # noqa: E402
 from ngspice_run import KIT, KIT_STDCELL, SimulationError  # noqa: E402
+from model_fit import numeric_rows  # noqa: E402
 
 KIT_MODELS = f"{KIT}/libs.tech/ngspice/models"
 
@@ -280,20 +281,7 @@ def read_gate_ac(path):
         raise GateDataError(f"{path}: header names {len(lines[0].split())} columns, expected 5 "
                             "(frequency, gate voltage and gate current, real and imaginary)")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 5:
-            raise GateDataError(f"{path}: line {number} has {len(fields)} columns, expected 5 (truncated or garbled)")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise GateDataError(f"{path}: line {number} holds a value that is not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise GateDataError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
-        rows.append(values)
+    rows = numeric_rows(path, lines[1:], 2, 5, GateDataError)
     if len(rows) < MIN_POINTS:
         raise GateDataError(f"{path}: {len(rows)} data lines, expected {MIN_POINTS} or more")
 

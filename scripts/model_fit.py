@@ -53,6 +53,28 @@ class GroundFit:
 
 # ngspice wrdata files
 
+def numeric_rows(path, lines, first_number, width, error):
+    """The data lines of a wrdata file as lists of floats, blank lines skipped.
+
+    A line of another width, a word or a value that is not finite raises error,
+    naming the line by its number in the file (first_number for the first of lines)."""
+    rows = []
+    for number, line in enumerate(lines, start=first_number):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise error(f"{path}: line {number} has {len(fields)} columns, expected {width} (truncated or garbled)")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise error(f"{path}: line {number} holds a value that is not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise error(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
+        rows.append(values)
+    return rows
+
+
 def read_wrdata(path, columns):
     """Frequency or time and the named columns from a wrdata file with wr_singlescale and wr_vecnames.
 
@@ -73,20 +95,7 @@ def read_wrdata(path, columns):
     if header[0] not in ("frequency", "time"):
         raise FitError(f"{path}: header starts with '{header[0]}', not frequency or time")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=skipped + 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise FitError(f"{path}: line {number} has {len(fields)} columns, expected {len(header)} (truncated or garbled)")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}: line {number} holds a value that is not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}: line {number} holds a value that is not finite")
-        rows.append(values)
+    rows = numeric_rows(path, lines[1:], skipped + 2, len(header), FitError)
     if len(rows) < MIN_POINTS:
         raise FitError(f"{path}: {len(rows)} data lines, expected {MIN_POINTS} or more")
 
