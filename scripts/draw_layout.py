@@ -235,7 +235,11 @@ def finger_mos(top, kind, params, x, y, gate="top", drain="top", bar=None):
             bars[net] = (centers[0] - 0.2, y1, centers[-1] + 0.2, y2)
             rect(top, METAL2, *bars[net])
 
-    # poly bar over the finger ends, a contact on each finger
+    # poly bar over the finger ends, a contact on each finger; a single short
+    # gate gets a bar 0.3 wide, so the contact and the via keep their enclosures
+    if right - left < 0.3:
+        middle = (left + right) / 2
+        left, right = snap(middle - 0.15), snap(middle + 0.15)
     poly = sorted((edge + sign * 0.1, edge + sign * 0.58))
     metal = sorted((edge + sign * 0.19, edge + sign * 0.64))
     rect(top, POLY, left, *poly[:1], right, poly[1])
@@ -740,11 +744,16 @@ def channel(top, landings, tracks, spines=None, edge=None, ports=()):
             if close and not merged:
                 raise RuntimeError(f"stubs of {net} and {other} touch at x = {x1:.2f}")
 
+    # two stubs of one net that overlap share the first one's Via3, since offset cuts
+    # would merge into one that is no square
     reach = {}
+    cuts = []
     for (_, net, (_, y1, y2)), (_, x1, x2, low, high) in zip(landings, stubs):
         rect(top, METAL3, x1, low, x2, high)
         vias(top, VIA2, x1, y1, x2, y2, margin_x=0.105)
-        vias(top, VIA3, x1, tracks[net], x2, tracks[net] + TRACK, margin_x=0.105)
+        if not any(net == other and x1 < u2 and u1 < x2 for other, u1, u2 in cuts):
+            vias(top, VIA3, x1, tracks[net], x2, tracks[net] + TRACK, margin_x=0.105)
+            cuts.append((net, x1, x2))
         start, end = reach.get(net, (x1, x2))
         reach[net] = (min(start, x1), max(end, x2))
     for net, x in spines.items():
@@ -1055,9 +1064,106 @@ def draw_comp(layout):
     port(top, METAL5, "VOUT", *vout)
     return top
 
+
+# level shifter units as (name, w, l, ng, drain, gate, source); the latch pmos and the
+# pull-down pair stand side by side in the middle of their rows, each pair between
+# neighbours of one size
+LS_CORE_NMOS = [("xinvn", 0.5, 0.2, 1, "INB", "IN", "VSS")]
+LS_CORE_PMOS = [("xinvp", 1, 0.2, 1, "INB", "IN", "VCORE")]
+LS_NMOS = [
+    ("xforceout", 1, 0.45, 1, "OUT", "RST", "VSS"),
+    ("xoutn", 2, 0.45, 1, "OUT", "SETB", "VSS"),
+    ("xpulla", 2, 0.45, 1, "SETB", "IN", "VSS"),
+    ("xpull", 2, 0.45, 1, "SET", "INB", "VSS"),
+    ("xforce", 2, 0.45, 1, "SET", "RST", "VSS"),
+    ("xoutbn", 1, 0.45, 1, "OUTB", "SET", "VSS"),
+]
+LS_PMOS = [
+    ("xoutp", 4, 0.4, 1, "OUT", "SETB", "VIN"),
+    ("xlatcha", 0.5, 1, 1, "SETB", "SET", "VIN"),
+    ("xlatch", 0.5, 1, 1, "SET", "SETB", "VIN"),
+    ("xoutbp", 2, 0.4, 1, "OUTB", "SET", "VIN"),
+]
+# channel tracks from the bottom; OUT and OUTB share one, at opposite ends
+LS_TRACKS = [["RST"], ["IN"], ["INB"], ["SETB"], ["SET"], ["OUT", "OUTB"]]
+LS_PORTS = ["IN", "RST", "OUT"]
+LS_GAP = 0.6
+# from the core inverters to the first hv unit, for the wells and the thick oxide
+LS_CORE_SPACE = 2.0
+# the pmos row stands in by this much, so that no stub from above meets one from below
+LS_PMOS_SHIFT = 1.35
+
+
+def supply_stubs(top, units, landings, net, y1, y2):
+    """Joins the terminals of net to a tie strap between y1 and y2: a short single finger
+    on its own Metal2 strip, a barred one by a Metal3 stub over its other bars."""
+    for (_, width, _, fingers, *_), index in zip(units, range(0, len(landings), 3)):
+        for name, (x, low, high) in landings[index:index + 3]:
+            if name != net:
+                continue
+            if fingers == 1 and width < 3.2:
+                rect(top, METAL2, x - 0.145, min(low, y1), x + 0.145, max(high, y2))
+                continue
+            rect(top, METAL3, x - STUB / 2, min(low, y1), x + STUB / 2, max(high, y2))
+            vias(top, VIA2, x - STUB / 2, low, x + STUB / 2, high, margin_x=0.105)
+            vias(top, VIA2, x - STUB / 2, y1, x + STUB / 2, y2, margin_x=0.105)
+
+
+def draw_ls(layout):
+    top = layout.create_cell("bindr_ls")
+    supplies = ("VSS", "VIN", "VCORE")
+
+    # nmos row, the core inverter left of the thick oxide
+    nmos_y = 0.0
+    core_nmos, core_right = unit_row(top, "nmos", LS_CORE_NMOS, 0.0, nmos_y, "top", gap=LS_GAP)
+    hv_left = snap(core_right + LS_CORE_SPACE)
+    nmos, nmos_right = unit_row(top, "nmosHV", LS_NMOS, hv_left, nmos_y, "top", gap=LS_GAP)
+
+    # pmos row over the channel: the core inverter in a VCORE well, the rest in the VIN well
+    track_y = nmos_y + 3.4
+    tracks = {net: snap(track_y + index * CHANNEL_PITCH) for index, nets in enumerate(LS_TRACKS) for net in nets}
+    pmos_y = track_y + len(LS_TRACKS) * CHANNEL_PITCH + 0.8
+    core_pmos, core_pmos_right = unit_row(top, "pmos", LS_CORE_PMOS, 0.0, pmos_y, "bottom", gap=LS_GAP)
+    vin_left = snap(hv_left + LS_PMOS_SHIFT)
+    pmos, pmos_right = unit_row(top, "pmosHV", LS_PMOS, vin_left, pmos_y, "bottom", gap=LS_GAP)
+    right = snap(max(nmos_right, pmos_right) - LS_GAP)
+
+    landings = [("below", net, landing) for net, landing in core_nmos + nmos if net not in supplies]
+    landings += [("above", net, landing) for net, landing in core_pmos + pmos if net not in supplies]
+    reach = channel(top, landings, tracks, edge=-1.0, ports=LS_PORTS)
+    end = reach["OUTB"][1]
+    port(top, METAL4, "OUTB", end - 0.4, tracks["OUTB"], end + 0.2, tracks["OUTB"] + TRACK)
+
+    # substrate tie under the row
+    tie_y = nmos_y - 1.6
+    substrate_tie(top, -0.6, right, tie_y)
+    strap = (tie_y + 0.03, tie_y + 0.97)
+    supply_stubs(top, LS_CORE_NMOS, core_nmos, "VSS", *strap)
+    supply_stubs(top, LS_NMOS, nmos, "VSS", *strap)
+    port(top, METAL2, "VSS", -0.37, strap[0], right - 0.23, strap[1])
+
+    # well ties over the pmos row, on VCORE and VIN
+    well_top = pmos_y + max(width for _, width, *_ in LS_PMOS)
+    ntap_y = snap(well_top + 0.9)
+    strap = (ntap_y + 0.03, ntap_y + 0.97)
+    core_tie = (-0.6, snap(core_pmos_right - LS_GAP))
+    substrate_tie(top, *core_tie, ntap_y, kind="ntap1")
+    substrate_tie(top, vin_left - 0.3, right, ntap_y, kind="ntap1")
+    supply_stubs(top, LS_CORE_PMOS, core_pmos, "VCORE", *strap)
+    supply_stubs(top, LS_PMOS, pmos, "VIN", *strap)
+    port(top, METAL2, "VCORE", core_tie[0] + 0.23, strap[0], core_tie[1] - 0.23, strap[1])
+    port(top, METAL2, "VIN", vin_left - 0.07, strap[0], right - 0.23, strap[1])
+    rect(top, NWELL, core_tie[0] - 0.31, pmos_y - 0.31, core_tie[1] + 0.31, ntap_y + 1.31)
+    rect(top, NWELL, vin_left - 0.92, pmos_y - 0.62, right + 0.62, ntap_y + 1.62)
+
+    # one thick-oxide shape over the hv devices and their ties
+    rect(top, THICK_OXIDE, hv_left - 0.62, tie_y - 0.62, right + 0.62, ntap_y + 1.62)
+    return top
+
 # one entry a drawn block
 BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver, "bindr_ota": draw_ota,
-          "bindr_bias": draw_bias, "bindr_divider": draw_divider, "bindr_comp": draw_comp}
+          "bindr_bias": draw_bias, "bindr_divider": draw_divider, "bindr_comp": draw_comp,
+          "bindr_ls": draw_ls}
 
 
 def main():
