@@ -1065,9 +1065,8 @@ def draw_comp(layout):
     return top
 
 
-# level shifter units as (name, w, l, ng, drain, gate, source); the latch pmos and the
-# pull-down pair stand side by side in the middle of their rows, each pair between
-# neighbours of one size
+# level shifter units as (name, w, l, ng, drain, gate, source); the latch pmos stand side
+# by side, and so does the pull-down pair, between two units of its own size
 LS_CORE_NMOS = [("xinvn", 0.5, 0.2, 1, "INB", "IN", "VSS")]
 LS_CORE_PMOS = [("xinvp", 1, 0.2, 1, "INB", "IN", "VCORE")]
 LS_NMOS = [
@@ -1090,7 +1089,7 @@ LS_PORTS = ["IN", "RST", "OUT"]
 LS_GAP = 0.6
 # from the core inverters to the first hv unit, for the wells and the thick oxide
 LS_CORE_SPACE = 2.0
-# the pmos row stands in by this much, so that no stub from above meets one from below
+# the pmos row stands in by this much, so that no stub from above meets one of another net from below
 LS_PMOS_SHIFT = 1.35
 
 

@@ -2,7 +2,7 @@
 
 BINDR is a low-dropout regulator hard macro on IHP SG13G2. It turns VIN (1.5 to 1.8 V) into a 1.200 V rail for the LNA and VCO of a radio transceiver, for loads from 0 to 5 mA, with 100 pF of on-chip cap_cmim as its only output capacitor. A supply monitor judges both rails: a power-on reset on VCORE, and a comparator that reads VIN against the reference by ratio. A wake-up sequencer on the 1.2 V core rail enables the bias, waits for VIN, enables the error amplifier, releases the pass-gate clamp, and asserts PG after a fixed count.
 
-The pass device, the driver and the OTA are drawn with the kit's PCells (doc/layout.md). Each passes DRC, LVS and the kit's antenna rules in a configuration of its own, and every transistor row of the regulator simulates their extracted netlists (capacitance only) at the typical, slow and fast corners. The bias, divider, compensation, level shifters and supply monitor are simulated as schematic, and no core layout is assembled yet. The open items are listed in signoff/pending.
+The pass device, the driver, the OTA, the bias, the divider, the compensation and the level shifter are drawn with the kit's PCells (doc/layout.md). Each passes DRC, LVS and the kit's antenna rules in a configuration of its own, and every transistor row of the regulator simulates their extracted netlists (capacitance only) at the typical, slow and fast corners. The supply monitor is simulated as schematic, and no core layout is assembled yet. The open items are listed in signoff/pending.
 
 ## Block diagram
 
@@ -84,8 +84,11 @@ Each drawn block also has a configuration of kind analog with DRC, LVS and one r
 | signoff/bias.toml | bias_core_current, IB_OTA into a diode of the OTA's bias device, -40 and 85 C | 2.6 to 5.6 uA | 2.74 uA (slow, -40 C), 5.34 uA (fast, 85 C) | pass | 4763 um2 |
 | signoff/divider.toml | divider_error, ratio error at VOUT, 3 sigma of 30 samples | within +-3.6 mV | -2.17 mV (tt) | pass | 2345 um2 |
 | signoff/comp.toml | comp_zero, zero of R_z and C_x | 13 to 23 MHz | 21.40 MHz (fast) | pass | 2660 um2 |
+| signoff/ls.toml | ls_delay, delay from IN to OUT of the three shifters into their loads in the top | 10 ns or less | 7.38 ns (slow) | pass | 474 um2 |
 
 The bias, divider and compensation rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches. The three take 9,768 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md).
+
+The level shifter's row comes from `signoff run signoff/ls.toml -j 2` at commit fc9a7cf. The top places the cell three times, 1,422 um2 of the 2,000 um2 that the floorplan gives the shifters and the supply monitor.
 
 The layout-rule rows that these configurations once held (LU.b and the wide-metal spacing) were figures of a command that reads no netlist, which signoff refuses by design (review finding G7), so they left. `make rules` measures those rules on the drawn GDS, and `make antenna` runs the kit's antenna deck on each block; both fail on any violation and run in CI, and both count none.
 
@@ -186,7 +189,7 @@ The supply monitor (bindr_monitor, doc/notes/supply-monitor.md) drives the seque
 | bindr_pass | 12 rfpmosHV instances of 20 fingers of 10 um by 0.45 um (2.4 mm) |
 | bindr_divider | 12 rppd units of 9.8 kohm (1.5 um wide) and two dummies, 7 over 5 |
 | bindr_comp | compensation: Cc (1.5 pF, CC to VOUT), C_x (1.5 pF) and R_z (6 kohm) from X |
-| bindr_ls | level shifter, its outputs forced low by RST |
+| bindr_ls | level shifter: lv input inverter on VCORE, hv PMOS latch with hv NMOS pull-downs, inverters on VIN to OUT and OUTB; RST forces OUT low |
 | bindr_monitor | supply monitor of both rails: the VCORE power-on reset (thick-oxide detector with hysteresis, starved delay, inverters into POR_N), RST for the shifters, and the VIN comparator (29 rhigh units with hysteresis by a shorted unit, a symmetrical hv OTA on 1 uA, a thick-oxide gate into VCORE for VIN_OK) |
 | bindr | the top: the blocks, three level shifters and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
 

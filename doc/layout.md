@@ -318,5 +318,60 @@ Each block entered signoff/bindr.toml in turn, with its layout, extraction and p
 | divider units 1.5 µm wide, schematic (2f960cc) | 149.93 mV | 58.57° | 47.25° | 55.27° | 49.08° |
 | divider extracted (8dff7d9) | 150.11 mV | 58.46° | 47.34° | 55.15° | 49.19° |
 | VSS shields between the sink rows (a26c2ff) | 148.49 mV | 59.29° | 46.99° | 56.00° | 48.87° |
+| compact OTA beside them, shifters as schematic (fc9a7cf) | 139.00 mV | 61.36° | 44.94° | 58.15° | 46.83° |
+| level shifters extracted (5f28a87) | 139.00 mV | 61.36° | 44.94° | 58.15° | 46.83° |
 
 No block cost more than 2 mV or 2 degrees alone. The bias cost most, 1.69 mV and 1.1 degrees of the outer margin, through the coupling from IB_SINK (VOUT) into NB. The steps together took the undershoot at ff_wcs past its 150 mV limit, and the shields between the sink rows brought it back to 148.49 mV (doc/notes/sink-coupling-undershoot.md). At commit a26c2ff the quiescent current at tt is 211.5 µA as before, the undershoot at tt 119.96 mV (118.24 mV as schematic), the bias start-up at tt 0.233 µs, and the model's undershoot error at tt 4.11 mV, each from `signoff sim signoff/bindr.toml` of its bench.
+
+# Level shifter layout
+
+The level shifter bindr_ls is drawn by the same script from nmos, pmos, nmosHV, pmosHV, ptap1 and ntap1 PCells with the devices and sizes of cells/bindr_ls.sp. It measures 25.03 by 18.94 µm (474 µm², commit a51575f). The top places it three times, once for each enable.
+
+![bindr_ls, NMOS row at the bottom, the channel, PMOS row with its two wells at the top](bindr_ls.png)
+
+The NMOS row stands on a ptap1 strip that carries VSS, and the PMOS row sits under two ntap1 strips, one for the core inverter's VCORE well and one for the VIN well of the thick-oxide PMOS. The core inverter takes the left end of both rows, about 2 µm from the thick-oxide shape, which covers every hv device and its ties. A channel of six Metal4 tracks between the rows carries the signal nets, as in the bias cell. OUT and OUTB share one track from its opposite ends. The source terminals drop straight onto the supply straps, on Metal2 for the single short fingers.
+
+| Row | Units, left to right | Unit |
+|---|---|---|
+| NMOS | xinvn, then xforceout, xoutn, xpulla, xpull, xforce, xoutbn | nmos 0.5 by 0.2 µm, then nmosHV of 1 or 2 by 0.45 µm |
+| PMOS | xinvp, then xoutp, xlatcha, xlatch, xoutbp | pmos 1 by 0.2 µm in the VCORE well, then pmosHV of 4 by 0.4, 0.5 by 1, 0.5 by 1 and 2 by 0.4 µm in the VIN well |
+| channel, from the bottom | RST, IN, INB, SETB, SET, OUT and OUTB | Metal4, 1 µm pitch |
+
+The latch works by ratio, not by matching, since its pull-downs are nine times the latch PMOS in W/L. Even so, the pull-down pair (xpulla, xpull) stands side by side between two NMOS of its own size, and the latch PMOS pair (xlatcha, xlatch) side by side in the VIN well. The PMOS row stands 1.35 µm in from the NMOS row, so that no stub from above meets one of another net from below. Where two stubs of one net overlap they share one Via3.
+
+| Port | Layer | Place |
+|---|---|---|
+| IN, RST, OUT | Metal4 | tracks of the channel at the left edge |
+| OUTB | Metal4 | right end of the shared track |
+| VSS | Metal2 | strap over the substrate tie |
+| VCORE, VIN | Metal2 | straps over the two well ties |
+
+The extraction (`make extracted` at commit a51575f, Magic, capacitance only) holds 29.2 fF of wiring in all. No net carries more than 7.3 fF (SET), OUT has 5.5 fF, and the latch nodes SET and SETB couple by 1.25 fF.
+
+## Verification
+
+signoff/ls.toml checks the cell alone with capacitance extracted ("c"), and `signoff run signoff/ls.toml -j 2` at commit fc9a7cf ends SIGNOFF PASS with DRC, LVS and its row. `make rules` and `make antenna` count no violation on it. The first DRC run failed V3.a where two overlapping stubs of one net each placed a Via3 0.11 µm apart (doc/notes/ls-first-drc.md).
+
+The ls_delay bench (benches/ls_delay.sp) drives the three shifters from one source on VCORE through the kit buffers, as the benches drive the top, with RST low. Each output carries the gates that it drives in the top, with their drains and sources at their levels before the edge, and an estimated wire load of a 400 µm route across the core (50 fF) plus the drawn blocks' own port wiring.
+
+| Shifter | Load |
+|---|---|
+| bias_on | the bias cell's enable inverter and PB switch, the monitor's divider foot switch, enable inverter and bias switch, 71 fF of wire |
+| ota_on | the OTA's enable inverter and its four 2 µm off switches, 68 fF of wire |
+| rel | the driver's release switch (160 µm, 16 fingers) and gate clamp (10 µm), the OTA's release inverter with the two switches behind it and the reference switch, 87 fF of wire |
+
+The bench prints the delay from IN at half VCORE to OUT within 10 % of VIN of its final level, on both edges, and the row takes the worst of the six. The sequencer moves the enables only on edges of its 10 MHz clock, at least one period (100 ns) apart, so the row asks for 10 ns or less, a tenth of that period, to keep their order and spacing. The release shifter is always the slowest, and its falling edge, where the weak latch PMOS lifts SETB, sets the figure.
+
+| Corner | rel, rising | rel, falling | Worst, extracted | Worst, schematic |
+|---|---|---|---|---|
+| tt | 4.29 ns | 6.18 ns | 6.18 ns | 5.37 ns |
+| slow | 5.67 ns | 7.38 ns | 7.38 ns | 6.20 ns |
+| fast | 3.55 ns | 5.54 ns | 5.54 ns | 4.93 ns |
+
+The extracted figures are from `signoff run signoff/ls.toml -j 2` at commit fc9a7cf, the schematic ones from `signoff sim signoff/ls.toml ls_delay --corner tt,slow,fast --schematic` at the same commit.
+
+## Margins
+
+The shifters entered signoff/bindr.toml with their layout key at commit 5f28a87. `signoff sim signoff/crossings.toml load_step --corner ff_wcs -j 2` and `signoff sim signoff/crossings.toml loop --corner ss_bcs,fast -j 2` ran at that commit and again with signoff/bindr.toml as at commit fc9a7cf, where the shifters are still schematic. The two runs agree to every printed digit (the last two rows of the table in "Margins of the top"), because the enables are static in both benches. The shifters cost no undershoot and no phase margin.
+
+The inner margin at ss_bcs reads 44.94° in both runs, under its 45°. That loss comes from the compact OTA's lighter OUT and CC (review finding G10), not from the shifters, and is left to the compensation.
