@@ -372,6 +372,6 @@ The extracted figures are from `signoff run signoff/ls.toml -j 2` at commit fc9a
 
 ## Margins
 
-The shifters entered signoff/bindr.toml with their layout key at commit 5f28a87. `signoff sim signoff/crossings.toml load_step --corner ff_wcs -j 2` and `signoff sim signoff/crossings.toml loop --corner ss_bcs,fast -j 2` ran at that commit and again with signoff/bindr.toml as at commit fc9a7cf, where the shifters are still schematic. The two runs agree to every printed digit (the last two rows of the table in "Margins of the top"), because the enables are static in both benches. The shifters cost no undershoot and no phase margin.
+The shifters entered signoff/bindr.toml with their layout key at commit 5f28a87. `signoff sim signoff/crossings.toml load_step --corner ff_wcs -j 2` and `signoff sim signoff/crossings.toml loop --corner ss_bcs,fast -j 2` ran at that commit and again with signoff/bindr.toml as at commit fc9a7cf, where the shifters are still schematic. The two runs agree to every printed digit (the last two rows of the table in "Margins of the top"), because the enables are static in both benches. The shifters cost no undershoot and no phase margin. In the wake bench the enables do switch, and `signoff sim signoff/bindr.toml wake --corner tt,slow -j 2` at commit 38dd73b gives a wake time of 4.70 µs at tt and 4.80 µs at slow. At slow its figures, 30 mismatch samples included, are those of the same run with the shifters as schematic.
 
 The inner margin at ss_bcs reads 44.94° in both runs, under its 45°. That loss comes from the compact OTA's lighter OUT and CC (review finding G10), not from the shifters, and is left to the compensation.
