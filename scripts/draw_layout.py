@@ -1007,15 +1007,15 @@ def draw_divider(layout):
     return top
 
 
-# compensation: the cmim squares of Cc and C_x (31.6 um, 1.5 pF) and the zero resistor
-COMP_CAP_SIDE = 31.6
+# compensation: the cmim squares of C_x (31.6 um, 1.5 pF) and Cc (30.8 um, 1.42 pF) and the zero resistor
+COMP_CX_SIDE = 31.6
+COMP_CC_SIDE = 30.8
 COMP_ZERO = 23.1
 COMP_GAP = 3.6
 
 
 def draw_comp(layout):
     top = layout.create_cell("bindr_comp")
-    side = COMP_CAP_SIDE
 
     # zero resistor upright at the left, X at its lower head
     heads, _ = resistor_row(top, "rppd", [("xrz", 1, "X", "xz")], 0.0, 0.0, 2.0, COMP_ZERO)
@@ -1027,9 +1027,10 @@ def draw_comp(layout):
     # C_x beside it, Cc beyond; each top plate (TopMetal1) is the first net of its device
     cap_y = 0.0
     x_cx = 3.0
-    x_cc = x_cx + side + COMP_GAP
-    for x in (x_cx, x_cc):
-        place(top, "cmim", {"w": f"{side}u", "l": f"{side}u"}, x, cap_y)
+    x_cc = x_cx + COMP_CX_SIDE + COMP_GAP
+    side = COMP_CC_SIDE
+    for x, square in ((x_cx, COMP_CX_SIDE), (x_cc, COMP_CC_SIDE)):
+        place(top, "cmim", {"w": f"{square}u", "l": f"{square}u"}, x, cap_y)
 
     # xz from the resistor's upper head up to C_x's top plate
     island = (upper[0] - 0.52, upper[1], upper[2] + 0.52, upper[1] + 2.0)
