@@ -355,9 +355,15 @@ the pending list (signoff/pending).
        Metal4 bands over them, the long sinks folded into two-row arrays,
        the soft-start capacitor over the sinks (doc/layout.md). OUT and CC
        fell from 196 and 211 fF to 90 and 132 fF, which cost the inner loop
-       2.0 deg at ss_bcs (44.6 deg, under 45) and 2.2 deg at fast.
+       2.0 deg at ss_bcs (44.6 deg, under 45) and 2.2 deg at fast. At the
+       merge (e1803ad) it read 44.94 deg at ss_bcs and 46.83 deg at fast.
+       Cc of 1.42 pF in place of 1.5 pF gives 47.03 and 48.91 deg, and the
+       undershoot at ff_wcs 143.16 mV against 139.00 mV
+       (doc/notes/compensation-after-drawing.md).
      - ota configuration, make rules and make antenna at 2e1727b; load_step
-       at ff_wcs, loop at ss_bcs and fast, psrr at slow before and after.
+       at ff_wcs, loop at ss_bcs and fast, psrr at slow before and after;
+       comp configuration, loop at ss_bcs, fast, tt and slow, load_step at
+       ff_wcs and psrr at tt and fast at e2fa229.
    * - G11
      - A VIN detector set by a thick-oxide threshold trips at 1.523 V at slow
        and falls at 1.077 V at fast.
@@ -452,7 +458,8 @@ the pending list (signoff/pending).
      - R_z 6 kohm and a 138 uA minimum-current sink, after the trials in
        doc/notes/crossing-compensation.md; iq at tt rises to 211.5 uA.
        At ba74570 the crossings give 46.6 deg at ss_bcs and 146.8 mV at
-       ff_wcs.
+       ff_wcs. With the compact OTA and Cc of 1.42 pF (G10) they give
+       47.03 deg and 143.16 mV at e2fa229.
      - make crossings with load_step; loop at every corner.
    * - L1
      - The driver's extraction holds a floating net of about 6 fF, and the

@@ -83,9 +83,9 @@ Each drawn block also has a configuration of kind analog with DRC, LVS and one r
 | signoff/ota.toml | ota_gain, open-loop gain on its own load | 30 dB or more | 41.0 dB (fast) | pass | 17603 um2 (compact drawing, commit 2e1727b) |
 | signoff/bias.toml | bias_core_current, IB_OTA into a diode of the OTA's bias device, -40 and 85 C | 2.6 to 5.6 uA | 2.74 uA (slow, -40 C), 5.34 uA (fast, 85 C) | pass | 4763 um2 |
 | signoff/divider.toml | divider_error, ratio error at VOUT, 3 sigma of 30 samples | within +-3.6 mV | -2.17 mV (tt) | pass | 2345 um2 |
-| signoff/comp.toml | comp_zero, zero of R_z and C_x | 13 to 23 MHz | 21.40 MHz (fast) | pass | 2660 um2 |
+| signoff/comp.toml | comp_zero, zero of R_z and C_x | 13 to 23 MHz | 21.40 MHz (fast) | pass | 2631 um2 (Cc of 1.42 pF, commit e2fa229) |
 
-The bias, divider and compensation rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches. The three take 9,768 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md).
+The bias and divider rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches, and the compensation's from the same command at commit e2fa229. The three take 9,739 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md).
 
 The layout-rule rows that these configurations once held (LU.b and the wide-metal spacing) were figures of a command that reads no netlist, which signoff refuses by design (review finding G7), so they left. `make rules` measures those rules on the drawn GDS, and `make antenna` runs the kit's antenna deck on each block; both fail on any violation and run in CI, and both count none.
 
@@ -145,7 +145,7 @@ Figures of `make crossings JOBS=8` at commit ba74570, whose circuits are those o
 | vin_ramp_pg | 0 us | 0 us | 0 us | 0 us | 0 us | met |
 | vin_ramp_overshoot | 60 mV or less | 0.19 mV | 2.53 mV | 0.23 mV | 2.45 mV | met |
 
-The undershoot at ff_wcs (146.8 mV against 150) and the inner margin at ss_bcs (46.6 deg against 45) are the closest to their limits; before R_z of 6 kohm and the 138 uA sink they missed with 157.8 mV and 44.2 deg (doc/notes/crossing-compensation.md). The first crossings run on the extracted blocks (commit ea3449a) missed wake_overshoot at ss_bcs with 63.7 mV: the soft start is an RC of the kit's passives, fastest with bcs passives, while ss devices slew x slowest. The soft-start capacitor grew from 3 to 3.9 pF (doc/notes/soft-start-crossing.md), which brought it to 49.0 mV at 327ac8c; with the OTA's bias settled before RELEASE (commit 5c6b310, doc/notes/wake-light-load.md) it is 0 mV. In that run the psrr operating point at ss_bcs also failed, and at 327ac8c it converged through ngspice's transient fallback (doc/notes/operating-point-fallback.md).
+The undershoot at ff_wcs (146.8 mV against 150) and the inner margin at ss_bcs (46.6 deg against 45) are the closest to their limits; before R_z of 6 kohm and the 138 uA sink they missed with 157.8 mV and 44.2 deg (doc/notes/crossing-compensation.md). With the compact OTA drawn (commit e1803ad) the inner margin at ss_bcs fell to 44.94 deg, and Cc of 1.42 pF in place of 1.5 pF brings it to 47.03 deg, with 143.16 mV of undershoot at ff_wcs, in `signoff sim signoff/crossings.toml` of loop and load_step at commit e2fa229 (doc/notes/compensation-after-drawing.md). The first crossings run on the extracted blocks (commit ea3449a) missed wake_overshoot at ss_bcs with 63.7 mV: the soft start is an RC of the kit's passives, fastest with bcs passives, while ss devices slew x slowest. The soft-start capacitor grew from 3 to 3.9 pF (doc/notes/soft-start-crossing.md), which brought it to 49.0 mV at 327ac8c; with the OTA's bias settled before RELEASE (commit 5c6b310, doc/notes/wake-light-load.md) it is 0 mV. In that run the psrr operating point at ss_bcs also failed, and at 327ac8c it converged through ngspice's transient fallback (doc/notes/operating-point-fallback.md).
 
 ## Operation
 
@@ -185,7 +185,7 @@ The supply monitor (bindr_monitor, doc/notes/supply-monitor.md) drives the seque
 | bindr_driver | 480 um hv NMOS common source over 195 ohm into the N = 8 mirror diode (30 pass fingers), sense PMOS (one finger), gate clamp |
 | bindr_pass | 12 rfpmosHV instances of 20 fingers of 10 um by 0.45 um (2.4 mm) |
 | bindr_divider | 12 rppd units of 9.8 kohm (1.5 um wide) and two dummies, 7 over 5 |
-| bindr_comp | compensation: Cc (1.5 pF, CC to VOUT), C_x (1.5 pF) and R_z (6 kohm) from X |
+| bindr_comp | compensation: Cc (1.42 pF, CC to VOUT), C_x (1.5 pF) and R_z (6 kohm) from X |
 | bindr_ls | level shifter, its outputs forced low by RST |
 | bindr_monitor | supply monitor of both rails: the VCORE power-on reset (thick-oxide detector with hysteresis, starved delay, inverters into POR_N), RST for the shifters, and the VIN comparator (29 rhigh units with hysteresis by a shorted unit, a symmetrical hv OTA on 1 uA, a thick-oxide gate into VCORE for VIN_OK) |
 | bindr | the top: the blocks, three level shifters and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |

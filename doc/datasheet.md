@@ -4,7 +4,7 @@ Reference manual of the hard macro. Every figure names the run that made it and 
 
 ## Function
 
-BINDR turns VIN (1.5 to 1.8 V) into a 1.200 V rail for the LNA and VCO of a radio transceiver, for loads from 0 to 5 mA, with 100 pF of on-chip cap_cmim (13 units of 7.7 pF) as its only output capacitor. The error amplifier compares VREF (0.5 V, from a source of about 10 kohm) with 5/12 of VOUT from an rppd divider. It drives a PMOS-diode-loaded NMOS common-source driver, whose diode and the 2.4 mm hv PMOS pass device form a current mirror of ratio 8. A sense PMOS returns 1/240 of the pass current to the OTA as a load-adaptive bias. Cc (1.5 pF) from VOUT into the OTA's cascoded CC node sets the loop's dominant pole, C_x (1.5 pF behind 6 kohm) puts a zero into the inner loop through Cc, and a 138 uA sink keeps the pass device's minimum current. A supply monitor judges both rails: a power-on reset on VCORE and a comparator that reads VIN against VREF by ratio. A wake-up sequencer on the 1.2 V core rail (VCORE) enables the bias, waits for VIN, enables the OTA, releases the pass-gate and x clamps, and asserts PG after a fixed count of a 10 MHz clock. With EN low the regulator draws under 2 uA from VIN and VOUT decays through the divider and the load.
+BINDR turns VIN (1.5 to 1.8 V) into a 1.200 V rail for the LNA and VCO of a radio transceiver, for loads from 0 to 5 mA, with 100 pF of on-chip cap_cmim (13 units of 7.7 pF) as its only output capacitor. The error amplifier compares VREF (0.5 V, from a source of about 10 kohm) with 5/12 of VOUT from an rppd divider. It drives a PMOS-diode-loaded NMOS common-source driver, whose diode and the 2.4 mm hv PMOS pass device form a current mirror of ratio 8. A sense PMOS returns 1/240 of the pass current to the OTA as a load-adaptive bias. Cc (1.42 pF) from VOUT into the OTA's cascoded CC node sets the loop's dominant pole, C_x (1.5 pF behind 6 kohm) puts a zero into the inner loop through Cc, and a 138 uA sink keeps the pass device's minimum current. A supply monitor judges both rails: a power-on reset on VCORE and a comparator that reads VIN against VREF by ratio. A wake-up sequencer on the 1.2 V core rail (VCORE) enables the bias, waits for VIN, enables the OTA, releases the pass-gate and x clamps, and asserts PG after a fixed count of a 10 MHz clock. With EN low the regulator draws under 2 uA from VIN and VOUT decays through the divider and the load.
 
 Every device on VIN is sg13_hv. The range of use is VIN 1.5 to 1.8 V, VCORE 1.08 to 1.32 V and -40 to 85 C.
 

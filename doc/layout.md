@@ -260,7 +260,7 @@ The extraction holds 0.92 fF from FB to VSS and 0.34 fF from FB to the units' bo
 
 # Compensation layout
 
-The compensation cell bindr_comp holds Cc and C_x, each a 31.6 µm square of cap_cmim (1.5 pF), and the 6 kΩ zero resistor R_z (rppd, 1 by 23.1 µm), with the sizes of cells/bindr_comp.sp. It measures 73.43 by 36.23 µm (2660 µm², commit a26c2ff).
+The compensation cell bindr_comp holds C_x, a 31.6 µm square of cap_cmim (1.5 pF), Cc, a 30.8 µm square (1.42 pF), and the 6 kΩ zero resistor R_z (rppd, 1 by 23.1 µm), with the sizes of cells/bindr_comp.sp. It measures 72.63 by 36.23 µm (2631 µm², commit e2fa229). Cc was a 31.6 µm square (1.5 pF) until the compact OTA entered the top, and the section on the top's margins below gives the reason for the change.
 
 ![bindr_comp, R_z at the left, C_x and Cc to the right, VSS strap at the bottom](bindr_comp.png)
 
@@ -273,14 +273,14 @@ Each capacitor's top plate (TopMetal1) carries the node that must stay light: CC
 | X | Metal2 | pad at the lower head of R_z |
 | VSS | Metal2 | strap over the substrate tie |
 
-Extracted wiring capacitance (`make extracted` at commit a26c2ff, Magic, capacitance only), besides Cc and C_x themselves:
+Extracted wiring capacitance (`make extracted` at commit e2fa229, Magic, capacitance only), besides Cc and C_x themselves:
 
 | Net | Total | Largest parts |
 |---|---|---|
 | X | 0.42 fF | VSS 0.35 fF |
-| CC | 7.45 fF | VSS 3.68 fF, VOUT 2.51 fF, xz 1.26 fF |
-| xz | 9.62 fF | VSS 8.07 fF, CC 1.26 fF |
-| VOUT | 14.36 fF | VSS 11.78 fF |
+| CC | 6.81 fF | VSS 3.54 fF, VOUT 2.12 fF, xz 1.15 fF |
+| xz | 9.56 fF | VSS 8.12 fF, CC 1.15 fF |
+| VOUT | 13.51 fF | VSS 11.31 fF |
 
 # Bias, divider and compensation verification
 
@@ -300,9 +300,11 @@ The comp_values bench (benches/comp_values.sp) drives VOUT and then X with a sma
 
 | Corner | Cc | C_x, with X's wiring | zero |
 |---|---|---|---|
-| tt | 1.505 pF | 1.516 pF | 17.56 MHz |
-| slow | 1.655 pF | 1.666 pF | 14.67 MHz |
-| fast | 1.356 pF | 1.367 pF | 21.40 MHz |
+| tt | 1.430 pF | 1.516 pF | 17.56 MHz |
+| slow | 1.572 pF | 1.666 pF | 14.67 MHz |
+| fast | 1.288 pF | 1.367 pF | 21.40 MHz |
+
+These figures are from `signoff run signoff/comp.toml -j 1` at commit e2fa229, which ends SIGNOFF PASS with DRC and LVS. C_x and the zero are those of the first drawing, whose Cc read 1.505, 1.655 and 1.356 pF.
 
 tests/faults/divider_tap_moved.patch draws the tap one unit early, 6 units over 6, while the schematic keeps 7 over 5. signoff/divider.toml lists it as a fault that must fail lvs:bindr_divider after `make layout`, and LVS reports 341.4 µm of rppd above FB against the schematic's 398.3 µm.
 
@@ -318,5 +320,9 @@ Each block entered signoff/bindr.toml in turn, with its layout, extraction and p
 | divider units 1.5 µm wide, schematic (2f960cc) | 149.93 mV | 58.57° | 47.25° | 55.27° | 49.08° |
 | divider extracted (8dff7d9) | 150.11 mV | 58.46° | 47.34° | 55.15° | 49.19° |
 | VSS shields between the sink rows (a26c2ff) | 148.49 mV | 59.29° | 46.99° | 56.00° | 48.87° |
+| compact OTA extracted (e1803ad) | 139.00 mV | 61.36° | 44.94° | 58.15° | 46.83° |
+| Cc 1.42 pF in place of 1.5 pF (e2fa229) | 143.16 mV | 59.22° | 47.03° | 55.97° | 48.91° |
 
-No block cost more than 2 mV or 2 degrees alone. The bias cost most, 1.69 mV and 1.1 degrees of the outer margin, through the coupling from IB_SINK (VOUT) into NB. The steps together took the undershoot at ff_wcs past its 150 mV limit, and the shields between the sink rows brought it back to 148.49 mV (doc/notes/sink-coupling-undershoot.md). At commit a26c2ff the quiescent current at tt is 211.5 µA as before, the undershoot at tt 119.96 mV (118.24 mV as schematic), the bias start-up at tt 0.233 µs, and the model's undershoot error at tt 4.11 mV, each from `signoff sim signoff/bindr.toml` of its bench.
+Of the bias, divider and compensation, no block cost more than 2 mV or 2 degrees alone. The bias cost most, 1.69 mV and 1.1 degrees of the outer margin, through the coupling from IB_SINK (VOUT) into NB. The steps together took the undershoot at ff_wcs past its 150 mV limit, and the shields between the sink rows brought it back to 148.49 mV (doc/notes/sink-coupling-undershoot.md). At commit a26c2ff the quiescent current at tt is 211.5 µA as before, the undershoot at tt 119.96 mV (118.24 mV as schematic), the bias start-up at tt 0.233 µs, and the model's undershoot error at tt 4.11 mV, each from `signoff sim signoff/bindr.toml` of its bench.
+
+The compact OTA, with 90 fF on OUT and 132 fF on CC in place of 196 and 211 fF, took 9.5 mV off the undershoot at ff_wcs. It cost the inner loop 2.05° at ss_bcs and 2.04° at fast, over the 2° at which a block's wiring is reported, and left 44.94° at ss_bcs and 2 mA, under the 45° limit, with the Cc loop crossing at 23.3 MHz. The trials in the note point to the lighter x: scaling Cc and C_x up together, which shrinks the share of x's own capacitance in the same way, lost 1.0°. Cc of 1.42 pF gives the inner loop 47.03° at ss_bcs for 4.2 mV of the undershoot, and C_x and R_z stay as they were (doc/notes/compensation-after-drawing.md, with the sensitivity of each size). The runs at e1803ad and e2fa229 were `signoff sim signoff/crossings.toml loop --corner ss_bcs,fast,tt,slow -j 2` and `signoff sim signoff/crossings.toml load_step --corner ff_wcs -j 2`. At tt and slow the inner margin went from 47.75° and 48.74° to 49.93° and 50.95°, and the phase margin from 60.99° and 64.08° to 58.83° and 61.95°.

@@ -65,3 +65,16 @@ Each size was changed alone on a copy of the loop and load-step decks that signo
 C_x buys its margin by lowering the zero rather than the crossing, and costs 3.6 mV of undershoot a degree, while it also moves the comp_zero row toward its 13 MHz floor. Cc lowers the crossing and raises the current buffer's pole together, and costs 2.0 mV a degree with the zero unmoved. R_z is past its best: a longer resistor raises the gain above the zero faster than it adds phase, and the row would reach 13 MHz at slow near 6.8 kΩ anyway. Scaling Cc and C_x together loses margin, because C_px stays.
 
 Cc is therefore the size to move. A smaller Cc also speeds the outer loop, which costs outer phase margin at fast (58.15 degrees now) and leaves psrr at 1 MHz with slightly more loop gain.
+
+## Attempt 1: Cc 1.42 pF
+
+Cc became a 30.8 µm square of cap_cmim (1.42 pF at tt, 5 % under the 1.5 pF before), in cells/bindr_comp.sp and in draw_comp alike, with C_x and R_z unchanged. The size lies between the two Cc trials above, so that the inner margin at ss_bcs and the undershoot at ff_wcs keep about the same share of their limits. Runs at commit e2fa229: `signoff sim signoff/crossings.toml loop --corner ss_bcs,fast,tt,slow -j 2` and `signoff sim signoff/crossings.toml load_step --corner ff_wcs -j 2`.
+
+| Corner | Inner margin, before | Inner margin, after | Phase margin, before | Phase margin, after |
+|---|---|---|---|---|
+| ss_bcs | 44.94 deg | 47.03 deg | 61.36 deg | 59.22 deg |
+| fast | 46.83 deg | 48.91 deg | 58.15 deg | 55.97 deg |
+| tt | 47.75 deg | 49.93 deg | 60.99 deg | 58.83 deg |
+| slow | 48.74 deg | 50.95 deg | 64.08 deg | 61.95 deg |
+
+The undershoot at ff_wcs rose from 139.00 to 143.16 mV, against the 150 mV limit. The inner margin is still lowest at ss_bcs and 2 mA, now 2.0 degrees above its limit, and the outer phase margin lost about 2.2 degrees at every corner, as the faster outer loop predicts. `signoff run signoff/comp.toml -j 1` at the same commit ends SIGNOFF PASS: Cc reads 1.430, 1.572 and 1.288 pF at tt, slow and fast, and the zero is unchanged at 17.56, 14.67 and 21.40 MHz. The first attempt met every row, so no second one was made.
