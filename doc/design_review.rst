@@ -362,8 +362,8 @@ the pending list (signoff/pending).
        (doc/notes/compensation-after-drawing.md).
      - ota configuration, make rules and make antenna at 2e1727b; load_step
        at ff_wcs, loop at ss_bcs and fast, psrr at slow before and after;
-       comp configuration, loop at ss_bcs, fast, tt and slow, load_step at
-       ff_wcs and psrr at tt and fast at e2fa229.
+       comp configuration, loop at ss_bcs, fast, tt and slow and load_step
+       at ff_wcs at e2fa229, psrr at tt and fast at 6114860.
    * - G11
      - A VIN detector set by a thick-oxide threshold trips at 1.523 V at slow
        and falls at 1.077 V at fast.

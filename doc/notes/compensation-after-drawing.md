@@ -77,4 +77,6 @@ Cc became a 30.8 µm square of cap_cmim (1.42 pF at tt, 5 % under the 1.5 pF bef
 | tt | 47.75 deg | 49.93 deg | 60.99 deg | 58.83 deg |
 | slow | 48.74 deg | 50.95 deg | 64.08 deg | 61.95 deg |
 
-The undershoot at ff_wcs rose from 139.00 to 143.16 mV, against the 150 mV limit. The inner margin is still lowest at ss_bcs and 2 mA, now 2.0 degrees above its limit, and the outer phase margin lost about 2.2 degrees at every corner, as the faster outer loop predicts. `signoff run signoff/comp.toml -j 1` at the same commit ends SIGNOFF PASS: Cc reads 1.430, 1.572 and 1.288 pF at tt, slow and fast, and the zero is unchanged at 17.56, 14.67 and 21.40 MHz. The first attempt met every row, so no second one was made.
+The undershoot at ff_wcs rose from 139.00 to 143.16 mV, against the 150 mV limit. The inner margin is still lowest at ss_bcs and 2 mA, now 2.0 degrees above its limit, and the outer phase margin lost about 2.2 degrees at every corner, as the faster outer loop predicts. `signoff run signoff/comp.toml -j 1` at the same commit ends SIGNOFF PASS: Cc reads 1.430, 1.572 and 1.288 pF at tt, slow and fast, and the zero is unchanged at 17.56, 14.67 and 21.40 MHz. Supply rejection at 5 mA barely moves: `signoff sim signoff/bindr.toml psrr --corner tt,fast -j 2` gives 47.10 and 25.79 dB at tt and 48.00 and 26.86 dB at fast (10 kHz and 1 MHz) at 6114860, which adds only the remade fault patch to e2fa229, against 47.10 and 25.73 dB and 48.00 and 26.80 dB at e1803ad. The planted fault cc_to_x was made again for the new line of the schematic, and with it applied to a copy at e2fa229 the compensation cell still passes DRC and LVS, and the function bench at tt reads 45.1 % (`signoff sim signoff/bindr.toml function --corner tt`).
+
+The first attempt met every row, so no second one was made.
