@@ -79,4 +79,16 @@ Cc became a 30.8 µm square of cap_cmim (1.42 pF at tt, 5 % under the 1.5 pF bef
 
 The undershoot at ff_wcs rose from 139.00 to 143.16 mV, against the 150 mV limit. The inner margin is still lowest at ss_bcs and 2 mA, now 2.0 degrees above its limit, and the outer phase margin lost about 2.2 degrees at every corner, as the faster outer loop predicts. `signoff run signoff/comp.toml -j 1` at the same commit ends SIGNOFF PASS: Cc reads 1.430, 1.572 and 1.288 pF at tt, slow and fast, and the zero is unchanged at 17.56, 14.67 and 21.40 MHz. Supply rejection at 5 mA barely moves: `signoff sim signoff/bindr.toml psrr --corner tt,fast -j 2` gives 47.10 and 25.79 dB at tt and 48.00 and 26.86 dB at fast (10 kHz and 1 MHz) at 6114860, which adds only the remade fault patch to e2fa229, against 47.10 and 25.73 dB and 48.00 and 26.80 dB at e1803ad. The planted fault cc_to_x was made again for the new line of the schematic, and with it applied to a copy at e2fa229 the compensation cell still passes DRC and LVS, and the function bench at tt reads 45.1 % (`signoff sim signoff/bindr.toml function --corner tt`).
 
+The other corners and crossings were run at ba9bb22, whose circuit and drawing are those of e2fa229 (`signoff sim signoff/crossings.toml load_step --corner tt,slow,fast,ss_bcs,ff_hot_1v5,ss_cold_1v8 -j 2` and `signoff sim signoff/crossings.toml loop --corner ff_wcs,ff_hot_1v5,ss_cold_1v8 -j 2`), and every row is met:
+
+| Corner | Undershoot | Inner margin | Phase margin |
+|---|---|---|---|
+| tt | 115.25 mV | | |
+| slow | 119.28 mV | | |
+| fast | 110.40 mV | | |
+| ss_bcs | 90.03 mV | | |
+| ff_wcs | | 52.36 deg | 58.50 deg |
+| ff_hot_1v5 | 116.50 mV | 52.00 deg | 57.03 deg |
+| ss_cold_1v8 | 108.83 mV | 49.13 deg | 60.48 deg |
+
 The first attempt met every row, so no second one was made.
