@@ -296,7 +296,7 @@ The bias_current bench (benches/bias_current.sp) enables the cell through 1 kΩ 
 
 The divider_ratio bench (benches/divider_ratio.sp) holds VOUT at 1.2 V, loads FB with the gate of a device of the OTA's input pair, and prints the VOUT at which the loop would hold FB at 0.5 V, less 1.200 V. The row asks for 3 sigma of 30 samples within ±3.6 mV, the divider's share of the VOUT error budget. It reads −2.17 and +1.85 mV at tt (mean less and plus 3 sigma). With mismatch the kit's resistor models are the typical ones at every corner, so the row runs at tt, and samples at slow and fast give the same figures. The first drawing, with units 1 µm wide, missed this row (doc/notes/divider-matching.md).
 
-The comp_values bench (benches/comp_values.sp) drives VOUT and then X with a small signal, holds CC at an AC ground that reads the current through Cc, and prints Cc and C_x at 100 kHz and the zero of R_z and C_x, where the phase at X crosses −45 degrees. The row holds the zero within 13 to 23 MHz. The kit's corners of the two passives alone put it at 14.6 to 21.7 MHz, and the Cc loop, which crosses near 18 to 20 MHz at ss_bcs, takes its phase from it (doc/notes/crossing-compensation.md).
+The comp_values bench (benches/comp_values.sp) drives VOUT and then X with a small signal, holds CC at an AC ground that reads the current through Cc, and prints Cc and C_x at 100 kHz and the zero of R_z and C_x, where the phase at X crosses −45 degrees. The row holds the zero within 13 to 23 MHz. The kit's corners of the two passives alone put it at 14.6 to 21.7 MHz, and the Cc loop, which crosses at 17.8 to 25.6 MHz at ss_bcs between 1 and 3 mA (commit e2fa229), takes its phase from it (doc/notes/crossing-compensation.md).
 
 | Corner | Cc | C_x, with X's wiring | zero |
 |---|---|---|---|
