@@ -22,6 +22,11 @@ import numpy as np
 MIN_POINTS = 8
 LM_STEPS = 200
 
+# the supply path's pole is held at most this many times the band's top, where it moves
+# the fit by under 0.6 degrees; a path with no pole in the band otherwise walks it to
+# infinity, which the model card cannot take
+PS_POLE_CEILING = 100
+
 
 class FitError(ValueError):
     pass
@@ -255,6 +260,7 @@ def fit_supply(frequency, rejection, impedance, max_error):
             best = (x, cost)
     x, _ = levenberg_marquardt(residual, best[0])
     g_ps, p_ps, c_ps = np.exp(x)
+    p_ps = min(p_ps, PS_POLE_CEILING * frequency[-1])
     error = worst_error(z * supply_admittance(frequency, g_ps, p_ps, c_ps), rejection)
     if error > max_error:
         raise FitError(f"supply rejection: worst error {100 * error:.3g}% over {frequency[0]:.3g} to "

@@ -67,6 +67,16 @@ def test_known_supply_path_is_recovered():
         assert getattr(fit, name) == pytest.approx(value, rel=1e-3), name
 
 
+def test_supply_path_without_a_pole_keeps_a_finite_one():
+    z_fit = model_fit.ImpedanceFit(**KNOWN, error=0.0)
+    s = 2j * math.pi * FREQUENCY
+    path = KNOWN_SUPPLY["g_ps"] + s * KNOWN_SUPPLY["c_ps"]
+    fit = model_fit.fit_supply(FREQUENCY, model_fit.output_impedance(FREQUENCY, **KNOWN) * path, z_fit, max_error=0.01)
+    assert fit.p_ps == pytest.approx(model_fit.PS_POLE_CEILING * FREQUENCY[-1])
+    assert fit.g_ps == pytest.approx(KNOWN_SUPPLY["g_ps"], rel=1e-3)
+    assert fit.error < 0.01
+
+
 def test_inverted_supply_rejection_fails():
     # VOUT falling as VIN rises at low frequency is a sign the model does not take
     z_fit = model_fit.ImpedanceFit(**KNOWN, error=0.0)
