@@ -91,4 +91,6 @@ The other corners and crossings were run at ba9bb22, whose circuit and drawing a
 | ff_hot_1v5 | 116.50 mV | 52.00 deg | 57.03 deg |
 | ss_cold_1v8 | 108.83 mV | 49.13 deg | 60.48 deg |
 
+The model bench then stopped at fast, where the fit of the supply path no longer found a pole in its band (doc/notes/model-supply-pole.md). That was mended in the fit, not in the circuit.
+
 The first attempt met every row, so no second one was made.
