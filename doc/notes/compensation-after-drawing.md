@@ -91,6 +91,8 @@ The other corners and crossings were run at ba9bb22, whose circuit and drawing a
 | ff_hot_1v5 | 116.50 mV | 52.00 deg | 57.03 deg |
 | ss_cold_1v8 | 108.83 mV | 49.13 deg | 60.48 deg |
 
+At 757d10b, whose circuit is that of e2fa229, `signoff sim signoff/crossings.toml wake --corner ss_bcs,fast --samples 0 -j 2` gives a wake time of 4.80 µs at ss_bcs and 4.60 µs at fast, with every overshoot under 2 mV. The wake time at ss_bcs is 4.80 µs at e1803ad as well, so it is not moved by Cc. `signoff sim signoff/bindr.toml function --corner tt` gives 0.45 %.
+
 The model bench then stopped at fast, where the fit of the supply path no longer found a pole in its band (doc/notes/model-supply-pole.md). That was mended in the fit, not in the circuit.
 
 The first attempt met every row, so no second one was made.
