@@ -5,9 +5,10 @@ bindr dc, vout over the load range, then vin down to 1.2 v at 5 ma
 * supplies ramp up from zero, because an operating point with the supplies
 * up failed to converge in about one mismatch sample in six
 * and from 28 us vin falls to 1.5 v, then at 30 mv/us to 1.2 v at 5 ma, for the vin
-* comparator's falling trip against the vin at which vout leaves 2 %
-vin vin 0 pwl(0 0 2u {vdd} 28u {vdd} 29u 1.5 39u 1.2)
-.csparam run_end=40u
+* comparator's falling trip against the vin at which vout leaves 2 %. it then returns
+* at the same rate from 1.35 v, under every rising trip, to 1.53 v for the rising trip
+vin vin 0 pwl(0 0 2u {vdd} 28u {vdd} 29u 1.5 39u 1.2 40u 1.35 46u 1.53)
+.csparam run_end=46u
 vcore vcore 0 pwl(0 0 2u {vcore})
 xref vref 0 bindr_tb_reference
 
@@ -89,6 +90,18 @@ else
     echo "vin_hold = $&vin_hold"
     echo "trip_fall = $&trip_fall"
     echo "vin_fall_margin = $&vin_fall_margin"
+  end
+
+  * rising vin: the comparator's rising trip
+  let returns = -1
+  meas tran returns when v(vin_ok)=$&half rise=1 td=40u
+  if returns lt 0
+    echo "dc: vin_ok never rose on the return of vin, no rising trip"
+  else
+    let vin_returns = -1
+    meas tran vin_returns find v(vin) at=$&returns
+    let trip_rise = vin_returns
+    echo "trip_rise = $&trip_rise"
   end
 end
 .endc

@@ -30,41 +30,49 @@ xrsbn rstb rsts VSS VSS sg13_hv_nmos w=1u l=0.45u
 xrsop RST rstb VIN VIN sg13_hv_pmos w=2u l=0.45u
 xrson RST rstb VSS VSS sg13_hv_nmos w=1u l=0.45u
 
-* vin divider, 29 rhigh units with the tap 10 above vss
-* present shorts the top unit, so the trips are 0.5 v x 29/10 rising and 0.5 v x 28/10 falling
-xrtop VIN top VSS rhigh w=1e-6 l=40e-6  ; 1 um wide units, 0.2 % on the ratio at one sigma
-xru1 top u1 VSS rhigh w=1e-6 l=40e-6
-xru2 u1 u2 VSS rhigh w=1e-6 l=40e-6
-xru3 u2 u3 VSS rhigh w=1e-6 l=40e-6
-xru4 u3 u4 VSS rhigh w=1e-6 l=40e-6
-xru5 u4 u5 VSS rhigh w=1e-6 l=40e-6
-xru6 u5 u6 VSS rhigh w=1e-6 l=40e-6
-xru7 u6 u7 VSS rhigh w=1e-6 l=40e-6
-xru8 u7 u8 VSS rhigh w=1e-6 l=40e-6
-xru9 u8 u9 VSS rhigh w=1e-6 l=40e-6
-xru10 u9 u10 VSS rhigh w=1e-6 l=40e-6
-xru11 u10 u11 VSS rhigh w=1e-6 l=40e-6
-xru12 u11 u12 VSS rhigh w=1e-6 l=40e-6
-xru13 u12 u13 VSS rhigh w=1e-6 l=40e-6
-xru14 u13 u14 VSS rhigh w=1e-6 l=40e-6
-xru15 u14 u15 VSS rhigh w=1e-6 l=40e-6
-xru16 u15 u16 VSS rhigh w=1e-6 l=40e-6
-xru17 u16 u17 VSS rhigh w=1e-6 l=40e-6
-xru18 u17 tap VSS rhigh w=1e-6 l=40e-6
-xrl1 tap l1 VSS rhigh w=1e-6 l=40e-6
-xrl2 l1 l2 VSS rhigh w=1e-6 l=40e-6
-xrl3 l2 l3 VSS rhigh w=1e-6 l=40e-6
-xrl4 l3 l4 VSS rhigh w=1e-6 l=40e-6
-xrl5 l4 l5 VSS rhigh w=1e-6 l=40e-6
-xrl6 l5 l6 VSS rhigh w=1e-6 l=40e-6
-xrl7 l6 l7 VSS rhigh w=1e-6 l=40e-6
-xrl8 l7 l8 VSS rhigh w=1e-6 l=40e-6
-xrl9 l8 l9 VSS rhigh w=1e-6 l=40e-6
-xrl10 l9 foot VSS rhigh w=1e-6 l=40e-6
-xrd1 VSS VSS VSS rhigh w=1e-6 l=40e-6
-xrd2 VSS VSS VSS rhigh w=1e-6 l=40e-6
+* vin divider, 37 rhigh units with the tap 13 above vss
+* present shorts the top unit, so the trips are 0.5 v x 37/13 rising and 0.5 v x 36/13 falling
+xrtop VIN top VSS rhigh w=1e-6 l=31.5e-6  ; 1 um wide units, 0.2 % on the ratio at one sigma; 31.5 um keeps the tap's impedance, and so the comparator's delay, of 29 units of 40 um
+xru1 top u1 VSS rhigh w=1e-6 l=31.5e-6
+xru2 u1 u2 VSS rhigh w=1e-6 l=31.5e-6
+xru3 u2 u3 VSS rhigh w=1e-6 l=31.5e-6
+xru4 u3 u4 VSS rhigh w=1e-6 l=31.5e-6
+xru5 u4 u5 VSS rhigh w=1e-6 l=31.5e-6
+xru6 u5 u6 VSS rhigh w=1e-6 l=31.5e-6
+xru7 u6 u7 VSS rhigh w=1e-6 l=31.5e-6
+xru8 u7 u8 VSS rhigh w=1e-6 l=31.5e-6
+xru9 u8 u9 VSS rhigh w=1e-6 l=31.5e-6
+xru10 u9 u10 VSS rhigh w=1e-6 l=31.5e-6
+xru11 u10 u11 VSS rhigh w=1e-6 l=31.5e-6
+xru12 u11 u12 VSS rhigh w=1e-6 l=31.5e-6
+xru13 u12 u13 VSS rhigh w=1e-6 l=31.5e-6
+xru14 u13 u14 VSS rhigh w=1e-6 l=31.5e-6
+xru15 u14 u15 VSS rhigh w=1e-6 l=31.5e-6
+xru16 u15 u16 VSS rhigh w=1e-6 l=31.5e-6
+xru17 u16 u17 VSS rhigh w=1e-6 l=31.5e-6
+xru18 u17 u18 VSS rhigh w=1e-6 l=31.5e-6
+xru19 u18 u19 VSS rhigh w=1e-6 l=31.5e-6
+xru20 u19 u20 VSS rhigh w=1e-6 l=31.5e-6
+xru21 u20 u21 VSS rhigh w=1e-6 l=31.5e-6
+xru22 u21 u22 VSS rhigh w=1e-6 l=31.5e-6
+xru23 u22 tap VSS rhigh w=1e-6 l=31.5e-6
+xrl1 tap l1 VSS rhigh w=1e-6 l=31.5e-6
+xrl2 l1 l2 VSS rhigh w=1e-6 l=31.5e-6
+xrl3 l2 l3 VSS rhigh w=1e-6 l=31.5e-6
+xrl4 l3 l4 VSS rhigh w=1e-6 l=31.5e-6
+xrl5 l4 l5 VSS rhigh w=1e-6 l=31.5e-6
+xrl6 l5 l6 VSS rhigh w=1e-6 l=31.5e-6
+xrl7 l6 l7 VSS rhigh w=1e-6 l=31.5e-6
+xrl8 l7 l8 VSS rhigh w=1e-6 l=31.5e-6
+xrl9 l8 l9 VSS rhigh w=1e-6 l=31.5e-6
+xrl10 l9 l10 VSS rhigh w=1e-6 l=31.5e-6
+xrl11 l10 l11 VSS rhigh w=1e-6 l=31.5e-6
+xrl12 l11 l12 VSS rhigh w=1e-6 l=31.5e-6
+xrl13 l12 foot VSS rhigh w=1e-6 l=31.5e-6
+xrd1 VSS VSS VSS rhigh w=1e-6 l=31.5e-6
+xrd2 VSS VSS VSS rhigh w=1e-6 l=31.5e-6
 xmfoot foot EN VSS VSS sg13_hv_nmos w=4u l=0.45u  ; opens the divider in power-down, 0.3 % of the lower leg when on
-xmhyst top okb VIN VIN sg13_hv_pmos w=4u l=0.4u  ; shorts the top unit while vin is present, 5 % of a unit when on
+xmhyst top okb VIN VIN sg13_hv_pmos w=4u l=0.4u  ; shorts the top unit while vin is present, about 6 % of a unit when on
 
 * comparator, pair on the tap and the reference in its own well
 * gain is pulled up by a copy of the reference side's current and down by a copy of

@@ -45,7 +45,7 @@ module bindr_model(VIN, VSS, VOUT, VREF, VCORE, EN_BIAS, EN_OTA, RELEASE, POR_N,
     parameter real t_ss = 300e-9 from (0:inf);        // soft-start time constant of REF's filter
     parameter real en_width = 0.03 from (0:inf);      // tanh width of every logic threshold, V
     parameter real v_por = 0.85 from (0:inf);         // power-on reset's rising trip on VCORE, V
-    parameter real v_vin_ok = 1.425 from (0:inf);     // VIN comparator, between its trips of 1.45 and 1.40 V
+    parameter real v_vin_ok = 1.404 from (0:inf);     // VIN comparator, between its trips of 1.423 and 1.385 V
 
     // output node
     parameter real c_out = 98.1e-12 from (0:inf);     // output capacitance at the corner

@@ -37,9 +37,9 @@ VIN_OK_CLEAR = 2e-9
 VOUT_TARGET = 1.2
 VOUT_WINDOW = 0.02
 
-# the VIN comparator's trips; the stimulus passes each by 50 mV or more
-VIN_FALLING = 1.40
-VIN_RISING = 1.45
+# the VIN comparator's trips; the stimulus passes each by 35 mV or more
+VIN_FALLING = 1.385
+VIN_RISING = 1.423
 
 # the stimulus in benches/sequencer.sp: five wake-ups, two clears by EN and two by
 # POR_N, and VIN arriving three times, twice of them after a dip

@@ -378,8 +378,8 @@ def test_model_supply_monitor(tmp_path):
     assert values["vout_high"] == pytest.approx(1.2, abs=0.02)
 
     # VIN_OK at the middle of the comparator's trips both ways, and only with the bias on
-    assert values["vin_fall"] == pytest.approx(1.425, abs=2e-3)
-    assert values["vin_rise"] == pytest.approx(1.425, abs=2e-3)
+    assert values["vin_fall"] == pytest.approx(1.404, abs=2e-3)
+    assert values["vin_rise"] == pytest.approx(1.404, abs=2e-3)
     assert values["ok_high"] == pytest.approx(1.2, abs=1e-3)
     assert values["ok_off"] < 1e-3
     assert values["por_high"] == pytest.approx(1.2, abs=1e-3)

@@ -14,7 +14,7 @@ STEP = 1e-9
 PERIOD = 100e-9
 FIRST_EDGE = 1.5e-9
 VCORE = 1.2
-VIN_OK_TRIP = 1.425
+VIN_OK_TRIP = 1.404
 
 # the stimulus of benches/sequencer.sp, EN and POR_N as (time, level) steps, VIN as its points
 EN_STEPS = [(1.03e-6, 1), (7.03e-6, 0), (8.03e-6, 1), (10.03e-6, 0), (10.53e-6, 1)]
@@ -193,21 +193,21 @@ def test_one_synchroniser_flop_of_en_is_named(tmp_path):
 def test_count_that_ignores_vin_ok_is_named(tmp_path):
     failures = failures_of(tmp_path, vin_ok_clear="none")
     assert "en_ota rises at 1.403 us while VIN_OK is low" in failures
-    assert len(named(failures, "pg not cleared at once by VIN_OK falling at 16.15")) == 1
-    assert len(named(failures, "release not cleared at once by VIN_OK falling at 20.75")) == 1
+    assert len(named(failures, "pg not cleared at once by VIN_OK falling at 16.22")) == 1
+    assert len(named(failures, "release not cleared at once by VIN_OK falling at 20.81")) == 1
 
 
 def test_vin_ok_clear_at_the_next_edge_is_named(tmp_path):
     failures = failures_of(tmp_path, vin_ok_clear="edge")
     assert len(named(failures, "", "not cleared at once")) == 5
-    assert len(named(failures, "pg not cleared at once by VIN_OK falling at 16.15")) == 1
-    assert len(named(failures, "en_ota not cleared at once by VIN_OK falling at 20.75")) == 1
+    assert len(named(failures, "pg not cleared at once by VIN_OK falling at 16.22")) == 1
+    assert len(named(failures, "en_ota not cleared at once by VIN_OK falling at 20.81")) == 1
 
 
 def test_en_bias_dropped_with_vin_is_named(tmp_path):
     failures = failures_of(tmp_path, en_bias_with_vin=True)
-    assert named(failures, "en_bias falls at 16.15", "in wake-up 3 with EN and POR_N high")
-    assert named(failures, "en_ota does not rise after VIN arrives at 18.2", "in wake-up 3")
+    assert named(failures, "en_bias falls at 16.22", "in wake-up 3 with EN and POR_N high")
+    assert named(failures, "en_ota does not rise after VIN arrives at 18.1", "in wake-up 3")
 
 
 # unequal values in both orders
@@ -261,7 +261,7 @@ def test_ignored_por_is_named(tmp_path):
 def test_output_stuck_high_is_named(tmp_path):
     failures = failures_of(tmp_path, stuck=("release",))
     assert len(named(failures, "release not cleared within one clock edge of EN falling at 7.0")) == 1
-    assert len(named(failures, "release not cleared at once by VIN_OK falling at 16.15")) == 1
+    assert len(named(failures, "release not cleared at once by VIN_OK falling at 16.22")) == 1
     assert named(failures, "pg ") == []
 
 

@@ -14,7 +14,7 @@ Supply monitor and enables. The power-on reset forces the enables off, as it for
     VIN_OK = VCORE bias s(VIN, v_vin_ok)
     en     = bias s(EN_OTA, VCORE/2) s(RELEASE, VCORE/2)
 
-POR_N and VIN_OK are ideal voltage outputs. Neither detector has hysteresis or delay, since the model is continuous: VIN_OK crosses VCORE/2 at v_vin_ok = 1.425 V both ways, halfway between the comparator's trips of 1.45 and 1.40 V, and POR_N at VCORE = 0.862 V with v_por = 0.85 V, the reset's rising trip at tt (0.76 to 0.93 V over the corners).
+POR_N and VIN_OK are ideal voltage outputs. Neither detector has hysteresis or delay, since the model is continuous: VIN_OK crosses VCORE/2 at v_vin_ok = 1.404 V both ways, halfway between the comparator's trips of 1.423 and 1.385 V, and POR_N at VCORE = 0.862 V with v_por = 0.85 V, the reset's rising trip at tt (0.76 to 0.93 V over the corners).
 
 Soft start, the set point through REF's filter:
 

@@ -17,11 +17,33 @@ bindr_monitor takes every supply decision of the macro in one place: VCORE throu
 
 ## VIN comparator
 
-A divider of 29 rhigh units (1 µm by 40 µm, about 54 kΩ each, 1.57 MΩ in all) reads VIN, with the tap 10 units above VSS. While VIN is read as present, an hv PMOS shorts the top unit, so the tap moves from 10/29 to 10/28 of VIN. Against the 0.5 V reference the rising trip is 0.5 × 29/10 = 1.450 V and the falling trip 0.5 × 28/10 = 1.400 V, ratios of like resistors that hold over process, temperature and the passives' corners. An hv NMOS at the foot opens the divider in power-down.
+A divider of 37 rhigh units (1 µm by 31.5 µm, about 45 kΩ each, 1.66 MΩ in all) reads VIN, with the tap 13 units above VSS. While VIN is read as present, an hv PMOS shorts the top unit, so the tap moves from 13/37 to 13/36 of VIN. Against the 0.5 V reference the rising trip is 0.5 × 37/13 = 1.423 V and the falling trip 0.5 × 36/13 = 1.385 V, ratios of like resistors that hold over process, temperature and the passives' corners. An hv NMOS at the foot opens the divider in power-down.
 
 The comparator is a symmetrical OTA: an hv PMOS pair (10 µm by 1 µm each, in their own well tied to the tail) on a 1 µA tail, each side into an hv NMOS diode (4 µm by 4 µm). The output node is pulled down by a copy of the tap side's current and pulled up, through an hv PMOS mirror, by a copy of the reference side's. Two hv inverters follow, and the second one's output drives the hysteresis switch. When the pair has no headroom, at low VIN, neither copy carries current and the output stays low, so the comparator reads not present. A first cut with a common-source second stage biased straight from IB read present from VIN of about 0.9 V, where the bias runs and the pair does not (vin_start bench, 73 µs of false VIN_OK on a 1 ms ramp at slow).
 
 While EN is low the bias diode's gate goes to VIN and the output node to VSS. Nothing else is forced, since every node of the pair and its diodes empties through its own devices.
+
+## VIN window
+
+The trips lie between the lowest supply (1.5 V) and the highest VIN at which VOUT leaves 2 % at 5 mA over 30 samples (1.308 V at slow, dc bench). Both sides must keep about 35 mV at 3 sigma. The first divider (29 units of 40 µm, tap 10 above VSS) tripped at 1.450 and 1.400 V, which kept 18 mV to the supply and 56 mV to the dropout. The unit count and the tap moved the window down, and the shorter units keep the tap's impedance (about 350 kΩ) and the divider's current of the first divider, so the comparator is no slower.
+
+| Term, one sigma at VIN | Budget | Figure |
+|---|---|---|
+| comparator offset, about 2 mV at the input (pair 1.4 mV, diodes and copies 1.5 mV), times 2.85 | 5.8 mV | |
+| divider ratio, 0.20 % (rhigh 5 %·µm, 0.91 % a unit) | 2.8 mV | |
+| both, root-sum-square | 6.5 mV | 7.8 to 8.4 mV over 30 samples |
+
+The dc bench reads both trips over 30 samples at each corner, with VIN falling and then rising at 30 mV/µs at 5 mA. The comparator's lag moves each trip outward by about 10 mV at that rate (static trips of 1.423 and 1.385 V, 1.433 and 1.375 V read in dc at tt without mismatch), so the margins below are the ones that a VIN moving at 30 mV/µs sees.
+
+| Corner | Rising trip, mean + 3 sigma | To 1.5 V | Falling trip, mean − 3 sigma | Above 1.308 V |
+|---|---|---|---|---|
+| tt | 1.459 V | 42 mV | 1.352 V | 44 mV |
+| slow | 1.461 V | 39 mV | 1.351 V | 43 mV |
+| fast | 1.455 V | 45 mV | 1.352 V | 44 mV |
+
+Over the samples the rising trip lies between 1.414 and 1.452 V, and the falling trip between 1.360 and 1.394 V. VOUT leaves 2 % between 1.269 and 1.308 V. These are from `signoff sim signoff/bindr.toml dc --corner C --samples 30` at tt, slow and fast (both VIN ends alike, since the trips are read after VIN has fallen to 1.5 V), on the tree of the commit that set this divider. The sample sigma is 7.8 to 8.4 mV, below the 10 mV that the first divider showed.
+
+On the monitor alone (monitor_trips bench, 8 mV/µs, no mismatch) the trips are 1.426 and 1.382 V at tt, 1.427 and 1.382 V at slow and 1.424 and 1.380 V at fast. On a VIN fall of 0.6 V/µs VIN_OK falls 155, 187 and 146 ns after VIN passes the falling trip at tt, slow and fast. With 37 units of 40 µm (tap impedance about 460 kΩ) it was 177, 225 and 157 ns, and with the first divider 153, 181 and 142 ns. Note that the lower falling trip alone lets VIN fall a further 15 mV before VIN_OK falls, which on a 0.6 V/µs fall is 25 ns (doc/notes/pg-fast-vin-fall.md).
 
 ## Into VCORE
 
@@ -49,9 +71,9 @@ EN_BIAS rises two clock edges after EN as before. The count then holds at zero u
 
 | Quantity | Budget | Figure |
 |---|---|---|
-| rising trip | 1.50 V or less at every corner | 1.450 to 1.454 V on an 8 mV/µs ramp (vin_ramp) |
-| falling trip | above the VIN at which VOUT leaves 2 % at 5 mA | 1.396 to 1.397 V (vin_ramp, no mismatch); 1.365 to 1.417 V over 30 samples at each corner and VIN end, where VOUT leaves 2 % between 1.267 and 1.309 V, so the margin is 0.061 V or more (dc) |
-| trip spread at 3 sigma | 40 mV at VIN | divider 0.2 % on the ratio at one sigma (rhigh 5 %·µm, 0.79 % a unit); pair 1.4 mV and diodes and copies about 1.5 mV at the input; dc prints the margin over 30 samples |
+| rising trip | 1.50 V or less at every corner, every sample | 1.414 to 1.452 V over 30 samples at each corner (dc, 30 mV/µs) |
+| falling trip | above the VIN at which VOUT leaves 2 % at 5 mA | 1.360 to 1.394 V over 30 samples at each corner, where VOUT leaves 2 % between 1.269 and 1.308 V, so the margin is 0.058 V or more (dc) |
+| trip spread at 3 sigma | 35 mV or more to each side of the window | 39 to 45 mV (section VIN window) |
 | VIN current with EN high | 5 µA or less | iq 167.9 µA at tt against 164.1 before the monitor, both with the 100 µA sink of that time (`signoff sim` quiescent at tt); 211.5 µA with the 138 µA sink of doc/notes/crossing-compensation.md |
 | power-down current | nothing added | one RST pull-up of 70 nA in place of three detectors |
 | wake time | 0.5 µs or less added | 4.6, 4.6 and 4.5 µs at tt, slow and fast, 4.2 before |
