@@ -29,13 +29,12 @@ vload vout sink 0
 
 .control
 set num_threads=1
-* every source is 0 v at the start. the configuration's transient method alone stopped
-* there at slow with no figures; with a newton run first, which fails at slow and converges
-* at fast, the transient method that follows it converges (doc/notes/operating-point-fallback.md)
-optran 1 0 0 10n 30u 0
-save vout vin vcore pg xdut.xcore.rel vin#branch vload#branch
+* every supply is 0 v at the start, so the run starts from every node at 0 v (uic) with no
+* operating point. the transient method stopped there at slow, with a newton run ahead of it
+* as well once the vin divider had 37 units (doc/notes/operating-point-fallback.md)
+save vout vin vcore pg vin_ok xdut.xcore.rel vin#branch vload#branch
 let stop_time = 0
-tran 1n 145u 0 5n
+tran 1n 145u 0 5n uic
 
 * an aborted transient leaves short vectors that meas still reads, so its end is checked first
 let stop_time = time[length(time) - 1]
@@ -138,6 +137,23 @@ else
     echo "pg_start_first = $&pg_start_first"
     echo "pg_start_second = $&pg_start_second"
     echo "pg_start = $&pg_start"
+  end
+
+  * vin_ok high while vin is below 1.30 v, below the 1.309 v at which vout left 2 % at 5 ma in the worst of 30 samples.
+  * the falling trip of 1.385 v is not the level, because the comparator lags a fall of
+  * 0.15 v/us by about 0.3 us and reads absent near 1.34 v at slow. vin_ok is read against
+  * half the core rail as the sequencer's pins are, at least a quarter of its level
+  let pin_half = v(vcore) / 2
+  let pin_floor = vecmax(v(vcore)) / 4
+  let pin_half = pin_half * (pin_half ge pin_floor) + pin_floor * (pin_half lt pin_floor)
+  let early = (v(vin_ok) gt pin_half) * (v(vin) lt 1.30)
+  let early_s = -1
+  meas tran early_s integ early from=0 to=145u
+  if early_s lt 0
+    echo "supply_order: vin_ok measurement failed, no vin_ok_early"
+  else
+    let vin_ok_early = early_s * 1e6
+    echo "vin_ok_early = $&vin_ok_early"
   end
 end
 .endc

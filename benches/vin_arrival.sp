@@ -51,5 +51,24 @@ let event_to[0] = 25u
 let event_from[1] = 37u
 let event_to[1] = 56u
 .include $ROOT/benches/supply_check.ctl
+
+* vin_ok high while vin is below 1.30 v, below the 1.309 v at which vout left 2 % at 5 ma in the worst of 30 samples.
+* the falling trip of 1.385 v is not the level, because the comparator lags a fall of
+* 0.15 v/us by about 0.3 us and reads absent near 1.34 v at slow. vin_ok is read against
+* half the core rail as the sequencer's pins are, at least a quarter of its level
+if stop_time ge run_end * 0.999
+  let pin_half = v(vcore) / 2
+  let pin_floor = vecmax(v(vcore)) / 4
+  let pin_half = pin_half * (pin_half ge pin_floor) + pin_floor * (pin_half lt pin_floor)
+  let early = (v(vin_ok) gt pin_half) * (v(vin) lt 1.30)
+  let early_s = -1
+  meas tran early_s integ early from=0 to=$&run_end
+  if early_s lt 0
+    echo "vin_arrival: vin_ok measurement failed, no vin_ok_early"
+  else
+    let vin_ok_early = early_s * 1e6
+    echo "vin_ok_early = $&vin_ok_early"
+  end
+end
 .endc
 .end

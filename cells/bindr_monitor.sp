@@ -102,7 +102,15 @@ xmoffg gain enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 * into vcore, an absent vin leaves the pull-down off and reads as not present
 xmcross low ok VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmlowp low VSS VCORE VCORE sg13_lv_pmos w=0.15u l=20u  ; about 0.3 ua while vin is present
-xokp VIN_OK low VCORE VCORE sg13_lv_pmos w=1u l=0.13u
-xokn VIN_OK low VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* vin_ok is a nor of low and the reset's dlyb. low starts at 0 v and its pull-up is weak,
+* so an inverter alone drove vin_ok high for about 80 ns while vcore ramped with vin absent.
+* below about 0.5 v of vcore every device is in weak inversion and vin_ok follows its
+* junctions and overlaps, so the pull-ups are small and the pull-downs large: unloaded it
+* stays under 0.4 of vcore at slow, against 0.7 with 2 um over 0.5 um
+xokp1 okp low VCORE VCORE sg13_lv_pmos w=0.5u l=0.13u
+xokp2 VIN_OK dlyb okp VCORE sg13_lv_pmos w=0.5u l=0.13u
+xokn1 VIN_OK low VSS VSS sg13_lv_nmos w=1u l=0.13u
+xokn2 VIN_OK dlyb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 .ends bindr_monitor

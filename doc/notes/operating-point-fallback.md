@@ -59,3 +59,5 @@ Before the monitor, the fallback ran at slow and the ss crossings in loop and ga
 ## Supply order
 
 The supply_order bench starts with every supply at 0 V, so its operating point is all zero. The transient method stopped there at slow in the sign-off run at commit 11492a0 (trouble at the bias cell's IB_MON output and the floating body net of an rppd segment in the extracted OTA), and the bench's own `.option method=gear reltol=1e-4 trtol=1` did not help. The deck now runs `optran 1 0 0 10n 30u 0`, plain Newton first. At slow that Newton run fails too, and the transient method that follows it then converges (its log says 'Transient op started' and 'finished successfully', in the sign-off run at commit a275660), while at fast Newton converges alone. Why the transient method converges after a failed Newton run and not from the zero state alone was not found; a failed Newton run leaves its last iterate as the transient's start, which is the likely difference, but no run isolated it. Run at slow from the deck of that sign-off run with this line, with and without the bench's options, the figures agreed within 0.6 mV (vcore_release_off 0.593 against 0.593 V, pg_start 6.501 us both). The options stay: without them the run at fast stopped with timestep too small at 63.6 us, where VCORE is lost and the power-on reset shuts the regulator down (`signoff sim` of supply_order on the circuits of commit a275660: at tt, slow and fast with the options removed, and at fast with them).
+
+Once the VIN divider had 37 units (commit 5c766c3) the same line failed at slow again: the transient method after the failed Newton run stopped with timestep too small, every node at NaN, and the transient method alone, steps of 5 or 20 ns, or 10 us in place of 30 us did no better (scratch runs of the deck at slow). Since every supply is 0 V at the start, the zero state is the operating point, so the deck now skips it and starts the transient from every node at 0 V (`tran ... uic`). At slow and fast every figure of the bench equals that of the sign-off run at a275660 to the digits of the README (`signoff sim signoff/bindr.toml supply_order --corner slow,fast`).

@@ -47,7 +47,11 @@ On the monitor alone (monitor_trips bench, 8 mV/µs, no mismatch) the trips are 
 
 ## Into VCORE
 
-The comparator's output drives the gate of an hv NMOS whose drain is a VCORE node held up by a long lv PMOS. An lv inverter on VCORE gives VIN_OK. An absent VIN leaves the gate at VSS, and VIN_OK reads not present.
+The comparator's output drives the gate of an hv NMOS whose drain is a VCORE node (low) held up by a long lv PMOS. An lv NOR of low and the power-on reset's inverted delay node (dlyb) gives VIN_OK, so VIN_OK is low while POR_N is low. An absent VIN leaves the gate at VSS, and VIN_OK reads not present.
+
+The first cut had an inverter in place of the NOR. With VIN at 0 V and VCORE ramping to 1.08 V in 1 µs (vin_arrival at slow), low starts at 0 V and rises on its 0.3 µA pull-up behind VCORE, so VIN_OK followed VCORE for about 80 ns before POR_N rose. The vin_arrival and supply_order benches print the time with VIN_OK high while VIN is below 1.30 V (vin_ok_early). The level lies under the 1.309 V at which VOUT leaves 2 % at 5 mA in the worst sample, and not at the falling trip, because the comparator lags a VIN fall of 0.15 V/µs by about 0.3 µs and reads absent near 1.34 V at slow. VIN_OK is read against half of VCORE, and no less than a quarter of its nominal level, as the co-simulated sequencer reads its pins. With the inverter the figure is 0.140 µs at slow, with the NOR 0 at every corner (`signoff sim` of vin_arrival at tt, slow and fast, and of supply_order at slow and fast).
+
+Below about 0.5 V of VCORE every device of the NOR is in weak inversion, and an unloaded VIN_OK follows the ramp through its junctions and overlaps. The NOR's PMOS are 0.5 µm and its NMOS 1 µm wide, so that unloaded VIN_OK stays under 0.4 of VCORE at slow. With 2 µm PMOS over 0.5 µm NMOS it reached 0.7 of VCORE (0.34 V at 0.47 V) in a scratch run of the monitor alone.
 
 ## Power-on reset and the shifters' reset
 
