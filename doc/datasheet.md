@@ -23,7 +23,7 @@ Every device on VIN is sg13_hv. The range of use is VIN 1.5 to 1.8 V, VCORE 1.08
 | POR_N | VCORE | output | power-on reset of VCORE, to the sequencer's asynchronous clear |
 | VIN_OK | VCORE | output | VIN present, from the VIN comparator, to the sequencer |
 
-EN_BIAS, EN_OTA and RELEASE run from the sequencer to the regulator on VCORE through buffers and level shifters.
+EN_BIAS, EN_OTA and RELEASE run from the sequencer to the regulator on VCORE through buffers and level shifters. They must come from the sequencer, which holds EN_OTA and RELEASE until VIN_OK and spaces them by its count. Driven high together while VIN ramps from 0 V in 10 us into 5.05 mA, they skip the soft start, and VOUT peaks 12.3, 67.4 and 6.2 mV over its settled value at tt, slow and fast, and 103.9 mV at ss devices with 1.8 V and -40 C (enables_together bench, `signoff sim` at tt, slow and fast and at the crossing ss_cold_1v8 of signoff/crossings.toml, on the tree of commit 75cd83f, extracted blocks). With VIN ramped to 1.65 V at slow the peak is 88.1 mV.
 
 ## Operating sequence
 
@@ -38,7 +38,7 @@ EN_BIAS, EN_OTA and RELEASE run from the sequencer to the regulator on VCORE thr
 
 The times are read from the wake bench's decks of the sign-off run at commit a275660 at 5 mA, run again with the enables and VIN_OK saved (extracted blocks). EN falling clears every output at once; the gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load.
 
-The supply monitor (bindr_monitor) takes both supply decisions. Its power-on reset drives the sequencer's asynchronous clear beside EN: it holds the flip-flops cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench). EN may therefore be tied high. POR_N, inverted in the VIN domain, also forces the three level shifters' outputs low, so it is the only VCORE decision in the macro. Its VIN comparator reads VIN against VREF by the ratio of an rhigh divider and trips near 1.45 V rising and 1.40 V falling. The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser, and VIN_OK falling clears EN_OTA, RELEASE, PG and the count at once while EN_BIAS stays high, so the soft start and the count run again when VIN returns. The supply order is free: with VCORE missing or low the regulator draws under 2 uA from VIN, and with VIN missing PG stays low (rows supply_order_*, vin_arrival_*, vcore_sag_*).
+The supply monitor (bindr_monitor) takes both supply decisions. Its power-on reset drives the sequencer's asynchronous clear beside EN: it holds the flip-flops cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench). EN may therefore be tied high. POR_N, inverted in the VIN domain, also forces the three level shifters' outputs low, so it is the only VCORE decision in the macro. Its VIN comparator reads VIN against VREF by the ratio of an rhigh divider and trips near 1.423 V rising and 1.385 V falling, and VIN_OK stays low while POR_N is low. The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser, and VIN_OK falling clears EN_OTA, RELEASE, PG and the count at once while EN_BIAS stays high, so the soft start and the count run again when VIN returns. The supply order is free: with VCORE missing or low the regulator draws under 2 uA from VIN, and with VIN missing PG stays low (rows supply_order_*, vin_arrival_*, vcore_sag_*).
 
 PG falls before VOUT leaves 1.200 V +-2 % for VIN falls up to 0.3 V/us. The comparator lags about 0.15 us, so a faster fall lets VOUT leave the band first, by up to 0.12 us at 0.6 V/us (open item).
 
