@@ -182,6 +182,15 @@ def microns(value):
     return float(value.rstrip("u"))
 
 
+# strips of fingers narrower than this grow away from the gate, so that a via fits
+MIN_PAD = 0.5
+
+
+def pad_span(y, height, gate):
+    extent = max(height, MIN_PAD)
+    return (y + height - extent, y + height) if gate == "top" else (y, y + extent)
+
+
 def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
     device = place(top, kind, params, x, y)
     height = microns(params["w"]) / int(params.get("ng", "1"))
@@ -191,8 +200,9 @@ def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
 
     # widened strips carry one via column each
     centers = [x + snap(box.center().x) for box in strips]
+    pad = pad_span(y, height, gate)
     for center in centers:
-        rect(top, METAL1, center - 0.145, y, center + 0.145, y + height)
+        rect(top, METAL1, center - 0.145, pad[0], center + 0.145, pad[1])
 
     # a short single finger gets no bars, its strips are the landings
     half = snap(height / 2)
@@ -201,8 +211,8 @@ def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
     bars = {}
     spans = (("S", source_span, 0), ("D", drain_span, 1))
     if len(fingers) == 1 and height < 3.2:
-        bars = {"S": (centers[0] - 0.2, y, centers[0] + 0.2, y + height),
-                "D": (centers[1] - 0.2, y, centers[1] + 0.2, y + height)}
+        bars = {"S": (centers[0] - 0.2, pad[0], centers[0] + 0.2, pad[1]),
+                "D": (centers[1] - 0.2, pad[0], centers[1] + 0.2, pad[1])}
         spans = ()
     for net, (y1, y2), parity in spans:
         for center in centers[parity::2]:
@@ -210,13 +220,15 @@ def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
         bars[net] = (centers[0] - 0.2, y1, centers[-1] + 0.2, y2)
         rect(top, METAL2, *bars[net])
 
-    # poly bar over the finger ends, a contact on each finger
+    # poly bar over the finger ends, a contact on each finger; a bar over short fingers
+    # is widened to take the contact
+    middles = [x + snap(finger.center().x) for finger in fingers]
+    left, right = min(left, middles[0] - 0.15), max(right, middles[-1] + 0.15)
     sign, edge = (1, y + height) if gate == "top" else (-1, y)
     poly = sorted((edge + sign * 0.1, edge + sign * 0.58))
     metal = sorted((edge + sign * 0.19, edge + sign * 0.64))
     rect(top, POLY, left, *poly[:1], right, poly[1])
-    for finger in fingers:
-        middle = x + snap(finger.center().x)
+    for middle in middles:
         rect(top, CONTACT, middle - 0.08, edge + sign * 0.34 - 0.08, middle + 0.08, edge + sign * 0.34 + 0.08)
     rect(top, METAL1, left, metal[0], right, metal[1])
     # the Metal2 bar keeps 0.24 from strips that end at the fingers
@@ -240,12 +252,21 @@ def device_terminals(top, kind, width, length, fingers, x, y, gate):
     height = width / fingers
     if fingers == 1 and height < 3.2:
         source_x, drain_x = (bars["S"][0] + 0.2, bars["D"][0] + 0.2)
-        for center in (source_x, drain_x):
-            rect(top, METAL2, center - 0.145, y, center + 0.145, y + height)
-            vias(top, VIA1, center - 0.145, y, center + 0.145, y + height, margin_x=0.05)
+        y1, y2 = pad_span(y, height, gate)
+        source_stub, source_pad, drain_pad = source_x, (source_x - 0.145, source_x + 0.145), \
+            (drain_x - 0.145, drain_x + 0.145)
+        # a short channel's strips lie closer than two stubs: the source's stub moves left,
+        # and the facing sides of both pads keep the wide-line space of Metal2
+        if drain_x - source_x < 0.7:
+            source_stub = snap(drain_x - STUB - 0.45)
+            source_pad = (source_stub - STUB / 2 - 0.05, source_x + 0.13)
+            drain_pad = (drain_x - 0.13, drain_x + 0.2)
+        for (x1, x2), center in ((source_pad, source_x), (drain_pad, drain_x)):
+            rect(top, METAL2, x1, y1, x2, y2)
+            vias(top, VIA1, center - 0.145, y1, center + 0.145, y2, margin_x=0.05)
         gate_x = drain_x + STUB_PITCH
         rect(top, METAL2, bars["G"][0], bars["G"][1], gate_x + STUB / 2, bars["G"][3])
-        landings = {"S": (source_x, y, y + height), "D": (drain_x, y, y + height),
+        landings = {"S": (source_stub, y1, y2), "D": (drain_x, y1, y2),
                     "G": (gate_x, bars["G"][1], bars["G"][3])}
         return landings, max(bars["G"][2], gate_x + STUB / 2 + 0.1)
     landings = {}
@@ -599,8 +620,281 @@ def draw_ota(layout):
             vias(top, VIA4, x1, track, x2, track + TRACK, margin_x=0.105)
     return top
 
+# bus of the small blocks: Metal4 tracks narrower than the OTA's
+BUS_TRACK = 0.4
+BUS_PITCH = 0.8
+
+
+def bus(top, landings, tracks, ports):
+    """Metal4 tracks at the heights in tracks, each from its net's first landing to just
+    past its last (a port's from the left edge, labelled there), and the stubs: Metal3
+    up from a landing below the bus, Metal5 down from one above it."""
+    reach = {}
+    for side, net, (x_stub, _, _) in landings:
+        low, high = reach.get(net, (x_stub, x_stub))
+        reach[net] = (min(low, x_stub), max(high, x_stub))
+    left_edge = min(x for x, _ in reach.values()) - STUB / 2 - 1.0
+    for net, y in tracks.items():
+        low, high = reach[net]
+        left = left_edge if net in ports else snap(low - STUB / 2 - 0.2)
+        rect(top, METAL4, left, y, snap(high + STUB / 2 + 0.2), y + BUS_TRACK)
+        if net in ports:
+            port(top, METAL4, net, left_edge, y, left_edge + 1.0, y + BUS_TRACK)
+
+    for side, net, (x_stub, y1, y2) in landings:
+        x1, x2 = x_stub - STUB / 2, x_stub + STUB / 2
+        track = tracks[net]
+        if (side == "below" and y2 > track) or (side == "above" and y1 < track + BUS_TRACK):
+            raise RuntimeError(f"a landing of {net} at x = {x_stub} lies on the wrong side of its track")
+        if side == "below":
+            rect(top, METAL3, x1, y1, x2, track + BUS_TRACK)
+            vias(top, VIA2, x1, y1, x2, y2, margin_x=0.105)
+            vias(top, VIA3, x1, track, x2, track + BUS_TRACK, margin_x=0.105, margin_y=0.105)
+        elif side == "above":
+            for metal, cut in ((METAL3, VIA2), (METAL4, VIA3)):
+                rect(top, metal, x1, y1, x2, y2)
+                vias(top, cut, x1, y1, x2, y2, margin_x=0.105)
+            vias(top, VIA4, x1, y1, x2, y2, margin_x=0.105)
+            rect(top, METAL5, x1, track, x2, y2)
+            vias(top, VIA4, x1, track, x2, track + BUS_TRACK, margin_x=0.105, margin_y=0.105)
+
+
+def bus_tracks(order, y0):
+    return {net: snap(y0 + index * BUS_PITCH) for index, net in enumerate(order)}
+
+
+def nmos_rows(top, groups, x, y):
+    """Rows of NMOS units, gates up, one ThickGateOx shape over each thick group, on a
+    substrate tie. groups are (kind, units, least x); returns landings and the row's right end."""
+    landings = []
+    start = x
+    for kind, units, least in groups:
+        x = max(x, least)
+        row, right = unit_row(top, kind, units, x, y, "top")
+        landings += [("below", net, landing) for net, landing in row]
+        if kind.endswith("HV"):
+            height = max(width / fingers for _, width, _, fingers, *_ in units)
+            rect(top, THICK_OXIDE, x - 0.6, y - 0.7, right - 0.6, y + height + 1.2)
+        x = right + 3.0
+    substrate_tie(top, start - 3.0, x - 3.0, y - 3.0)
+    landings.append(("below", "VSS", (start - 2.6, y - 2.97, y - 2.03)))
+    return landings, x - 3.0
+
+
+def pmos_wells(top, groups, x, y):
+    """PMOS units, gates down, each group (kind, well net, units) in an n-well of its own
+    with an ntap1 strip along its top. Returns landings, the right end, the top of the
+    wells and where each group starts."""
+    landings, starts = [], []
+    summit = y + 0.7 + max(width / fingers for _, _, units in groups
+                           for _, width, _, fingers, *_ in units) + 1.5
+    for kind, well, units in groups:
+        start = x
+        starts.append(start)
+        row, x = unit_row(top, kind, units, x + 1.6, y + 0.7, "bottom")
+        landings += [("above", net, landing) for net, landing in row]
+        rect(top, NWELL, start - 0.7, y - 0.3, x, summit + 1.7)
+        if kind.endswith("HV"):
+            rect(top, THICK_OXIDE, start - 0.7, y - 0.3, x, summit + 1.7)
+        place(top, "ntap1", {"w": f"{snap(x - start - 0.8)}u", "l": "1u"}, start, summit)
+        rect(top, METAL2, start + 0.3, summit + 0.18, x - 1.1, summit + 0.82)
+        vias(top, VIA1, start + 0.3, summit + 0.18, x - 1.1, summit + 0.82)
+        landings.append(("above", well, (start + 0.6, summit + 0.18, summit + 0.82)))
+        x += 5.0
+    return landings, x - 5.0, summit + 1.7, starts
+
+
+def mim(top, side, x, y, plate, bottom, tracks):
+    """A cap_cmim of side um with its corner at x, y over the bus: the bottom plate
+    takes Via4 onto its net's track, the top plate a Metal5 island beside it onto its
+    own. Returns the landings of both plates, which the tracks must reach."""
+    place(top, "cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    vias(top, VIA4, x + 0.5, tracks[bottom], x + side - 0.5, tracks[bottom] + BUS_TRACK, margin_y=0.105)
+    island = (x + side + 1.2, x + side + 3.8)
+    rect(top, TOP_METAL1, x + side - 2.0, y + side - 3.2, island[1], y + side)
+    low, high = sorted((y + side - 3.2, tracks[plate] + BUS_TRACK))
+    rect(top, METAL5, island[0], min(low, tracks[plate]), island[1], max(high, y + side))
+    for column in range(2):
+        for row in range(2):
+            left, bottom_y = island[0] + 0.52 + column * 1.1, y + side - 2.68 + row * 1.1
+            rect(top, TOP_VIA1, left, bottom_y, left + 0.42, bottom_y + 0.42)
+    vias(top, VIA4, island[0], tracks[plate], island[1], tracks[plate] + BUS_TRACK, margin_y=0.105)
+    return [("strap", bottom, (x + 0.5, 0, 0)), ("strap", bottom, (x + side - 0.5, 0, 0)),
+            ("strap", plate, (island[0] + 0.2, 0, 0)), ("strap", plate, (island[1] - 0.2, 0, 0))]
+
+
+# supply monitor, devices as (name, w, l, ng, drain, gate, source), from the power-on
+# reset on the left to the comparator beside the divider on the right
+MONITOR_NMOS_LV = [
+    ("xhysts", 0.3, 0.13, 1, "hyst", "POR_N", "VSS"),
+    ("xdlyn", 2, 0.13, 1, "dly", "det", "VSS"),
+    ("xinvn", 0.5, 0.13, 1, "dlyb", "dly", "VSS"),
+    ("xoutn", 1, 0.13, 1, "POR_N", "dlyb", "VSS"),
+    ("xokn2", 1, 0.13, 1, "VIN_OK", "dlyb", "VSS"),
+    ("xokn1", 1, 0.13, 1, "VIN_OK", "low", "VSS"),
+]
+MONITOR_NMOS_HV = [
+    ("xmcross", 1, 0.45, 1, "low", "ok", "VSS"),
+    ("xdetn", 0.3, 2, 1, "det", "VCORE", "VSS"),
+    ("xhystn", 0.3, 6, 1, "det", "VCORE", "hyst"),
+    ("xrstn", 4, 0.45, 1, "rsts", "POR_N", "VSS"),
+    ("xrsbn", 1, 0.45, 1, "rstb", "rsts", "VSS"),
+    ("xrson", 1, 0.45, 1, "RST", "rstb", "VSS"),
+    ("xenn", 1, 0.45, 1, "enb", "EN", "VSS"),
+]
+# under the comparator's loads and its pair
+MONITOR_NMOS_COMPARATOR = [
+    ("xi2n", 1, 0.45, 1, "ok", "okb", "VSS"),
+    ("xi1n", 1, 0.45, 1, "okb", "gain", "VSS"),
+    ("xmoffg", 1, 0.45, 1, "gain", "enb", "VSS"),
+    ("xmdown", 4, 4, 1, "gain", "sense", "VSS"),
+    ("xmcopy", 4, 4, 1, "lift", "mirror", "VSS"),
+    ("xmsd", 4, 4, 1, "sense", "sense", "VSS"),
+    ("xmmd", 4, 4, 1, "mirror", "mirror", "VSS"),
+    ("xmfoot", 4, 0.45, 1, "foot", "EN", "VSS"),
+]
+MONITOR_PMOS_LV = [
+    ("xdetp", 0.15, 10, 1, "det", "VSS", "VCORE"),
+    ("xdlyp", 0.15, 10, 1, "dly", "det", "VCORE"),
+    ("xinvp", 1, 0.13, 1, "dlyb", "dly", "VCORE"),
+    ("xoutp", 2, 0.13, 1, "POR_N", "dlyb", "VCORE"),
+    ("xokp2", 0.5, 0.13, 1, "VIN_OK", "dlyb", "okp"),
+    ("xokp1", 0.5, 0.13, 1, "okp", "low", "VCORE"),
+    ("xmlowp", 0.15, 20, 1, "low", "VSS", "VCORE"),
+]
+MONITOR_PMOS_HV = [
+    ("xrsbp", 1, 0.45, 1, "rstb", "rsts", "VIN"),
+    ("xrsop", 2, 0.45, 1, "RST", "rstb", "VIN"),
+    ("xenp", 1, 0.45, 1, "enb", "EN", "VIN"),
+    ("xmoffb", 1, 0.45, 1, "IB", "EN", "VIN"),
+    ("xmbias", 4, 2, 1, "IB", "IB", "VIN"),
+    ("xmtail", 4, 2, 1, "tail", "IB", "VIN"),
+    ("xi2p", 1, 0.45, 1, "ok", "okb", "VIN"),
+    ("xi1p", 1, 0.45, 1, "okb", "gain", "VIN"),
+    ("xmup", 4, 2, 1, "gain", "lift", "VIN"),
+    ("xmld", 4, 2, 1, "lift", "lift", "VIN"),
+    ("xmhyst", 4, 0.4, 1, "top", "okb", "VIN"),
+]
+# comparator pair, common centroid in its own well, which is the tail
+MONITOR_PAIR = [
+    ("dummy", 5, 1, 1, "tail", "tail", "tail"),
+    ("xmtap.1", 5, 1, 1, "sense", "tap", "tail"),
+    ("xmref.1", 5, 1, 1, "mirror", "VREF", "tail"),
+    ("xmref.2", 5, 1, 1, "mirror", "VREF", "tail"),
+    ("xmtap.2", 5, 1, 1, "sense", "tap", "tail"),
+    ("dummy", 5, 1, 1, "tail", "tail", "tail"),
+]
+# the shifters' reset pull-up, 110 um long, below the nmos rows; its left end is rsts
+MONITOR_PULL_UP = ("xrstp", 0.5, 110, 1, "VIN", "VSS", "rsts")
+# vin divider in series from VIN: the switched top unit, 23 more above the tap and 13
+# below it down to the foot switch
+MONITOR_DIVIDER = ["VIN", "top"] + [f"u{index}" for index in range(1, 23)] + ["tap"] + \
+    [f"l{index}" for index in range(1, 13)] + ["foot"]
+# places of the units below the tap in the row of 37, symmetric about its middle, and
+# of the switched top unit beside the middle
+MONITOR_LOWER = [1, 4, 7, 9, 12, 15, 18, 21, 24, 27, 29, 32, 35]
+MONITOR_TOP_UNIT = 19
+# the weak nodes low and tap lie between quiet tracks, and the switched top beside VIN
+MONITOR_TRACKS = ["foot", "EN", "enb", "sense", "mirror", "lift", "gain", "okb", "ok", "VCORE", "low", "IB",
+                  "VIN_OK", "okp", "dlyb", "POR_N", "hyst", "det", "dly", "RST", "rstb", "rsts", "tail",
+                  "VREF", "tap", "VSS", "top", "VIN"]
+MONITOR_PORTS = ["VIN", "VCORE", "VSS", "VREF", "IB", "EN", "POR_N", "VIN_OK", "RST"]
+RHIGH_PITCH = 2.0
+RHIGH_LENGTH = 31.5
+
+
+def divider(top, x, y, landings):
+    """The monitor's rhigh units upright in one row from x, a dummy at each end. Each
+    node that leaves the row lands for the bus beyond its heads; the links between
+    units in series run on Metal2 farther out, on as many levels as their spans need."""
+    count = len(MONITOR_DIVIDER) - 1
+    # the upper leg runs leftwards and the lower one rightwards, so both ends of the tap
+    # are the two units at the left end, next to the comparator
+    upper = [slot for slot in reversed(range(count)) if slot not in MONITOR_LOWER and slot != MONITOR_TOP_UNIT]
+    places = [MONITOR_TOP_UNIT] + upper + MONITOR_LOWER
+    assert len(places) == count == len(set(places))
+    units = [("dummy", 1, "VSS", "VSS")] + [None] * count + [("dummy", 1, "VSS", "VSS")]
+    # units turn in turn, so that the node shared with the next one sits at the same end
+    for index, slot in enumerate(places):
+        first, second = MONITOR_DIVIDER[index], MONITOR_DIVIDER[index + 1]
+        units[slot + 1] = (f"unit{index}", 1, first, second) if index % 2 else (f"unit{index}", 1, second, first)
+    heads, right = resistor_row(top, "rhigh", units, x, y, RHIGH_PITCH, RHIGH_LENGTH)
+
+    leaving = {"VIN", "top", "tap", "foot", "VSS"}
+    ends = {}
+    for net, box in heads:
+        side = "below" if box[1] < y else "above"
+        ends.setdefault((side, net), []).append((box[0] + box[2]) / 2)
+    levels = {"below": [], "above": []}
+    for (side, net), middles in sorted(ends.items(), key=lambda item: min(item[1])):
+        if net in leaving:
+            level = 0
+        else:
+            # the first level whose last link ends short of this one
+            taken = levels[side]
+            level = next((index for index, end in enumerate(taken) if end < min(middles) - 1.0), len(taken))
+            if level == len(taken):
+                taken.append(0)
+            taken[level] = max(middles)
+            level += 1
+        offset = 0.8 * (level + 1)
+        height = y - 0.41 - offset if side == "below" else y + RHIGH_LENGTH + 0.41 + offset
+        for middle in middles:
+            head = -0.3 if side == "below" else RHIGH_LENGTH + 0.3
+            span = sorted((height, y + head))
+            rect(top, METAL1, middle - 0.2, span[0] - 0.25, middle + 0.2, span[1] + 0.25)
+            vias(top, VIA1, middle - 0.2, height - 0.25, middle + 0.2, height + 0.25)
+            if net in leaving:
+                rect(top, METAL2, middle - 0.25, height - 0.25, middle + 0.25, height + 0.25)
+                landings.append((side, net, (snap(middle), height - 0.25, height + 0.25)))
+        if net not in leaving:
+            rect(top, METAL2, min(middles) - 0.25, height - 0.25, max(middles) + 0.25, height + 0.25)
+    return right
+
+
+def draw_monitor(layout):
+    top = layout.create_cell("bindr_monitor")
+    tracks = bus_tracks(MONITOR_TRACKS, 7.0)
+    summit = tracks[MONITOR_TRACKS[-1]] + BUS_TRACK
+
+    # pmos rows over the bus: thin devices on VCORE, thick ones on VIN, the pair on its tail
+    landings, pmos_right, ceiling, starts = pmos_wells(
+        top, [("pmos", "VCORE", MONITOR_PMOS_LV), ("pmosHV", "VIN", MONITOR_PMOS_HV), ("pmosHV", "tail", MONITOR_PAIR)],
+        -1.0, summit + 1.2)
+
+    # nmos rows under the bus
+    row, nmos_right = nmos_rows(top, [("nmos", MONITOR_NMOS_LV, 2.0), ("nmosHV", MONITOR_NMOS_HV, 2.0),
+                                      ("nmosHV", MONITOR_NMOS_COMPARATOR, starts[2] - 26.0)], 2.0, 0.0)
+    landings += row
+
+    # the long pull-up under the substrate tie, in a well of its own tied to its right end
+    name, width, length, fingers, drain, gate, source = MONITOR_PULL_UP
+    pull_x, pull_y = -3.0, -6.5
+    ends, _ = device_terminals(top, "pmosHV", width, length, fingers, pull_x, pull_y, "top")
+    well = (pull_x - 0.9, pull_y - 3.0, pull_x + length + 2.6, pull_y + 1.2)
+    rect(top, NWELL, *well)
+    rect(top, THICK_OXIDE, *well)
+    place(top, "ntap1", {"w": f"{snap(length + 1.0)}u", "l": "1u"}, pull_x, pull_y - 2.3)
+    strap = (pull_x + 0.3, pull_y - 2.12, pull_x + length - 0.3, pull_y - 1.48)
+    rect(top, METAL1, ends["D"][0] - 0.145, strap[1], ends["D"][0] + 0.145, pull_y + 0.5)
+    rect(top, METAL2, *strap)
+    vias(top, VIA1, *strap)
+    rect(top, METAL2, pull_x + length / 2 - 0.5, ends["G"][1], pull_x + length / 2 + 0.5, -2.5)
+    landings.append(("below", source, ends["S"]))
+    landings.append(("below", drain, (pull_x + 1.2, strap[1], strap[3])))
+
+    # delay and reset capacitors left of the rows, the divider beside them across the bus
+    landings += mim(top, 10, -34.0, tracks["VSS"] - 9.4, "dly", "VSS", tracks)
+    landings += mim(top, 4, -17.0, tracks["rsts"] - 0.4, "VIN", "rsts", tracks)
+    divider(top, max(nmos_right, pmos_right, well[2]) + 5.0, tracks[MONITOR_TRACKS[0]] - 4.0, landings)
+
+    bus(top, landings, tracks, MONITOR_PORTS)
+    return top
+
+
 # one entry a drawn block
-BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver, "bindr_ota": draw_ota}
+BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver, "bindr_ota": draw_ota,
+          "bindr_monitor": draw_monitor}
 
 
 def main():
