@@ -191,40 +191,64 @@ def pad_span(y, height, gate):
     return (y + height - extent, y + height) if gate == "top" else (y, y + extent)
 
 
-def finger_mos(top, kind, params, x, y, gate="top", drain="top"):
-    device = place(top, kind, params, x, y)
+def finger_mos(top, kind, params, x, y, gate="top", drain="top", bar=None):
     height = microns(params["w"]) / int(params.get("ng", "1"))
+    beyond = bar and height < 2 * bar + 1.0
+    if beyond and gate == "top":
+        y += 0.5 + 2 * bar
+    device = place(top, kind, params, x, y)
     strips = [box for box in boxes(device, METAL1) if box.height() > height / 2]
     fingers = [box for box in boxes(device, POLY)]
     left, right = x + fingers[0].left, x + fingers[-1].right
-
-    # widened strips carry one via column each
     centers = [x + snap(box.center().x) for box in strips]
-    pad = pad_span(y, height, gate)
-    for center in centers:
-        rect(top, METAL1, center - 0.145, pad[0], center + 0.145, pad[1])
+    sign, edge = (1, y + height) if gate == "top" else (-1, y)
 
-    # a short single finger gets no bars, its strips are the landings
-    half = snap(height / 2)
-    lower, upper = (y + 0.3, y + half - 0.3), (y + half + 0.3, y + height - 0.3)
-    drain_span, source_span = (upper, lower) if drain == "top" else (lower, upper)
-    bars = {}
-    spans = (("S", source_span, 0), ("D", drain_span, 1))
-    if len(fingers) == 1 and height < 3.2:
-        bars = {"S": (centers[0] - 0.2, pad[0], centers[0] + 0.2, pad[1]),
-                "D": (centers[1] - 0.2, pad[0], centers[1] + 0.2, pad[1])}
-        spans = ()
-    for net, (y1, y2), parity in spans:
-        for center in centers[parity::2]:
-            vias(top, VIA1, center - 0.145, y1, center + 0.145, y2, margin_x=0.05)
-        bars[net] = (centers[0] - 0.2, y1, centers[-1] + 0.2, y2)
-        rect(top, METAL2, *bars[net])
+    # thin bars, the source beside the gate and the drain at the far end; a finger
+    # too short for both keeps them beyond its far end on lengthened strips
+    if bar:
+        far = y if gate == "top" else y + height
+        if not beyond:
+            spans = {"S": sorted((edge - sign * 0.2, edge - sign * (0.2 + bar))),
+                     "D": sorted((far + sign * 0.2, far + sign * (0.2 + bar)))}
+            reach = {"S": (y, y + height), "D": (y, y + height)}
+        else:
+            spans = {"S": sorted((far - sign * 0.25, far - sign * (0.25 + bar))),
+                     "D": sorted((far - sign * (0.5 + bar), far - sign * (0.5 + 2 * bar)))}
+            reach = {net: sorted((edge, span[0] if gate == "top" else span[1])) for net, span in spans.items()}
+        bars = {}
+        for net, parity in (("S", 0), ("D", 1)):
+            own = centers[parity::2]
+            for center in own:
+                rect(top, METAL1, center - 0.145, *reach[net][:1], center + 0.145, reach[net][1])
+                vias(top, VIA1, center - 0.145, *spans[net][:1], center + 0.145, spans[net][1], margin_x=0.05)
+            bars[net] = (own[0] - 0.2, spans[net][0], own[-1] + 0.2, spans[net][1])
+            rect(top, METAL2, *bars[net])
+    else:
+        # widened strips carry one via column each
+        pad = pad_span(y, height, gate)
+        for center in centers:
+            rect(top, METAL1, center - 0.145, pad[0], center + 0.145, pad[1])
+
+        # a short single finger gets no bars, its strips are the landings
+        half = snap(height / 2)
+        lower, upper = (y + 0.3, y + half - 0.3), (y + half + 0.3, y + height - 0.3)
+        drain_span, source_span = (upper, lower) if drain == "top" else (lower, upper)
+        bars = {}
+        spans = (("S", source_span, 0), ("D", drain_span, 1))
+        if len(fingers) == 1 and height < 3.2:
+            bars = {"S": (centers[0] - 0.2, pad[0], centers[0] + 0.2, pad[1]),
+                    "D": (centers[1] - 0.2, pad[0], centers[1] + 0.2, pad[1])}
+            spans = ()
+        for net, (y1, y2), parity in spans:
+            for center in centers[parity::2]:
+                vias(top, VIA1, center - 0.145, y1, center + 0.145, y2, margin_x=0.05)
+            bars[net] = (centers[0] - 0.2, y1, centers[-1] + 0.2, y2)
+            rect(top, METAL2, *bars[net])
 
     # poly bar over the finger ends, a contact on each finger; a bar over short fingers
     # is widened to take the contact
     middles = [x + snap(finger.center().x) for finger in fingers]
     left, right = min(left, middles[0] - 0.15), max(right, middles[-1] + 0.15)
-    sign, edge = (1, y + height) if gate == "top" else (-1, y)
     poly = sorted((edge + sign * 0.1, edge + sign * 0.58))
     metal = sorted((edge + sign * 0.19, edge + sign * 0.64))
     rect(top, POLY, left, *poly[:1], right, poly[1])
@@ -245,11 +269,25 @@ STUB_PITCH = 1.3
 SLOT_GAP = 1.2
 
 
-def device_terminals(top, kind, width, length, fingers, x, y, gate):
+def device_terminals(top, kind, width, length, fingers, x, y, gate, phase=None, bar=None):
     params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
     drain = "bottom" if gate == "top" else "top"
-    bars = finger_mos(top, kind, params, x, y, gate=gate, drain=drain)
+    bars = finger_mos(top, kind, params, x, y, gate=gate, drain=drain, bar=bar)
     height = width / fingers
+
+    # stubs on a grid of the given phase, so that two facing rows on opposite
+    # phases never put their Metal3 stubs on one line
+    if phase is not None:
+        first = phase + STUB_PITCH * math.ceil((x + 0.3 - phase) / STUB_PITCH - 1e-6)
+        landings = {}
+        for index, terminal in enumerate("GSD"):
+            x_stub = snap(first + index * STUB_PITCH)
+            x1, y1, x2, y2 = bars[terminal]
+            rect(top, METAL2, min(x1, x_stub - STUB / 2 - 0.1), y1, max(x2, x_stub + STUB / 2 + 0.1), y2)
+            landings[terminal] = (x_stub, y1, y2)
+        right = max(bars["S"][2], bars["D"][2], first + 2 * STUB_PITCH + STUB / 2 + 0.1)
+        return landings, right
+
     if fingers == 1 and height < 3.2:
         source_x, drain_x = (bars["S"][0] + 0.2, bars["D"][0] + 0.2)
         y1, y2 = pad_span(y, height, gate)
@@ -279,21 +317,22 @@ def device_terminals(top, kind, width, length, fingers, x, y, gate):
     return landings, right
 
 
-def substrate_tie(top, left, right, y=-3.0):
-    """A ptap1 strip under a row from left to right, with a Metal2 strap over it."""
-    place(top, "ptap1", {"w": f"{snap(right - left)}u", "l": "1u"}, left, y)
+def substrate_tie(top, left, right, y=-3.0, kind="ptap1"):
+    """A ptap1 strip (or an ntap1 in a well) under a row from left to right, with a
+    Metal2 strap over it."""
+    place(top, kind, {"w": f"{snap(right - left)}u", "l": "1u"}, left, y)
     rect(top, METAL2, left + 0.23, y + 0.03, right - 0.23, y + 0.97)
     vias(top, VIA1, left + 0.23, y + 0.03, right - 0.23, y + 0.97)
 
 
-def unit_row(top, kind, units, x, y, gate, gap=None):
+def unit_row(top, kind, units, x, y, gate, gap=None, phase=None, bar=None):
     """Places units (name, w, l, ng, drain, gate, source) left to right from x, each
     landing its terminals on Metal2 stubs. Returns the landings as (net, (x_stub, y1, y2))
     and the x where the next unit would start."""
     gap = SLOT_GAP if gap is None else gap
     landings = []
     for name, width, length, fingers, drain, gate_net, source in units:
-        terminals, right = device_terminals(top, kind, width, length, fingers, x, y, gate)
+        terminals, right = device_terminals(top, kind, width, length, fingers, x, y, gate, phase, bar)
         for terminal, net in zip("DGS", (drain, gate_net, source)):
             landings.append((net, terminals[terminal]))
         x = snap(right + gap)
@@ -427,197 +466,614 @@ def draw_driver(layout):
     port(top, METAL4, "REL", rails["REL"][0], rel[0], stub[1], rel[1])
     return top
 
-# ota devices as (kind, w, l, ng, drain, gate, source), left to right in each row;
-# a name with a dot is one unit of a device split for matching, "dummy" a shorted one
-OTA_NMOS = [
-    ("xmenn", 1, 0.45, 1, "enb", "EN", "VSS"),
-    ("xmrln", 1, 0.45, 1, "relb", "REL", "VSS"),
+# ota units as (name, w, l, ng, drain, gate, source), left to right in each row; a
+# name with a dot is one unit of a device split for matching, "dummy" a shorted one
+SINK_DUMMY = ("dummy", 13, 16, 1, "VSS", "VSS", "VSS")
+ADAPTIVE_DUMMY = ("dummy", 15, 8, 1, "VSS", "VSS", "VSS")
+PAIR_DUMMY = ("dummy", 10, 1, 1, "tail", "tail", "tail")
+MIRROR_DUMMY = ("dummy", 16, 1, 1, "VIN", "VIN", "VIN")
+
+# fixed sinks (l = 16) and their diodes, two rows about one centroid
+OTA_SINKS = (
+    [SINK_DUMMY, ("xmnb.1", 12, 16, 1, "nb", "nb", "VSS"), ("xmn1.1", 13, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.2", 13, 16, 1, "CC", "nb", "VSS"), ("xmn2.1", 9, 16, 1, "OUT", "nb", "VSS"),
+     ("xmn1.3", 13, 16, 1, "CC", "nb", "VSS"), ("xmnbb.1", 12, 16, 1, "pb", "nb", "VSS"), SINK_DUMMY],
+    [SINK_DUMMY, ("xmnbb.2", 12, 16, 1, "pb", "nb", "VSS"), ("xmn1.4", 13, 16, 1, "CC", "nb", "VSS"),
+     ("xmn2.2", 9, 16, 1, "OUT", "nb", "VSS"), ("xmn1.5", 13, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.6", 13, 16, 1, "CC", "nb", "VSS"), ("xmnb.2", 12, 16, 1, "nb", "nb", "VSS"), SINK_DUMMY],
+)
+# adaptive sinks (l = 8) and their diode; the lower row is one unit shorter and
+# stands half a unit in, so both rows share the centroid of xmna1 and xmna2
+OTA_ADAPTIVE = (
+    [ADAPTIVE_DUMMY, ("xmna1.1", 30, 8, 2, "CC", "ga", "VSS"), ("xmna2.1", 30, 8, 2, "OUT", "ga", "VSS"),
+     ("xmnga.1", 30, 8, 2, "ga", "ga", "VSS"), ("xmngt", 30, 8, 2, "pt", "ga", "VSS"),
+     ("xmna2.2", 30, 8, 2, "OUT", "ga", "VSS"), ("xmna1.2", 30, 8, 2, "CC", "ga", "VSS"), ADAPTIVE_DUMMY],
+    [ADAPTIVE_DUMMY, ("xmna2.3", 30, 8, 2, "OUT", "ga", "VSS"), ("xmna1.3", 30, 8, 2, "CC", "ga", "VSS"),
+     ("xmnga.2", 30, 8, 2, "ga", "ga", "VSS"), ("xmna1.4", 30, 8, 2, "CC", "ga", "VSS"),
+     ("xmna2.4", 30, 8, 2, "OUT", "ga", "VSS"), ADAPTIVE_DUMMY],
+)
+# small nmos beside the adaptive rows
+OTA_BIAS_NMOS = [
+    ("xmnc", 0.7, 4, 1, "nc", "nc", "VSS"),
+    ("xmnad", 8, 0.5, 1, "iad", "iad", "VSS"),
+    ("xmna3", 8, 0.5, 1, "pa", "iad", "VSS"),
+]
+# the x clamp stands left of the lower adaptive row, near the pair's OUT landings
+OTA_CLAMP = [("xmxcl", 2, 0.45, 1, "OUT", "relb", "VSS")]
+OTA_SWITCHES = [
+    ("xmn3", 80, 0.5, 8, "pd", "nc", "CC"),
     ("xmss", 2, 0.45, 1, "refs", "relb", "VSS"),
     ("xmsw", 4, 0.45, 1, "refsw", "REL", "REF"),
-    ("xmxcl", 2, 0.45, 1, "OUT", "relb", "VSS"),
+    ("xmrln", 1, 0.45, 1, "relb", "REL", "VSS"),
+    ("xmenn", 1, 0.45, 1, "enb", "EN", "VSS"),
     ("xmoff4", 2, 0.45, 1, "nb", "enb", "VSS"),
     ("xmoff5", 2, 0.45, 1, "nc", "enb", "VSS"),
     ("xmoff6", 2, 0.45, 1, "iad", "enb", "VSS"),
     ("xmoff7", 2, 0.45, 1, "ga", "enb", "VSS"),
-    ("xmnc", 0.7, 4, 1, "nc", "nc", "VSS"),
-    ("xmnad", 8, 0.5, 1, "iad", "iad", "VSS"),
-    ("xmna3", 8, 0.5, 1, "pa", "iad", "VSS"),
-    ("xmn3", 80, 0.5, 8, "pd", "nc", "CC"),
-    ("xmnb", 24, 16, 2, "nb", "nb", "VSS"),
-    ("xmnbb", 24, 16, 2, "pb", "nb", "VSS"),
-    ("dummy", 13, 16, 1, "VSS", "VSS", "VSS"),
-    ("xmn1.1", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn1.2", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn1.3", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn2.1", 9, 16, 1, "OUT", "nb", "VSS"),
-    ("xmn2.2", 9, 16, 1, "OUT", "nb", "VSS"),
-    ("xmn1.4", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn1.5", 13, 16, 1, "CC", "nb", "VSS"),
-    ("xmn1.6", 13, 16, 1, "CC", "nb", "VSS"),
-    ("dummy", 13, 16, 1, "VSS", "VSS", "VSS"),
-    ("xmngt", 30, 8, 2, "pt", "ga", "VSS"),
-    ("xmnga", 60, 8, 4, "ga", "ga", "VSS"),
-    ("dummy", 30, 8, 2, "VSS", "VSS", "VSS"),
-    ("xmna1.1", 30, 8, 2, "CC", "ga", "VSS"),
-    ("xmna2.1", 30, 8, 2, "OUT", "ga", "VSS"),
-    ("xmna2.2", 30, 8, 2, "OUT", "ga", "VSS"),
-    ("xmna1.2", 30, 8, 2, "CC", "ga", "VSS"),
-    ("xmna1.3", 30, 8, 2, "CC", "ga", "VSS"),
-    ("xmna2.3", 30, 8, 2, "OUT", "ga", "VSS"),
-    ("xmna2.4", 30, 8, 2, "OUT", "ga", "VSS"),
-    ("xmna1.4", 30, 8, 2, "CC", "ga", "VSS"),
-    ("dummy", 30, 8, 2, "VSS", "VSS", "VSS"),
-]
-OTA_PMOS = [
-    ("xmenp", 1, 0.45, 1, "enb", "EN", "VIN"),
-    ("xmrlp", 1, 0.45, 1, "relb", "REL", "VIN"),
-    ("xmoff1", 2, 0.45, 1, "IB", "EN", "VIN"),
-    ("xmoff2", 2, 0.45, 1, "pa", "EN", "VIN"),
-    ("xmoff9", 2, 0.45, 1, "pt", "EN", "VIN"),
-    ("xmoff8", 2, 0.45, 1, "pb", "EN", "VIN"),
-    ("xmpb", 20, 1, 2, "IB", "IB", "VIN"),
-    ("xmpt", 10, 1, 2, "tail", "IB", "VIN"),
-    ("xmpbn", 20, 1, 2, "nb", "IB", "VIN"),
-    ("xmpbc", 10, 1, 1, "nc", "IB", "VIN"),
-    ("xmpbd", 24, 8, 4, "pb", "pb", "VIN"),
-    ("xmpbs", 60, 8, 8, "pd", "pb", "VIN"),
-    ("dummy", 16, 1, 1, "VIN", "VIN", "VIN"),
-    ("xmp3.1", 16, 1, 1, "pd", "pd", "VIN"),
-    ("xmp4.1", 16, 1, 1, "OUT", "pd", "VIN"),
-    ("xmp4.2", 16, 1, 1, "OUT", "pd", "VIN"),
-    ("xmp3.2", 16, 1, 1, "pd", "pd", "VIN"),
-    ("dummy", 16, 1, 1, "VIN", "VIN", "VIN"),
-    ("xmlim", 200, 1, 20, "iad", "IB", "IADAPT"),
-    ("xmpad", 64, 1, 8, "pa", "pa", "VIN"),
-    ("xmptd", 32, 1, 4, "pt", "pt", "VIN"),
-    ("xmpta", 80, 1, 10, "tail", "pt", "VIN"),
-    ("xmpac", 1, 8, 1, "nc", "pa", "VIN"),
-    ("xmpga", 64, 1, 8, "ga", "pa", "VIN"),
 ]
 # input pair, common centroid in its own well, which is the tail
 OTA_PAIR = [
-    ("dummy", 70, 1, 7, "tail", "tail", "tail"),
+    PAIR_DUMMY,
     ("xmp1.1", 70, 1, 7, "CC", "refs", "tail"),
     ("xmp2.1", 70, 1, 7, "OUT", "FB", "tail"),
     ("xmp2.2", 70, 1, 7, "OUT", "FB", "tail"),
     ("xmp1.2", 70, 1, 7, "CC", "refs", "tail"),
-    ("dummy", 70, 1, 7, "tail", "tail", "tail"),
+    PAIR_DUMMY,
 ]
-# bus tracks from the nmos row up; VSS appears twice so that it shields OUT from FB and CC
-OTA_TRACKS = ["VIN", "REF", "FB", "VSS", "OUT", "VSS", "CC", "IB", "IADAPT", "EN", "REL",
-              "enb", "relb", "refsw", "refs", "tail", "nb", "nc", "pb", "pd", "iad", "pa", "pt", "ga"]
-OTA_PORTS = ["VIN", "VSS", "REF", "FB", "OUT", "CC", "IB", "IADAPT", "EN", "REL"]
-STRAP = 2.0
-TRACK = 0.6
-TRACK_PITCH = 1.2
+# pmos beside the pair, in the VIN well
+OTA_PMOS_LOWER = [
+    MIRROR_DUMMY,
+    ("xmp3.1", 16, 1, 1, "pd", "pd", "VIN"),
+    ("xmp4.1", 16, 1, 1, "OUT", "pd", "VIN"),
+    ("xmp4.2", 16, 1, 1, "OUT", "pd", "VIN"),
+    ("xmp3.2", 16, 1, 1, "pd", "pd", "VIN"),
+    MIRROR_DUMMY,
+    ("xmpga", 64, 1, 8, "ga", "pa", "VIN"),
+    ("xmpad", 64, 1, 8, "pa", "pa", "VIN"),
+    ("xmpac", 1, 8, 1, "nc", "pa", "VIN"),
+    ("xmpbc", 10, 1, 1, "nc", "IB", "VIN"),
+    ("xmpbn", 20, 1, 2, "nb", "IB", "VIN"),
+    ("xmoff1", 2, 0.45, 1, "IB", "EN", "VIN"),
+    ("xmoff2", 2, 0.45, 1, "pa", "EN", "VIN"),
+    ("xmoff9", 2, 0.45, 1, "pt", "EN", "VIN"),
+    ("xmoff8", 2, 0.45, 1, "pb", "EN", "VIN"),
+    ("xmenp", 1, 0.45, 1, "enb", "EN", "VIN"),
+    ("xmrlp", 1, 0.45, 1, "relb", "REL", "VIN"),
+]
+# the bleed source split about its diode
+OTA_PMOS_UPPER = [
+    ("xmpbs.1", 30, 8, 4, "pd", "pb", "VIN"),
+    ("xmpbd", 24, 8, 4, "pb", "pb", "VIN"),
+    ("xmpbs.2", 30, 8, 4, "pd", "pb", "VIN"),
+    ("xmlim", 200, 1, 20, "iad", "IB", "IADAPT"),
+    ("xmptd", 32, 1, 4, "pt", "pt", "VIN"),
+    ("xmpta", 80, 1, 10, "tail", "pt", "VIN"),
+    ("xmpb", 20, 1, 2, "IB", "IB", "VIN"),
+    ("xmpt", 10, 1, 2, "tail", "IB", "VIN"),
+]
+
+# Metal4 tracks of each band from the bottom, as (first track's y, nets). FB, OUT
+# and CC always have VSS or VIN between them
+OTA_BANDS = {
+    "sinks": (17.0, ["nb", "CC", "VSS", "OUT", "pb"]),
+    "adaptive": (48.5, ["pt", "OUT", "VSS", "CC", "ga", "nc", "refs", "refsw", "iad", "pa"]),
+    "middle": (59.5, ["REF", "refsw", "REL", "relb", "EN", "enb", "nb", "nc", "iad", "ga", "pt", "pb", "IB",
+                      "pa", "pd", "CC", "VSS", "OUT", "VIN", "FB", "refs", "tail"]),
+    "pmos": (86.5, ["pd", "pb", "VIN", "iad", "IB", "IADAPT", "pt", "tail"]),
+}
+# Metal5 risers as (net, x, bands), clear of the capacitor's plate; VSS and VIN
+# also run on Metal3 lines at the cell's edges through every tie
+OTA_RISERS = [
+    ("tail", 56.0, ("middle", "pmos")),
+    ("CC", 59.8, ("sinks", "adaptive", "middle")),
+    ("VSS", 60.45, ("sinks", "adaptive", "middle")),
+    ("OUT", 61.1, ("sinks", "adaptive", "middle")),
+    ("pb", 70.0, ("sinks", "pmos")),
+    ("pt", 70.65, ("adaptive", "middle")),
+    ("pd", 72.0, ("middle", "pmos")),
+    ("ga", 100.0, ("adaptive", "middle")),
+    ("nb", 112.0, ("sinks", "middle")),
+    ("pb", 112.65, ("sinks", "middle")),
+    ("IB", 128.0, ("middle", "pmos")),
+    ("refs", 130.0, ("adaptive", "middle")),
+    ("refsw", 135.0, ("adaptive", "middle")),
+    ("pt", 140.0, ("middle", "pmos")),
+    ("iad", 156.0, ("adaptive", "middle", "pmos")),
+    ("nc", 158.0, ("adaptive", "middle")),
+    ("pa", 171.0, ("adaptive", "middle")),
+]
+# each port is labelled at the left end of its track in this band
+OTA_PORTS = {"VIN": "pmos", "VSS": "sinks", "REF": "middle", "FB": "middle", "OUT": "middle", "CC": "middle",
+             "IB": "middle", "IADAPT": "pmos", "EN": "middle", "REL": "middle"}
+OTA_LEFT = 1.5
+TRACK = 0.4
+TRACK_PITCH = 1.0
+BAR = 0.5
 # side of the soft-start cap_cmim in um (3.9 pF), as xcss in cells/bindr_ota.sp
 SOFT_START_CAP_SIDE = 51.3
+SOFT_START_SEGMENTS = 14
+# half the pitch of an adaptive sink unit, by which the shorter row stands in
+ADAPTIVE_OFFSET = 9.155
+# rows from the bottom: fixed sinks, adaptive sinks, pmos
+ROWS = {"sinks": (0.0, 15.3), "adaptive": (30.5, 47.2), "pmos": (67.2, 85.4)}
+
+
+def tallest(units):
+    return max(width / fingers for _, width, _, fingers, *_ in units)
 
 
 def draw_ota(layout):
     top = layout.create_cell("bindr_ota")
-    tracks = {}
-    for index, net in enumerate(OTA_TRACKS):
-        tracks.setdefault(net, []).append(17.0 + index * TRACK_PITCH)
-    bus_top = 17.0 + len(OTA_TRACKS) * TRACK_PITCH
-    row_b = bus_top + 1.6
+    tracks = {band: {net: snap(base + index * TRACK_PITCH) for index, net in enumerate(nets)}
+              for band, (base, nets) in OTA_BANDS.items()}
     landings = []
 
-    # nmos row under the bus, gates up
-    row, nmos_right = unit_row(top, "nmosHV", OTA_NMOS, 2.0, 0.0, "top")
-    landings += [("below", net, landing) for net, landing in row]
-    rect(top, THICK_OXIDE, 1.4, -0.7, nmos_right - 0.6, 16.2)
+    def row(kind, units, x, y, gate, phase, band, gap=None):
+        placed, right = unit_row(top, kind, units, x, y, gate, gap=gap, phase=phase, bar=BAR)
+        landings.extend((band, net, *landing) for net, landing in placed)
+        return right
 
-    # substrate tie under the row, onto VSS at the left
-    substrate_tie(top, -1.0, nmos_right)
-    landings.append(("below", "VSS", (0.4, -2.97, -2.03)))
+    # fixed sinks in two rows, gates facing across their band
+    lower, upper = ROWS["sinks"]
+    right = row("nmosHV", OTA_SINKS[0], OTA_LEFT, lower, "top", 0.0, "sinks")
+    row("nmosHV", OTA_SINKS[1], OTA_LEFT, upper, "bottom", 0.65, "sinks")
 
-    # soft-start resistor in twelve series segments beyond the row
-    segments = 12
-    resistor_x = nmos_right + 2.0
-    resistor = place(top, "rppd", {"w": "0.5u", "l": f"{snap(190.0 / segments)}u", "b": "0",
-                                   "NumberOfSegments": segments, "SegmentConnection": "Serial"},
-                     resistor_x, 1.0)
-    heads = [box for box in boxes(resistor, METAL1) if box.width() < 1.0]
-    for head, net in zip(sorted(heads, key=lambda box: box.left), ("refsw", "refs")):
-        x1, y1, x2, y2 = resistor_x + head.left, 1.0 + head.bottom, resistor_x + head.right, 1.0 + head.top
+    # adaptive sinks, then the soft-start resistor and the bias nmos
+    lower, upper = ROWS["adaptive"]
+    resistor_x = row("nmosHV", OTA_ADAPTIVE[0], OTA_LEFT, lower, "top", 0.0, "adaptive")
+    resistor_y = lower + 0.7
+    resistor = place(top, "rppd", {"w": "0.5u", "l": f"{snap(190.0 / SOFT_START_SEGMENTS)}u", "b": "0",
+                                   "NumberOfSegments": SOFT_START_SEGMENTS, "SegmentConnection": "Serial"},
+                     resistor_x, resistor_y)
+    ends = [box for box in boxes(resistor, METAL1) if box.width() < 1.0]
+    for head, net in zip(sorted(ends, key=lambda box: box.left), ("refsw", "refs")):
+        x1, y1 = resistor_x + head.left, resistor_y + head.bottom
+        x2, y2 = resistor_x + head.right, resistor_y + head.top
+        x_stub = snap(STUB_PITCH * math.ceil((x1 + x2) / 2 / STUB_PITCH))
         vias(top, VIA1, x1, y1, x2, y2, margin_y=0.055)
-        rect(top, METAL2, x1, y1 - 0.3, x2, y2)
-        landings.append(("below", net, (snap((x1 + x2) / 2), y1 - 0.3, y2)))
+        rect(top, METAL2, x1, y1 - 0.2, x_stub + 0.3, y2)
+        landings.append(("adaptive", net, x_stub, y1 - 0.2, y2))
+    bias_x = snap(resistor_x + resistor.dbbox().right + SLOT_GAP)
+    right = max(right, row("nmosHV", OTA_BIAS_NMOS, bias_x, lower, "top", 0.0, "adaptive", gap=0.6))
+    row("nmosHV", OTA_CLAMP, OTA_LEFT, upper, "bottom", 0.65, "middle")
+    switches_x = row("nmosHV", OTA_ADAPTIVE[1], OTA_LEFT + ADAPTIVE_OFFSET, upper, "bottom", 0.65, "adaptive")
+    right = max(right, row("nmosHV", OTA_SWITCHES, switches_x, upper, "bottom", 0.65, "middle", gap=0.6))
 
-    # pmos rows over the bus, gates down, each group in one well with a tie along its top
-    x = 2.0
-    wells = []
-    for group, well in ((OTA_PMOS, "VIN"), (OTA_PAIR, "tail")):
-        start = x
-        row, x = unit_row(top, "pmosHV", group, x + 1.6, row_b + 0.7, "bottom")
-        landings += [("above", net, landing) for net, landing in row]
-        wells.append((well, start, x))
-        x += 5.0
-    pmos_right = x
-    summit = row_b + 0.7 + max(width / fingers for _, width, _, fingers, *_ in OTA_PMOS + OTA_PAIR) + 1.5
-    for well, left, right in wells:
-        rect(top, NWELL, left - 0.7, row_b - 0.3, right, summit + 1.7)
-        rect(top, THICK_OXIDE, left - 0.7, row_b - 0.3, right, summit + 1.7)
-        place(top, "ntap1", {"w": f"{snap(right - left - 0.8)}u", "l": "1u"}, left, summit)
-        rect(top, METAL2, left + 0.3, summit + 0.18, right - 1.1, summit + 0.82)
-        vias(top, VIA1, left + 0.3, summit + 0.18, right - 1.1, summit + 0.82)
-        landings.append(("above", well, (left + 0.6, summit + 0.18, summit + 0.82)))
+    # pmos: the pair in its own well, the rest in the VIN well beside and above it
+    lower, upper = ROWS["pmos"]
+    pair_right = row("pmosHV", OTA_PAIR, OTA_LEFT, lower, "top", 0.0, "middle")
+    vin_left = snap(pair_right + 2.4)
+    right = max(right, row("pmosHV", OTA_PMOS_LOWER, vin_left, lower, "top", 0.0, "middle"))
+    right = max(right, row("pmosHV", OTA_PMOS_UPPER, OTA_LEFT, upper, "bottom", 0.65, "pmos"))
+    width = snap(right + 1.5)
+    pmos_top = upper + tallest(OTA_PMOS_UPPER)
 
-    # soft-start capacitor beyond the pmos rows, top plate on refs; its side
-    # follows xcss in cells/bindr_ota.sp
+    # substrate ties below, between and above the nmos rows, on a VSS line at the left edge
+    ties = (-3.0, ROWS["sinks"][1] + tallest(OTA_SINKS[1]) + 0.6,
+            ROWS["adaptive"][1] + tallest(OTA_ADAPTIVE[1]) + 0.6)
+    for y in ties:
+        substrate_tie(top, 0.0, width, y)
+    vss_line = (0.4, 0.8)
+    rect(top, METAL3, vss_line[0], ties[0] + 0.03, vss_line[1], tracks["middle"]["VSS"] + TRACK)
+    for y in ties:
+        vias(top, VIA2, vss_line[0], y + 0.03, vss_line[1], y + 0.97, margin_x=0.105)
+    for band in ("sinks", "adaptive", "middle"):
+        y = tracks[band]["VSS"]
+        vias(top, VIA3, vss_line[0], y, vss_line[1], y + TRACK, margin_x=0.105)
+        landings.append((band, "VSS", snap(sum(vss_line) / 2), None, None))
+
+    # well ties: VIN under the VIN part of the lower row and over the upper row, on a
+    # VIN line at the right edge; tail under the pair
+    tie_y = lower - 2.0
+    substrate_tie(top, OTA_LEFT - 0.3, pair_right - 2.5, tie_y, kind="ntap1")
+    vin_line = (width - 0.7, width - 0.3)
+    rect(top, METAL3, vin_line[0], tie_y + 0.03, vin_line[1], pmos_top + 1.97)
+    for left, y in ((vin_left + 0.5, tie_y), (OTA_LEFT - 0.3, pmos_top + 1.0)):
+        substrate_tie(top, left, width - 1.3, y, kind="ntap1")
+        rect(top, METAL2, width - 1.8, y + 0.03, vin_line[1], y + 0.97)
+        vias(top, VIA2, vin_line[0], y + 0.03, vin_line[1], y + 0.97, margin_x=0.105)
+    for band in ("middle", "pmos"):
+        y = tracks[band]["VIN"]
+        vias(top, VIA3, vin_line[0], y, vin_line[1], y + TRACK, margin_x=0.105)
+        landings.append((band, "VIN", snap(sum(vin_line) / 2), None, None))
+    # the tail tie's stub rises through the body of xmp1.1, clear of every other stub
+    tail_x = snap(OTA_LEFT + 12.5)
+    landings.append(("middle", "tail", tail_x, tie_y + 0.03, tie_y + 0.97))
+    wells = ((OTA_LEFT - 1.0, tie_y - 0.7, pair_right - 0.5, lower + 10.7),
+             (vin_left - 1.0, tie_y - 0.7, width - 0.6, pmos_top + 2.7),
+             (OTA_LEFT - 1.0, upper - 1.3, width - 0.6, pmos_top + 2.7))
+    for box in wells:
+        rect(top, NWELL, *box)
+    rect(top, THICK_OXIDE, OTA_LEFT - 1.0, ROWS["sinks"][0] - 0.6, width - 0.6, pmos_top + 2.7)
+
+    # soft-start capacitor over the sinks, its plate on the VSS tracks below and its
+    # top plate through an island onto refs
     side = SOFT_START_CAP_SIDE
-    cap_x, cap_y = max(pmos_right, resistor_x + 30.0) + 2.0, row_b
+    cap_x, cap_y = 2.0, 1.0
     place(top, "cmim", {"w": f"{side}u", "l": f"{side}u"}, cap_x, cap_y)
-    plate = tracks["VSS"][-1]
-    rect(top, METAL5, cap_x + 2.0, plate, cap_x + 2.0 + STRAP, cap_y)
-    vias(top, VIA4, cap_x + 2.0, plate, cap_x + 2.0 + STRAP, plate + TRACK)
-    landings.append(("strap", "VSS", (cap_x + 3.0, plate, plate + TRACK)))
-    island = (cap_x + side + 2.0, cap_y + 20.0, cap_x + side + 6.0, cap_y + 25.0)
-    rect(top, TOP_METAL1, cap_x + side - 5.0, island[1], island[2], island[3])
+    for band in ("sinks", "adaptive"):
+        y = tracks[band]["VSS"]
+        vias(top, VIA4, cap_x + 1.0, y, cap_x + side - 1.0, y + TRACK)
+    island = (cap_x + 20.0, cap_y + side + 1.2, cap_x + 24.0, cap_y + side + 5.2)
+    rect(top, TOP_METAL1, island[0], cap_y + side - 5.0, island[2], island[3])
     rect(top, METAL5, *island)
     for column in range(3):
-        for row in range(4):
-            left, bottom = island[0] + 0.52 + column * 1.1, island[1] + 0.52 + row * 1.1
-            rect(top, TOP_VIA1, left, bottom, left + 0.42, bottom + 0.42)
-    refs = tracks["refs"][0]
-    rect(top, METAL5, cap_x + side + 3.0, refs, cap_x + side + 3.0 + STRAP, island[1])
-    vias(top, VIA4, cap_x + side + 3.0, refs, cap_x + side + 3.0 + STRAP, refs + TRACK)
-    landings.append(("strap", "refs", (cap_x + side + 4.0, refs, refs + TRACK)))
+        for line in range(3):
+            x, y = island[0] + 0.52 + column * 1.1, island[1] + 0.52 + line * 1.1
+            rect(top, TOP_VIA1, x, y, x + 0.42, y + 0.42)
+    refs = tracks["adaptive"]["refs"]
+    vias(top, VIA4, island[0], refs, island[2], refs + TRACK)
+    landings.append(("adaptive", "refs", island[0], None, None))
+    landings.append(("adaptive", "refs", island[2], None, None))
 
-    # bus, one Metal4 track a net (VSS twice), each from its first landing to
-    # just past its last; port tracks start at the left edge, where they are labelled
+    # risers join a net's tracks in several bands on Metal5
+    for net, x, bands in OTA_RISERS:
+        ys = [tracks[band][net] for band in bands]
+        rect(top, METAL5, x - STUB / 2, min(ys), x + STUB / 2, max(ys) + TRACK)
+        for band, y in zip(bands, ys):
+            vias(top, VIA4, x - STUB / 2, y, x + STUB / 2, y + TRACK, margin_x=0.105)
+            landings.append((band, net, x, None, None))
+
+    # tracks from a net's first landing to its last
     reach = {}
-    for side, net, (x_stub, _, _) in landings:
-        half = STRAP / 2 if side == "strap" else STUB / 2
-        low, high = reach.get(net, (x_stub - half, x_stub + half))
-        reach[net] = (min(low, x_stub - half), max(high, x_stub + half))
-    for net, ys in tracks.items():
-        low, high = reach[net]
-        left = -1.0 if net in OTA_PORTS else snap(low - 0.2)
-        right = snap(high + 0.2)
-        for y in ys:
-            rect(top, METAL4, left, y, right, y + TRACK)
-        if net in OTA_PORTS:
-            port(top, METAL4, net, -1.0, ys[0], 1.0, ys[0] + TRACK)
+    for band, net, x, _, _ in landings:
+        low, high = reach.get((band, net), (x, x))
+        reach[band, net] = (min(low, x), max(high, x))
+    for (band, net), (low, high) in reach.items():
+        y = tracks[band][net]
+        rect(top, METAL4, low - 0.5, y, high + 0.5, y + TRACK)
+    for net, band in OTA_PORTS.items():
+        low, y = reach[band, net][0], tracks[band][net]
+        port(top, METAL4, net, low - 0.5, y, low + 0.5, y + TRACK)
 
-    # stubs: Metal3 up from the nmos row, Metal5 down from the pmos rows; a
-    # stub from below lands on every track of its net that it passes
+    # stubs on Metal3 from each landing to its track
+    for band, net, x, y1, y2 in landings:
+        if y1 is None:
+            continue
+        y = tracks[band][net]
+        rect(top, METAL3, x - STUB / 2, min(y1, y), x + STUB / 2, max(y2, y + TRACK))
+        vias(top, VIA2, x - STUB / 2, y1, x + STUB / 2, y2, margin_x=0.105)
+        vias(top, VIA3, x - STUB / 2, y, x + STUB / 2, y + TRACK, margin_x=0.105)
+    return top
+
+# channel of metal4 tracks, one a net, over rows of landings
+CHANNEL_PITCH = 1.0
+SPINE_WIDTH = 0.5
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+CUTS = [VIA1, VIA2, VIA3, VIA4]
+
+
+def channel(top, landings, tracks, spines=None, edge=None, ports=()):
+    """Joins landings (side, net, (x_stub, y1, y2)), below or above the channel, to the
+    Metal4 track of their net (net: y) by Metal3 stubs. A net with a Metal3 spine
+    (net: x) runs its track out to it, and a port's track runs out to edge, where it is
+    labelled. Stubs that would touch, unless they overlap on one net, and nets that
+    share a track and would touch raise an error. Returns each net's span of stubs."""
+    spines = spines or {}
+    stubs = []
     for side, net, (x_stub, y1, y2) in landings:
-        x1, x2 = x_stub - STUB / 2, x_stub + STUB / 2
-        if side == "below":
-            rect(top, METAL3, x1, y1, x2, tracks[net][-1] + TRACK)
-            vias(top, VIA2, x1, y1, x2, y2, margin_x=0.105)
-            for track in tracks[net]:
-                vias(top, VIA3, x1, track, x2, track + TRACK, margin_x=0.105)
-        elif side == "above":
-            track = tracks[net][-1]
-            for metal, cut in ((METAL3, VIA2), (METAL4, VIA3)):
-                rect(top, metal, x1, y1, x2, y2)
-                vias(top, cut, x1, y1, x2, y2, margin_x=0.105)
-            vias(top, VIA4, x1, y1, x2, y2, margin_x=0.105)
-            rect(top, METAL5, x1, track, x2, y2)
-            vias(top, VIA4, x1, track, x2, track + TRACK, margin_x=0.105)
+        low, high = (y1, tracks[net] + TRACK) if side == "below" else (tracks[net], y2)
+        stubs.append((net, x_stub - STUB / 2, x_stub + STUB / 2, low, high))
+    for index, (net, x1, x2, low, high) in enumerate(stubs):
+        for other, u1, u2, bottom, summit in stubs[index + 1:]:
+            close = x1 < u2 + 0.21 and u1 < x2 + 0.21 and low < summit and bottom < high
+            merged = net == other and x1 < u2 and u1 < x2
+            if close and not merged:
+                raise RuntimeError(f"stubs of {net} and {other} touch at x = {x1:.2f}")
+
+    reach = {}
+    for (_, net, (_, y1, y2)), (_, x1, x2, low, high) in zip(landings, stubs):
+        rect(top, METAL3, x1, low, x2, high)
+        vias(top, VIA2, x1, y1, x2, y2, margin_x=0.105)
+        vias(top, VIA3, x1, tracks[net], x2, tracks[net] + TRACK, margin_x=0.105)
+        start, end = reach.get(net, (x1, x2))
+        reach[net] = (min(start, x1), max(end, x2))
+    for net, x in spines.items():
+        if net in tracks:
+            y = tracks[net]
+            vias(top, VIA3, x - SPINE_WIDTH / 2, y, x + SPINE_WIDTH / 2, y + TRACK, margin_x=0.155)
+            start, end = reach.get(net, (x, x))
+            reach[net] = (min(start, x - SPINE_WIDTH / 2), max(end, x + SPINE_WIDTH / 2))
+    shared = sorted((tracks[net], reach[net], net) for net in tracks)
+    for (y, (_, end), net), (other_y, (start, _), other) in zip(shared, shared[1:]):
+        if y == other_y and start - end < 0.61:
+            raise RuntimeError(f"tracks of {net} and {other} touch at y = {y:.2f}")
+    for net, y in tracks.items():
+        start, end = reach[net]
+        if net in ports:
+            start = edge + 0.2
+            port(top, METAL4, net, edge, y, edge + 1.0, y + TRACK)
+        rect(top, METAL4, snap(start - 0.2), y, snap(end + 0.2), y + TRACK)
+    return reach
+
+
+def spine(top, x, y1, y2):
+    rect(top, METAL3, x - SPINE_WIDTH / 2, y1, x + SPINE_WIDTH / 2, y2)
+
+
+def via_stack(top, lower, upper, x1, y1, x2, y2):
+    """Metal from level lower to level upper (1 to 5) over one box, with every via between."""
+    for level in range(lower, upper + 1):
+        rect(top, METALS[level - 1], x1, y1, x2, y2)
+    for level in range(lower, upper):
+        vias(top, CUTS[level - 1], x1, y1, x2, y2)
+
+
+def join_heads(top, heads, pitch):
+    """Bars on Metal1 between neighbouring resistor heads of one net at one height."""
+    rows = {}
+    for net, (x1, y1, x2, y2) in heads:
+        rows.setdefault((net, round(y1, 3)), []).append((x1, y1, x2, y2))
+    for row in rows.values():
+        row.sort()
+        for (_, y1, x2, y2), (u1, _, _, _) in zip(row, row[1:]):
+            if u1 - x2 < pitch:
+                rect(top, METAL1, x2, y1, u1, y2)
+
+
+def head_pad(top, head):
+    """A Metal2 pad on a resistor head, through Via1."""
+    rect(top, METAL2, *head)
+    vias(top, VIA1, *head, margin_y=0.055)
+
+
+def tie_dummy(top, lower, upper):
+    """Joins a dummy resistor's upper head to its lower one on Metal2 over its body."""
+    middle = (lower[0] + lower[2]) / 2
+    rect(top, METAL2, middle - 0.25, lower[1], middle + 0.25, upper[3])
+    head_pad(top, lower)
+    head_pad(top, upper)
+
+
+# bias devices as (name, w, l, ng, drain, gate, source); "dummy" is a shorted unit.
+# xn1 takes the same two columns of both core rows, so the 1:4 pair shares one centroid
+BIAS_CORE = {"A": ("xn1", 2, 2, 1, "NB", "NB", "VSS"), "B": ("xn2", 2, 2, 1, "PB", "NB", "NS"),
+             "D": ("dummy", 2, 2, 1, "VSS", "VSS", "VSS")}
+BIAS_CORE_ROW = "DBBABBBBABBD"
+BIAS_SINKS = [(f"xsink{index}", 40, 2, 20) for index in range(1, 7)] + [("xsink7", 36, 2, 18)]
+BIAS_OUTPUTS = [
+    ("xota", 8, 2, 4, "IB_OTA", "NB", "VSS"),
+    ("xdrv", 4, 2, 2, "IB_DRV", "NB", "VSS"),
+    ("xmon", 2, 2, 1, "IB_MON", "NB", "VSS"),
+    ("xsdn", 4, 2, 2, "SENSE", "NB", "VSS"),
+    ("xinj", 1, 1, 1, "PB", "SENSE", "VSS"),
+    ("xsoff", 1, 0.45, 1, "SENSE", "ENB", "VSS"),
+    ("xoffn", 1, 0.45, 1, "NB", "ENB", "VSS"),
+    ("xinvn", 1, 0.45, 1, "ENB", "EN", "VSS"),
+]
+BIAS_MIRROR = [
+    ("dummy", 4, 2, 1, "VIN", "VIN", "VIN"),
+    ("xp1.1", 4, 2, 1, "NB", "PB", "VIN"),
+    ("xp2.1", 4, 2, 1, "PB", "PB", "VIN"),
+    ("xp2.2", 4, 2, 1, "PB", "PB", "VIN"),
+    ("xp1.2", 4, 2, 1, "NB", "PB", "VIN"),
+    ("dummy", 4, 2, 1, "VIN", "VIN", "VIN"),
+    ("xoffp", 1, 0.4, 1, "PB", "EN", "VIN"),
+    ("xinvp", 1, 0.4, 1, "ENB", "EN", "VIN"),
+]
+BIAS_STARTUP = [("xsup", 0.5, 50, 1, "SENSE", "ENB", "VIN")]
+# xr as six series segments between two dummies, as xr1 to xr6 in cells/bindr_bias.sp
+BIAS_RESISTOR = [("dummy", "VSS", "VSS"), ("xr1", "NS", "r1"), ("xr2", "r2", "r1"), ("xr3", "r2", "r3"),
+                 ("xr4", "r4", "r3"), ("xr5", "r4", "r5"), ("xr6", "VSS", "r5"), ("dummy", "VSS", "VSS")]
+BIAS_SEGMENT = 12.275
+RESISTOR_PITCH = 1.85
+BIAS_SPINES = {"NB": -1.25, "VSS": -2.25, "IB_SINK": -3.25, "PB": -4.25, "NS": -5.25}
+BIAS_EDGE = -7.0
+BIAS_PORTS = ["VIN", "EN", "IB_OTA", "IB_DRV", "IB_MON"]
+# tracks from the bottom of each channel
+BIAS_CORE_TRACKS = ["VSS", "NS", "PB", "NB"]
+BIAS_TRACKS = ["VSS", "IB_MON", "IB_DRV", "IB_OTA", "NS", "NB", "SENSE", "PB", "ENB", "EN", "VIN"]
+SINK_PITCH = 3.2
+# the mirror row starts where its stubs fall between those of the output row
+BIAS_MIRROR_X = 1.6
+
+
+def draw_bias(layout):
+    top = layout.create_cell("bindr_bias")
+
+    # minimum-current sink, one instance a row, straps out to the spines
+    sink_right = 0.0
+    for index, (name, width, length, fingers) in enumerate(BIAS_SINKS):
+        y = index * SINK_PITCH
+        bars = finger_mos(top, "nmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)},
+                          0, y, gate="top", drain="bottom")
+        for terminal, net in (("D", "IB_SINK"), ("G", "NB"), ("S", "VSS")):
+            x1, y1, x2, y2 = bars[terminal]
+            rect(top, METAL2, BIAS_SPINES["IB_SINK"] - 0.25, y1, x1, y2)
+            x = BIAS_SPINES[net]
+            vias(top, VIA2, x - 0.25, y1, x + 0.25, y2, margin_x=0.155)
+        sink_right = max(sink_right, bars["S"][2])
+
+        # a VSS shield under each row after the first, since the gate bar of one row
+        # beside the drain bar of the next coupled VOUT into NB and raised the
+        # undershoot at ff_wcs
+        if index > 0:
+            x = BIAS_SPINES["VSS"]
+            rect(top, METAL2, x - 0.25, y - 0.32, bars["S"][2], y + 0.06)
+            vias(top, VIA2, x - 0.25, y - 0.32, x + 0.25, y + 0.06, margin_x=0.155, margin_y=0.095)
+    sink_top = (len(BIAS_SINKS) - 1) * SINK_PITCH + 2.64
+    ties = (-3.0, snap(sink_top + 1.36))
+
+    # core rows, the second shifted by half a stub pitch so that its stubs fall between the first's
+    core_y = (ties[1] + 3.0, ties[1] + 3.0 + 3.4 + len(BIAS_CORE_TRACKS) * CHANNEL_PITCH + 0.8)
+    lower, core_right = unit_row(top, "nmosHV", [BIAS_CORE[c] for c in BIAS_CORE_ROW], 0.0, core_y[0], "top")
+    upper, _ = unit_row(top, "nmosHV", [BIAS_CORE[c] for c in BIAS_CORE_ROW], 0.65, core_y[1], "bottom")
+    core_tracks = {net: core_y[0] + 3.4 + index * CHANNEL_PITCH for index, net in enumerate(BIAS_CORE_TRACKS)}
+    channel(top, [("below", net, landing) for net, landing in lower] +
+            [("above", net, landing) for net, landing in upper],
+            core_tracks, spines=BIAS_SPINES)
+
+    # outputs, start-up and enable devices under the upper channel
+    ties += (core_y[1] + 3.2,)
+    row_y = ties[2] + 2.0
+    outputs, outputs_right = unit_row(top, "nmosHV", BIAS_OUTPUTS, 0.0, row_y, "top")
+    landings = [("below", net, landing) for net, landing in outputs]
+    right = max(sink_right, core_right + 0.65, outputs_right)
+    rect(top, THICK_OXIDE, -0.6, -0.7, right + 0.3, core_y[1] + 2.7)
+    rect(top, THICK_OXIDE, -0.6, row_y - 0.7, outputs_right - 0.6, row_y + 2.7)
+
+    # substrate ties below the sinks, between sinks and core, and under the outputs
+    for y in ties:
+        substrate_tie(top, BIAS_SPINES["NS"] - 0.5, right, y)
+        x = BIAS_SPINES["VSS"]
+        vias(top, VIA2, x - 0.25, y + 0.03, x + 0.25, y + 0.97, margin_x=0.155)
+    port(top, METAL2, "VSS", BIAS_SPINES["NS"] - 0.27, -2.97, right - 0.23, -2.03)
+
+    # core resistor right of the outputs, both ends at the bottom beside the tie
+    resistor_x = snap(outputs_right + 1.5)
+    units = [(name, 1, lower_net, upper_net) for name, lower_net, upper_net in BIAS_RESISTOR]
+    heads, resistor_right = resistor_row(top, "rppd", units, resistor_x, row_y, RESISTOR_PITCH, BIAS_SEGMENT)
+    join_heads(top, heads, RESISTOR_PITCH)
+    for index in (0, len(BIAS_RESISTOR) - 1):
+        tie_dummy(top, heads[2 * index][1], heads[2 * index + 1][1])
+    for net, (x1, y1, x2, y2) in heads:
+        if net == "VSS" and y1 < row_y:
+            rect(top, METAL1, x1, ties[2] + 0.03, x2, y2)
+        if net == "NS":
+            head_pad(top, (x1, y1, x2, y2))
+            landings.append(("below", "NS", (snap((x1 + x2) / 2), y1, y2)))
+    right = max(right, resistor_right)
+
+    # pmos: the mirror, interdigitated, with the enable devices, and the start-up pull-up above
+    track_y = row_y + 3.4
+    mirror_y = track_y + len(BIAS_TRACKS) * CHANNEL_PITCH + 0.8
+    startup_y = mirror_y + 5.2
+    mirror, mirror_right = unit_row(top, "pmosHV", BIAS_MIRROR, BIAS_MIRROR_X, mirror_y, "bottom")
+    startup, startup_right = unit_row(top, "pmosHV", BIAS_STARTUP, 0.0, startup_y, "bottom")
+    landings += [("above", net, landing) for net, landing in mirror + startup]
+    well_right = max(mirror_right, startup_right)
+    tie_y = startup_y + 1.5
+    place(top, "ntap1", {"w": f"{snap(well_right - 1.0)}u", "l": "1u"}, 0.0, tie_y)
+    rect(top, METAL2, 0.3, tie_y + 0.18, well_right - 1.3, tie_y + 0.82)
+    vias(top, VIA1, 0.3, tie_y + 0.18, well_right - 1.3, tie_y + 0.82)
+    landings.append(("above", "VIN", (snap(mirror_right + 1.0), tie_y + 0.18, tie_y + 0.82)))
+    rect(top, NWELL, -0.7, mirror_y - 0.7, well_right, tie_y + 1.7)
+    rect(top, THICK_OXIDE, -0.7, mirror_y - 0.7, well_right, tie_y + 1.7)
+
+    # upper channel, its ports labelled at the left edge
+    tracks = {net: track_y + index * CHANNEL_PITCH for index, net in enumerate(BIAS_TRACKS)}
+    channel(top, landings, tracks, spines=BIAS_SPINES, edge=BIAS_EDGE, ports=BIAS_PORTS)
+
+    # spines from the lowest to the highest track of their net
+    reach = {"NB": (0.0, tracks["NB"]), "VSS": (-3.0, tracks["VSS"]), "IB_SINK": (-3.0, sink_top),
+             "PB": (core_tracks["PB"], tracks["PB"]), "NS": (core_tracks["NS"], tracks["NS"])}
+    for net, (y1, y2) in reach.items():
+        spine(top, BIAS_SPINES[net], y1, y2 + TRACK)
+    x = BIAS_SPINES["IB_SINK"]
+    port(top, METAL3, "IB_SINK", x - 0.25, -3.0, x + 0.25, -2.0)
+    return top
+
+
+# divider units left to right between two dummies: U above the tap, L below it
+DIVIDER_ORDER = "ULULUULLUUUL"
+DIVIDER_UNIT = (1.5, 56.9)
+DIVIDER_PITCH = 2.5
+# units in series from VOUT down to FB
+DIVIDER_TAP = 7
+# track of each link of the chain on its side (link k joins units k - 1 and k);
+# links of one track never overlap
+DIVIDER_TRACK_ROWS = {1: 0, 2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 1, 9: 0, 10: 1, 11: 1}
+
+
+def draw_divider(layout):
+    top = layout.create_cell("bindr_divider")
+
+    # the chain takes the U units left to right, then the L units right to left
+    positions = [index + 1 for index, kind in enumerate(DIVIDER_ORDER) if kind == "U"]
+    positions += sorted((index + 1 for index, kind in enumerate(DIVIDER_ORDER) if kind == "L"), reverse=True)
+    upper_count = len(DIVIDER_ORDER) - DIVIDER_TAP
+    nets = (["VOUT"] + [f"t{k}" for k in range(1, DIVIDER_TAP)] + ["FB"] +
+            [f"b{k}" for k in range(1, upper_count)] + ["VSS"])
+    width, length = DIVIDER_UNIT
+    units = [("dummy", width, "VSS", "VSS") for _ in range(len(DIVIDER_ORDER) + 2)]
+    for link, position in enumerate(positions):
+        ends = (nets[link], nets[link + 1])
+        units[position] = (f"unit{link}", width) + (ends if link % 2 == 0 else ends[::-1])
+    heads, right = resistor_row(top, "rppd", units, 0.0, 0.0, DIVIDER_PITCH, length)
+    for index in (0, len(units) - 1):
+        tie_dummy(top, heads[2 * index][1], heads[2 * index + 1][1])
+
+    # links on channel tracks above and below the row, from pads on the heads
+    bases = {"below": (length + 1.2, CHANNEL_PITCH), "above": (-2.0, -CHANNEL_PITCH)}
+    tracks = {"below": {}, "above": {}}
+    for link in range(1, len(nets) - 1):
+        side = "below" if link % 2 == 1 else "above"
+        base, step = bases[side]
+        tracks[side][nets[link]] = base + DIVIDER_TRACK_ROWS[link] * step
+    landings = {"below": [], "above": []}
+    for net, head in heads:
+        side = "below" if head[1] > 0 else "above"
+        if net in tracks[side]:
+            head_pad(top, head)
+            landings[side].append((side, net, (snap((head[0] + head[2]) / 2), head[1], head[3])))
+    for side in ("below", "above"):
+        reach = channel(top, landings[side], tracks[side])
+        if "FB" in reach:
+            y = tracks[side]["FB"]
+            port(top, METAL4, "FB", reach["FB"][0] - 0.2, y, reach["FB"][1] + 0.2, y + TRACK)
+
+    # VOUT on a pad at its head, VSS heads down onto the substrate tie
+    tie_y = bases["above"][0] - 2 * CHANNEL_PITCH - 0.6
+    substrate_tie(top, -1.0, right + 0.4, tie_y)
+    for net, (x1, y1, x2, y2) in heads:
+        x = (x1 + x2) / 2
+        if net == "VOUT":
+            head_pad(top, (x1, y1, x2, y2))
+            rect(top, METAL2, x1, y1 - 1.0, x2, y2)
+            port(top, METAL2, "VOUT", x1, y1 - 1.0, x2, y2)
+        elif net == "VSS" and y1 < 0:
+            rect(top, METAL2, x - 0.25, tie_y + 0.5, x + 0.25, y2)
+            head_pad(top, (x1, y1, x2, y2))
+    port(top, METAL2, "VSS", -0.77, tie_y + 0.03, right + 0.17, tie_y + 0.97)
+    return top
+
+
+# compensation: the cmim squares of Cc and C_x (31.6 um, 1.5 pF) and the zero resistor
+COMP_CAP_SIDE = 31.6
+COMP_ZERO = 23.1
+COMP_GAP = 3.6
+
+
+def draw_comp(layout):
+    top = layout.create_cell("bindr_comp")
+    side = COMP_CAP_SIDE
+
+    # zero resistor upright at the left, X at its lower head
+    heads, _ = resistor_row(top, "rppd", [("xrz", 1, "X", "xz")], 0.0, 0.0, 2.0, COMP_ZERO)
+    (_, lower), (_, upper) = heads
+    head_pad(top, lower)
+    rect(top, METAL2, lower[0], lower[1] - 1.0, lower[2], lower[3])
+    port(top, METAL2, "X", lower[0], lower[1] - 1.0, lower[2], lower[3])
+
+    # C_x beside it, Cc beyond; each top plate (TopMetal1) is the first net of its device
+    cap_y = 0.0
+    x_cx = 3.0
+    x_cc = x_cx + side + COMP_GAP
+    for x in (x_cx, x_cc):
+        place(top, "cmim", {"w": f"{side}u", "l": f"{side}u"}, x, cap_y)
+
+    # xz from the resistor's upper head up to C_x's top plate
+    island = (upper[0] - 0.52, upper[1], upper[2] + 0.52, upper[1] + 2.0)
+    via_stack(top, 1, 5, *island)
+    for column in range(2):
+        for row in range(2):
+            left, bottom = island[0] + 0.29 + column * 0.86, island[1] + 0.29 + row * 0.86
+            rect(top, TOP_VIA1, left, bottom, left + 0.42, bottom + 0.42)
+    rect(top, TOP_METAL1, island[0] - 0.13, island[1] - 0.13, x_cx + 2.0, island[3] + 0.13)
+
+    # VSS from C_x's bottom plate down to a substrate tie under the cell
+    tie_y = -4.0
+    substrate_tie(top, -1.0, x_cc + side + 0.6, tie_y)
+    tab = (x_cx + 4.0, tie_y + 0.03, x_cx + 8.0, cap_y - 0.6)
+    rect(top, METAL5, *tab)
+    via_stack(top, 2, 5, tab[0], tab[1], tab[2], tie_y + 0.97)
+    port(top, METAL2, "VSS", -0.77, tie_y + 0.03, x_cc + side + 0.37, tie_y + 0.97)
+
+    # ports on the plates of Cc: CC on the top plate, VOUT on a tab of the bottom plate
+    port(top, TOP_METAL1, "CC", x_cc + side / 2 - 1.0, cap_y + side / 2 - 1.0, x_cc + side / 2 + 1.0, cap_y + side / 2 + 1.0)
+    vout = (x_cc + side + 0.6, cap_y + side / 2 - 1.0, x_cc + side + 2.6, cap_y + side / 2 + 1.0)
+    rect(top, METAL5, x_cc + side, vout[1], vout[2], vout[3])
+    port(top, METAL5, "VOUT", *vout)
     return top
 
 # bus of the small blocks: Metal4 tracks narrower than the OTA's
@@ -894,6 +1350,7 @@ def draw_monitor(layout):
 
 # one entry a drawn block
 BLOCKS = {"bindr_pass": draw_pass, "bindr_driver": draw_driver, "bindr_ota": draw_ota,
+          "bindr_bias": draw_bias, "bindr_divider": draw_divider, "bindr_comp": draw_comp,
           "bindr_monitor": draw_monitor}
 
 

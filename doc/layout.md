@@ -86,7 +86,7 @@ tests/test_antenna.py runs the deck on small layouts drawn at test time: a 0.5 �
 |---|---|
 | bindr_pass | 0 |
 | bindr_driver | 0 |
-| bindr_ota | 0 |
+| bindr_ota | 0 (compact drawing, commit 2e1727b) |
 
 ## Planted fault
 
@@ -113,38 +113,83 @@ The mirror diode (30 fingers) and the sense device (one finger) are rfpmosHV cel
 
 # OTA layout
 
-The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the sizes of cells/bindr_ota.sp. It measures 638.09 by 102.33 µm (65296 µm², `make layout` at commit 6f24195, and again with the 4 µm switch at 5e15abb).
+The OTA bindr_ota is drawn from nmosHV, pmosHV, rppd, cmim, ptap1 and ntap1 PCells with the devices and sizes of cells/bindr_ota.sp. It measures 174.06 by 101.13 µm (17,603 µm², signoff's area figure at commit 2e1727b), which is 4,397 µm² under the floorplan's budget of 22,000 µm². The first drawing, a single NMOS row under a bus of full-length tracks, measured 638.09 by 102.33 µm (65,296 µm²).
 
-![bindr_ota, NMOS row at the bottom, bus in the middle, PMOS rows and the soft-start capacitor above](bindr_ota.png)
+![bindr_ota, fixed sinks at the bottom under the soft-start capacitor, adaptive sinks and switches above them, PMOS rows at the top](bindr_ota.png)
 
-Every NMOS stands in one row under a bus of 24 Metal4 tracks, and every PMOS in a row above it. Each device lands its source, drain and gate on Metal2, and a stub to its net's track rises on Metal3 from the NMOS row and descends on Metal5 from the PMOS row. Single short fingers land on their widened strips instead of bars. One ThickGateOx rectangle covers the NMOS row, and a ptap1 strip under it carries VSS.
+## Floorplan
 
-From the NMOS row up, the tracks are VIN, REF, FB, VSS, OUT, VSS, CC, IB, IADAPT, EN, REL, enb, relb, refsw, refs, tail, nb, nc, pb, pd, iad, pa, pt and ga. VSS has two tracks, so that OUT (x) is never the neighbour of FB or CC, and every VSS stub from the NMOS row lands on both. A track runs from its net's first landing to 0.2 µm past its last, and the track of a port starts at the left edge, where it is labelled. Short tracks also keep the gates of EN and REL, which have no diffusion on their net inside the block, within the antenna rules. The cumulative ratio up to TopMetal2 is 70 on EN and 29 on REL, against 200.
+The cell holds three pairs of facing unit rows. From the bottom they are the fixed sinks (l = 16 µm), the adaptive sinks (l = 8 µm) with the soft-start resistor and the small NMOS devices, and the PMOS devices. In each pair the lower row has its gates on top and the upper row its gates at the bottom, and both rows land on one band of Metal4 tracks that lies over their facing halves. A fourth band, the middle band, lies over the top of the adaptive pair and the lower PMOS row and carries the nets that join NMOS and PMOS. The bands take no area of their own.
 
-Matched devices are split into units and placed in a symmetric order with a shorted dummy at each end. Dummies have drain, gate and source on the well or substrate net, so LVS drops them.
+| Band | Landings | Tracks, from the bottom |
+|---|---|---|
+| sinks | both fixed-sink rows | nb, CC, VSS, OUT, pb |
+| adaptive | both adaptive rows, the soft-start resistor, xmnc, xmnad, xmna3 | pt, OUT, VSS, CC, ga, nc, refs, refsw, iad, pa |
+| middle | the switches right of the upper adaptive row, xmxcl left of it, the pair and the lower PMOS row | REF, refsw, REL, relb, EN, enb, nb, nc, iad, ga, pt, pb, IB, pa, pd, CC, VSS, OUT, VIN, FB, refs, tail |
+| pmos | the upper PMOS row | pd, pb, VIN, iad, IB, IADAPT, pt, tail |
+
+Each unit lands its gate, source and drain on Metal2 bars and takes them to its band on three Metal3 stubs at its left end, with Via2 at the bar and Via3 at the track. The stubs of a row stand on a grid of 1.3 µm, and the two rows of a band use grids offset by 0.65 µm, so a stub from below never meets one from above whatever the order of the tracks. The bars are 0.5 µm high, the source bar beside the gate and the drain bar at the far end of the fingers. A finger shorter than 2 µm has both bars beyond its far end on lengthened Metal1 strips. A track runs from its first landing or riser to 0.5 µm past its last. A net that lands in several bands is joined by Metal5 risers at fixed places (17 in all), and VSS and VIN also run on Metal3 lines along the left and right edges through every tie.
+
+Nothing else uses Metal5, so the soft-start cap_cmim (51.3 µm square, 3.9 pF) lies over the left third of both sink pairs instead of beside them. Its Metal5 bottom plate is VSS and takes Via4 from the VSS tracks of the sinks and adaptive bands under it. Its top plate reaches the refs track through a TopMetal1 tongue, TopVia1 and a Metal5 island above the plate. The kit's DRC deck has no rule against metal or devices under a MIM, only the plate's own enclosures and spaces. No riser passes under the plate, and the plate screens the rows under it from refs. The 190 µm rppd resistor is drawn as 14 serial segments of 13.57 µm (189.98 µm in all) in the lower adaptive row, right of the array.
+
+The loop's nodes are drawn as follows (lengths of each layer, from the drawing script at commit 2e1727b):
+
+| Net | Metal4 tracks | Metal3 stubs | Metal5 risers |
+|---|---|---|---|
+| OUT (x) | 167 µm: sinks 19, adaptive 74, middle 75 | 154 µm | 57 µm |
+| CC | 262 µm: sinks 56, adaptive 92, middle 115 | 191 µm | 57 µm |
+| FB | 11 µm, middle | 3 µm | none |
+
+In every band VSS or VIN lies between any two of FB, OUT and CC, and the CC and OUT risers have the VSS riser between them. FB lands only on the gates of xmp2, whose stubs end above the OUT track. The clamp xmxcl stands left of the upper adaptive row, below the pair, so that the OUT track of the middle band ends at the pair and the mirror.
+
+## Matching
+
+Matched devices are split into units and placed about a common centroid, with a shorted dummy at each end of a row. Dummies have drain, gate and source on the well or substrate net, so LVS drops them.
 
 | Group | Units, left to right | Unit |
 |---|---|---|
-| input pair xmp1/xmp2 | D A B B A D | 70 µm, 7 fingers, l = 1 µm |
-| fixed sinks xmn1/xmn2 | D A A A B B A A A D | 13 µm (A) and 9 µm (B), one finger, l = 16 µm |
-| adaptive sinks xmna1/xmna2 | D A B B A A B B A D | 30 µm, 2 fingers, l = 8 µm |
-| mirror xmp3/xmp4 | D A B B A D | 16 µm, one finger, l = 1 µm |
+| input pair xmp1 (A), xmp2 (B) | D A B B A D, in its own n-well tied to tail | 70 µm, 7 fingers, l = 1 µm; dummies one finger of 10 µm |
+| fixed sinks xmn1 (A), xmn2 (B), diode xmnb (X), xmnbb (Y) | lower row D X A A B A Y D, upper row D Y A B A A X D | one finger, l = 16 µm; 13 µm (A, D), 9 µm (B), 12 µm (X, Y) |
+| adaptive sinks xmna1 (A), xmna2 (B), diode xmnga (G), xmngt (T) | lower row D A B G T B A D, upper row D B A G A B D, half a unit in | 30 µm, 2 fingers, l = 8 µm; dummies one finger of 15 µm |
+| signal mirror xmp3 (A), xmp4 (B) | D A B B A D | 16 µm, one finger, l = 1 µm |
+| bleed source xmpbs (S), diode xmpbd | S xmpbd S | 30 µm, 4 fingers, l = 8 µm (S) |
 
-The input pair has its own n-well, tied to tail by an ntap1 strip along its top. Every other PMOS shares one n-well tied to VIN in the same way. The soft-start resistor is drawn as twelve series rppd segments of 15.835 µm beside the NMOS row. Its switch xmsw (4 µm, one finger) stands near the left end of the NMOS row beside the clamp xmss, so that the REF and REL tracks stay short, and the refsw track runs from it to the resistor. The 3.9 pF cap_cmim (51.3 µm square) stands right of the PMOS rows, with its Metal5 bottom plate on the upper VSS track and its top plate reaching the refs track through TopVia1.
+In the fixed-sink array xmn1, xmn2, xmnb and xmnbb share one centroid in both directions. In the adaptive array xmna1 and xmna2 share theirs, while the diode's lies 4.6 µm left of it and xmngt stands 9.2 µm right of it, because the upper row is one unit shorter. xmpbs is drawn as two units of 30 µm on either side of its diode. The schematic is unchanged, since every split keeps each device's total width, length and finger count.
 
-Extracted capacitance of the loop's nodes (`make extracted` at commit 6f24195, Magic, capacitance only):
+The pair's n-well is tied to tail by an ntap1 strip under it. The other PMOS devices share one n-well tied to VIN by ntap1 strips under the lower row and over the upper row, 1.9 µm from the pair's well. The NMOS rows have ptap1 strips below the fixed sinks, between the two arrays and above the adaptive rows, so every N+ area lies within 16 µm of a substrate tie. One ThickGateOx rectangle covers the whole cell.
 
-| Net | Total | To VSS | To the other two of FB, OUT, CC |
-|---|---|---|---|
-| OUT (x) | 196.0 fF | 124.9 fF | FB 7.5 fF, CC 2.9 fF |
-| CC | 210.7 fF | 111.6 fF | OUT 2.9 fF, FB 0.7 fF |
-| FB | 82.8 fF | 35.6 fF | OUT 7.5 fF, CC 0.7 fF |
+## Extracted capacitance
 
-The ports (VIN, VSS, REF, FB, OUT, CC, IB, IADAPT, EN, REL) are labelled on their Metal4 tracks at the left edge.
+`make extracted` at commit 2e1727b (Magic, capacitance only), beside the first drawing at commit a419ec4:
+
+| Net | Total | To VSS | To the other two of FB, OUT, CC | First drawing, total |
+|---|---|---|---|---|
+| OUT (x) | 89.9 fF | 44.6 fF | FB 6.4 fF, CC 1.3 fF | 196.0 fF |
+| CC | 131.5 fF | 61.9 fF | OUT 1.3 fF, FB 0.4 fF | 210.7 fF |
+| FB | 32.8 fF | 2.2 fF | OUT 6.4 fF, CC 0.4 fF | 82.8 fF |
+
+Most of the coupling between FB and OUT and between FB and tail (22.5 fF) lies inside xmp2, between its drain strips and its gate fingers, as in the first drawing.
+
+## Ports
+
+Each port is a pin on its Metal4 track at the track's left end, labelled at the place given.
+
+| Port | Band | Place (x, y in µm) |
+|---|---|---|
+| VIN | pmos | 3.3, 88.7 |
+| VSS | sinks | 0.6, 19.2 |
+| REF | middle | 135.9, 59.7 |
+| FB | middle | 19.5, 78.7 |
+| OUT | middle | 4.6, 76.7 |
+| CC | middle | 10.4, 74.7 |
+| IB | middle | 126.1, 71.7 |
+| IADAPT | pmos | 108.6, 91.7 |
+| EN | middle | 136.5, 63.7 |
+| REL | middle | 134.6, 61.7 |
 
 # Driver and OTA verification
 
-signoff/driver.toml and signoff/ota.toml check each block alone, with capacitance extracted ("c"). Both end SIGNOFF PASS (`signoff run` of each at commit 6f24195). `make rules` and `make antenna` count no violation on either block.
+signoff/driver.toml and signoff/ota.toml check each block alone, with capacitance extracted ("c"). Both end SIGNOFF PASS, the driver in `signoff run` at commit 6f24195 and the compact OTA at commit 2e1727b. `make rules` and `make antenna` count no violation on either block.
 
 The driver_g2 bench (benches/driver_g2.sp) drives IN through 4 kΩ, loads GATE with twelve pass-device instances whose drain is held at 1.2 V and sweeps IN. It prints G2, the slope of the pass current against the IN voltage, where that current crosses 5 mA. The row asks for 15 to 30 mS.
 
@@ -156,8 +201,122 @@ The ota_gain bench (benches/ota_gain.sp) loads OUT with the zero resistor and C_
 | slow, 1.5 V, −40 C | 19.1 mS | 45.2 dB |
 | fast, 1.8 V, 85 C | 21.1 mS | 41.0 dB |
 
-Both from `signoff run` of signoff/driver.toml and signoff/ota.toml at commit 6f24195.
+G2 from `signoff run signoff/driver.toml` at commit 6f24195, the OTA gain from `signoff run signoff/ota.toml` at commit 2e1727b (44.21, 45.17 and 41.00 dB, as on the first drawing).
 
 ## Adding a block
 
 A block gets a drawing function in scripts/draw_layout.py that returns its top cell, named as the block, and an entry in the script's BLOCKS table. Its name goes into DRAWN in the Makefile, so that `make layout` checks its GDS and `make rules` and `make antenna` check it, and into PICTURES in scripts/draw_picture.py for its picture.
+
+# Bias layout
+
+The bias cell bindr_bias is drawn by the same script from nmosHV, pmosHV, rppd, ptap1 and ntap1 PCells with the sizes of cells/bindr_bias.sp. It measures 71.91 by 66.23 µm (4763 µm², commit a26c2ff).
+
+![bindr_bias, sink rows at the bottom, the core rows, the output row with the resistor, PMOS rows at the top](bindr_bias.png)
+
+From the bottom up, the cell holds the minimum-current sink in seven rows, the two core rows with a channel between them, the row of output sinks with the start-up and enable devices, and the PMOS rows in one n-well with an ntap1 strip along its top. The core resistor stands beside the output row. Ptap1 strips under the sinks, between the sinks and the core and under the output row carry VSS, so every N+ area lies within 12 µm of a substrate tie.
+
+Each sink row is one PCell of 20 fingers (18 in the last) of 2 by 2 µm, one instance of the schematic's xsink1 to xsink7, and its drain, gate and source bars run left on Metal2 to the spines. Five Metal3 spines at the left edge (NB, VSS, IB_SINK, PB and NS) join the sink rows and the two channels. A channel is a set of Metal4 tracks, one a net, between two rows of units. Each unit lands its source, drain and gate on Metal2, and a Metal3 stub rises to its net's track from the row below or falls to it from the row above. The second core row and the PMOS rows are shifted so that their stubs fall between those of the row that faces them, and the script stops with an error where two stubs of different nets would touch. A track runs from its spine or its first landing to its last. The lower channel carries VSS, NS, PB and NB, and the upper one VSS, IB_MON, IB_DRV, IB_OTA, NS, NB, SENSE, PB, ENB, EN and VIN.
+
+A VSS line on Metal2 runs between the sink rows. Without it the gate bar of one row lay 0.86 µm from the drain bar of the next, and the extraction held 40 fF from IB_SINK (VOUT in the top) to NB. That coupling took 3.75 mV of undershoot at ff_wcs (the section on the top's margins below), and the shields bring it down to 24.6 fF. The rest of it lies between the gate poly and the drain strips inside the fingers.
+
+| Group | Units, left to right | Unit |
+|---|---|---|
+| core xn1 (A) and xn2 (B), both rows | D B B A B B B B A B B D | nmosHV, 2 by 2 µm, one finger |
+| mirror xp1 (A) and xp2 (B) | D A B B A D | pmosHV, 4 by 2 µm, one finger |
+| core resistor xr1 to xr6 | D 1 2 3 4 5 6 D | rppd, 1 by 12.275 µm |
+| output sinks xota, xdrv, xmon | first in the output row, over the core | 4, 2 and 1 fingers of 2 by 2 µm |
+
+The four units of xn1 take the same two columns in both core rows, so the 1:4 pair shares one centroid. The resistor's six segments of 12.275 µm keep the value of the schematic's former 75 µm resistor within 0.02 %, because each segment adds two heads of 35 Ω, and the schematic now holds the same segments and dummies. Dummies have every terminal on VSS (NMOS and resistors) or VIN (PMOS), so LVS drops them.
+
+| Port | Layer | Place |
+|---|---|---|
+| VIN, EN, IB_OTA, IB_DRV, IB_MON | Metal4 | tracks of the upper channel at the left edge |
+| IB_SINK | Metal3 | spine at the left edge, labelled at its foot |
+| VSS | Metal2 | strap over the lowest substrate tie |
+
+`make extracted` merges the 184 extracted fingers into 24 devices. They are the schematic's devices one for one, with the sink in six instances of 20 fingers and one of 18 as in the schematic, plus one merged NMOS dummy and one PMOS dummy. The core's resistor node keeps its name (ns), so the top's benches still read v(xdut.xcore.xbias.ns). The extracted wiring holds 552 fF in all, 325 fF of it on NB (200 fF to VSS), 124 fF on IB_SINK and 56 fF on PB.
+
+# Divider layout
+
+The divider bindr_divider is drawn from fourteen rppd PCells of 1.5 by 56.9 µm, upright at a pitch of 2.5 µm, with the sizes of cells/bindr_divider.sp. It measures 36.46 by 64.33 µm (2345 µm²).
+
+![bindr_divider, the units upright, links above and below, VSS strap at the bottom](bindr_divider.png)
+
+The seven units above the tap (U) and the five below it (L) are interleaved so that their centroids lie 0.17 unit pitches apart, the closest that 7 and 5 units in one row allow, with a dummy at each end:
+
+| Position | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Unit | D | U | L | U | L | U | U | L | L | U | U | U | L | D |
+
+The chain runs from VOUT through the U units from left to right, then through the L units from right to left, so the tap (FB) joins the two rightmost units and its track is about 3 µm long. Each link joins two heads on the same side, and the links alternate between the top and the bottom of the row. They run in a channel above and one below the row, as in the bias cell, where links that do not overlap share a Metal4 track and the others take a second one. The dummies' heads and the last L unit's lower head run down on Metal2 to a ptap1 strip that carries VSS.
+
+| Port | Layer | Place |
+|---|---|---|
+| VOUT | Metal2 | pad at the lower head of unit 1 |
+| FB | Metal4 | tap track over units 11 and 12 |
+| VSS | Metal2 | strap over the substrate tie |
+
+The extraction holds 0.92 fF from FB to VSS and 0.34 fF from FB to the units' bodies. Each unit's body is a floating net of 12 to 14 fF in Magic's netlist (doc/notes/extracted-resistor-bodies.md), while the rppd model carries the body's own capacitance.
+
+# Compensation layout
+
+The compensation cell bindr_comp holds Cc and C_x, each a 31.6 µm square of cap_cmim (1.5 pF), and the 6 kΩ zero resistor R_z (rppd, 1 by 23.1 µm), with the sizes of cells/bindr_comp.sp. It measures 73.43 by 36.23 µm (2660 µm², commit a26c2ff).
+
+![bindr_comp, R_z at the left, C_x and Cc to the right, VSS strap at the bottom](bindr_comp.png)
+
+Each capacitor's top plate (TopMetal1) carries the node that must stay light: CC for Cc and xz for C_x. Their Metal5 bottom plates carry VOUT and VSS, whose capacitance to the substrate does no harm. R_z stands left of C_x, with X at its lower head, and its upper head climbs to a Metal5 island and through TopVia1 to C_x's top plate. A Metal5 tab joins C_x's bottom plate to the ptap1 strip under the cell.
+
+| Port | Layer | Place |
+|---|---|---|
+| CC | TopMetal1 | top plate of Cc |
+| VOUT | Metal5 | tab on the right of Cc's bottom plate |
+| X | Metal2 | pad at the lower head of R_z |
+| VSS | Metal2 | strap over the substrate tie |
+
+Extracted wiring capacitance (`make extracted` at commit a26c2ff, Magic, capacitance only), besides Cc and C_x themselves:
+
+| Net | Total | Largest parts |
+|---|---|---|
+| X | 0.42 fF | VSS 0.35 fF |
+| CC | 7.45 fF | VSS 3.68 fF, VOUT 2.51 fF, xz 1.26 fF |
+| xz | 9.62 fF | VSS 8.07 fF, CC 1.26 fF |
+| VOUT | 14.36 fF | VSS 11.78 fF |
+
+# Bias, divider and compensation verification
+
+signoff/bias.toml, signoff/divider.toml and signoff/comp.toml check each block alone, with capacitance extracted ("c"). Each ends SIGNOFF PASS, and the divider's configuration also catches its planted fault (`signoff run -j 1` of each at commit f4f89cd). `make rules` and `make antenna` count no violation on any of the three.
+
+The bias_current bench (benches/bias_current.sp) enables the cell through 1 kΩ from VIN and loads each output as the top does: IB_OTA, IB_DRV and IB_MON each with a PMOS diode of the size of the OTA's bias device, the driver's mirror diode and the comparator's bias device, and IB_SINK with 1.2 V. Each diode is fed through a zero-volt source, which reads the port current. The row bounds IB_OTA, 1:1 with the core, at 2.6 to 5.6 µA at both ends of the temperature range. The OTA's and driver's budgets were read with 2.72 µA at slow and 5.33 µA at fast (doc/notes/bias-current-spread.md), and the row allows 5 % beyond either end.
+
+| Corner | IB_OTA at −40 C | IB_OTA at 85 C | IB_SINK at −40 C | IB_SINK at 85 C |
+|---|---|---|---|---|
+| tt, 1.65 V | 3.25 µA | 4.55 µA | 114.6 µA | 158.5 µA |
+| slow, 1.5 V | 2.74 µA | 3.91 µA | 98.4 µA | 137.7 µA |
+| fast, 1.8 V | 3.88 µA | 5.34 µA | 134.9 µA | 184.5 µA |
+
+The divider_ratio bench (benches/divider_ratio.sp) holds VOUT at 1.2 V, loads FB with the gate of a device of the OTA's input pair, and prints the VOUT at which the loop would hold FB at 0.5 V, less 1.200 V. The row asks for 3 sigma of 30 samples within ±3.6 mV, the divider's share of the VOUT error budget. It reads −2.17 and +1.85 mV at tt (mean less and plus 3 sigma). With mismatch the kit's resistor models are the typical ones at every corner, so the row runs at tt, and samples at slow and fast give the same figures. The first drawing, with units 1 µm wide, missed this row (doc/notes/divider-matching.md).
+
+The comp_values bench (benches/comp_values.sp) drives VOUT and then X with a small signal, holds CC at an AC ground that reads the current through Cc, and prints Cc and C_x at 100 kHz and the zero of R_z and C_x, where the phase at X crosses −45 degrees. The row holds the zero within 13 to 23 MHz. The kit's corners of the two passives alone put it at 14.6 to 21.7 MHz, and the Cc loop, which crosses near 18 to 20 MHz at ss_bcs, takes its phase from it (doc/notes/crossing-compensation.md).
+
+| Corner | Cc | C_x, with X's wiring | zero |
+|---|---|---|---|
+| tt | 1.505 pF | 1.516 pF | 17.56 MHz |
+| slow | 1.655 pF | 1.666 pF | 14.67 MHz |
+| fast | 1.356 pF | 1.367 pF | 21.40 MHz |
+
+tests/faults/divider_tap_moved.patch draws the tap one unit early, 6 units over 6, while the schematic keeps 7 over 5. signoff/divider.toml lists it as a fault that must fail lvs:bindr_divider after `make layout`, and LVS reports 341.4 µm of rppd above FB against the schematic's 398.3 µm.
+
+## Margins of the top
+
+Each block entered signoff/bindr.toml in turn, with its layout, extraction and parasitics "c". After each step the top's closest margins were run again: `signoff sim signoff/crossings.toml load_step --corner ff_wcs`, `signoff sim signoff/crossings.toml loop --corner ss_bcs` and `signoff sim signoff/bindr.toml loop --corner fast`, at the commit named, one corner a run and without mismatch. The phase margins are the lowest over the loop bench's nine loads.
+
+| Step (commit) | Undershoot, ff_wcs | Phase margin, ss_bcs | Inner margin, ss_bcs | Phase margin, fast | Inner margin, fast |
+|---|---|---|---|---|---|
+| all three as schematic (a419ec4) | 146.76 mV | 60.30° | 46.61° | 57.00° | 48.32° |
+| bias extracted (34b184c) | 148.45 mV | 59.17° | 46.83° | 55.86° | 48.55° |
+| compensation extracted (92d0b07) | 149.03 mV | 59.15° | 46.90° | 55.85° | 48.61° |
+| divider units 1.5 µm wide, schematic (2f960cc) | 149.93 mV | 58.57° | 47.25° | 55.27° | 49.08° |
+| divider extracted (8dff7d9) | 150.11 mV | 58.46° | 47.34° | 55.15° | 49.19° |
+| VSS shields between the sink rows (a26c2ff) | 148.49 mV | 59.29° | 46.99° | 56.00° | 48.87° |
+
+No block cost more than 2 mV or 2 degrees alone. The bias cost most, 1.69 mV and 1.1 degrees of the outer margin, through the coupling from IB_SINK (VOUT) into NB. The steps together took the undershoot at ff_wcs past its 150 mV limit, and the shields between the sink rows brought it back to 148.49 mV (doc/notes/sink-coupling-undershoot.md). At commit a26c2ff the quiescent current at tt is 211.5 µA as before, the undershoot at tt 119.96 mV (118.24 mV as schematic), the bias start-up at tt 0.233 µs, and the model's undershoot error at tt 4.11 mV, each from `signoff sim signoff/bindr.toml` of its bench.
