@@ -6,7 +6,8 @@ import pya
 KIT_LAYERS = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 PICTURES = {"bindr_pass": "doc/bindr_pass.png", "bindr_driver": "doc/bindr_driver.png",
             "bindr_ota": "doc/bindr_ota.png", "bindr_bias": "doc/bindr_bias.png",
-            "bindr_divider": "doc/bindr_divider.png", "bindr_comp": "doc/bindr_comp.png"}
+            "bindr_divider": "doc/bindr_divider.png", "bindr_comp": "doc/bindr_comp.png",
+            "bindr_monitor": "doc/bindr_monitor.png"}
 SIZE = 480
 
 for cell, picture in PICTURES.items():
