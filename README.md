@@ -2,7 +2,7 @@
 
 BINDR is a low-dropout regulator hard macro on IHP SG13G2. It turns VIN (1.5 to 1.8 V) into a 1.200 V rail for the LNA and VCO of a radio transceiver, for loads from 0 to 5 mA, with 100 pF of on-chip cap_cmim as its only output capacitor. A supply monitor judges both rails: a power-on reset on VCORE, and a comparator that reads VIN against the reference by ratio. A wake-up sequencer on the 1.2 V core rail enables the bias, waits for VIN, enables the error amplifier, releases the pass-gate clamp, and asserts PG after a fixed count.
 
-The pass device, the driver and the OTA are drawn with the kit's PCells (doc/layout.md). Each passes DRC, LVS and the kit's antenna rules in a configuration of its own, and every transistor row of the regulator simulates their extracted netlists (capacitance only) at the typical, slow and fast corners. The bias, divider, compensation, level shifters and supply monitor are simulated as schematic, and no core layout is assembled yet. The open items are listed in signoff/pending.
+The pass device, the driver, the OTA, the bias, the divider, the compensation and the supply monitor are drawn with the kit's PCells (doc/layout.md). Each passes DRC, LVS and the kit's antenna rules in a configuration of its own, and every transistor row of the regulator simulates their extracted netlists (capacitance only) at the typical, slow and fast corners. The level shifters are simulated as schematic, and no core layout is assembled yet. The open items are listed in signoff/pending.
 
 ## Block diagram
 
@@ -84,8 +84,9 @@ Each drawn block also has a configuration of kind analog with DRC, LVS and one r
 | signoff/bias.toml | bias_core_current, IB_OTA into a diode of the OTA's bias device, -40 and 85 C | 2.6 to 5.6 uA | 2.74 uA (slow, -40 C), 5.34 uA (fast, 85 C) | pass | 4763 um2 |
 | signoff/divider.toml | divider_error, ratio error at VOUT, 3 sigma of 30 samples | within +-3.6 mV | -2.17 mV (tt) | pass | 2345 um2 |
 | signoff/comp.toml | comp_zero, zero of R_z and C_x | 13 to 23 MHz | 21.40 MHz (fast) | pass | 2660 um2 |
+| signoff/monitor.toml | monitor_trip_rise and monitor_trip_fall, VIN trips on an 8 mV/us ramp; monitor_chatter, extra VIN_OK edges | 1.47 V or less; 1.34 V or more; 0 | 1.4301 V (slow); 1.3767 V (fast); 0 | pass | 12917 um2 |
 
-The bias, divider and compensation rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches. The three take 9,768 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md).
+The bias, divider and compensation rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches. The three take 9,768 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md). The monitor's row comes from `signoff run signoff/monitor.toml -j 2` at commit b5f13a6, which also runs its planted hysteresis fault, caught by monitor_chatter. The monitor takes 12,917 um2 against the 2,000 um2 that the floorplan gives it and the level shifters together (doc/layout.md, "Supply monitor layout").
 
 The layout-rule rows that these configurations once held (LU.b and the wide-metal spacing) were figures of a command that reads no netlist, which signoff refuses by design (review finding G7), so they left. `make rules` measures those rules on the drawn GDS, and `make antenna` runs the kit's antenna deck on each block; both fail on any violation and run in CI, and both count none.
 
@@ -97,7 +98,7 @@ Every operating point of the benches is ngspice's transient method alone, 10 ns 
 
 ## Set-up
 
-Run the function bench at the typical corner, with the sequencer co-simulated (this first draws and extracts the pass device, the driver and the OTA, whose extracted netlists the top simulates, as `make signoff`, `make mismatch300` and `make crossings` do too):
+Run the function bench at the typical corner, with the sequencer co-simulated (this first draws and extracts every drawn block, whose extracted netlists the top simulates, as `make signoff`, `make mismatch300` and `make crossings` do too):
 
     make function
 
@@ -109,7 +110,7 @@ The test target makes a virtual environment in build/venv that sees the system's
 
 `make signoff` runs the whole sign-off, as CI does after the tests, and `make gate` runs the gate measurement at the slow corner on its own. `make model` compiles the Verilog-A model (`make test` and `make signoff` do it first), and `make flow` takes the sequencer through the stock flow into build/flow. `make mismatch300` runs the dc bench with 300 mismatch samples at the typical corner, which is too long for CI. `make plots` draws the datasheet's curves (doc/plot_*.png) from the benches, outside CI; it installs matplotlib into build/venv.
 
-`make layout` draws every drawn block into build/gds with the kit's PCells, `make rules` measures LU.b and the wide-metal spacing rules on them with scripts/rules.py, and `make antenna` runs the kit's antenna deck on each of them with scripts/antenna.py. Both fail on any violation and run in CI; they are make targets and not sign-off rows, because signoff takes figures only from simulations of a netlist. `signoff run signoff/pass.toml` checks the drawn pass device alone (DRC, LVS, extraction and its on-resistance row), after `make layout`. `make picture` renders doc/bindr_pass.png again.
+`make layout` draws every drawn block into build/gds with the kit's PCells, `make rules` measures LU.b and the wide-metal spacing rules on them with scripts/rules.py, and `make antenna` runs the kit's antenna deck on each of them with scripts/antenna.py. Both fail on any violation and run in CI; they are make targets and not sign-off rows, because signoff takes figures only from simulations of a netlist. `signoff run signoff/pass.toml` checks the drawn pass device alone (DRC, LVS, extraction and its on-resistance row), after `make layout`. `make picture` renders the drawn blocks' pictures in doc/ again.
 
 ## Corner crossings
 
@@ -158,7 +159,7 @@ The undershoot at ff_wcs (146.8 mV against 150) and the inner margin at ss_bcs (
 | RELEASE, clamps off, soft start of the reference (390 ns RC) | 12 | 2.0 / 2.0 / 1.9 us |
 | PG | 38 | 4.6 / 4.6 / 4.5 us |
 
-The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser. EN falling clears every output at once. The gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. VIN_OK falling (VIN below about 1.40 V) clears EN_OTA, RELEASE, PG and the count at once and leaves EN_BIAS high, so the soft start and the count run again when VIN returns above about 1.45 V. PG leads VOUT out of the 2 % band for VIN falls up to 0.3 V/us; faster falls let VOUT leave the band up to 0.12 us first (signoff/pending, pg_fast_vin_fall).
+The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser. EN falling clears every output at once. The gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. VIN_OK falling (VIN below about 1.38 V) clears EN_OTA, RELEASE, PG and the count at once and leaves EN_BIAS high, so the soft start and the count run again when VIN returns above about 1.43 V. PG leads VOUT out of the 2 % band for VIN falls up to 0.3 V/us; faster falls let VOUT leave the band up to 0.12 us first (signoff/pending, pg_fast_vin_fall).
 
 The supply monitor (bindr_monitor, doc/notes/supply-monitor.md) drives the sequencer's asynchronous clear (POR_N) beside EN. It holds every flip-flop cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench), so EN may be tied high: the count starts at zero after every VCORE ramp or dip. POR_N, inverted in the VIN domain, also forces the three level shifters' outputs low, and it is the only VCORE decision in the macro.
 
@@ -187,7 +188,7 @@ The supply monitor (bindr_monitor, doc/notes/supply-monitor.md) drives the seque
 | bindr_divider | 12 rppd units of 9.8 kohm (1.5 um wide) and two dummies, 7 over 5 |
 | bindr_comp | compensation: Cc (1.5 pF, CC to VOUT), C_x (1.5 pF) and R_z (6 kohm) from X |
 | bindr_ls | level shifter, its outputs forced low by RST |
-| bindr_monitor | supply monitor of both rails: the VCORE power-on reset (thick-oxide detector with hysteresis, starved delay, inverters into POR_N), RST for the shifters, and the VIN comparator (29 rhigh units with hysteresis by a shorted unit, a symmetrical hv OTA on 1 uA, a thick-oxide gate into VCORE for VIN_OK) |
+| bindr_monitor | supply monitor of both rails: the VCORE power-on reset (thick-oxide detector with hysteresis, starved delay, inverters into POR_N), RST for the shifters, and the VIN comparator (37 rhigh units with hysteresis by a shorted unit, a symmetrical hv OTA on 1 uA, and VIN_OK from a NOR in VCORE of its decision and the reset) |
 | bindr | the top: the blocks, three level shifters and 13 cap_cmim of 7.7 pF. bindr_core holds them with the two loop-break points (FB, CC) as port pairs, which bindr joins |
 
 The sequencer is rtl/bindr_seq.sv. In the wake, function, supply_order, vin_arrival, vin_ramp and vcore_sag benches it is co-simulated through rtl/bindr_seq_cosim.sv, which `make cosim` compiles into build/bindr_seq_cosim.so; its pins are read against half its own rail (benches/seq_cosim.inc). Its own benches are command benches without corners: `sequencer` (scripts/sequencer_bench.py) co-simulates it with the Verilog-A model, whose VIN_OK follows a VIN with dips, and counts failures of its order, its counts, the hold until VIN_OK and the counts after its synchroniser, the clear when VIN_OK falls, PG against VOUT at all times, the clear on EN low and the power-on reset; `sequencer_reset` (scripts/sequencer_reset.py) runs the RTL in Icarus from power-up with EN and VIN_OK each tied low and high, and counts unknown outputs; `sequencer_flow` (scripts/seq_flow.sh, `make flow`) takes it through the kit's stock ORFS flow with sg13g2_stdcell at the slow and fast corners with a 5 % derate (doc/notes/sequencer-flow.md).
