@@ -1251,10 +1251,11 @@ MONITOR_DIVIDER = ["VIN", "top"] + [f"u{index}" for index in range(1, 23)] + ["t
 MONITOR_LOWER = [1, 4, 7, 9, 12, 15, 18, 21, 24, 27, 29, 32, 35]
 MONITOR_TOP_UNIT = 19
 # the weak nodes low and tap lie between quiet tracks, and the switched top beside VIN.
-# VCORE shields VIN_OK from IB, which follows VIN while VCORE is absent and, beside it,
-# lifted the undriven VIN_OK over the sequencer's threshold at slow
-MONITOR_TRACKS = ["foot", "EN", "enb", "sense", "mirror", "lift", "gain", "okb", "ok", "IB", "low", "VCORE",
-                  "VIN_OK", "okp", "dlyb", "POR_N", "hyst", "det", "dly", "RST", "rstb", "rsts", "tail",
+# VIN_OK is undriven while VCORE ramps or is absent, so it lies away from IB, which
+# follows VIN while the bias is off, and from VCORE; beside either it read as present
+# below 1.30 v at slow
+MONITOR_TRACKS = ["foot", "EN", "enb", "sense", "mirror", "lift", "gain", "okb", "ok", "VCORE", "low", "IB",
+                  "dlyb", "okp", "VIN_OK", "POR_N", "hyst", "det", "dly", "RST", "rstb", "rsts", "tail",
                   "VREF", "tap", "VSS", "top", "VIN"]
 MONITOR_PORTS = ["VIN", "VCORE", "VSS", "VREF", "IB", "EN", "POR_N", "VIN_OK", "RST"]
 RHIGH_PITCH = 2.0
