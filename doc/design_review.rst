@@ -442,12 +442,13 @@ the pending list (signoff/pending).
    * - P1
      - A VIN fall of 0.6 V/us or faster at tt leaves PG high with VOUT below
        1.176 V for up to 123 ns, since the comparator lags about 0.15 us
-       (doc/notes/pg-fast-vin-fall.md).
+       (doc/notes/pg-fast-vin-fall.md). The drawn monitor lags about 0.26 us
+       at tt, and a fall of 0.3 V/us at 5 mA leaves PG high for 80 ns.
      - PG late on a fast brown-out
-     - Not mended: the datasheet bounds the VIN fall at 0.3 V/us for PG to
-       lead VOUT.
-     - Pending pg_fast_vin_fall; the sequencer bench lets VIN fall at
-       0.3 V/us.
+     - Not mended: the datasheet bounds the VIN fall at 0.15 V/us for PG to
+       lead VOUT, the rate of vin_arrival's loss at slow.
+     - Pending pg_fast_vin_fall; vin_arrival at every corner; the sequencer
+       bench lets the model's VIN fall at 0.3 V/us.
    * - P2
      - With the trimmed OTA bus and nine loop loads, the inner margin is
        44.2 deg at ss_bcs, and the undershoot 157.8 mV at ff_wcs.
@@ -498,17 +499,23 @@ the pending list (signoff/pending).
        between 1.360 and 1.394 V, 39 to 45 mV from each side at 3 sigma.
      - dc reads the rising trip over 30 samples with its own row
        (vin_trip_rise_mismatch, 1.5 V or less) at tt, slow and fast; the
-       monitor's configuration reads both trips on the monitor alone.
+       monitor's configuration reads both trips on the drawn monitor alone,
+       1.427 to 1.430 V rising and 1.377 to 1.379 V falling (signoff run
+       at a3c27f6).
    * - H2
      - With VIN at 0 V and VCORE ramping in 1 us, VIN_OK followed VCORE for
        about 80 ns before POR_N rose.
      - A false VIN_OK on a port of the macro
      - VIN_OK is a NOR of the comparator's VCORE node and the reset's
        inverted delay node, so it is low while POR_N is low. The time with
-       VIN_OK high below 1.30 V fell from 0.140 us at slow to 0.
+       VIN_OK high below 1.30 V fell from 0.140 us at slow to 0. In the
+       drawn monitor VIN_OK's track lies away from IB and VCORE, which lifted
+       it at slow (doc/notes/monitor-vin-ok-coupling.md).
      - vin_arrival and supply_order print that time, with rows of the
        project's own at 0 (vin_arrival_vin_ok_early at tt, slow and fast,
-       supply_order_vin_ok_early at slow and fast).
+       supply_order_vin_ok_early at slow and fast); both read 0 at tt, slow
+       and fast on the extracted monitor at a3c27f6 (signoff sim of the two
+       benches).
    * - H3
      - EN_BIAS, EN_OTA and RELEASE driven high together while VIN ramps in
        10 us skip the soft start, and VOUT peaks 88.9 mV over its settled

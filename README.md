@@ -86,7 +86,7 @@ Each drawn block also has a configuration of kind analog with DRC, LVS and one r
 | signoff/comp.toml | comp_zero, zero of R_z and C_x | 13 to 23 MHz | 21.40 MHz (fast) | pass | 2660 um2 |
 | signoff/monitor.toml | monitor_trip_rise and monitor_trip_fall, VIN trips on an 8 mV/us ramp; monitor_chatter, extra VIN_OK edges | 1.47 V or less; 1.34 V or more; 0 | 1.4301 V (slow); 1.3767 V (fast); 0 | pass | 12917 um2 |
 
-The bias, divider and compensation rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches. The three take 9,768 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md). The monitor's row comes from `signoff run signoff/monitor.toml -j 2` at commit b5f13a6, which also runs its planted hysteresis fault, caught by monitor_chatter. The monitor takes 12,917 um2 against the 2,000 um2 that the floorplan gives it and the level shifters together (doc/layout.md, "Supply monitor layout").
+The bias, divider and compensation rows come from `signoff run -j 1` of each at commit f4f89cd, where the divider's configuration also runs its planted tap fault, which LVS catches. The three take 9,768 um2 against the floorplan's 9,000 um2, mostly because the divider's units were widened for matching (doc/notes/divider-matching.md). The monitor's row comes from `signoff run signoff/monitor.toml -j 2` at commit a3c27f6, which also runs its planted hysteresis fault, caught by monitor_chatter. The monitor takes 12,917 um2 against the 2,000 um2 that the floorplan gives it and the level shifters together (doc/layout.md, "Supply monitor layout").
 
 The layout-rule rows that these configurations once held (LU.b and the wide-metal spacing) were figures of a command that reads no netlist, which signoff refuses by design (review finding G7), so they left. `make rules` measures those rules on the drawn GDS, and `make antenna` runs the kit's antenna deck on each block; both fail on any violation and run in CI, and both count none.
 
@@ -159,7 +159,7 @@ The undershoot at ff_wcs (146.8 mV against 150) and the inner margin at ss_bcs (
 | RELEASE, clamps off, soft start of the reference (390 ns RC) | 12 | 2.0 / 2.0 / 1.9 us |
 | PG | 38 | 4.6 / 4.6 / 4.5 us |
 
-The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser. EN falling clears every output at once. The gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. VIN_OK falling (VIN below about 1.38 V) clears EN_OTA, RELEASE, PG and the count at once and leaves EN_BIAS high, so the soft start and the count run again when VIN returns above about 1.43 V. PG leads VOUT out of the 2 % band for VIN falls up to 0.3 V/us; faster falls let VOUT leave the band up to 0.12 us first (signoff/pending, pg_fast_vin_fall).
+The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser. EN falling clears every output at once. The gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. VIN_OK falling (VIN below about 1.38 V) clears EN_OTA, RELEASE, PG and the count at once and leaves EN_BIAS high, so the soft start and the count run again when VIN returns above about 1.43 V. PG leads VOUT out of the 2 % band for VIN falls up to 0.15 V/us; faster falls let VOUT leave the band first, by 80 ns at 0.3 V/us and 5 mA at tt (signoff/pending, pg_fast_vin_fall).
 
 The supply monitor (bindr_monitor, doc/notes/supply-monitor.md) drives the sequencer's asynchronous clear (POR_N) beside EN. It holds every flip-flop cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench), so EN may be tied high: the count starts at zero after every VCORE ramp or dip. POR_N, inverted in the VIN domain, also forces the three level shifters' outputs low, and it is the only VCORE decision in the macro.
 

@@ -40,7 +40,7 @@ The times are read from the wake bench's decks of the sign-off run at commit a27
 
 The supply monitor (bindr_monitor) takes both supply decisions. Its power-on reset drives the sequencer's asynchronous clear beside EN: it holds the flip-flops cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench). EN may therefore be tied high. POR_N, inverted in the VIN domain, also forces the three level shifters' outputs low, so it is the only VCORE decision in the macro. Its VIN comparator reads VIN against VREF by the ratio of an rhigh divider and trips near 1.423 V rising and 1.385 V falling, and VIN_OK stays low while POR_N is low. The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser, and VIN_OK falling clears EN_OTA, RELEASE, PG and the count at once while EN_BIAS stays high, so the soft start and the count run again when VIN returns. The supply order is free: with VCORE missing or low the regulator draws under 2 uA from VIN, and with VIN missing PG stays low (rows supply_order_*, vin_arrival_*, vcore_sag_*).
 
-PG falls before VOUT leaves 1.200 V +-2 % for VIN falls up to 0.3 V/us. The comparator lags about 0.15 us, so a faster fall lets VOUT leave the band first, by up to 0.12 us at 0.6 V/us (open item).
+PG falls before VOUT leaves 1.200 V +-2 % for VIN falls up to 0.15 V/us, the loss of VIN in the vin_arrival bench at every corner. The drawn comparator lags about 0.26 us at tt, so a faster fall lets VOUT leave the band first, by 80 ns at 0.3 V/us and 5 mA (open item).
 
 The sequencer is synthesisable SystemVerilog (rtl/bindr_seq.sv): two synchronising flip-flops, a 6-bit count and four output flip-flops. Through the kit's stock flow (sequencer_flow bench in the sign-off run at a275660) it is 59 sg13g2_stdcell cells, routed with no violation.
 
@@ -149,7 +149,7 @@ Areas from `signoff run` of signoff/pass.toml and driver.toml at commit ba74570 
 ## Open items
 
 - The stretch rows are missed: undershoot 113 to 122 mV against 100 mV, and PSRR at 1 MHz 23.9 dB at slow against 25 dB.
-- PG falls before VOUT leaves 2 % only for VIN falls up to 0.3 V/us; at 0.6 V/us VOUT leaves the band up to 0.12 us first, because the VIN comparator lags about 0.15 us (review finding P1, signoff/pending).
+- PG falls before VOUT leaves 2 % only for VIN falls up to 0.15 V/us; at 0.3 V/us and 5 mA VOUT leaves the band 80 ns first at tt, because the drawn VIN comparator lags about 0.26 us (review finding P1, signoff/pending).
 - The OTA measures 638 by 102 um against the floorplan's 22,000 um2 (review finding G10); it is redrawn compact with the other leaf blocks.
 - No top-level layout is drawn, and the bias, divider, compensation, level shifters, supply monitor and sequencer are not drawn, so the rows run on extracted blocks and not yet on an extracted core (signoff/pending).
 - Every operating point comes from ngspice's transient method; doc/notes/operating-point-fallback.md shows that plain Newton from its result converges to within 2.6 nV at slow, so no row is pending for it.

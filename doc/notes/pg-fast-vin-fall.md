@@ -25,3 +25,14 @@ The Verilog-A model has no comparator delay but a supply rejection near 1 MHz ab
 ## Fix
 
 Not made here, since it lies in the supply monitor or the datasheet. At 5 mA and 0.6 V/us the comparator must fall within about 90 ns of VIN crossing 1.40 V. Either the comparator is made that fast, for example with more current in its tail and second stage within the 5 µA budget, or the datasheet limits the fall of VIN to 0.3 V/us, which every load above holds at tt, after a check at slow and fast.
+
+## With the drawn monitor
+
+The extracted monitor's comparator is slower: on the monitor alone VIN_OK falls 261, 355 and 234 ns after VIN passes the falling trip at 0.6 V/us at tt, slow and fast, against 153, 185 and 141 ns with its schematic (doc/layout.md, "Supply monitor layout"). The window of review finding H1 also moved the falling trip from about 1.40 to 1.38 V. A scratch copy of the vin_arrival deck at tt and 5.05 mA, with the loss of VIN replaced by a fall from 1.65 to 1.2 V at 25 us, was run through a scratch configuration that includes signoff/bindr.toml (`signoff sim` at tt, commit a3c27f6, extracted blocks):
+
+| Fall of VIN | VIN as VIN_OK falls | PG high with VOUT below 1.176 V |
+|---|---|---|
+| 0.3 V/us | 1.287 V | 79 ns |
+| 0.2 V/us | 1.312 V | none, PG fell 6.4 ns earlier |
+
+The vin_arrival bench, whose loss of VIN falls at 0.165, 0.15 and 0.18 V/us at tt, slow and fast, reads no time with PG high outside the band at every corner and both loads, so the datasheet now bounds the fall at 0.15 V/us. Slow and fast were not run at 0.2 and 0.3 V/us.
