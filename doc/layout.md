@@ -405,6 +405,6 @@ The top's closest margins were run with the monitor as schematic, its layout key
 | schematic (b5f13a6) | 139.00 mV | 61.358° | 44.940° | 58.152° | 46.833° |
 | extracted, first track order (b5f13a6) | 139.00 mV | 61.358° | 44.940° | 58.151° | 46.833° |
 | extracted, VCORE between IB and VIN_OK (fab834d) | 139.00 mV | 61.358° | 44.940° | 58.151° | 46.833° |
-| extracted, VIN_OK between okp and POR_N (a3c27f6) | 139.00 mV | SSPM | SSIN | not run | not run |
+| extracted, VIN_OK between okp and POR_N (a3c27f6) | 139.00 mV | 61.358° | 44.940° | not run | not run |
 
 The monitor's wiring moves no margin by more than 0.001 degree, since none of its nets is on the loop's path. The inner margin at ss_bcs lies under the 45 degrees of inner_loop_margin at that crossing with the monitor as schematic too. The compact OTA's wiring took it there (review finding G10), and the compensation is still to be mended for it.
