@@ -394,7 +394,7 @@ The figures in parentheses come from the schematic (`signoff sim signoff/monitor
 
 tests/faults/hysteresis_reversed.patch drives the hysteresis switch xmhyst from ok in place of okb, in the schematic and in the drawing alike, so LVS still matches. The top unit is then shorted while VIN reads absent, and the comparator chatters on the slow ramps. signoff/monitor.toml lists it as a fault that must fail spec:monitor_chatter after `make extracted`, and it reads 24 to 48 extra edges over the corners.
 
-In the top, with the monitor extracted at commit a3c27f6, vin_arrival_pg and vin_arrival_vin_ok_early read 0 at tt, slow and fast at both loads, and supply_order_vin_ok_early 0 at tt, slow and fast (`signoff sim signoff/bindr.toml vin_arrival supply_order --samples 0`, with --corner slow and then tt,fast). The first two track orders each missed one of these rows at slow (doc/notes/monitor-vin-ok-coupling.md). The slower comparator narrows the VIN fall at which PG still leads VOUT out of the band to 0.15 V/us (doc/notes/pg-fast-vin-fall.md).
+In the top, with the monitor extracted at commit a3c27f6, vin_arrival_pg and vin_arrival_vin_ok_early read 0 at tt, slow and fast at both loads, and supply_order_vin_ok_early 0 at tt, slow and fast (`signoff sim signoff/bindr.toml vin_arrival supply_order --samples 0`, with --corner slow and then tt,fast). The first two track orders each missed one of these rows at slow (doc/notes/monitor-vin-ok-coupling.md). The slower comparator narrows the VIN fall at which PG still leads VOUT out of the band to 0.15 V/µs (doc/notes/pg-fast-vin-fall.md).
 
 ## Margins of the top with the monitor
 
@@ -405,6 +405,6 @@ The top's closest margins were run with the monitor as schematic, its layout key
 | schematic (b5f13a6) | 139.00 mV | 61.358° | 44.940° | 58.152° | 46.833° |
 | extracted, first track order (b5f13a6) | 139.00 mV | 61.358° | 44.940° | 58.151° | 46.833° |
 | extracted, VCORE between IB and VIN_OK (fab834d) | 139.00 mV | 61.358° | 44.940° | 58.151° | 46.833° |
-| extracted, VIN_OK between okp and POR_N (a3c27f6) | 139.00 mV | 61.358° | 44.940° | not run | not run |
+| extracted, VIN_OK between okp and POR_N (a3c27f6) | 139.00 mV | 61.358° | 44.940° | 58.151° | 46.833° |
 
 The monitor's wiring moves no margin by more than 0.001 degree, since none of its nets is on the loop's path. The inner margin at ss_bcs lies under the 45 degrees of inner_loop_margin at that crossing with the monitor as schematic too. The compact OTA's wiring took it there (review finding G10), and the compensation is still to be mended for it.
