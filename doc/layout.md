@@ -324,10 +324,11 @@ Each block entered signoff/bindr.toml in turn, with its layout, extraction and p
 | compact OTA extracted, shifters as schematic (e1803ad) | 139.00 mV | 61.36° | 44.94° | 58.15° | 46.83° |
 | level shifters extracted (5f28a87) | 139.00 mV | 61.36° | 44.94° | 58.15° | 46.83° |
 | Cc 1.42 pF in place of 1.5 pF, shifters as schematic (e2fa229) | 143.16 mV | 59.22° | 47.03° | 55.97° | 48.91° |
+| every block extracted, the supply monitor and shifters too, Cc 1.42 pF (84a54f6) | 143.16 mV | 59.22° | 47.03° | 55.97° | 48.91° |
 
 Of the bias, divider and compensation, no block cost more than 2 mV or 2 degrees alone. The bias cost most, 1.69 mV and 1.1 degrees of the outer margin, through the coupling from IB_SINK (VOUT) into NB. The steps together took the undershoot at ff_wcs past its 150 mV limit, and the shields between the sink rows brought it back to 148.49 mV (doc/notes/sink-coupling-undershoot.md). At commit a26c2ff the quiescent current at tt is 211.5 µA as before, the undershoot at tt 119.96 mV (118.24 mV as schematic), the bias start-up at tt 0.233 µs, and the model's undershoot error at tt 4.11 mV, each from `signoff sim signoff/bindr.toml` of its bench.
 
-The compact OTA, with 90 fF on OUT and 132 fF on CC in place of 196 and 211 fF, took 9.5 mV off the undershoot at ff_wcs. It cost the inner loop 2.05° at ss_bcs and 2.04° at fast, over the 2° at which a block's wiring is reported, and left 44.94° at ss_bcs and 2 mA, under the 45° limit, with the Cc loop crossing at 23.3 MHz. The trials in the note point to the lighter x: scaling Cc and C_x up together, which shrinks the share of x's own capacitance in the same way, lost 1.0°. Cc of 1.42 pF gives the inner loop 47.03° at ss_bcs for 4.2 mV of the undershoot, and C_x and R_z stay as they were (doc/notes/compensation-after-drawing.md, with the sensitivity of each size). The runs at e1803ad and e2fa229 were `signoff sim signoff/crossings.toml loop --corner ss_bcs,fast,tt,slow -j 2` and `signoff sim signoff/crossings.toml load_step --corner ff_wcs -j 2`. At tt and slow the inner margin went from 47.75° and 48.74° to 49.93° and 50.95°, and the phase margin from 60.99° and 64.08° to 58.83° and 61.95°. The note also gives the undershoot at the other corners and the loop at the other crossings after the change, all met.
+The compact OTA, with 90 fF on OUT and 132 fF on CC in place of 196 and 211 fF, took 9.5 mV off the undershoot at ff_wcs. It cost the inner loop 2.05° at ss_bcs and 2.04° at fast, over the 2° at which a block's wiring is reported, and left 44.94° at ss_bcs and 2 mA, under the 45° limit, with the Cc loop crossing at 23.3 MHz. The trials in the note point to the lighter x: scaling Cc and C_x up together, which shrinks the share of x's own capacitance in the same way, lost 1.0°. Cc of 1.42 pF gives the inner loop 47.03° at ss_bcs for 4.2 mV of the undershoot, and C_x and R_z stay as they were (doc/notes/compensation-after-drawing.md, with the sensitivity of each size). The runs at e1803ad and e2fa229 were `signoff sim signoff/crossings.toml loop --corner ss_bcs,fast,tt,slow -j 2` and `signoff sim signoff/crossings.toml load_step --corner ff_wcs -j 2`. At tt and slow the inner margin went from 47.75° and 48.74° to 49.93° and 50.95°, and the phase margin from 60.99° and 64.08° to 58.83° and 61.95°. The note also gives the undershoot at the other corners and the loop at the other crossings after the change, all met. With every block drawn and merged (commit 84a54f6), `signoff sim signoff/crossings.toml load_step --corner ff_wcs -j 1` and `signoff sim signoff/crossings.toml loop --corner ss_bcs,fast -j 1` give the same figures to the printed digit, so neither the supply monitor nor the shifters move these margins.
 
 # Level shifter layout
 
