@@ -1,6 +1,6 @@
 # BINDR: 1.2 V capless low-dropout regulator for IHP SG13G2
 
-Reference manual of the hard macro. Every figure names the run that made it and whether it comes from the Verilog-A model, the schematic or the extracted layout. "Extracted blocks" means that the pass device, the driver and the OTA are simulated from Magic's extraction of their drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), while the bias, the divider, the level shifters, the supply monitor, Cc, C_x, R_z and the output capacitors are simulated from their schematic; no top-level layout is drawn.
+Reference manual of the hard macro. Every figure names the run that made it and whether it comes from the Verilog-A model, the schematic or the extracted layout. "Extracted blocks" means that every leaf block (the pass device, the driver, the OTA, the bias, the divider, the compensation with Cc, C_x and R_z, the three level shifters and the supply monitor) is simulated from Magic's extraction of its own drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), while the wiring between the blocks and the 100 pF output capacitor are not drawn and the capacitor is simulated from its schematic. No core layout is assembled yet.
 
 ## Function
 
@@ -23,7 +23,7 @@ Every device on VIN is sg13_hv. The range of use is VIN 1.5 to 1.8 V, VCORE 1.08
 | POR_N | VCORE | output | power-on reset of VCORE, to the sequencer's asynchronous clear |
 | VIN_OK | VCORE | output | VIN present, from the VIN comparator, to the sequencer |
 
-EN_BIAS, EN_OTA and RELEASE run from the sequencer to the regulator on VCORE through buffers and level shifters. They must come from the sequencer, which holds EN_OTA and RELEASE until VIN_OK and spaces them by its count. Driven high together while VIN ramps from 0 V in 10 us into 5.05 mA, they skip the soft start, and VOUT peaks 12.3, 67.4 and 6.2 mV over its settled value at tt, slow and fast, and 103.9 mV at ss devices with 1.8 V and -40 C (enables_together bench, `signoff sim` at tt, slow and fast and at the crossing ss_cold_1v8 of signoff/crossings.toml, on the tree of commit 75cd83f, extracted blocks). With VIN ramped to 1.65 V at slow the peak is 88.1 mV.
+EN_BIAS, EN_OTA and RELEASE run from the sequencer to the regulator on VCORE through buffers and level shifters. They must come from the sequencer, which holds EN_OTA and RELEASE until VIN_OK and spaces them by its count. Driven high together while VIN ramps from 0 V in 10 us into 5 mA, they skip the soft start, and VOUT peaks 59.1, 104.0 and 12.8 mV over its settled value at tt, slow and fast, and 130.4 mV at ss devices with 1.8 V and -40 C (enables_together bench, `signoff sim signoff/bindr.toml enables_together --corner tt,slow,fast` and `signoff sim signoff/crossings.toml enables_together --corner ss_cold_1v8` on the tree of commit e6a1ad7, extracted blocks, without mismatch). On the tree of commit 75cd83f, with only the pass device, the driver and the first OTA extracted and Cc of 1.5 pF, the same runs gave 12.3, 67.4, 6.2 and 103.9 mV. Which of the changes since then raised the peaks was not traced.
 
 ## Operating sequence
 
