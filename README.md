@@ -22,59 +22,62 @@ The loop has two inversions (driver, pass device), so FB goes to the OTA's inver
 
 ## Results
 
-Figures from the spec stage of `signoff run signoff/bindr.toml` at commit a275660 (41 of 41 items passed), at tt (1.65 V, 27 C), slow (ss, 1.5 V, -40 C) and fast (ff, 1.8 V, 85 C). Later commits change no circuit, logic, model or layout; they change one bench's comment, the planted Cc fault's catching row and the documents. That run's fault stage was stopped while the loop bench under the Cc fault (cc_to_x) was still running past 20 minutes a corner, because the miswired loop oscillates through every transient operating point; the fault is now caught on the function bench at tt, and .ci/run runs the whole configuration, faults included. Each figure is the worst over the loads and points that its bench visits. In every row that simulates the regulator, the pass device, the driver and the OTA are simulated from Magic's extraction of their drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), and the bias, divider, level shifters, supply monitor, Cc, C_x, R_z and the output capacitors from their schematic, so the netlist column reads "extracted blocks". signoff itself words every row "on the schematic", because the top is a schematic.
+Figures from the spec stage of `signoff run signoff/bindr.toml` in .ci/run on a clean clone at commit e6a1ad7 (43 of 44 items passed, and the three planted faults caught), at tt (1.65 V, 27 C), slow (ss, 1.5 V, -40 C) and fast (ff, 1.8 V, 85 C). Each figure is the worst at its corner over the loads, points and samples that its bench visits (signoff's values.csv of that run). The only miss is vcore_sag_pg at slow, listed in signoff/pending with its cause (doc/notes/vcore-dip-extracted-monitor.md). Commits after e6a1ad7 change only that list, the notes and the documents. In every row that simulates the regulator, every leaf block (the pass device, driver, OTA, bias, divider, compensation, the three level shifters and the supply monitor) is simulated from Magic's extraction of its own drawn layout (capacitance only, fingers merged by scripts/merge_fingers.py), and the output capacitors from their schematic, so the netlist column reads "extracted blocks". The wiring between the blocks is not drawn yet. signoff itself words every row "on the schematic", because the top is a schematic.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| vout_low, VOUT at 3 sigma (30 samples, 1.5 and 1.8 V) | 1.164 V or more | 1.1825 V | 1.1804 V | 1.1855 V | extracted blocks | met |
-| vout_high, VOUT at 3 sigma (30 samples) | 1.236 V or less | 1.2219 V | 1.2182 V | 1.2263 V | extracted blocks | met |
-| undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 118.2 mV | 122.4 mV | 113.3 mV | extracted blocks | met |
-| undershoot_stretch | 100 mV or less | 118.2 mV | 122.4 mV | 113.3 mV | extracted blocks | missed (stretch) |
-| phase_margin, nine loads from 0 to 5 mA | 45 deg or more | 60.1 | 63.5 | 57.0 | extracted blocks | met |
-| inner_loop_margin, Cc loop, nine loads from 0 to 5 mA | 45 deg or more | 49.5 | 50.6 | 48.3 | extracted blocks | met |
-| psrr_10k at 5 mA | 40 dB or more | 47.1 dB | 44.5 dB | 48.0 dB | extracted blocks | met |
-| psrr_1m at 5 mA | 15 dB or more | 27.2 dB | 23.9 dB | 28.6 dB | extracted blocks | met |
-| psrr_1m_stretch | 25 dB or more | 27.2 dB | 23.9 dB | 28.6 dB | extracted blocks | missed at slow (stretch) |
-| wake_time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.60 us | 4.60 us | 4.50 us | extracted blocks | met |
-| wake_overshoot, 5 mA | 60 mV or less | 0.013 mV | 0.067 mV | 0.001 mV | extracted blocks | met |
-| iq, no load (tt only) | 220 uA or less | 211.5 uA | | | extracted blocks | met |
-| ipd (fast only) | 2 uA or less | | | 0.119 uA | extracted blocks | met |
-| gate_pole, gate pole over UGF, nine loads (slow only) | 1 or more | | 23.0 | | extracted pass device | met |
-| function_tt, whole sequence co-simulated (tt only) | 3 % or less | 0.45 % | | | extracted blocks | met |
-| function | 3 % or less | 0.45 % | 0.92 % | 0.60 % | extracted blocks | met |
-| bias_startup | 1 us or less | 0.24 us | 0.16 us | 0.31 us | extracted blocks | met |
-| model_undershoot, model against transistors on the load step | 20 mV or less | 4.4 mV | 16.2 mV | 3.4 mV | model fitted to extracted blocks | met |
-| sequencer_bench, failures (RTL co-simulated with the model, no corner) | 0 | 0 | | | RTL and model | met |
-| sequencer_reset, unknown outputs after reset (Icarus, no corner) | 0 | 0 | | | RTL | met |
-| flow_violations, routing violations (stock flow) | 0 | 0 | | | routed sequencer | met |
-| setup_slack, slow and fast Liberty corners, 5 % derate | 0 ns or more | 78.72 ns | | | routed sequencer | met |
-| hold_slack, slow and fast Liberty corners, 5 % derate | 0 ns or more | 0.127 ns | | | routed sequencer | met |
-| supply_order_iin_vcore_low (own row) | 2 uA or less | | 0.0006 uA | 0.027 uA | extracted blocks | met |
-| supply_order_iin_vcore_lost (own row) | 2 uA or less | | 0.0048 uA | 0.030 uA | extracted blocks | met |
-| supply_order_vout (own row) | 0.1 V or less | | 0.045 V | 0.019 V | extracted blocks | met |
-| supply_order_pg_start (own row), EN held high while VCORE ramps: VCORE up to PG | 4 us or more | | 6.50 us | 4.90 us | extracted blocks | met |
-| por_vcore_on (own row), VCORE at which POR_N rises | 0.98 V or less | 0.851 V | 0.934 V | 0.758 V | schematic monitor | met |
-| por_delay (own row), POR_N low after a VCORE step | 0.1 us or more | 0.229 us | 0.292 us | 0.188 us | schematic monitor | met |
-| por_dip_reset (own row), POR_N low after a dip to 0.3 V | 0.05 us or more | 0.121 us | 0.118 us | 0.925 us | schematic monitor | met |
-| wake_mismatch_fast (own row), wake_time over 30 samples | 5 us or less | | | 4.50 us | extracted blocks | met |
-| wake_mismatch_fast_overshoot (own row), over 30 samples | 60 mV or less | | | 0.002 mV | extracted blocks | met |
-| wake_light_overshoot (own row), wake at 0 and 0.1 mA | 60 mV or less | 1.13 mV | 0.50 mV | 0.001 mV | extracted blocks | met |
-| reference_current_pd (own row, G2), VREF's current with every enable low | 0.1 uA or less | 0.00002 uA | 0.00001 uA | 0.00005 uA | extracted blocks | met |
+| vout_low, VOUT at 3 sigma (30 samples, 1.5 and 1.8 V) | 1.164 V or more | 1.181 V | 1.179 V | 1.184 V | extracted blocks | met |
+| vout_high, VOUT at 3 sigma (30 samples) | 1.236 V or less | 1.215 V | 1.211 V | 1.22 V | extracted blocks | met |
+| undershoot, 0.1 to 5 mA in 500 ns | 150 mV or less | 115.2 mV | 119.3 mV | 110.4 mV | extracted blocks | met |
+| undershoot_stretch | 100 mV or less | 115.2 mV | 119.3 mV | 110.4 mV | extracted blocks | missed (stretch) |
+| phase_margin, nine loads from 0 to 5 mA | 45 deg or more | 58.83 deg | 61.95 deg | 55.97 deg | extracted blocks | met |
+| inner_loop_margin, Cc loop, nine loads from 0 to 5 mA | 45 deg or more | 49.93 deg | 50.95 deg | 48.91 deg | extracted blocks | met |
+| psrr_10k at 5 mA | 40 dB or more | 47.1 dB | 44.45 dB | 48 dB | extracted blocks | met |
+| psrr_1m at 5 mA | 15 dB or more | 25.78 dB | 23.14 dB | 26.85 dB | extracted blocks | met |
+| psrr_1m_stretch | 25 dB or more | 25.78 dB | 23.14 dB | 26.85 dB | extracted blocks | missed at slow (stretch) |
+| wake_time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.701 us | 4.901 us | 4.601 us | extracted blocks | met |
+| wake_overshoot, 5 mA | 60 mV or less | 0.016 mV | 0.114 mV | 0.001 mV | extracted blocks | met |
+| iq, no load (tt only) | 220 uA or less | 211.5 uA |  |  | extracted blocks | met |
+| ipd (fast only) | 2 uA or less |  |  | 0.1189 uA | extracted blocks | met |
+| gate_pole, gate pole over UGF, nine loads (slow only) | 1 or more |  | 22.11 |  | extracted blocks | met |
+| function_tt, whole sequence co-simulated (tt only) | 3 % or less | 0.4486 % |  |  | extracted blocks | met |
+| function | 3 % or less | 0.4486 % | 0.9763 % | 0.5975 % | extracted blocks | met |
+| bias_startup | 1 us or less | 0.2208 us | 0.3053 us | 0.2673 us | extracted blocks | met |
+| model_undershoot, model against transistors on the load step | 20 mV or less | 4.52 mV | 15.54 mV | 2.53 mV | model fitted to extracted blocks | met |
+| sequencer_bench, failures (RTL co-simulated with the model, no corner) | 0 | 0 |  |  | RTL and model | met |
+| sequencer_reset, unknown outputs after reset (Icarus, no corner) | 0 | 0 |  |  | RTL | met |
+| flow_violations, routing violations (stock flow) | 0 | 0 |  |  | routed sequencer | met |
+| setup_slack, slow and fast Liberty corners, 5 % derate | 0 ns or more | 78.72 ns |  |  | routed sequencer | met |
+| hold_slack, slow and fast Liberty corners, 5 % derate | 0 ns or more | 0.127 ns |  |  | routed sequencer | met |
+| supply_order_iin_vcore_low (own row) | 2 uA or less |  | 0.00054 uA | 0.02764 uA | extracted blocks | met |
+| supply_order_iin_vcore_lost (own row) | 2 uA or less |  | 0.004825 uA | 0.02995 uA | extracted blocks | met |
+| supply_order_vout (own row) | 0.1 V or less |  | 0.04704 V | 0.01931 V | extracted blocks | met |
+| supply_order_pg_start (own row), EN held high while VCORE ramps: VCORE up to PG | 4 us or more |  | 6.801 us | 5.201 us | extracted blocks | met |
+| supply_order_vin_ok_early (own row, H2), VIN_OK high while VIN is below its falling trip | 0 us |  | 0 us | 0 us | extracted blocks | met |
+| por_vcore_on (own row), VCORE at which POR_N rises | 0.98 V or less | 0.8863 V | 0.9662 V | 0.7951 V | extracted blocks | met |
+| por_delay (own row), POR_N low after a VCORE step | 0.1 us or more | 0.2693 us | 0.3512 us | 0.22 us | extracted blocks | met |
+| por_dip_reset (own row), POR_N low after a dip to 0.3 V | 0.05 us or more | 0.1404 us | 0.1383 us | 0.1797 us | extracted blocks | met |
+| wake_mismatch_fast (own row), wake_time over 30 samples | 5 us or less |  |  | 4.7 us | extracted blocks | met |
+| wake_mismatch_fast_overshoot (own row), over 30 samples | 60 mV or less |  |  | 0.002 mV | extracted blocks | met |
+| wake_light_overshoot (own row), wake at 0 and 0.1 mA | 60 mV or less | 0.255 mV | 0.236 mV | 0.001 mV | extracted blocks | met |
+| reference_current_pd (own row, G2), VREF's current with every enable low | 0.1 uA or less | 0.00002 uA | 0.00002 uA | 0.00005 uA | extracted blocks | met |
 | vin_arrival_pg (own row, G1), PG high with VOUT outside 2 %, VIN arriving, lost and back, 0 and 5.05 mA | 0 us | 0 us | 0 us | 0 us | extracted blocks | met |
-| vin_arrival_overshoot (own row), VOUT peak over settled after each arrival | 60 mV or less | 1.16 mV | 1.23 mV | 0.001 mV | extracted blocks | met |
-| vin_trip_rise (own row, G11), VIN_OK rises on an 8 mV/us ramp | 1.5 V or less | 1.452 V | 1.454 V | 1.450 V | extracted blocks | met |
-| vin_trip_fall_margin (own row, G11), falling trip less the VIN where VOUT leaves 2 % at 5 mA, each of 30 samples at 1.5 and 1.8 V | 0 V or more | 0.084 V | 0.061 V | 0.086 V | extracted blocks | met |
+| vin_arrival_vin_ok_early (own row, H2), as above | 0 us | 0 us | 0 us | 0 us | extracted blocks | met |
+| vin_arrival_overshoot (own row), VOUT peak over settled after each arrival | 60 mV or less | 0.284 mV | 1.013 mV | 0 mV | extracted blocks | met |
+| vin_trip_rise (own row, G11), VIN_OK rises on an 8 mV/us ramp | 1.5 V or less | 1.429 V | 1.431 V | 1.426 V | extracted blocks | met |
+| vin_trip_fall_margin (own row, G11), falling trip less the VIN where VOUT leaves 2 % at 5 mA, each of 30 samples at 1.5 and 1.8 V | 0 V or more | 0.06929 V | 0.04753 V | 0.07057 V | extracted blocks | met |
+| vin_trip_rise_mismatch (own row, H1), rising VIN trip, each of 30 samples at 1.5 and 1.8 V | 1.5 V or less | 1.461 V | 1.464 V | 1.457 V | extracted blocks | met |
 | vin_ramp_pg (own row), PG high with VOUT outside 2 %, VIN down to 1.2 V and back at 8 mV/us, 5 mA | 0 us | 0 us | 0 us | 0 us | extracted blocks | met |
-| vin_ramp_overshoot (own row), after VIN returns | 60 mV or less | 1.26 mV | 0.22 mV | 2.31 mV | extracted blocks | met |
-| vcore_sag_pg (own row, G1 and G12), PG high with VOUT outside 2 %, VCORE sag to 0.65 V and dip to 0.3 V, 0 and 5.05 mA | 0 us | 0 us | 0 us | 0 us | extracted blocks | met |
-| vcore_sag_overshoot (own row), after each return of VCORE | 60 mV or less | 1.13 mV | 1.18 mV | 0.04 mV | extracted blocks | met |
-| vin_start_early (own row), VIN_OK high below 1.35 V on VIN ramps of 10 us, 100 us and 1 ms | 0 us | 0 us | 0 us | 0 us | schematic monitor, bias and shifters | met |
+| vin_ramp_overshoot (own row), after VIN returns | 60 mV or less | 1.408 mV | 0.338 mV | 2.627 mV | extracted blocks | met |
+| vcore_sag_pg (own row, G1 and G12), PG high with VOUT outside 2 %, VCORE sag to 0.65 V and dip to 0.3 V, 0 and 5.05 mA | 0 us | 0 us | 0.2394 us | 0 us | extracted blocks | missed, pending |
+| vcore_sag_overshoot (own row), after each return of VCORE | 60 mV or less | 0.256 mV | 0.82 mV | 0.103 mV | extracted blocks | met |
+| vin_start_early (own row), VIN_OK high below 1.35 V on VIN ramps of 10 us, 100 us and 1 ms | 0 us | 0 us | 0 us | 0 us | extracted blocks | met |
 
-In the gate row, scripts/gate.py fits the extracted pass device alone and takes the loop's unity-gain frequency from the loop bench on the extracted blocks. The VIN current with VCORE up, the enables high and no load is 211.5 uA at tt, 154.1 uA at slow and 284.6 uA at fast, where the specification bounds it at tt only (supply_order's iin_vcore_up_ua in the same run); 138 uA of it is the minimum-current sink on VOUT (doc/notes/crossing-compensation.md). The falling VIN trip over the 30 samples lies between 1.365 and 1.417 V, and VOUT leaves 2 % at 5 mA between 1.267 and 1.309 V (dc bench, same run). Every operating point comes from ngspice's transient method (review finding G8, doc/notes/operating-point-fallback.md), so signoff notes for each bench that its operating point converged only by the transient fallback.
+In the gate row, scripts/gate.py fits the extracted pass device alone and takes the loop's unity-gain frequency from the loop bench on the extracted blocks. The VIN current with VCORE up, the enables high and no load is 211.5 uA at tt, 154.1 uA at slow and 284.6 uA at fast, where the specification bounds it at tt only (supply_order's iin_vcore_up_ua in the sign-off run at commit a275660, with only the pass device, driver and OTA drawn); 138 uA of it is the minimum-current sink on VOUT (doc/notes/crossing-compensation.md). The falling VIN trip over the 30 samples lies between 1.365 and 1.417 V, and VOUT leaves 2 % at 5 mA between 1.267 and 1.309 V (dc bench of the run at a275660). Every operating point comes from ngspice's transient method (review finding G8, doc/notes/operating-point-fallback.md), so signoff notes for each bench that its operating point converged only by the transient fallback.
 
 Three faults are planted in a copy of the project in each run (tests/faults/): Cc joined to x in place of VOUT, which the function bench at tt catches (the loop oscillates, 44 % error at tt in `signoff sim` at commit a275660 with the patch applied); PG set at RELEASE's count, which the sequencer bench catches; and the minimum-current sink removed, which the model bench catches.
 
-Each drawn block also has a configuration of kind analog with DRC, LVS and one row on its extracted netlist alone. Each ends SIGNOFF PASS (`signoff run signoff/NAME.toml` of each at commit ba74570, whose drawn blocks are those of a275660; the pass configuration also runs its planted guard-ring fault, which LVS catches):
+Each drawn block also has a configuration of kind analog with DRC, LVS and one row on its extracted netlist alone, and each ends SIGNOFF PASS in .ci/run at commit e6a1ad7. The figures in the table come from the runs named below it; the pass configuration also runs its planted guard-ring fault, which LVS catches:
 
 | Configuration | Row | Limit | Worst | DRC, LVS | Area |
 |---|---|---|---|---|---|
@@ -149,7 +152,7 @@ Figures of `make crossings JOBS=8` at commit ba74570, whose circuits are those o
 | vin_ramp_pg | 0 us | 0 us | 0 us | 0 us | 0 us | met |
 | vin_ramp_overshoot | 60 mV or less | 0.19 mV | 2.53 mV | 0.23 mV | 2.45 mV | met |
 
-The undershoot at ff_wcs (146.8 mV against 150) and the inner margin at ss_bcs (46.6 deg against 45) are the closest to their limits; before R_z of 6 kohm and the 138 uA sink they missed with 157.8 mV and 44.2 deg (doc/notes/crossing-compensation.md). With the compact OTA drawn (commit e1803ad) the inner margin at ss_bcs fell to 44.94 deg, and Cc of 1.42 pF in place of 1.5 pF brings it to 47.03 deg, with 143.16 mV of undershoot at ff_wcs, in `signoff sim signoff/crossings.toml` of loop and load_step at commit e2fa229 (doc/notes/compensation-after-drawing.md). The first crossings run on the extracted blocks (commit ea3449a) missed wake_overshoot at ss_bcs with 63.7 mV: the soft start is an RC of the kit's passives, fastest with bcs passives, while ss devices slew x slowest. The soft-start capacitor grew from 3 to 3.9 pF (doc/notes/soft-start-crossing.md), which brought it to 49.0 mV at 327ac8c; with the OTA's bias settled before RELEASE (commit 5c6b310, doc/notes/wake-light-load.md) it is 0 mV. In that run the psrr operating point at ss_bcs also failed, and at 327ac8c it converged through ngspice's transient fallback (doc/notes/operating-point-fallback.md).
+The undershoot at ff_wcs (146.8 mV against 150) and the inner margin at ss_bcs (46.6 deg against 45) are the closest to their limits; before R_z of 6 kohm and the 138 uA sink they missed with 157.8 mV and 44.2 deg (doc/notes/crossing-compensation.md). With the compact OTA drawn (commit e1803ad) the inner margin at ss_bcs fell to 44.94 deg, and Cc of 1.42 pF in place of 1.5 pF brings it to 47.03 deg, with 143.16 mV of undershoot at ff_wcs, in `signoff sim signoff/crossings.toml` of loop and load_step at commit e2fa229 (doc/notes/compensation-after-drawing.md). With every block drawn and extracted (commit 84a54f6) the same two runs give the same figures. The whole of `make crossings` has not been run again since the table above (commit ba74570), so the table predates the drawn bias, divider, compensation, level shifters and supply monitor, the compact OTA and Cc of 1.42 pF. The first crossings run on the extracted blocks (commit ea3449a) missed wake_overshoot at ss_bcs with 63.7 mV: the soft start is an RC of the kit's passives, fastest with bcs passives, while ss devices slew x slowest. The soft-start capacitor grew from 3 to 3.9 pF (doc/notes/soft-start-crossing.md), which brought it to 49.0 mV at 327ac8c; with the OTA's bias settled before RELEASE (commit 5c6b310, doc/notes/wake-light-load.md) it is 0 mV. In that run the psrr operating point at ss_bcs also failed, and at 327ac8c it converged through ngspice's transient fallback (doc/notes/operating-point-fallback.md).
 
 ## Operation
 

@@ -46,47 +46,49 @@ The sequencer is synthesisable SystemVerilog (rtl/bindr_seq.sv): two synchronisi
 
 ## Electrical characteristics
 
-Binding and own rows from the spec stage of `signoff run signoff/bindr.toml` at commit a275660 (41 of 41 items passed; the README says why its fault stage was stopped and where the faults run now). Corners: tt (tt devices, VIN 1.65 V, VCORE 1.2 V, 27 C), slow (ss, 1.5 V, 1.08 V, -40 C, wcs passives), fast (ff, 1.8 V, 1.32 V, 85 C, bcs passives). Each figure is the worst over the loads and points its bench visits. Source: E = extracted blocks (pass device, driver and OTA from their layout, the rest schematic), S = schematic, M = Verilog-A model, L = logic (RTL, or the routed sequencer).
+Binding and own rows from the spec stage of `signoff run signoff/bindr.toml` in .ci/run on a clean clone at commit e6a1ad7 (43 of 44 items passed, and the three planted faults caught), each figure the worst at its corner over the loads, points and samples of its bench. vcore_sag_pg misses at slow and stands in the open items. Corners: tt (tt devices, VIN 1.65 V, VCORE 1.2 V, 27 C), slow (ss, 1.5 V, 1.08 V, -40 C, wcs passives), fast (ff, 1.8 V, 1.32 V, 85 C, bcs passives). Each figure is the worst over the loads and points its bench visits. Source: E = extracted blocks (every leaf block from its own layout, the output capacitors schematic), S = schematic, M = Verilog-A model, L = logic (RTL, or the routed sequencer).
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VOUT lowest, 0 to 5 mA, VIN 1.5 and 1.8 V, 3 sigma of 30 samples (vout_low) | 1.164 V or more | 1.1825 V | 1.1804 V | 1.1855 V | E |
-| VOUT highest, as above (vout_high) | 1.236 V or less | 1.2219 V | 1.2182 V | 1.2263 V | E |
-| Undershoot, 0.1 to 5 mA in 500 ns (undershoot) | 150 mV or less | 118.2 mV | 122.4 mV | 113.3 mV | E |
-| Undershoot, stretch | 100 mV or less | 118.2 mV | 122.4 mV | 113.3 mV | E, missed |
-| Phase margin, nine loads from 0 to 5 mA | 45 deg or more | 60.1 deg | 63.5 deg | 57.0 deg | E |
-| Inner (Cc) loop margin, nine loads from 0 to 5 mA | 45 deg or more | 49.5 deg | 50.6 deg | 48.3 deg | E |
-| PSRR at 10 kHz, 5 mA | 40 dB or more | 47.1 dB | 44.5 dB | 48.0 dB | E |
-| PSRR at 1 MHz, 5 mA | 15 dB or more | 27.2 dB | 23.9 dB | 28.6 dB | E |
-| PSRR at 1 MHz, stretch | 25 dB or more | 27.2 dB | 23.9 dB | 28.6 dB | E, missed at slow |
-| Wake time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.60 us | 4.60 us | 4.50 us | E |
-| Wake overshoot, 5 mA | 60 mV or less | 0.013 mV | 0.067 mV | 0.001 mV | E |
-| Wake overshoot, no load and 0.1 mA | 60 mV or less | 1.13 mV | 0.50 mV | 0.001 mV | E |
-| Wake over 30 mismatch samples, time and overshoot | 5 us, 60 mV | | | 4.50 us, 0.002 mV | E |
-| Quiescent current, no load (bound at tt) | 220 uA or less | 211.5 uA | | | E |
-| Power-down current (bound at fast, 85 C) | 2 uA or less | | | 0.119 uA | E |
-| VREF current with every enable low | 0.1 uA or less | 0.00002 uA | 0.00001 uA | 0.00005 uA | E |
-| Gate pole over loop UGF, nine loads (bound at slow) | 1 or more | | 23.0 | | E |
-| Whole sequence, settled VOUT error with PG high (function) | 3 % or less | 0.45 % | 0.92 % | 0.60 % | E |
-| Bias start-up | 1 us or less | 0.24 us | 0.16 us | 0.31 us | E |
-| VIN current with VCORE low / lost | 2 uA or less | | 0.0006 / 0.0048 uA | 0.027 / 0.030 uA | E |
-| VOUT with VCORE low or lost | 0.1 V or less | | 0.045 V | 0.019 V | E |
-| EN held high while VCORE ramps: VCORE up to PG | 4 us or more | | 6.50 us | 4.90 us | E |
-| POR_N rises at VCORE | 0.98 V or less | 0.851 V | 0.934 V | 0.758 V | S |
-| POR_N low after a VCORE step / after a dip to 0.3 V | 0.1 us / 0.05 us or more | 0.229 / 0.121 us | 0.292 / 0.118 us | 0.188 / 0.925 us | S |
-| VIN arriving in 10 us, lost and back, 0 and 5.05 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 1.16 mV | 0 us / 1.23 mV | 0 us / 0.001 mV | E |
-| VIN_OK rises on an 8 mV/us ramp | 1.5 V or less | 1.452 V | 1.454 V | 1.450 V | E |
-| Falling VIN trip less the VIN where VOUT leaves 2 % at 5 mA, each of 30 samples, VIN 1.5 and 1.8 V | 0 V or more | 0.084 V | 0.061 V | 0.086 V | E |
-| VIN down to 1.2 V and back at 8 mV/us, 5 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 1.26 mV | 0 us / 0.22 mV | 0 us / 2.31 mV | E |
-| VCORE sag to 0.65 V and dip to 0.3 V, 0 and 5.05 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 1.13 mV | 0 us / 1.18 mV | 0 us / 0.04 mV | E |
-| VIN_OK high below 1.35 V, VIN ramps of 10 us, 100 us and 1 ms | 0 us | 0 us | 0 us | 0 us | S |
-| Model undershoot against the transistors | 20 mV or less | 4.4 mV | 16.2 mV | 3.4 mV | M against E |
+| VOUT lowest, 0 to 5 mA, VIN 1.5 and 1.8 V, 3 sigma of 30 samples (vout_low) | 1.164 V or more | 1.181 V | 1.179 V | 1.184 V | E |
+| VOUT highest, as above (vout_high) | 1.236 V or less | 1.215 V | 1.211 V | 1.22 V | E |
+| Undershoot, 0.1 to 5 mA in 500 ns (undershoot) | 150 mV or less | 115.2 mV | 119.3 mV | 110.4 mV | E |
+| Undershoot, stretch | 100 mV or less | 115.2 mV | 119.3 mV | 110.4 mV | E, missed |
+| Phase margin, nine loads from 0 to 5 mA | 45 deg or more | 58.83 deg | 61.95 deg | 55.97 deg | E |
+| Inner (Cc) loop margin, nine loads from 0 to 5 mA | 45 deg or more | 49.93 deg | 50.95 deg | 48.91 deg | E |
+| PSRR at 10 kHz, 5 mA | 40 dB or more | 47.1 dB | 44.45 dB | 48 dB | E |
+| PSRR at 1 MHz, 5 mA | 15 dB or more | 25.78 dB | 23.14 dB | 26.85 dB | E |
+| PSRR at 1 MHz, stretch | 25 dB or more | 25.78 dB | 23.14 dB | 26.85 dB | E, missed at slow |
+| Wake time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.701 us | 4.901 us | 4.601 us | E |
+| Wake overshoot, 5 mA | 60 mV or less | 0.016 mV | 0.114 mV | 0.001 mV | E |
+| Wake overshoot, no load and 0.1 mA | 60 mV or less | 0.255 mV | 0.236 mV | 0.001 mV | E |
+| Wake over 30 mismatch samples, time and overshoot | 5 us, 60 mV |  |  | 4.7 us / 0.002 mV | E |
+| Quiescent current, no load (bound at tt) | 220 uA or less | 211.5 uA |  |  | E |
+| Power-down current (bound at fast, 85 C) | 2 uA or less |  |  | 0.1189 uA | E |
+| VREF current with every enable low | 0.1 uA or less | 0.00002 uA | 0.00002 uA | 0.00005 uA | E |
+| Gate pole over loop UGF, nine loads (bound at slow) | 1 or more |  | 22.11 |  | E |
+| Whole sequence, settled VOUT error with PG high (function) | 3 % or less | 0.4486 % | 0.9763 % | 0.5975 % | E |
+| Bias start-up | 1 us or less | 0.2208 us | 0.3053 us | 0.2673 us | E |
+| VIN current with VCORE low / lost | 2 uA or less |  | 0.00054 / 0.004825 uA | 0.02764 / 0.02995 uA | E |
+| VOUT with VCORE low or lost | 0.1 V or less |  | 0.04704 V | 0.01931 V | E |
+| EN held high while VCORE ramps: VCORE up to PG | 4 us or more |  | 6.801 us | 5.201 us | E |
+| POR_N rises at VCORE | 0.98 V or less | 0.8863 V | 0.9662 V | 0.7951 V | E |
+| POR_N low after a VCORE step / after a dip to 0.3 V | 0.1 us / 0.05 us or more | 0.2693 / 0.1404 us | 0.3512 / 0.1383 us | 0.22 / 0.1797 us | E |
+| VIN arriving in 10 us, lost and back, 0 and 5.05 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 0.284 mV | 0 us / 1.013 mV | 0 us / 0 mV | E |
+| VIN_OK rises on an 8 mV/us ramp | 1.5 V or less | 1.429 V | 1.431 V | 1.426 V | E |
+| Falling VIN trip less the VIN where VOUT leaves 2 % at 5 mA, each of 30 samples, VIN 1.5 and 1.8 V | 0 V or more | 0.06929 V | 0.04753 V | 0.07057 V | E |
+| Rising VIN trip, each of 30 samples, VIN 1.5 and 1.8 V (vin_trip_rise_mismatch) | 1.5 V or less | 1.461 V | 1.464 V | 1.457 V | E |
+| VIN_OK high while VIN is below its falling trip, VIN arriving and supply orders (vin_arrival_vin_ok_early, supply_order_vin_ok_early) | 0 us | 0 us | 0 us / 0 us | 0 us / 0 us | E |
+| VIN down to 1.2 V and back at 8 mV/us, 5 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 1.408 mV | 0 us / 0.338 mV | 0 us / 2.627 mV | E |
+| VCORE sag to 0.65 V and dip to 0.3 V, 0 and 5.05 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 0.256 mV | 0.2394 us / 0.82 mV | 0 us / 0.103 mV | E, missed at slow (pending) |
+| VIN_OK high below 1.35 V, VIN ramps of 10 us, 100 us and 1 ms | 0 us | 0 us | 0 us | 0 us | E |
+| Model undershoot against the transistors | 20 mV or less | 4.52 mV | 15.54 mV | 2.53 mV | M against E |
 | Sequencer bench failures (RTL with the model) | 0 | 0 | | | L, M |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | L |
 | Routing violations, stock flow with sg13g2_stdcell | 0 | 0 | | | L (routed) |
 | Setup / hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 78.72 / 0.127 ns | | | L (routed) |
 
-Further figures, bound by no row, from the same run unless named:
+Further figures, bound by no row, from the sign-off run at commit a275660 unless named, where only the pass device, the driver and the first OTA were extracted and the rest was schematic. They have not been run again on the drawn blocks:
 
 | Figure | tt | slow | fast | Source and run |
 |---|---|---|---|---|
@@ -137,8 +139,13 @@ The plots are generated by scripts/plots.py (`make plots`), which runs the bench
 | bindr_pass | 67.16 by 61.98 um | 4163 um2 | 12 rfpmosHV of 20 fingers of 10 um by 0.45 um, every finger contacted at both ends |
 | bindr_driver | 71.03 by 53.38 um | 3792 um2 | nmosHV common source, rppd degeneration, pmosHV and rfpmosHV mirror diode and sense device |
 | bindr_ota | 174.06 by 101.13 um | 17603 um2 | common-centroid hv PMOS input pair in its own well, sinks in two-row arrays about a common centroid, mirror with dummies, 3.9 pF soft-start cap_cmim over the sinks, a thick-oxide switch between REF and the soft start, Metal4 bands over facing rows with a supply track between FB, OUT and CC |
+| bindr_bias | 71.91 by 66.23 um | 4763 um2 | beta multiplier with its 1:4 NMOS in a common centroid, interdigitated PMOS mirror, rppd in unit segments, output sinks beside the core |
+| bindr_divider | 36.46 by 64.33 um | 2338 um2 | 12 rppd units, 7 over 5 interleaved about a common centroid, a dummy at each end |
+| bindr_comp | 72.63 by 36.23 um | 2631 um2 | Cc (1.42 pF) and C_x (1.5 pF) of cap_cmim and the rppd zero resistor |
+| bindr_ls | 25.03 by 18.94 um | 474 um2 | level shifter, placed three times |
+| bindr_monitor | 265.79 by 48.60 um | 12917 um2 | power-on reset, the shifters' reset, VIN divider of 37 rhigh units with dummies, comparator pair common-centroid in its own well |
 
-Areas from `signoff run` of signoff/pass.toml and driver.toml at commit ba74570 and of signoff/ota.toml at commit 2e1727b, each SIGNOFF PASS with DRC and LVS; `make antenna` finds no antenna violation on any of them. The area is reported and not bound; the OTA lies within the floorplan's 22,000 um2. The output capacitors (13 cap_cmim of 71.6 um square, about 0.067 mm2), Cc, C_x and R_z, the bias, divider, level shifters, supply monitor and the sequencer are not drawn.
+Areas from `signoff run` of each block's configuration in .ci/run at commit e6a1ad7, each SIGNOFF PASS with DRC and LVS; `make antenna` finds no antenna violation on any of them. The area is reported and not bound; the OTA lies within the floorplan's 22,000 um2. The output capacitors (13 cap_cmim of 71.6 um square, about 0.067 mm2), Cc, C_x and R_z, the bias, divider, level shifters, supply monitor and the sequencer are not drawn.
 
 ![bindr_pass](bindr_pass.png)
 
@@ -146,10 +153,21 @@ Areas from `signoff run` of signoff/pass.toml and driver.toml at commit ba74570 
 
 ![bindr_ota](bindr_ota.png)
 
+![bindr_bias](bindr_bias.png)
+
+![bindr_divider](bindr_divider.png)
+
+![bindr_comp](bindr_comp.png)
+
+![bindr_ls](bindr_ls.png)
+
+![bindr_monitor](bindr_monitor.png)
+
 ## Open items
 
-- The stretch rows are missed: undershoot 113 to 122 mV against 100 mV, and PSRR at 1 MHz 23.9 dB at slow against 25 dB.
+- The stretch rows are missed: undershoot 110 to 119 mV against 100 mV, and PSRR at 1 MHz 23.1 dB at slow against 25 dB.
+- vcore_sag_pg misses at slow: with the supply monitor extracted, its reset no longer fires during a dip of VCORE to 0.3 V, and PG reads high for 0.24 us while the regulator is off as VCORE returns (doc/notes/vcore-dip-extracted-monitor.md, signoff/pending).
 - PG falls before VOUT leaves 2 % only for VIN falls up to 0.15 V/us; at 0.3 V/us and 5 mA VOUT leaves the band 80 ns first at tt, because the drawn VIN comparator lags about 0.26 us (review finding P1, signoff/pending).
-- The OTA measures 638 by 102 um against the floorplan's 22,000 um2 (review finding G10); it is redrawn compact with the other leaf blocks.
-- No top-level layout is drawn, and the bias, divider, compensation, level shifters, supply monitor and sequencer are not drawn, so the rows run on extracted blocks and not yet on an extracted core (signoff/pending).
+- The supply monitor takes 12,917 um2 against the floorplan's 2,000 um2 for it and the level shifters, and the bias, divider and compensation 9,732 um2 against 9,000 um2 (signoff/pending).
+- Every leaf block is drawn, but no core is assembled, so the rows run on extracted blocks and not yet on an extracted core, and the wiring between the blocks is not simulated (signoff/pending).
 - Every operating point comes from ngspice's transient method; doc/notes/operating-point-fallback.md shows that plain Newton from its result converges to within 2.6 nV at slow, so no row is pending for it.
