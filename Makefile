@@ -35,10 +35,13 @@ $(MODEL): model/bindr.va
 	test -f $@
 
 # every drawn block, rebuilt on each call so that a patched script always takes effect
+# the kit's PCell library writes each preprocessed module under one fixed name in
+# the temporary folder and deletes it after loading, so two builds at once (the
+# planted faults' copies) raced on it; each build gets a temporary folder of its own
 layout:
-	mkdir -p $(BUILD)/gds
+	mkdir -p $(BUILD)/gds $(BUILD)/tmp
 	rm -f $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(DRAWN)))
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_layout.py
+	TMPDIR=$(abspath $(BUILD))/tmp KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_layout.py
 	for cell in $(DRAWN); do test -s $(BUILD)/gds/$$cell.gds || exit 1; done
 
 # Magic's netlist of each drawn block with the fingers of each device merged,
@@ -67,7 +70,7 @@ antenna: layout
 
 # the committed picture of each drawn block in doc/
 picture: layout
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_picture.py
+	TMPDIR=$(abspath $(BUILD))/tmp KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_picture.py
 
 # the datasheet's curves in doc/plot_*.png, from the benches at tt (psrr also
 # at slow and fast), outside ci
