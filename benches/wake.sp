@@ -5,10 +5,12 @@ bindr wake, sequencer co-simulated, into 5 ma
 
 xsupply vin vcore vref 0 bindr_tb_supplies
 
-* clock and enable
+* clock and enable. en rises with a clock edge, which the synchroniser takes at once,
+* or en_delay after it, which it takes one period later
+.param en_delay=0
 vclk clk_src 0 pulse(0 {vcore} 0 1n 1n 49n 100n)
 rclk clk_src clk 1k
-ven en_src 0 pwl(0 0 1u 0 1.001u {vcore})
+ven en_src 0 pwl(0 0 {1u + en_delay} 0 {1.001u + en_delay} {vcore})
 ren en_src en 1k
 
 xseq clk en por_n vin_ok vcore 0 en_bias en_ota release pg bindr_seq_tb
