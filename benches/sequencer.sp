@@ -22,8 +22,8 @@ cpinen en 0 2f
 cpinpor por_n 0 2f
 
 * vin absent until after en_bias, then present from 2.43 us
-* dips to 1.2 v after pg (vin_ok low from 16.15 to 18.15 us), and to 1.35 v, just
-* below the falling trip, between release and pg (vin_ok low from 20.75 to 21.65 us)
+* dips to 1.2 v after pg (vin_ok low from 16.22 to 18.08 us), and to 1.35 v, just
+* below the falling trip, between release and pg (vin_ok low from 20.82 to 21.58 us)
 * vin falls at 0.3 v/us, since the model's vout leaves 2 % before vin_ok falls when
 * vin falls at 0.9 v/us
 vin vin 0 pwl(0 0 2u 0 2.5u 1.65 15.4u 1.65 16.9u 1.2 17.4u 1.2 18.9u 1.65

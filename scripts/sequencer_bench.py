@@ -23,15 +23,16 @@ COLUMNS = ("time", "v(clk)", "v(en)", "v(por_n)", "v(vin)", "v(vin_ok)", "v(en_b
 OUTPUTS = ("en_bias", "en_ota", "release", "pg")
 HELD = ("en_ota", "release", "pg")
 
-# clock rising edges. EN_BIAS counts from the lift of the clear, two for its synchroniser.
-# The others count from the rise of VIN_OK, two for its own synchroniser, then the counts
-# of the rtl's localparams (EN_OTA at 0, RELEASE at 12, PG at 38)
-EN_BIAS_EDGE = 3
-EXPECTED_EDGE = {"en_ota": 3, "release": 15, "pg": 41}
+# clock rising edges. EN_BIAS is the second flop of its synchroniser, counted from the
+# lift of the clear. EN_OTA is the second flop of VIN_OK's, counted from the rise of
+# VIN_OK, which the model gives only after EN_BIAS. RELEASE and PG follow EN_OTA by the
+# rtl's RELEASE_COUNT and PG_COUNT (12 and 38)
+EN_BIAS_EDGE = 2
+EXPECTED_EDGE = {"en_ota": 2, "release": 14, "pg": 40}
 
 # the clear by VIN_OK is asynchronous, about 0.35 ns through the bridges and the rtl;
-# the stimulus drops VIN_OK near the middle of a clock period, so that an output
-# cleared at the next edge misses this by some 50 ns
+# the stimulus drops VIN_OK some 20 ns after a clock edge, so that an output
+# cleared at the next edge misses this by some 80 ns
 VIN_OK_CLEAR = 2e-9
 
 VOUT_TARGET = 1.2

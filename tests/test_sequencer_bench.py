@@ -22,7 +22,7 @@ POR_STEPS = [(0.42e-6, 1), (26.53e-6, 0), (27.03e-6, 1), (29.53e-6, 0), (29.83e-
 VIN_POINTS = [(0, 0), (2e-6, 0), (2.5e-6, 1.65), (15.4e-6, 1.65), (16.9e-6, 1.2), (17.4e-6, 1.2), (18.9e-6, 1.65),
               (20e-6, 1.65), (21e-6, 1.35), (21.4e-6, 1.35), (22.4e-6, 1.65)]
 
-# the rtl's counts after VIN_OK's synchroniser
+# clock periods after VIN_OK's synchroniser; a count of 0 is the synchroniser's output itself
 COUNTS = {"en_ota": 0, "release": 12, "pg": 38}
 
 
@@ -48,6 +48,7 @@ def sequencer(counts=COUNTS, en_flops=2, vin_flops=2, vin_ok_clear="async", clea
     out = {name: np.zeros_like(time) for name in ("vin_ok", *bench.OUTPUTS)}
     state = dict(en_sync=0, vin_sync=0, count=0, en_bias=0, en_ota=0, release=0, pg=0)
     held_edges, lost = 0, False
+    run = ("vin_sync", "count", "en_ota", "release", "pg")
 
     def clear(names):
         for name in names:
@@ -64,7 +65,7 @@ def sequencer(counts=COUNTS, en_flops=2, vin_flops=2, vin_ok_clear="async", clea
         if en[i] < 0.5 or (por_n[i] < 0.5 and not ignore_por):
             held_edges += edge
             if held_edges >= clear_edges:
-                clear(("en_sync", "en_bias", "vin_sync", "count", "en_ota", "release", "pg"))
+                clear(("en_sync", "en_bias", *run))
         else:
             held_edges = 0
 
@@ -72,28 +73,30 @@ def sequencer(counts=COUNTS, en_flops=2, vin_flops=2, vin_ok_clear="async", clea
             if edge:
                 before, present = dict(state), vin_ok(i)
                 state["en_sync"] = min(before["en_sync"] + 1, en_flops)
-                if before["en_sync"] >= en_flops:
+                if state["en_sync"] >= en_flops:
                     state["en_bias"] = 1
                 if vin_ok_clear == "edge" and not present:
-                    clear(("vin_sync", "count", "en_ota", "release", "pg"))
-                else:
-                    if present or vin_ok_clear == "none":
-                        state["vin_sync"] = min(before["vin_sync"] + 1, vin_flops)
-                    if before["en_bias"] and (before["vin_sync"] >= vin_flops or vin_ok_clear == "none"):
+                    clear(run)
+                elif before["en_bias"] and (present or vin_ok_clear == "none"):
+                    state["vin_sync"] = min(before["vin_sync"] + 1, vin_flops)
+                    if before["vin_sync"] >= vin_flops:
                         for name in ("en_ota", "release", "pg"):
-                            if before["count"] == counts[name]:
+                            if counts[name] and before["count"] == counts[name] - 1:
                                 state[name] = 1
-                        if before["count"] != counts["pg"]:
+                        if before["count"] != counts["pg"] - 1:
                             state["count"] = before["count"] + 1
+                    for name in ("en_ota", "release", "pg"):
+                        if not counts[name] and state["vin_sync"] >= vin_flops:
+                            state[name] = 1
 
             if en_bias_with_vin:
                 lost = (lost or state["release"] == 1) and vin[i] < VIN_OK_TRIP
                 if lost:
                     clear(("en_sync", "en_bias"))
 
-            # clear by VIN_OK
-            if vin_ok_clear == "async" and not vin_ok(i):
-                clear(("vin_sync", "count", "en_ota", "release", "pg"))
+            # clear by EN_BIAS and VIN_OK
+            if not state["en_bias"] or (vin_ok_clear == "async" and not vin_ok(i)):
+                clear(run)
 
         for name in bench.OUTPUTS:
             out[name][i] = state[name]
@@ -167,26 +170,26 @@ def test_edges_interpolate_to_the_threshold():
 
 def test_pg_at_release_count_is_named(tmp_path):
     failures = failures_of(tmp_path, counts={**COUNTS, "pg": 12})
-    assert "pg rises at clock edge 15 of run 1, due at edge 41" in failures
+    assert "pg rises at clock edge 14 of run 1, due at edge 40" in failures
     assert "pg rises no later than release in run 1" in failures
-    assert named(failures, "pg high at 3.90", "VOUT at 0.0")
+    assert named(failures, "pg high at 3.80", "VOUT at 0.0")
 
 
 def test_pg_at_twice_its_count_is_named(tmp_path):
     failures = failures_of(tmp_path, counts={**COUNTS, "pg": 76})
-    assert "pg never rises in run 1, due at clock edge 41" in failures
+    assert "pg never rises in run 1, due at clock edge 40" in failures
 
 
 def test_one_synchroniser_flop_of_vin_ok_is_named(tmp_path):
     failures = failures_of(tmp_path, vin_flops=1)
-    assert "en_ota rises at clock edge 2 of run 1, due at edge 3" in failures
-    assert "pg rises at clock edge 40 of run 1, due at edge 41" in failures
+    assert "en_ota rises at clock edge 1 of run 1, due at edge 2" in failures
+    assert "pg rises at clock edge 39 of run 1, due at edge 40" in failures
     assert named(failures, "en_bias") == []
 
 
 def test_one_synchroniser_flop_of_en_is_named(tmp_path):
     failures = failures_of(tmp_path, en_flops=1)
-    assert "en_bias rises at clock edge 2 of wake-up 1, due at edge 3" in failures
+    assert "en_bias rises at clock edge 1 of wake-up 1, due at edge 2" in failures
     assert named(failures, "en_ota") == []
 
 
@@ -215,13 +218,13 @@ def test_en_bias_dropped_with_vin_is_named(tmp_path):
 def test_swapped_ota_and_release_are_named(tmp_path):
     failures = failures_of(tmp_path, counts={**COUNTS, "en_ota": 12, "release": 0})
     assert "release rises no later than en_ota in run 1" in failures
-    assert "en_ota rises at clock edge 15 of run 1, due at edge 3" in failures
-    assert "release rises at clock edge 3 of run 1, due at edge 15" in failures
+    assert "en_ota rises at clock edge 14 of run 1, due at edge 2" in failures
+    assert "release rises at clock edge 2 of run 1, due at edge 14" in failures
 
 
 def test_vout_outside_window_is_named_either_side(tmp_path):
-    assert named(failures_of(tmp_path, vout_level=1.164), "pg high at 6.50")[0].endswith("VOUT at 1.1640 V, outside 2 % of 1.2 V")
-    assert named(failures_of(tmp_path, vout_level=1.236), "pg high at 6.50")[0].endswith("VOUT at 1.2360 V, outside 2 % of 1.2 V")
+    assert named(failures_of(tmp_path, vout_level=1.164), "pg high at 6.40")[0].endswith("VOUT at 1.1640 V, outside 2 % of 1.2 V")
+    assert named(failures_of(tmp_path, vout_level=1.236), "pg high at 6.40")[0].endswith("VOUT at 1.2360 V, outside 2 % of 1.2 V")
     assert failures_of(tmp_path, vout_level=1.182) == []
     assert failures_of(tmp_path, vout_level=1.218) == []
 

@@ -76,17 +76,18 @@ def test_unreset_pg_is_found(tmp_path, capsys):
 
 
 def test_count_cleared_by_vin_ok_alone_is_found(tmp_path, capsys):
-    # the count's clear taken from VIN_OK without the power-on reset, so that the count
-    # and the three later enables power up unknown while VIN_OK is high, and only then
-    unreset = patched_rtl(tmp_path / "bindr_seq_vin_ok_clear.sv", "assign run_n = clear_n & VIN_OK;",
+    # the count's clear taken from VIN_OK without the power-on reset or EN_BIAS, so that
+    # the count, RELEASE and PG power up unknown while VIN_OK is high, and only then.
+    # vin_sync shifts in ones, so EN_OTA is known (and wrongly high) two edges after power-up
+    unreset = patched_rtl(tmp_path / "bindr_seq_vin_ok_clear.sv", "assign run_n = clear_n & EN_BIAS & VIN_OK;",
                           "assign run_n = VIN_OK;")
     assert sequencer_reset.main(["--rtl", str(unreset)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "unknown_outputs_en0_vin_ok0 = 0" in lines
     assert "unknown_outputs_en1_vin_ok0 = 0" in lines
-    assert "unknown_outputs_en0_vin_ok1 = 6" in lines
-    assert "unknown_outputs_en1_vin_ok1 = 6" in lines
-    assert "unknown_outputs = 12" in lines
+    assert "unknown_outputs_en0_vin_ok1 = 4" in lines
+    assert "unknown_outputs_en1_vin_ok1 = 4" in lines
+    assert "unknown_outputs = 8" in lines
 
 
 def test_bench_without_a_level_fails(tmp_path):
