@@ -13,7 +13,7 @@ xmss refs relb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * fixed bias from IB
 xmpb IB IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2
-xmpt tail IB VIN VIN sg13_hv_pmos w=10u l=1u ng=2  ; 2 ua tail keeps the outer ugf under the cc loop at no load
+xmpt tail IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2  ; 4 ua tail slews x at light load, so the load step's dip stays small at ss and 85 c
 xmpbn nb IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2
 xmpbc nc IB VIN VIN sg13_hv_pmos w=10u l=1u
 xmnb nb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2  ; long, in strong inversion, so the sinks add little offset
@@ -22,8 +22,8 @@ xmpbd pb pb VIN VIN sg13_hv_pmos w=24u l=8u ng=4  ; own diode for the standing b
 xmnc nc nc VSS VSS sg13_hv_nmos w=0.7u l=4u  ; holds cc below the tail at start-up, where fb is still near 0 v
 
 * input pair in its own well
-xmp1 CC refs tail tail sg13_hv_pmos w=140u l=1u ng=14  ; 140 um2 in weak inversion, vsg low enough to leave the tail source 0.24 v at slow and 5 ma
-xmp2 OUT FB tail tail sg13_hv_pmos w=140u l=1u ng=14  ; 1 um long, since at 5 ma x leaves it 0.2 v of vsd and its gds set the gain
+xmp1 CC refs tail tail sg13_hv_pmos w=56u l=1u ng=14  ; 56 um2, its vsg at ss and 85 c lifts the tail 0.23 v over x at 5 ma, while the tail source keeps 0.19 v at slow
+xmp2 OUT FB tail tail sg13_hv_pmos w=56u l=1u ng=14
 
 * fixed sinks, long and in strong inversion so that their gm stays under the pair's
 xmn1 CC nb VSS VSS sg13_hv_nmos w=78u l=16u ng=6  ; half tail, standing mirror current and the bleed
@@ -33,9 +33,17 @@ xmpbs pd pb VIN VIN sg13_hv_pmos w=60u l=8u ng=8  ; standing bleed keeps the fol
 * cascode on the cc side only, since x swings down to 0.38 v at fast and no load
 xmn3 pd nc CC VSS sg13_hv_nmos w=80u l=0.5u ng=8  ; wide, so the bleed current buys a fast folding node
 
-* signal mirror, small and uncascoded
-xmp3 pd pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2  ; 32 um2 against the mirror pole, vsg leaves the cascode 0.1 v at slow
-xmp4 OUT pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2  ; its r_o alone loads x from VIN, 3.7 mohm at slow and 5 ma
+* signal mirror, small, cascoded on both sides
+xmp3 pda pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2  ; 32 um2 against the mirror pole, vsg leaves the cc-side cascode 0.1 v at slow
+xmp4 pdb pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2
+xmp3c pd vc pda VIN sg13_hv_pmos w=32u l=0.45u ng=2  ; keeps xmp3's vsd equal to xmp4's
+xmp4c OUT vc pdb VIN sg13_hv_pmos w=32u l=0.45u ng=2  ; shields x from VIN, which without it reached x through xmp4's r_o and held psrr at 10 khz to 36 db at ss and 85 c
+
+* cascode gate, one eighth of the x-side sinks' current into a narrow diode, so the
+* mirror's vsd follows its current: 0.20 to 0.29 v at 5 ma, 0.12 v or more at no load
+xmcb vc vc VIN VIN sg13_hv_pmos w=1u l=1u
+xmcbn vc nb VSS VSS sg13_hv_nmos w=2.25u l=16u
+xmcba vc ga VSS VSS sg13_hv_nmos w=15u l=8u
 
 * load-adaptive bias
 xmlim iad IB IADAPT VIN sg13_hv_pmos w=200u l=1u ng=20  ; caps the sense current near ten times IB, so the adaptive bias cannot run away at release
@@ -44,7 +52,7 @@ xmna3 pa iad VSS VSS sg13_hv_nmos w=8u l=0.5u
 xmpad pa pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
 xmngt pt ga VSS VSS sg13_hv_nmos w=30u l=8u ng=2
 xmptd pt pt VIN VIN sg13_hv_pmos w=32u l=1u ng=4
-xmpta tail pt VIN VIN sg13_hv_pmos w=80u l=1u ng=10  ; tail follows the sinks' gate, so x is never pulled up ahead of its pull-down
+xmpta tail pt VIN VIN sg13_hv_pmos w=60u l=1u ng=10  ; tail follows the sinks' gate, so x is never pulled up ahead of its pull-down; 60 um keeps the pair's gm at 2 to 5 ma under the cc loop with the 4 ua fixed tail
 xmpac nc pa VIN VIN sg13_hv_pmos w=1u l=8u  ; small lift of the cascode gate with load
 xmpga ga pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
 xmnga ga ga VSS VSS sg13_hv_nmos w=60u l=8u ng=4  ; own diode for the adaptive sinks

@@ -1,0 +1,39 @@
+# Supply rejection with slow devices at 85 C
+
+With ss devices, wcs passives, VIN 1.5 V, VCORE 1.08 V and 85 C (the corner ss_hot_1v5 of signoff/hot.toml), psrr_10k read 35.96 dB at 5 mA against the specification's 40 dB, on every leaf block extracted. The same deck gives 44.44 dB at the slow corner (-40 C). Typical devices at 1.5 V and 85 C gave 40.7 dB.
+
+## Cause
+
+At 10 kHz the loop holds the gate against VIN through x, and the rejection is about β·gm1·r_op, where r_op is the resistance through which a ripple on VIN pushes current into x (review finding F5). The operating point at 5 mA on the schematic, read with a scratch deck that prints each device's small-signal parameters and the AC voltages of the OTA's nodes at 10 kHz with 1 V on VIN:
+
+| Quantity | slow | ss_hot_1v5 |
+|---|---|---|
+| tail | 1.257 V | 1.116 V |
+| x | 1.005 V | 0.958 V |
+| VSD of xmp2 (vdss) | 0.253 V (0.088 V) | 0.158 V (0.133 V) |
+| gds of xmp2 | 0.26 µS | 2.30 µS |
+| gds of xmp4 | 0.28 µS | 0.36 µS |
+| x per volt of VIN | 0.115 | 0.162 |
+| gm1 | 140 µS | 124 µS |
+| r_op = psrr / (β gm1) | 2.86 MΩ | 1.22 MΩ |
+
+The pair's VSG falls by 0.14 V from -40 to 85 C while x falls by 0.05 V, so xmp2 leaves saturation at 5 mA and its conductance rises ninefold. The current into x then has two parts of similar size at ss_hot_1v5: the swing of x times the conductance at x (0.47 µA a volt, 0.37 µA of it through xmp2) and xmp4's conductance across VIN less x (0.30 µA a volt). Mending the headroom of xmp2 alone leaves the second part, which bounds the rejection near 40 dB.
+
+## Trials on the schematic
+
+Each was one change to cells/bindr_ota.sp or cells/bindr_comp.sp in a scratch copy, run with `signoff sim --schematic` at ss_hot_1v5 (psrr) and with the loop bench at tt and fast. On the schematic the inner (Cc) loop margin before any change was 45.6 deg at tt and 44.8 deg at fast (49.93 and 48.91 deg extracted), so a trial that costs it degrees cannot be drawn.
+
+| Trial | psrr_10k, ss_hot_1v5 | Cost |
+|---|---|---|
+| pair 140 to 35 µm (headroom alone, xmp2 at 0.26 V) | 36.6 dB | gm1 30 % lower; 41.6 dB at slow |
+| pair's well on VIN (body effect, xmp2 at 0.29 V) | 38.9 dB | psrr_1m about 19.5 dB at every corner |
+| adaptive tail doubled | 42.6 dB | inner margin 33 deg at tt, 30 deg at fast |
+| adaptive tail and sinks raised together | 39.9 dB | inner margin 4 deg lower |
+| signal mirror 2 µm long | 37.9 dB | inner margin 32 deg at tt |
+| 0.5 pF from FB to VSS | 42.6 dB (with the doubled tail) | outer margin 30 deg at fast |
+| signal mirror cascoded, pair 140 µm | 41.4 dB | inner margin 2.4 deg lower |
+| signal mirror cascoded, pair 56 µm, fixed tail 4 µA, Cc 1.21 pF | 47.2 dB | inner margin 2.3 and 1.5 deg higher at tt and fast |
+
+## Fix
+
+The signal mirror is cascoded on both sides (xmp3c, xmp4c), which removes xmp4's path from VIN to x, and the input pair shrinks from 140 to 56 µm, which lifts its VSG so that xmp2 keeps 0.23 V of VSD (vdss 0.15 V) at ss_hot_1v5 and 5 mA while the tail source keeps 0.19 V at slow. The cascodes' gate comes from a 1 µm by 1 µm diode fed with an eighth of the x-side sinks' currents, so the mirror's VSD follows its current: 0.29 V at ss_hot_1v5 and 0.20 V at slow at 5 mA, 0.12 V or more with no load. The fixed tail of 4 µA and Cc of 1.21 pF belong to the load-step repair (doc/notes/undershoot-ss-hot.md) and give back the inner margin that the cascode takes.
