@@ -26,8 +26,8 @@ xmp1 CC refs tail tail sg13_hv_pmos w=56u l=1u ng=14  ; 56 um2, its vsg at ss an
 xmp2 OUT FB tail tail sg13_hv_pmos w=56u l=1u ng=14
 
 * fixed sinks, long and in strong inversion so that their gm stays under the pair's
-xmn1 CC nb VSS VSS sg13_hv_nmos w=78u l=16u ng=6  ; half tail, standing mirror current and the bleed
-xmn2 OUT nb VSS VSS sg13_hv_nmos w=18u l=16u ng=2  ; half tail and standing mirror current
+xmn1 CC nb VSS VSS sg13_hv_nmos w=96u l=16u ng=8  ; half the fixed tail, standing mirror current and the bleed
+xmn2 OUT nb VSS VSS sg13_hv_nmos w=36u l=16u ng=4  ; half the fixed tail and standing mirror current, at least the whole fixed tail, so x cannot rise faster than it falls while fb is low at release
 xmpbs pd pb VIN VIN sg13_hv_pmos w=60u l=8u ng=8  ; standing bleed keeps the folding pole above the cc loop at light load; 1 % of it is 3.6 mv at the input at fast
 
 * cascode on the cc side only, since x swings down to 0.38 v at fast and no load
@@ -39,11 +39,18 @@ xmp4 pdb pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2
 xmp3c pd vc pda VIN sg13_hv_pmos w=32u l=0.45u ng=2  ; keeps xmp3's vsd equal to xmp4's
 xmp4c OUT vc pdb VIN sg13_hv_pmos w=32u l=0.45u ng=2  ; shields x from VIN, which without it reached x through xmp4's r_o and held psrr at 10 khz to 36 db at ss and 85 c
 
-* cascode gate, one eighth of the x-side sinks' current into a narrow diode, so the
-* mirror's vsd follows its current: 0.20 to 0.29 v at 5 ma, 0.12 v or more at no load
+* cascode gate, a tenth of IB and an eighth of the adaptive sinks' current into a
+* narrow diode, so the mirror's vsd follows its current: 0.20 to 0.29 v at 5 ma,
+* 0.12 v or more at no load
 xmcb vc vc VIN VIN sg13_hv_pmos w=1u l=1u
-xmcbn vc nb VSS VSS sg13_hv_nmos w=2.25u l=16u
 xmcba vc ga VSS VSS sg13_hv_nmos w=15u l=8u
+
+* fixed share from IB through a small diode, which settles within the clamp's
+* time after EN_OTA, while nb does not. With vc left high the cascodes are off
+* at release, pd falls, and x jumps once they conduct
+xmcp nv IB VIN VIN sg13_hv_pmos w=2u l=1u
+xmcd nv nv VSS VSS sg13_hv_nmos w=2u l=4u
+xmcbn vc nv VSS VSS sg13_hv_nmos w=2u l=4u
 
 * load-adaptive bias
 xmlim iad IB IADAPT VIN sg13_hv_pmos w=200u l=1u ng=20  ; caps the sense current near ten times IB, so the adaptive bias cannot run away at release

@@ -21,7 +21,12 @@ and worked each case with scratch decks of its own; P1 and P2 were found while
 the monitor's benches and the compensation were run. H1 to H3 and H7 come
 from the review of the design with its supply monitor, which ran CI, the
 function bench and the cases that the benches did not visit; H4 to H6 and H8
-from a reading of the revised plan that worked each case through it. Each row
+from a reading of the revised plan that worked each case through it. T1 to T3
+are the misses found with slow devices at 85 C and VIN 1.5 V, a corner that no
+configuration visited before signoff/hot.toml. K1 to K3 come from a reviewer
+that had no part in the cascoded signal mirror, read the specification, the
+plan and a first schematic of the change (cascode, 56 um pair, 4 uA fixed tail,
+Cc of 1.21 pF), and ran the schematic at the locked corners and crossings. Each row
 names the bench or run that now covers the case. Where the fix is not built yet, the case stays on
 the pending list (signoff/pending).
 
@@ -577,3 +582,45 @@ the pending list (signoff/pending).
        the joins drawn, its LEF with the product's ports only, and a VOUT
        path of 0.5 ohm or less.
      - Pending macro_vout_path.
+   * - T1
+     - PSRR at 10 kHz is 36.0 dB at ss devices, 1.5 V, 85 C: xmp2
+       leaves saturation and xmp4's conductance carries VIN into x.
+     - Binding row missed
+     - Signal mirror cascoded, pair 56 um (doc/notes/psrr-ss-hot.md).
+     - psrr, signoff/hot.toml.
+   * - T2
+     - The load step dips 157.7 mV at ss devices, 1.5 V, 85 C, where x
+       climbs furthest on the 2 uA fixed tail.
+     - Binding row missed
+     - Fixed tail 4 uA, larger fixed sinks, Cc 1.35 pF
+       (doc/notes/undershoot-ss-hot.md).
+     - load_step, signoff/hot.toml.
+   * - T3
+     - EN 2 ns after a CLK edge at ss devices, 1.5 V, 85 C gives a wake
+       time of 5.098 us, since each synchroniser spent a third edge.
+     - Binding row missed
+     - EN_BIAS and EN_OTA from the second flip-flops
+       (doc/notes/wake-en-phase.md).
+     - wake at both phases, signoff/hot.toml.
+   * - K1
+     - wake_light_overshoot at slow reads 180 mV at no load and 102 mV at
+       0.1 mA: with the 4 uA tail and FB low at release, x rises faster than
+       xmn2's 2 uA pulls it down.
+     - Own row missed at a locked corner
+     - xmn2 36 um and xmn1 96 um, so the x-side sink pulls the whole fixed
+       tail; the cascodes' gate takes its fixed share from IB, which
+       settles before release.
+     - wake at 0 and 0.1 mA and vin_arrival at every corner, in CI.
+   * - K2
+     - Phase margin at fast and no load is 42.9 deg (44.0 deg at ff_hot_1v5):
+       the doubled tail and Cc of 1.21 pF lift the outer crossing to
+       2.6 MHz, near the Cc loop.
+     - Binding row missed
+     - Cc 1.35 pF and the adaptive tail's source 60 um.
+     - loop at every corner in CI; crossings in make crossings.
+   * - K3
+     - Inner margin at ss_bcs, 2 and 3 mA, is 44.9 deg on the schematic.
+     - Own row at a crossing
+     - As K2; the larger fixed sinks also double the mirror's standing
+       current and raise its pole.
+     - loop at ss_bcs in make crossings.

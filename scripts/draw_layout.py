@@ -468,19 +468,21 @@ def draw_driver(layout):
 
 # ota units as (name, w, l, ng, drain, gate, source), left to right in each row; a
 # name with a dot is one unit of a device split for matching, "dummy" a shorted one
-SINK_DUMMY = ("dummy", 13, 16, 1, "VSS", "VSS", "VSS")
+SINK_DUMMY = ("dummy", 12, 16, 1, "VSS", "VSS", "VSS")
 ADAPTIVE_DUMMY = ("dummy", 15, 8, 1, "VSS", "VSS", "VSS")
 PAIR_DUMMY = ("dummy", 4, 1, 1, "tail", "tail", "tail")
 MIRROR_DUMMY = ("dummy", 16, 1, 1, "VIN", "VIN", "VIN")
 
 # fixed sinks (l = 16) and their diodes, two rows about one centroid
 OTA_SINKS = (
-    [SINK_DUMMY, ("xmnb.1", 12, 16, 1, "nb", "nb", "VSS"), ("xmn1.1", 13, 16, 1, "CC", "nb", "VSS"),
-     ("xmn1.2", 13, 16, 1, "CC", "nb", "VSS"), ("xmn2.1", 9, 16, 1, "OUT", "nb", "VSS"),
-     ("xmn1.3", 13, 16, 1, "CC", "nb", "VSS"), ("xmnbb.1", 12, 16, 1, "pb", "nb", "VSS"), SINK_DUMMY],
-    [SINK_DUMMY, ("xmnbb.2", 12, 16, 1, "pb", "nb", "VSS"), ("xmn1.4", 13, 16, 1, "CC", "nb", "VSS"),
-     ("xmn2.2", 9, 16, 1, "OUT", "nb", "VSS"), ("xmn1.5", 13, 16, 1, "CC", "nb", "VSS"),
-     ("xmn1.6", 13, 16, 1, "CC", "nb", "VSS"), ("xmnb.2", 12, 16, 1, "nb", "nb", "VSS"), SINK_DUMMY],
+    [SINK_DUMMY, ("xmnb.1", 12, 16, 1, "nb", "nb", "VSS"), ("xmn1.1", 12, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.2", 12, 16, 1, "CC", "nb", "VSS"), ("xmn2.1", 9, 16, 1, "OUT", "nb", "VSS"),
+     ("xmn2.2", 9, 16, 1, "OUT", "nb", "VSS"), ("xmn1.3", 12, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.4", 12, 16, 1, "CC", "nb", "VSS"), ("xmnbb.1", 12, 16, 1, "pb", "nb", "VSS"), SINK_DUMMY],
+    [SINK_DUMMY, ("xmnbb.2", 12, 16, 1, "pb", "nb", "VSS"), ("xmn1.5", 12, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.6", 12, 16, 1, "CC", "nb", "VSS"), ("xmn2.3", 9, 16, 1, "OUT", "nb", "VSS"),
+     ("xmn2.4", 9, 16, 1, "OUT", "nb", "VSS"), ("xmn1.7", 12, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.8", 12, 16, 1, "CC", "nb", "VSS"), ("xmnb.2", 12, 16, 1, "nb", "nb", "VSS"), SINK_DUMMY],
 )
 # adaptive sinks (l = 8) and their diode; the lower row is one unit shorter and
 # stands half a unit in, so both rows share the centroid of xmna1 and xmna2
@@ -510,8 +512,9 @@ OTA_SWITCHES = [
     ("xmoff5", 2, 0.45, 1, "nc", "enb", "VSS"),
     ("xmoff6", 2, 0.45, 1, "iad", "enb", "VSS"),
     ("xmoff7", 2, 0.45, 1, "ga", "enb", "VSS"),
-    ("xmcbn", 2.25, 16, 1, "vc", "nb", "VSS"),
     ("xmcba", 15, 8, 1, "vc", "ga", "VSS"),
+    ("xmcd", 2, 4, 1, "nv", "nv", "VSS"),
+    ("xmcbn", 2, 4, 1, "vc", "nv", "VSS"),
 ]
 # input pair, common centroid in its own well, which is the tail
 OTA_PAIR = [
@@ -536,6 +539,7 @@ OTA_PMOS_LOWER = [
     ("xmp3c.2", 16, 0.45, 1, "pd", "vc", "pda"),
     MIRROR_DUMMY,
     ("xmcb", 1, 1, 1, "vc", "vc", "VIN"),
+    ("xmcp", 2, 1, 1, "nv", "IB", "VIN"),
     ("xmpga", 64, 1, 8, "ga", "pa", "VIN"),
     ("xmpad", 64, 1, 8, "pa", "pa", "VIN"),
     ("xmpac", 1, 8, 1, "nc", "pa", "VIN"),
@@ -566,7 +570,7 @@ OTA_BANDS = {
     "sinks": (17.0, ["nb", "CC", "VSS", "OUT", "pb"]),
     "adaptive": (48.5, ["pt", "OUT", "VSS", "CC", "ga", "nc", "refs", "refsw", "iad", "pa"]),
     "middle": (59.5, ["REF", "refsw", "REL", "relb", "EN", "enb", "nb", "nc", "iad", "ga", "pt", "pb", "IB",
-                      "pa", "pd", "CC", "VSS", "OUT", "VIN", "FB", "refs", "tail", "vc", "pda", "pdb"]),
+                      "pa", "pd", "CC", "VSS", "OUT", "VIN", "FB", "refs", "tail", "vc", "pda", "pdb", "nv"]),
     "pmos": (86.5, ["pd", "pb", "VIN", "iad", "IB", "IADAPT", "pt", "tail"]),
 }
 # Metal5 risers as (net, x, bands), clear of the capacitor's plate; VSS and VIN

@@ -36,4 +36,8 @@ Each was one change to cells/bindr_ota.sp or cells/bindr_comp.sp in a scratch co
 
 ## Fix
 
-The signal mirror is cascoded on both sides (xmp3c, xmp4c), which removes xmp4's path from VIN to x, and the input pair shrinks from 140 to 56 µm, which lifts its VSG so that xmp2 keeps 0.23 V of VSD (vdss 0.15 V) at ss_hot_1v5 and 5 mA while the tail source keeps 0.19 V at slow. The cascodes' gate comes from a 1 µm by 1 µm diode fed with an eighth of the x-side sinks' currents, so the mirror's VSD follows its current: 0.29 V at ss_hot_1v5 and 0.20 V at slow at 5 mA, 0.12 V or more with no load. The fixed tail of 4 µA and Cc of 1.21 pF belong to the load-step repair (doc/notes/undershoot-ss-hot.md) and give back the inner margin that the cascode takes.
+The signal mirror is cascoded on both sides (xmp3c, xmp4c), which removes xmp4's path from VIN to x, and the input pair shrinks from 140 to 56 µm, which lifts its VSG so that xmp2 keeps 0.23 V of VSD (vdss 0.15 V) at ss_hot_1v5 and 5 mA while the tail source keeps 0.19 V at slow. The cascodes' gate vc comes from a 1 µm by 1 µm diode fed with an eighth of the adaptive sinks' current and a tenth of IB, so the mirror's VSD follows its current: 0.29 V at ss_hot_1v5 and 0.20 V at slow at 5 mA, 0.12 V or more with no load. The fixed share first came from a copy of the sinks' gate nb, which settles slowly after EN_OTA. vc then stayed near VIN at release, the cascodes were off, pd fell, and x jumped once they conducted. The fixed share now comes from IB through a small diode (xmcp, xmcd), which settles within the clamp's time.
+
+The mirror's cascodes cost 8.6 mV of VIN at the point where VOUT leaves 2 % at slow and 5 mA (1.2954 V against 1.2868 V, dc bench without mismatch), since x runs out of headroom sooner as VIN falls.
+
+The 4 µA fixed tail, its larger fixed sinks and Cc of 1.35 pF belong to the load-step repair (doc/notes/undershoot-ss-hot.md) and give back the inner margin that the cascode takes.

@@ -20,8 +20,12 @@ Each was run with `signoff sim --schematic` on a scratch copy of the cells, the 
 | 4 µA | 60 µm | 1.42 pF | 128.8 mV | 51.8 deg | 43.9 and 41.2 deg |
 | 4 µA | 60 µm | 1.35 pF | 132.5 mV | 49.3 deg | 46.8 and 43.8 deg |
 
-Doubling the adaptive tail instead gave 127 mV, but the inner margin fell to 30 deg at fast (doc/notes/psrr-ss-hot.md). A larger fixed tail raises the pair's gm at light load, which speeds the outer loop there, so Cc must stay near its old size. The adaptive tail gives back at 2 to 5 mA the pair's gm that the fixed tail adds, so the inner loop keeps its old margin.
+Doubling the adaptive tail instead gave 127 mV, but the inner margin fell to 30 deg at fast (doc/notes/psrr-ss-hot.md). A larger fixed tail raises the pair's gm at light load, which speeds the outer loop there, so Cc must stay near its old size. The adaptive tail gives back at 2 to 5 mA the pair's gm that the fixed tail adds, so the inner loop keeps its old margin. Shrinking C_x to 1.3 pF (R_z lengthened to keep the zero) cut the dip to 136.5 mV with a 2 µA tail and Cc of 1.42 pF, but left 35 deg of inner margin at 5 mA.
+
+## A fixed tail larger than the x-side sink
+
+The row with the 4 µA tail, 60 µm and 1.35 pF, drawn and extracted, met the load step at every corner (138.66 mV at ss_hot_1v5), but VOUT rose 277 mV over its settled level at slow and no load in vin_arrival (limit 60 mV). At release FB is near 0 V, so xmp2 carries the whole fixed tail into x, while x's fixed pull-down xmn2 carried 2 µA, sized for half of the old 2 µA tail and the mirror's standing current. x rose faster than it could fall, passed its level, and VOUT overshot before the soft start had ramped. With a 2 µA tail the same deck gave 0.88 mV, and with 3 µA 0.77 mV (schematic, slow, no load).
 
 ## Fix
 
-The fixed tail is 4 µA (xmpt 20 µm), the adaptive tail's source is 60 µm (was 80 µm) and Cc is 1.35 pF (30.0 µm square, was 1.42 pF), the last row above.
+The fixed tail is 4 µA (xmpt 20 µm), the adaptive tail's source is 60 µm (was 80 µm) and Cc is 1.35 pF (30.0 µm square, was 1.42 pF). The fixed sinks take the extra tail on both sides, xmn2 36 µm (was 18 µm) so that it pulls at least the whole fixed tail, and xmn1 96 µm (was 78 µm) so that the mirror's standing current stays balanced. On the schematic this gives 131.5 mV at ss_hot_1v5, 0.47 mV of overshoot in vin_arrival at slow and no load, an outer margin of 49.4 deg at fast and no load and an inner margin of 46.1 deg at fast and 5 mA. The quiescent current at tt rises to 218.2 µA on the schematic (212.5 µA before the sinks grew), against the specification's 220 µA.
