@@ -15,10 +15,6 @@ iset 0 set dc 5.05m
 xsink sink set 0 bindr_tb_sink
 vload vout sink 0
 
-* with the default reltol the transient operating point at fast stopped with timestep
-* too small on vref once the signal mirror was cascoded
-.option reltol=1e-4
-
 * ac test current drawn from vout, for the pass device's output resistance
 iout vout 0 dc 0 ac 0
 

@@ -13,7 +13,7 @@ xmss refs relb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * fixed bias from IB
 xmpb IB IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2
-xmpt tail IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2  ; 4 ua tail slews x at light load, so the load step's dip stays small at ss and 85 c
+xmpt tail IB VIN VIN sg13_hv_pmos w=10u l=1u ng=2  ; 2 ua tail keeps the outer ugf under the cc loop at no load
 xmpbn nb IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2
 xmpbc nc IB VIN VIN sg13_hv_pmos w=10u l=1u
 xmnb nb nb VSS VSS sg13_hv_nmos w=24u l=16u ng=2  ; long, in strong inversion, so the sinks add little offset
@@ -22,35 +22,20 @@ xmpbd pb pb VIN VIN sg13_hv_pmos w=24u l=8u ng=4  ; own diode for the standing b
 xmnc nc nc VSS VSS sg13_hv_nmos w=0.7u l=4u  ; holds cc below the tail at start-up, where fb is still near 0 v
 
 * input pair in its own well
-xmp1 CC refs tail tail sg13_hv_pmos w=56u l=1u ng=14  ; 56 um2, its vsg at ss and 85 c lifts the tail 0.23 v over x at 5 ma, while the tail source keeps 0.19 v at slow
-xmp2 OUT FB tail tail sg13_hv_pmos w=56u l=1u ng=14
+xmp1 CC refs tail tail sg13_hv_pmos w=140u l=1u ng=14  ; 140 um2 in weak inversion, vsg low enough to leave the tail source 0.24 v at slow and 5 ma
+xmp2 OUT FB tail tail sg13_hv_pmos w=140u l=1u ng=14  ; 1 um long, since at 5 ma x leaves it 0.2 v of vsd and its gds set the gain
 
 * fixed sinks, long and in strong inversion so that their gm stays under the pair's
-xmn1 CC nb VSS VSS sg13_hv_nmos w=96u l=16u ng=8  ; half the fixed tail, standing mirror current and the bleed
-xmn2 OUT nb VSS VSS sg13_hv_nmos w=36u l=16u ng=4  ; half the fixed tail and standing mirror current, at least the whole fixed tail, so x cannot rise faster than it falls while fb is low at release
+xmn1 CC nb VSS VSS sg13_hv_nmos w=78u l=16u ng=6  ; half tail, standing mirror current and the bleed
+xmn2 OUT nb VSS VSS sg13_hv_nmos w=18u l=16u ng=2  ; half tail and standing mirror current
 xmpbs pd pb VIN VIN sg13_hv_pmos w=60u l=8u ng=8  ; standing bleed keeps the folding pole above the cc loop at light load; 1 % of it is 3.6 mv at the input at fast
 
 * cascode on the cc side only, since x swings down to 0.38 v at fast and no load
 xmn3 pd nc CC VSS sg13_hv_nmos w=80u l=0.5u ng=8  ; wide, so the bleed current buys a fast folding node
 
-* signal mirror, small, cascoded on both sides
-xmp3 pda pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2  ; 32 um2 against the mirror pole, vsg leaves the cc-side cascode 0.1 v at slow
-xmp4 pdb pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2
-xmp3c pd vc pda VIN sg13_hv_pmos w=32u l=0.45u ng=2  ; keeps xmp3's vsd equal to xmp4's
-xmp4c OUT vc pdb VIN sg13_hv_pmos w=32u l=0.45u ng=2  ; shields x from VIN, which without it reached x through xmp4's r_o and held psrr at 10 khz to 36 db at ss and 85 c
-
-* cascode gate, a tenth of IB and an eighth of the adaptive sinks' current into a
-* narrow diode, so the mirror's vsd follows its current: 0.20 to 0.29 v at 5 ma,
-* 0.12 v or more at no load
-xmcb vc vc VIN VIN sg13_hv_pmos w=1u l=1u
-xmcba vc ga VSS VSS sg13_hv_nmos w=15u l=8u
-
-* fixed share from IB through a small diode, which settles within the clamp's
-* time after EN_OTA, while nb does not. With vc left high the cascodes are off
-* at release, pd falls, and x jumps once they conduct
-xmcp nv IB VIN VIN sg13_hv_pmos w=2u l=1u
-xmcd nv nv VSS VSS sg13_hv_nmos w=2u l=4u
-xmcbn vc nv VSS VSS sg13_hv_nmos w=2u l=4u
+* signal mirror, small and uncascoded
+xmp3 pd pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2  ; 32 um2 against the mirror pole, vsg leaves the cascode 0.1 v at slow
+xmp4 OUT pd VIN VIN sg13_hv_pmos w=32u l=1u ng=2  ; its r_o alone loads x from VIN, 3.7 mohm at slow and 5 ma
 
 * load-adaptive bias
 xmlim iad IB IADAPT VIN sg13_hv_pmos w=200u l=1u ng=20  ; caps the sense current near ten times IB, so the adaptive bias cannot run away at release
@@ -59,7 +44,7 @@ xmna3 pa iad VSS VSS sg13_hv_nmos w=8u l=0.5u
 xmpad pa pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
 xmngt pt ga VSS VSS sg13_hv_nmos w=30u l=8u ng=2
 xmptd pt pt VIN VIN sg13_hv_pmos w=32u l=1u ng=4
-xmpta tail pt VIN VIN sg13_hv_pmos w=60u l=1u ng=10  ; tail follows the sinks' gate, so x is never pulled up ahead of its pull-down; 60 um keeps the pair's gm at 2 to 5 ma under the cc loop with the 4 ua fixed tail
+xmpta tail pt VIN VIN sg13_hv_pmos w=80u l=1u ng=10  ; tail follows the sinks' gate, so x is never pulled up ahead of its pull-down
 xmpac nc pa VIN VIN sg13_hv_pmos w=1u l=8u  ; small lift of the cascode gate with load
 xmpga ga pa VIN VIN sg13_hv_pmos w=64u l=1u ng=8
 xmnga ga ga VSS VSS sg13_hv_nmos w=60u l=8u ng=4  ; own diode for the adaptive sinks

@@ -26,7 +26,8 @@ are the misses found with slow devices at 85 C and VIN 1.5 V, a corner that no
 configuration visited before signoff/hot.toml. K1 to K3 come from a reviewer
 that had no part in the cascoded signal mirror, read the specification, the
 plan and a first schematic of the change (cascode, 56 um pair, 4 uA fixed tail,
-Cc of 1.21 pF), and ran the schematic at the locked corners and crossings. Each row
+Cc of 1.21 pF), and ran the schematic at the locked corners and crossings; the
+change was later withdrawn (T1). Each row
 names the bench or run that now covers the case. Where the fix is not built yet, the case stays on
 the pending list (signoff/pending).
 
@@ -586,15 +587,17 @@ the pending list (signoff/pending).
      - PSRR at 10 kHz is 36.0 dB at ss devices, 1.5 V, 85 C: xmp2
        leaves saturation and xmp4's conductance carries VIN into x.
      - Binding row missed
-     - Signal mirror cascoded, pair 56 um (doc/notes/psrr-ss-hot.md).
-     - psrr, signoff/hot.toml.
+     - None built: three recorded attempts met the row and broke
+       vin_trip_fall_margin, vin_arrival_pg or the inner loop margin
+       (doc/notes/psrr-ss-hot.md).
+     - psrr, signoff/hot.toml; pending.
    * - T2
      - The load step dips 157.7 mV at ss devices, 1.5 V, 85 C, where x
        climbs furthest on the 2 uA fixed tail.
      - Binding row missed
-     - Fixed tail 4 uA, larger fixed sinks, Cc 1.35 pF
+     - None built: the attempts that met it carried T1's OTA changes
        (doc/notes/undershoot-ss-hot.md).
-     - load_step, signoff/hot.toml.
+     - load_step, signoff/hot.toml; pending.
    * - T3
      - EN 2 ns after a CLK edge at ss devices, 1.5 V, 85 C gives a wake
        time of 5.098 us, since each synchroniser spent a third edge.
@@ -607,20 +610,19 @@ the pending list (signoff/pending).
        0.1 mA: with the 4 uA tail and FB low at release, x rises faster than
        xmn2's 2 uA pulls it down.
      - Own row missed at a locked corner
-     - xmn2 36 um and xmn1 96 um, so the x-side sink pulls the whole fixed
-       tail; the cascodes' gate takes its fixed share from IB, which
-       settles before release.
+     - In the change, xmn2 36 um and xmn1 96 um; withdrawn with it, and
+       the 2 uA tail is back.
      - wake at 0 and 0.1 mA and vin_arrival at every corner, in CI.
    * - K2
      - Phase margin at fast and no load is 42.9 deg (44.0 deg at ff_hot_1v5):
        the doubled tail and Cc of 1.21 pF lift the outer crossing to
        2.6 MHz, near the Cc loop.
      - Binding row missed
-     - Cc 1.35 pF and the adaptive tail's source 60 um.
+     - In the change, Cc 1.35 pF and a 60 um adaptive tail source;
+       withdrawn with it, and Cc is 1.42 pF.
      - loop at every corner in CI; crossings in make crossings.
    * - K3
      - Inner margin at ss_bcs, 2 and 3 mA, is 44.9 deg on the schematic.
      - Own row at a crossing
-     - As K2; the larger fixed sinks also double the mirror's standing
-       current and raise its pole.
+     - As K2; withdrawn with the change.
      - loop at ss_bcs in make crossings.

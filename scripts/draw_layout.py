@@ -468,21 +468,19 @@ def draw_driver(layout):
 
 # ota units as (name, w, l, ng, drain, gate, source), left to right in each row; a
 # name with a dot is one unit of a device split for matching, "dummy" a shorted one
-SINK_DUMMY = ("dummy", 12, 16, 1, "VSS", "VSS", "VSS")
+SINK_DUMMY = ("dummy", 13, 16, 1, "VSS", "VSS", "VSS")
 ADAPTIVE_DUMMY = ("dummy", 15, 8, 1, "VSS", "VSS", "VSS")
-PAIR_DUMMY = ("dummy", 4, 1, 1, "tail", "tail", "tail")
+PAIR_DUMMY = ("dummy", 10, 1, 1, "tail", "tail", "tail")
 MIRROR_DUMMY = ("dummy", 16, 1, 1, "VIN", "VIN", "VIN")
 
 # fixed sinks (l = 16) and their diodes, two rows about one centroid
 OTA_SINKS = (
-    [SINK_DUMMY, ("xmnb.1", 12, 16, 1, "nb", "nb", "VSS"), ("xmn1.1", 12, 16, 1, "CC", "nb", "VSS"),
-     ("xmn1.2", 12, 16, 1, "CC", "nb", "VSS"), ("xmn2.1", 9, 16, 1, "OUT", "nb", "VSS"),
-     ("xmn2.2", 9, 16, 1, "OUT", "nb", "VSS"), ("xmn1.3", 12, 16, 1, "CC", "nb", "VSS"),
-     ("xmn1.4", 12, 16, 1, "CC", "nb", "VSS"), ("xmnbb.1", 12, 16, 1, "pb", "nb", "VSS"), SINK_DUMMY],
-    [SINK_DUMMY, ("xmnbb.2", 12, 16, 1, "pb", "nb", "VSS"), ("xmn1.5", 12, 16, 1, "CC", "nb", "VSS"),
-     ("xmn1.6", 12, 16, 1, "CC", "nb", "VSS"), ("xmn2.3", 9, 16, 1, "OUT", "nb", "VSS"),
-     ("xmn2.4", 9, 16, 1, "OUT", "nb", "VSS"), ("xmn1.7", 12, 16, 1, "CC", "nb", "VSS"),
-     ("xmn1.8", 12, 16, 1, "CC", "nb", "VSS"), ("xmnb.2", 12, 16, 1, "nb", "nb", "VSS"), SINK_DUMMY],
+    [SINK_DUMMY, ("xmnb.1", 12, 16, 1, "nb", "nb", "VSS"), ("xmn1.1", 13, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.2", 13, 16, 1, "CC", "nb", "VSS"), ("xmn2.1", 9, 16, 1, "OUT", "nb", "VSS"),
+     ("xmn1.3", 13, 16, 1, "CC", "nb", "VSS"), ("xmnbb.1", 12, 16, 1, "pb", "nb", "VSS"), SINK_DUMMY],
+    [SINK_DUMMY, ("xmnbb.2", 12, 16, 1, "pb", "nb", "VSS"), ("xmn1.4", 13, 16, 1, "CC", "nb", "VSS"),
+     ("xmn2.2", 9, 16, 1, "OUT", "nb", "VSS"), ("xmn1.5", 13, 16, 1, "CC", "nb", "VSS"),
+     ("xmn1.6", 13, 16, 1, "CC", "nb", "VSS"), ("xmnb.2", 12, 16, 1, "nb", "nb", "VSS"), SINK_DUMMY],
 )
 # adaptive sinks (l = 8) and their diode; the lower row is one unit shorter and
 # stands half a unit in, so both rows share the centroid of xmna1 and xmna2
@@ -512,34 +510,24 @@ OTA_SWITCHES = [
     ("xmoff5", 2, 0.45, 1, "nc", "enb", "VSS"),
     ("xmoff6", 2, 0.45, 1, "iad", "enb", "VSS"),
     ("xmoff7", 2, 0.45, 1, "ga", "enb", "VSS"),
-    ("xmcba", 15, 8, 1, "vc", "ga", "VSS"),
-    ("xmcd", 2, 4, 1, "nv", "nv", "VSS"),
-    ("xmcbn", 2, 4, 1, "vc", "nv", "VSS"),
 ]
 # input pair, common centroid in its own well, which is the tail
 OTA_PAIR = [
     PAIR_DUMMY,
-    ("xmp1.1", 28, 1, 7, "CC", "refs", "tail"),
-    ("xmp2.1", 28, 1, 7, "OUT", "FB", "tail"),
-    ("xmp2.2", 28, 1, 7, "OUT", "FB", "tail"),
-    ("xmp1.2", 28, 1, 7, "CC", "refs", "tail"),
+    ("xmp1.1", 70, 1, 7, "CC", "refs", "tail"),
+    ("xmp2.1", 70, 1, 7, "OUT", "FB", "tail"),
+    ("xmp2.2", 70, 1, 7, "OUT", "FB", "tail"),
+    ("xmp1.2", 70, 1, 7, "CC", "refs", "tail"),
     PAIR_DUMMY,
 ]
 # pmos beside the pair, in the VIN well
 OTA_PMOS_LOWER = [
     MIRROR_DUMMY,
-    ("xmp3.1", 16, 1, 1, "pda", "pd", "VIN"),
-    ("xmp4.1", 16, 1, 1, "pdb", "pd", "VIN"),
-    ("xmp4.2", 16, 1, 1, "pdb", "pd", "VIN"),
-    ("xmp3.2", 16, 1, 1, "pda", "pd", "VIN"),
+    ("xmp3.1", 16, 1, 1, "pd", "pd", "VIN"),
+    ("xmp4.1", 16, 1, 1, "OUT", "pd", "VIN"),
+    ("xmp4.2", 16, 1, 1, "OUT", "pd", "VIN"),
+    ("xmp3.2", 16, 1, 1, "pd", "pd", "VIN"),
     MIRROR_DUMMY,
-    ("xmp3c.1", 16, 0.45, 1, "pd", "vc", "pda"),
-    ("xmp4c.1", 16, 0.45, 1, "OUT", "vc", "pdb"),
-    ("xmp4c.2", 16, 0.45, 1, "OUT", "vc", "pdb"),
-    ("xmp3c.2", 16, 0.45, 1, "pd", "vc", "pda"),
-    MIRROR_DUMMY,
-    ("xmcb", 1, 1, 1, "vc", "vc", "VIN"),
-    ("xmcp", 2, 1, 1, "nv", "IB", "VIN"),
     ("xmpga", 64, 1, 8, "ga", "pa", "VIN"),
     ("xmpad", 64, 1, 8, "pa", "pa", "VIN"),
     ("xmpac", 1, 8, 1, "nc", "pa", "VIN"),
@@ -559,9 +547,9 @@ OTA_PMOS_UPPER = [
     ("xmpbs.2", 30, 8, 4, "pd", "pb", "VIN"),
     ("xmlim", 200, 1, 20, "iad", "IB", "IADAPT"),
     ("xmptd", 32, 1, 4, "pt", "pt", "VIN"),
-    ("xmpta", 60, 1, 10, "tail", "pt", "VIN"),
+    ("xmpta", 80, 1, 10, "tail", "pt", "VIN"),
     ("xmpb", 20, 1, 2, "IB", "IB", "VIN"),
-    ("xmpt", 20, 1, 2, "tail", "IB", "VIN"),
+    ("xmpt", 10, 1, 2, "tail", "IB", "VIN"),
 ]
 
 # Metal4 tracks of each band from the bottom, as (first track's y, nets). FB, OUT
@@ -570,7 +558,7 @@ OTA_BANDS = {
     "sinks": (17.0, ["nb", "CC", "VSS", "OUT", "pb"]),
     "adaptive": (48.5, ["pt", "OUT", "VSS", "CC", "ga", "nc", "refs", "refsw", "iad", "pa"]),
     "middle": (59.5, ["REF", "refsw", "REL", "relb", "EN", "enb", "nb", "nc", "iad", "ga", "pt", "pb", "IB",
-                      "pa", "pd", "CC", "VSS", "OUT", "VIN", "FB", "refs", "tail", "vc", "pda", "pdb", "nv"]),
+                      "pa", "pd", "CC", "VSS", "OUT", "VIN", "FB", "refs", "tail"]),
     "pmos": (86.5, ["pd", "pb", "VIN", "iad", "IB", "IADAPT", "pt", "tail"]),
 }
 # Metal5 risers as (net, x, bands), clear of the capacitor's plate; VSS and VIN
@@ -691,7 +679,7 @@ def draw_ota(layout):
     # the tail tie's stub rises through the body of xmp1.1, clear of every other stub
     tail_x = snap(OTA_LEFT + 12.5)
     landings.append(("middle", "tail", tail_x, tie_y + 0.03, tie_y + 0.97))
-    wells = ((OTA_LEFT - 1.0, tie_y - 0.7, pair_right - 0.5, lower + tallest(OTA_PAIR) + 0.7),
+    wells = ((OTA_LEFT - 1.0, tie_y - 0.7, pair_right - 0.5, lower + 10.7),
              (vin_left - 1.0, tie_y - 0.7, width - 0.6, pmos_top + 2.7),
              (OTA_LEFT - 1.0, upper - 1.3, width - 0.6, pmos_top + 2.7))
     for box in wells:
@@ -1047,7 +1035,7 @@ def draw_divider(layout):
 
 # compensation: the cmim squares of C_x (31.6 um, 1.5 pF) and Cc (30.8 um, 1.42 pF) and the zero resistor
 COMP_CX_SIDE = 31.6
-COMP_CC_SIDE = 30.0
+COMP_CC_SIDE = 30.8
 COMP_ZERO = 23.1
 COMP_GAP = 3.6
 

@@ -26,6 +26,6 @@ Doubling the adaptive tail instead gave 127 mV, but the inner margin fell to 30 
 
 The row with the 4 µA tail, 60 µm and 1.35 pF, drawn and extracted, met the load step at every corner (138.66 mV at ss_hot_1v5), but VOUT rose 277 mV over its settled level at slow and no load in vin_arrival (limit 60 mV). At release FB is near 0 V, so xmp2 carries the whole fixed tail into x, while x's fixed pull-down xmn2 carried 2 µA, sized for half of the old 2 µA tail and the mirror's standing current. x rose faster than it could fall, passed its level, and VOUT overshot before the soft start had ramped. With a 2 µA tail the same deck gave 0.88 mV, and with 3 µA 0.77 mV (schematic, slow, no load).
 
-## Fix
+## Attempts
 
-The fixed tail is 4 µA (xmpt 20 µm), the adaptive tail's source is 60 µm (was 80 µm) and Cc is 1.35 pF (30.0 µm square, was 1.42 pF). The fixed sinks take the extra tail on both sides, xmn2 36 µm (was 18 µm) so that it pulls at least the whole fixed tail, and xmn1 96 µm (was 78 µm) so that the mirror's standing current stays balanced. On the schematic this gives 131.5 mV at ss_hot_1v5, 0.47 mV of overshoot in vin_arrival at slow and no load, an outer margin of 49.4 deg at fast and no load and an inner margin of 46.1 deg at fast and 5 mA. The quiescent current at tt rises to 218.2 µA on the schematic (212.5 µA before the sinks grew), against the specification's 220 µA.
+The row with the 4 µA tail, 60 µm and 1.35 pF and the 36 µm x-side sink, with the cascoded mirror of doc/notes/psrr-ss-hot.md, was drawn and extracted and met the load step at every corner run (138.25 mV at ss_hot_1v5). The sign-off in CI on that tree missed vin_trip_fall_margin and vin_arrival_pg, which held before, and two further attempts on the mirror (doc/notes/psrr-ss-hot.md, attempts 2 and 3: 136.8 mV on the schematic OTA and 142.04 mV extracted here) each broke another row. None is in the product: the fixed tail is 2 µA, xmn2 18 µm and Cc 1.42 pF again, and the row stays in signoff/pending with its figure of 157.67 mV.
