@@ -27,26 +27,26 @@ EN_BIAS, EN_OTA and RELEASE run from the sequencer to the regulator on VCORE thr
 
 ## Operating sequence
 
-| Event | Clock cycles | Time after EN at 10 MHz (wake bench, tt / slow / fast) |
+| Event | Clock cycles | Time after EN at 10 MHz (tt / slow / fast, EN with a CLK edge, 5 mA) |
 |---|---|---|
-| EN rises, synchronised by two flip-flops | 2 after EN | 0.2 us |
-| EN_BIAS, bias start-up and the VIN comparator | 0 | 0.2 us |
-| VIN_OK rises (VIN present, comparator settled), then two synchronising flip-flops | 2 after VIN_OK | 0.51 / 0.59 / 0.46 us |
-| EN_OTA, x held at VSS while the OTA's bias settles | 0 after the synchroniser | 0.8 / 0.8 / 0.7 us |
-| RELEASE, clamps off, soft start of the reference (390 ns RC) | 12 | 2.0 / 2.0 / 1.9 us |
-| PG | 38 | 4.6 / 4.6 / 4.5 us |
+| EN rises, taken by two synchronising flip-flops | 2 after EN | 0.2 us |
+| EN_BIAS, the second of them: bias start-up, then the VIN comparator | 0 | 0.2 us |
+| VIN_OK rises (VIN present, comparator settled), taken by two synchronising flip-flops | | 0.1 to 0.2 us before EN_OTA |
+| EN_OTA, the second of them; x held at VSS while the OTA's bias settles | 2 after VIN_OK | 0.7 / 0.9 / 0.6 us |
+| RELEASE, clamps off, soft start of the reference (390 ns RC) | 12 after EN_OTA | 1.9 / 2.1 / 1.8 us |
+| PG | 38 after EN_OTA | 4.5 / 4.7 / 4.4 us |
 
-The times are read from the wake bench's decks of the sign-off run at commit a275660 at 5 mA, run again with the enables and VIN_OK saved (extracted blocks). EN falling clears every output at once; the gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load.
+EN is sampled by CLK, so every time is up to one clock period later when EN arrives just after a CLK edge. PG's and RELEASE's times are pg_time and release_time of the wake bench at 5 mA in the sign-off run named under Electrical characteristics; EN_OTA's follow from them by the count, 3.8 us before PG. EN falling clears every output at once; the gate clamp then holds the pass gate at VIN, and VOUT decays through the divider and the load. The wake figures hold from a discharged VOUT. At light load, EN raised again before VOUT has decayed makes VOUT overshoot, beyond 60 mV at the slow corner when EN was low only briefly.
 
 The supply monitor (bindr_monitor) takes both supply decisions. Its power-on reset drives the sequencer's asynchronous clear beside EN: it holds the flip-flops cleared until VCORE has passed 0.76 V (fast) to 0.93 V (slow) for a further 0.19 to 0.29 us, and clears them again when VCORE falls below 0.47 to 0.73 V (por bench). EN may therefore be tied high. POR_N, inverted in the VIN domain, also forces the three level shifters' outputs low, so it is the only VCORE decision in the macro. Its VIN comparator reads VIN against VREF by the ratio of an rhigh divider and trips near 1.423 V rising and 1.385 V falling, and VIN_OK stays low while POR_N is low. The count holds at zero after EN_BIAS until VIN_OK has passed its synchroniser, and VIN_OK falling clears EN_OTA, RELEASE, PG and the count at once while EN_BIAS stays high, so the soft start and the count run again when VIN returns. The supply order is free: with VCORE missing or low the regulator draws under 2 uA from VIN, and with VIN missing PG stays low (rows supply_order_*, vin_arrival_*, vcore_sag_*).
 
-PG falls before VOUT leaves 1.200 V +-2 % for VIN falls up to 0.15 V/us, the loss of VIN in the vin_arrival bench at every corner. The drawn comparator lags about 0.26 us at tt, so a faster fall lets VOUT leave the band first, by 80 ns at 0.3 V/us and 5 mA (open item).
+PG falls before VOUT leaves the 2 % band for VIN falls up to 0.15 V/us at the tt, slow and fast corners. With slow devices at 85 C and VIN 1.5 V, a 0.15 V/us fall lets VOUT leave the band before PG falls. The drawn comparator lags about 0.26 us at tt, so a faster fall lets VOUT leave the band first there as well, by 80 ns at 0.3 V/us and 5 mA (open item).
 
-The sequencer is synthesisable SystemVerilog (rtl/bindr_seq.sv): two synchronising flip-flops, a 6-bit count and four output flip-flops. Through the kit's stock flow (sequencer_flow bench in the sign-off run at a275660) it is 59 sg13g2_stdcell cells, routed with no violation.
+The sequencer is synthesisable SystemVerilog (rtl/bindr_seq.sv): two synchronisers of two flip-flops each, whose second flip-flops drive EN_BIAS and EN_OTA, a 6-bit count and two output flip-flops for RELEASE and PG. Through the kit's stock flow (`make flow` at commit 2f44df2) it is 52 sg13g2_stdcell cells, routed with no violation.
 
 ## Electrical characteristics
 
-Binding and own rows from the spec stage of `signoff run signoff/bindr.toml` in .ci/run on a clean clone at commit e6a1ad7 (43 of 44 items passed, and the three planted faults caught), each figure the worst at its corner over the loads, points and samples of its bench. vcore_sag_pg misses at slow and stands in the open items. Corners: tt (tt devices, VIN 1.65 V, VCORE 1.2 V, 27 C), slow (ss, 1.5 V, 1.08 V, -40 C, wcs passives), fast (ff, 1.8 V, 1.32 V, 85 C, bcs passives). Each figure is the worst over the loads and points its bench visits. Source: E = extracted blocks (every leaf block from its own layout, the output capacitors schematic), S = schematic, M = Verilog-A model, L = logic (RTL, or the routed sequencer).
+Binding and own rows from the spec stage of `signoff run signoff/bindr.toml` in .ci/run on a clean clone at commit 2f44df2 (43 of 44 items passed, and the three planted faults caught), each figure the worst at its corner over the loads, points and samples of its bench. vcore_sag_pg misses at slow and stands in the open items. Corners: tt (tt devices, VIN 1.65 V, VCORE 1.2 V, 27 C), slow (ss, 1.5 V, 1.08 V, -40 C, wcs passives), fast (ff, 1.8 V, 1.32 V, 85 C, bcs passives). Each figure is the worst over the loads and points its bench visits. Source: E = extracted blocks (every leaf block from its own layout, the output capacitors schematic), S = schematic, M = Verilog-A model, L = logic (RTL, or the routed sequencer).
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -59,10 +59,10 @@ Binding and own rows from the spec stage of `signoff run signoff/bindr.toml` in 
 | PSRR at 10 kHz, 5 mA | 40 dB or more | 47.1 dB | 44.45 dB | 48 dB | E |
 | PSRR at 1 MHz, 5 mA | 15 dB or more | 25.78 dB | 23.14 dB | 26.85 dB | E |
 | PSRR at 1 MHz, stretch | 25 dB or more | 25.78 dB | 23.14 dB | 26.85 dB | E, missed at slow |
-| Wake time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.701 us | 4.901 us | 4.601 us | E |
-| Wake overshoot, 5 mA | 60 mV or less | 0.016 mV | 0.114 mV | 0.001 mV | E |
-| Wake overshoot, no load and 0.1 mA | 60 mV or less | 0.255 mV | 0.236 mV | 0.001 mV | E |
-| Wake over 30 mismatch samples, time and overshoot | 5 us, 60 mV |  |  | 4.7 us / 0.002 mV | E |
+| Wake time, EN to VOUT within 2 % with PG, 5 mA | 5 us or less | 4.501 us | 4.701 us | 4.400 us | E |
+| Wake overshoot, 5 mA | 60 mV or less | 0.01 mV | 0.078 mV | 0.001 mV | E |
+| Wake overshoot, no load and 0.1 mA | 60 mV or less | 0.276 mV | 0.62 mV | 0.001 mV | E |
+| Wake over 30 mismatch samples, time and overshoot | 5 us, 60 mV |  |  | 4.501 us / 0.001 mV | E |
 | Quiescent current, no load (bound at tt) | 220 uA or less | 211.5 uA |  |  | E |
 | Power-down current (bound at fast, 85 C) | 2 uA or less |  |  | 0.1189 uA | E |
 | VREF current with every enable low | 0.1 uA or less | 0.00002 uA | 0.00002 uA | 0.00005 uA | E |
@@ -71,22 +71,22 @@ Binding and own rows from the spec stage of `signoff run signoff/bindr.toml` in 
 | Bias start-up | 1 us or less | 0.2208 us | 0.3053 us | 0.2673 us | E |
 | VIN current with VCORE low / lost | 2 uA or less |  | 0.00054 / 0.004825 uA | 0.02764 / 0.02995 uA | E |
 | VOUT with VCORE low or lost | 0.1 V or less |  | 0.04704 V | 0.01931 V | E |
-| EN held high while VCORE ramps: VCORE up to PG | 4 us or more |  | 6.801 us | 5.201 us | E |
+| EN held high while VCORE ramps: VCORE up to PG | 4 us or more |  | 6.601 us | 5.001 us | E |
 | POR_N rises at VCORE | 0.98 V or less | 0.8863 V | 0.9662 V | 0.7951 V | E |
 | POR_N low after a VCORE step / after a dip to 0.3 V | 0.1 us / 0.05 us or more | 0.2693 / 0.1404 us | 0.3512 / 0.1383 us | 0.22 / 0.1797 us | E |
-| VIN arriving in 10 us, lost and back, 0 and 5.05 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 0.284 mV | 0 us / 1.013 mV | 0 us / 0 mV | E |
+| VIN arriving in 10 us, lost and back, 0 and 5.05 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 0.273 mV | 0 us / 1.017 mV | 0 us / 0 mV | E |
 | VIN_OK rises on an 8 mV/us ramp | 1.5 V or less | 1.429 V | 1.431 V | 1.426 V | E |
 | Falling VIN trip less the VIN where VOUT leaves 2 % at 5 mA, each of 30 samples, VIN 1.5 and 1.8 V | 0 V or more | 0.06929 V | 0.04753 V | 0.07057 V | E |
 | Rising VIN trip, each of 30 samples, VIN 1.5 and 1.8 V (vin_trip_rise_mismatch) | 1.5 V or less | 1.461 V | 1.464 V | 1.457 V | E |
 | VIN_OK high while VIN is below its falling trip, VIN arriving and supply orders (vin_arrival_vin_ok_early, supply_order_vin_ok_early) | 0 us | 0 us | 0 us / 0 us | 0 us / 0 us | E |
-| VIN down to 1.2 V and back at 8 mV/us, 5 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 1.408 mV | 0 us / 0.338 mV | 0 us / 2.627 mV | E |
-| VCORE sag to 0.65 V and dip to 0.3 V, 0 and 5.05 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 0.256 mV | 0.2394 us / 0.82 mV | 0 us / 0.103 mV | E, missed at slow (pending) |
+| VIN down to 1.2 V and back at 8 mV/us, 5 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 1.408 mV | 0 us / 0.232 mV | 0 us / 2.627 mV | E |
+| VCORE sag to 0.65 V and dip to 0.3 V, 0 and 5.05 mA: PG high with VOUT outside 2 % / VOUT peak over settled | 0 us / 60 mV or less | 0 us / 0.242 mV | 0.2394 us / 0.838 mV | 0 us / 0.103 mV | E, missed at slow (pending) |
 | VIN_OK high below 1.35 V, VIN ramps of 10 us, 100 us and 1 ms | 0 us | 0 us | 0 us | 0 us | E |
 | Model undershoot against the transistors | 20 mV or less | 4.52 mV | 15.54 mV | 2.53 mV | M against E |
 | Sequencer bench failures (RTL with the model) | 0 | 0 | | | L, M |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | L |
 | Routing violations, stock flow with sg13g2_stdcell | 0 | 0 | | | L (routed) |
-| Setup / hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 78.72 / 0.127 ns | | | L (routed) |
+| Setup / hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 78.78 / 0.1263 ns | | | L (routed) |
 
 Further figures, bound by no row, from the sign-off run at commit a275660 unless named, where only the pass device, the driver and the first OTA were extracted and the rest was schematic. They have not been run again on the drawn blocks:
 
@@ -118,7 +118,7 @@ model/bindr.va (module bindr_model, the transistor top's ports) is fitted at eac
 | PSRR at 1 MHz, model / transistors | 23.6 / 27.2 dB | 20.2 / 23.9 dB | 25.7 / 28.6 dB |
 | Undershoot, model / transistors | 113.9 / 118.2 mV | 106.2 / 122.4 mV | 116.8 / 113.3 mV |
 
-The soft start's time constant (300 ns) is the design's value, not fitted, and the model's wake-up has not been compared with the transistors'. The model's 1 MHz rejection is 2.9 to 3.7 dB below the transistors'. Its POR_N and VIN_OK are smooth steps at VCORE 0.85 V and VIN 1.425 V, without hysteresis.
+The soft start's time constant (300 ns) is the design's value, not fitted, and the model's wake-up has not been compared with the transistors'. The model's 1 MHz rejection is 2.9 to 3.7 dB below the transistors'. Its POR_N and VIN_OK are smooth steps at VCORE 0.85 V and VIN 1.404 V (the middle of the comparator's two trips, model/bindr.va), without hysteresis.
 
 ## Curves
 
@@ -145,7 +145,7 @@ The plots are generated by scripts/plots.py (`make plots`), which runs the bench
 | bindr_ls | 25.03 by 18.94 um | 474 um2 | level shifter, placed three times |
 | bindr_monitor | 265.79 by 48.60 um | 12917 um2 | power-on reset, the shifters' reset, VIN divider of 37 rhigh units with dummies, comparator pair common-centroid in its own well |
 
-Areas from `signoff run` of each block's configuration in .ci/run at commit e6a1ad7, each SIGNOFF PASS with DRC and LVS; `make antenna` finds no antenna violation on any of them. The area is reported and not bound; the OTA lies within the floorplan's 22,000 um2. The output capacitors (13 cap_cmim of 71.6 um square, about 0.067 mm2), Cc, C_x and R_z, the bias, divider, level shifters, supply monitor and the sequencer are not drawn.
+Areas from `signoff run` of each block's configuration in .ci/run at commit 2f44df2, each SIGNOFF PASS with DRC and LVS; `make antenna` finds no antenna violation on any of them. The area is reported and not bound; the OTA lies within the floorplan's 22,000 um2. The output capacitors (13 cap_cmim of 71.6 um square, about 0.067 mm2), Cc, C_x and R_z, the bias, divider, level shifters, supply monitor and the sequencer are not drawn.
 
 ![bindr_pass](bindr_pass.png)
 
@@ -167,7 +167,8 @@ Areas from `signoff run` of each block's configuration in .ci/run at commit e6a1
 
 - The stretch rows are missed: undershoot 110 to 119 mV against 100 mV, and PSRR at 1 MHz 23.1 dB at slow against 25 dB.
 - vcore_sag_pg misses at slow: with the supply monitor extracted, its reset no longer fires during a dip of VCORE to 0.3 V, and PG reads high for 0.24 us while the regulator is off as VCORE returns (doc/notes/vcore-dip-extracted-monitor.md, signoff/pending).
-- PG falls before VOUT leaves 2 % only for VIN falls up to 0.15 V/us; at 0.3 V/us and 5 mA VOUT leaves the band 80 ns first at tt, because the drawn VIN comparator lags about 0.26 us (review finding P1, signoff/pending).
+- With ss devices, wcs passives, VIN 1.5 V and 85 C (signoff/hot.toml, run in CI) PSRR at 10 kHz is 35.96 dB against 40 dB and the load-step undershoot 157.67 mV against 150 mV. Three recorded attempts on the OTA each met both and broke another row (doc/notes/psrr-ss-hot.md, doc/notes/undershoot-ss-hot.md, signoff/pending).
+- PG falls before VOUT leaves 2 % for VIN falls up to 0.15 V/us at the tt, slow and fast corners only; with slow devices at 85 C and VIN 1.5 V a 0.15 V/us fall lets VOUT leave the band first, and at 0.3 V/us and 5 mA VOUT leaves the band 80 ns first at tt, because the drawn VIN comparator lags about 0.26 us (review finding P1, signoff/pending).
 - The supply monitor takes 12,917 um2 against the floorplan's 2,000 um2 for it and the level shifters, and the bias, divider and compensation 9,732 um2 against 9,000 um2 (signoff/pending).
 - Every leaf block is drawn, but no core is assembled, so the rows run on extracted blocks and not yet on an extracted core, and the wiring between the blocks is not simulated (signoff/pending).
 - Every operating point comes from ngspice's transient method; doc/notes/operating-point-fallback.md shows that plain Newton from its result converges to within 2.6 nV at slow, so no row is pending for it.

@@ -21,15 +21,15 @@ The platform has one set of extraction rules, so both corners are timed on the s
 
 ## What was run, and the figures
 
-`scripts/seq_flow.sh` on two cores, and the bench alone with `signoff sim signoff/bindr.toml sequencer_flow --corner tt`. The stock flow ran in 58 to 61 s, the whole bench in 59 to 68 s (two runs).
+`make flow` at commit 2f44df2, whose RTL takes EN_BIAS and EN_OTA from the second flip-flops of their synchronisers. The stock flow ran in 226 s on a machine busy with a sign-off run.
 
 | Figure | Value | Where |
 |---|---|---|
-| route_violations | 0 | the router left 2 after its first iteration and 0 after its second |
-| setup_slack | 78.9999 ns | slow, EN_OTA register to its output (20 ns output delay) |
-| hold_slack | 0.1277 ns | fast, PG register to itself |
+| route_violations | 0 | |
+| setup_slack | 78.7755 ns | slow, the recovery check of PG's register against POR_N (20 ns input delay) |
+| hold_slack | 0.1263 ns | fast, PG register to itself |
 
-The slow corner's hold slack is 0.3739 ns and the fast corner's setup slack 79.4646 ns. The routed block has 49 cells (12 flip-flops, 26 gates, 1 inverter, 3 clock buffers and 7 repair buffers, one of them for hold) and 2437 fillers. Without the derate lines in the SDC the same routed database gave 0.04 ns more setup slack and 0.016 ns more hold slack (on an earlier run with 0.2 ns of uncertainty against hold), so the derate is in effect.
+The slow corner's hold slack is 0.3700 ns and the fast corner's setup slack 79.3689 ns. The routed block has 52 cells (12 flip-flops, 25 gates, 2 inverters, 3 clock buffers and 10 repair buffers) and 2433 fillers (the flow's final report). Before the synchronisers were shortened (commit f042dc2) the same flow gave 78.9999 ns and 0.1277 ns with 49 cells. Without the derate lines in the SDC an earlier routed database gave 0.04 ns more setup slack and 0.016 ns more hold slack (with 0.2 ns of uncertainty against hold), so the derate is in effect.
 
 An earlier run with 0.2 ns of uncertainty against hold as well as setup inserted 21 hold buffers for 11 endpoints (69 cells) and gave a hold slack of 0.1198 ns at fast. The committed SDC takes 0.05 ns against hold, on top of the flow's 0.1 ns hold margin.
 

@@ -28,4 +28,4 @@ The row with the 4 µA tail, 60 µm and 1.35 pF, drawn and extracted, met the lo
 
 ## Attempts
 
-The row with the 4 µA tail, 60 µm and 1.35 pF and the 36 µm x-side sink, with the cascoded mirror of doc/notes/psrr-ss-hot.md, was drawn and extracted and met the load step at every corner run (138.25 mV at ss_hot_1v5). The sign-off in CI on that tree missed vin_trip_fall_margin and vin_arrival_pg, which held before, and two further attempts on the mirror (doc/notes/psrr-ss-hot.md, attempts 2 and 3: 136.8 mV on the schematic OTA and 142.04 mV extracted here) each broke another row. None is in the product: the fixed tail is 2 µA, xmn2 18 µm and Cc 1.42 pF again, and the row stays in signoff/pending with its figure of 157.67 mV.
+The row with the 4 µA tail, 60 µm and 1.35 pF and the 36 µm x-side sink, with the cascoded mirror of doc/notes/psrr-ss-hot.md, was drawn and extracted and met the load step at every corner run (138.25 mV at ss_hot_1v5), and two further attempts on the mirror gave 136.8 mV (OTA schematic) and 142.04 mV (extracted). Each broke another row (doc/notes/attempts/ss-hot-1.md to ss-hot-3.md), so none is in the product: the fixed tail is 2 µA, xmn2 18 µm and Cc 1.42 pF again, and the row stays in signoff/pending with its figure of 157.67 mV.
