@@ -1,6 +1,6 @@
 # Slow devices at 85 C, attempt 1: cascoded signal mirror and 4 uA tail
 
-For psrr_10k and undershoot at ss_hot_1v5 (signoff/hot.toml). Commits 6f7b52a and 9530e97, withdrawn in 88c0e9e.
+For psrr_10k and undershoot at ss_hot_1v5 (signoff/hot.toml). Commits 6f7b52a and 9530e97, withdrawn in a2cf628.
 
 ## Change
 
